@@ -1,0 +1,1 @@
+"""Cells composed from primitives"""

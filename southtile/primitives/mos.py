@@ -1,0 +1,181 @@
+"""Mosfet, dummies, differential pair and current mirror"""
+
+from dataclasses import dataclass, field
+
+from southtile.primitives import params
+from southtile.primitives.row import Row, dummy_island
+
+PATTERNS = ("interdigitated", "common_centroid")
+
+
+@dataclass(frozen=True)
+class Mosfet(Row):
+    """One device of several fingers with shared diffusion."""
+
+    device: str
+    w: float
+    l: float
+    fingers: int = 1
+    kit: str = "sky130"
+    w_nm: int = field(init=False, repr=False, compare=False)
+    l_nm: int = field(init=False, repr=False, compare=False)
+
+    def __post_init__(self):
+        self._check_common()
+        params.count("fingers", self.fingers)
+
+    @property
+    def name(self):
+        return f"mosfet_{self._size_name()}_f{self.fingers}"
+
+    def ports(self):
+        return ("d", "g", "s", "b")
+
+    def sources(self):
+        return {"s"}
+
+    def islands(self):
+        regions = ["s" if i % 2 == 0 else "d" for i in range(self.fingers + 1)]
+        return [(["g"] * self.fingers, regions)]
+
+
+@dataclass(frozen=True)
+class Dummies(Row):
+    """Devices with gate, source and drain tied to the body rail."""
+
+    device: str
+    w: float
+    l: float
+    count: int = 1
+    kit: str = "sky130"
+    w_nm: int = field(init=False, repr=False, compare=False)
+    l_nm: int = field(init=False, repr=False, compare=False)
+
+    def __post_init__(self):
+        self._check_common()
+        params.count("count", self.count)
+
+    @property
+    def name(self):
+        return f"dummies_{self._size_name()}_n{self.count}"
+
+    def ports(self):
+        return ("b",)
+
+    def islands(self):
+        return [dummy_island(self.count)]
+
+
+def _pairs_to_regions(units):
+    """Source and drain nets of fingers grouped in pairs around a drain."""
+    gates, regions = [], ["s"]
+    for gate, drain in units:
+        gates += [gate, gate]
+        regions += [drain, "s"]
+    return gates, regions
+
+
+@dataclass(frozen=True)
+class DiffPair(Row):
+    """Two matched devices with a common source, dummies at both ends.
+
+    Fingers come in pairs that share a drain, so fingers per device is even,
+    and a multiple of four for the common-centroid pattern (ABBA).
+    """
+
+    device: str
+    w: float
+    l: float
+    fingers: int = 2
+    pattern: str = "interdigitated"
+    dummies: int = 1
+    kit: str = "sky130"
+    w_nm: int = field(init=False, repr=False, compare=False)
+    l_nm: int = field(init=False, repr=False, compare=False)
+
+    def __post_init__(self):
+        self._check_common()
+        params.choice("pattern", self.pattern, PATTERNS)
+        params.count("fingers", self.fingers, 2)
+        params.count("dummies", self.dummies)
+        step = 4 if self.pattern == "common_centroid" else 2
+        if self.fingers % step:
+            raise ValueError(f"fingers = {self.fingers!r}: rule 'pattern': the {self.pattern} pattern "
+                             f"needs fingers in multiples of {step}")
+
+    @property
+    def name(self):
+        short = "cc" if self.pattern == "common_centroid" else "id"
+        return f"diffpair_{self._size_name()}_f{self.fingers}_{short}"
+
+    def ports(self):
+        return ("da", "db", "ga", "gb", "s", "b")
+
+    def sources(self):
+        return {"s"}
+
+    def islands(self):
+        pairs = self.fingers // 2
+        if self.pattern == "interdigitated":
+            order = ["a", "b"] * pairs
+        else:
+            order = ["a", "b", "b", "a"] * (pairs // 2)
+        gates, regions = _pairs_to_regions([("g" + side, "d" + side) for side in order])
+        end = dummy_island(self.dummies)
+        return [end, (gates, regions), end]
+
+
+@dataclass(frozen=True)
+class CurrentMirror(Row):
+    """A diode-connected reference and outputs of integer ratios.
+
+    Each ratio counts units of two fingers sharing a drain, the first is the
+    reference. The units are spread so that every device has its centroid
+    near the middle of the row.
+    """
+
+    device: str
+    w: float
+    l: float
+    ratios: tuple = (1, 1)
+    dummies: int = 1
+    kit: str = "sky130"
+    w_nm: int = field(init=False, repr=False, compare=False)
+    l_nm: int = field(init=False, repr=False, compare=False)
+
+    def __post_init__(self):
+        self._check_common()
+        params.count("dummies", self.dummies)
+        if not isinstance(self.ratios, tuple) or len(self.ratios) < 2:
+            raise ValueError(f"ratios = {self.ratios!r}: rule 'ratios': a tuple of the reference "
+                             "and one or more outputs")
+        for ratio in self.ratios:
+            if isinstance(ratio, bool) or not isinstance(ratio, int) or not (ratio >= 1):
+                raise ValueError(f"ratios = {self.ratios!r}: rule 'ratio': each ratio is a positive integer")
+
+    @property
+    def name(self):
+        ratio = "to".join(str(r) for r in self.ratios)
+        return f"mirror_{self._size_name()}_r{ratio}"
+
+    def ports(self):
+        outputs = tuple(f"out{i}" for i in range(1, len(self.ratios)))
+        return ("ref",) + outputs + ("s", "b")
+
+    def sources(self):
+        return {"s"}
+
+    def order(self):
+        """Unit order, each device's units spread evenly over the row."""
+        total = sum(self.ratios)
+        slots = []
+        for device, ratio in enumerate(self.ratios):
+            slots += [((k + 0.5) * total / ratio, device) for k in range(ratio)]
+        return [device for _, device in sorted(slots)]
+
+    def islands(self):
+        drains = ["ref"] + [f"out{i}" for i in range(1, len(self.ratios))]
+        units = [("ref", drains[device]) for device in self.order()]
+        gates, regions = _pairs_to_regions(units)
+        end = dummy_island(self.dummies)
+        return [end, (gates, regions), end]

@@ -1,0 +1,164 @@
+"""SKY130 technology table"""
+
+import math
+import os
+import re
+from pathlib import Path
+
+KIT = "sky130"
+VARIANT = "sky130A"
+GRID_NM = 5
+
+DEVICES = {
+    "nfet_01v8_lvt": {"model": "sky130_fd_pr__nfet_01v8_lvt", "polarity": "n", "min_w": 0.42, "min_l": 0.35},
+    "pfet_01v8_lvt": {"model": "sky130_fd_pr__pfet_01v8_lvt", "polarity": "p", "min_w": 0.42, "min_l": 0.35},
+}
+
+# Rules the primitives draw to, by the kit's own names
+USED_RULES = (
+    "poly.1a", "poly.2", "poly.7", "poly.8",
+    "difftap.1_a", "difftap.3",
+    "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.7", "licon.8", "licon.8a",
+    "licon.11", "licon.14", "licon.9 + psdm.5a", "licon.4",
+    "li.1", "li.3", "li.5", "li.6",
+    "mcon.1", "mcon.2", "met1.4", "met1.5", "met1.1", "met1.2", "met1.6",
+    "via.1a_a", "via.2", "via.4a", "via.5a",
+    "m2.1", "m2.2", "m2.4", "m2.5", "m2.6",
+    "diff/tap.8", "diff/tap.9", "diff/tap.10", "diff/tap.11",
+    "nwell.1", "nwell.2a", "nsdm.1", "nsdm.2", "psdm.1", "psdm.2",
+    "psd.5a", "nsd.5a", "lvtn.1a", "lvtn.2", "npc.1", "npc.2",
+)
+
+# Enclosures that the kit states only as Magic's GDS output rules
+OUTPUT_GROWS = {"lvtn.4b": ("LVTN", 0.18), "npc.5": ("NPC", 0.1)}
+
+
+class TechError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / VARIANT
+
+
+def klayout_deck():
+    return pdk_root() / "libs.tech/klayout/drc/sky130A_mr.drc"
+
+
+def magic_tech():
+    return pdk_root() / "libs.tech/magic/sky130A.tech"
+
+
+def _read(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise TechError(f"cannot read the kit file {path}: {error}") from error
+
+
+def parse_klayout_layers(text):
+    """Layer numbers from the deck's input definitions."""
+    wildcards = {m.group(1): (int(m.group(2)), int(m.group(3)))
+                 for m in re.finditer(r'^(\w+)_wildcard\s*=\s*"(\d+)/(\d+)"', text, re.M)}
+    layers = {}
+    for match in re.finditer(r"^(\w+)\s*=\s*(?:polygons|input)\(([^)]*)\)", text, re.M):
+        name, argument = match.group(1), match.group(2).strip()
+        numbers = re.fullmatch(r"(\d+)\s*,\s*(\d+)", argument)
+        if numbers:
+            layers[name] = (int(numbers.group(1)), int(numbers.group(2)))
+        elif argument.endswith("_wildcard") and argument[:-9] in wildcards:
+            layers[name] = wildcards[argument[:-9]]
+    return layers
+
+
+def parse_klayout_rules(text):
+    """Rule values in um from the deck's messages, 'name : words : 0.15um'."""
+    rules = {}
+    pattern = r'output\("[^"]*",\s*"\s*([\w./]+)\s*:[^"]*:\s*([0-9.]+)\s*um²?\s*"\)'
+    for match in re.finditer(pattern, text):
+        name, value = match.group(1), float(match.group(2))
+        rules[name] = max(value, rules.get(name, 0.0))
+    return rules
+
+
+def parse_magic_rules(text):
+    """Rule values in um from the full DRC style of Magic's tech file."""
+    start = text.find("\ndrc\n")
+    if start < 0:
+        raise TechError("Magic's tech file has no drc section")
+    end = text.find("\nend\n", start)
+    body = text[start:end].replace("\\\n", " ")
+    rules = {}
+    for line in body.splitlines():
+        words = line.split()
+        if not words or words[0] not in ("width", "spacing", "surround", "overhang", "extend", "area", "edge4way"):
+            continue
+        names = re.findall(r"\(([\w./+ *-]+)\)\s*\"?\s*$", line)
+        if not names:
+            continue
+        numbers = [w for w in words[1:] if re.fullmatch(r"\d+", w)]
+        if not numbers:
+            continue
+        value = int(numbers[0]) / (1e6 if words[0] == "area" else 1000.0)
+        name = names[0]
+        rules[name] = max(value, rules.get(name, 0.0))
+    return rules
+
+
+def parse_magic_grows(text):
+    """Growth of each GDS output layer in um, from its first grow line."""
+    start = text.find("\nstyle gdsii")
+    if start < 0:
+        raise TechError("Magic's tech file has no gdsii output style")
+    grows = {}
+    for block in re.split(r"\n\s*\n", text[start:text.find("\nstyle ", start + 1)]):
+        header = re.match(r"\s*layer\s+(\w+)\s", block)
+        grow = re.search(r"^\s*grow\s+(\d+)", block, re.M)
+        if header and grow and header.group(1) not in grows:
+            grows[header.group(1)] = int(grow.group(1)) / 1000.0
+    return grows
+
+
+def load():
+    """Read layers and rules from the kit, and fail on any rule it lacks."""
+    deck = _read(klayout_deck())
+    tech = _read(magic_tech())
+    layers = parse_klayout_layers(deck)
+    rules = parse_klayout_rules(deck)
+    for name, value in parse_magic_rules(tech).items():
+        rules[name] = max(value, rules.get(name, 0.0))
+    grows = parse_magic_grows(tech)
+    for rule, (layer, _) in OUTPUT_GROWS.items():
+        if layer in grows:
+            rules[rule] = grows[layer]
+    missing = [name for name in USED_RULES + tuple(OUTPUT_GROWS) if name not in rules]
+    if missing:
+        raise TechError(f"the kit's decks lack the rules {', '.join(missing)}")
+    return layers, rules
+
+
+LAYERS_FROM_DECK, RULES = load()
+
+# Drawing, pin and label purposes of the layers the primitives use
+LAYERS = {
+    "nwell": LAYERS_FROM_DECK["nwell"], "diff": LAYERS_FROM_DECK["diff"], "tap": LAYERS_FROM_DECK["tap"],
+    "poly": LAYERS_FROM_DECK["poly"], "licon": LAYERS_FROM_DECK["licon"], "npc": LAYERS_FROM_DECK["npc"],
+    "nsdm": LAYERS_FROM_DECK["nsdm"], "psdm": LAYERS_FROM_DECK["psdm"], "lvtn": LAYERS_FROM_DECK["lvtn"],
+    "li": LAYERS_FROM_DECK["li"], "mcon": LAYERS_FROM_DECK["mcon"], "met1": LAYERS_FROM_DECK["m1"],
+    "via": LAYERS_FROM_DECK["via"], "met2": LAYERS_FROM_DECK["m2"], "via2": LAYERS_FROM_DECK["via2"],
+    "met3": LAYERS_FROM_DECK["m3"],
+}
+PIN_PURPOSE = 16
+LABEL_PURPOSE = 5
+LEF_NAMES = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3"}
+METALS = ("li", "met1", "met2", "met3")
+
+
+def rule_nm(name):
+    """A rule in nm, rounded up to the grid."""
+    return int(math.ceil(round(RULES[name] * 1000) / GRID_NM) * GRID_NM)
+
+
+def check_kit(kit):
+    if kit != KIT:
+        raise ValueError(f"kit = {kit!r}: rule 'kit': only {KIT!r} is supported")
