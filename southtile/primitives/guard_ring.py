@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from southtile.primitives import params
-from southtile.primitives.layout import Box, Drawing, lef_text
+from southtile.primitives.layout import Box, Drawing, lef_text, write_gds
 from southtile.primitives.row import GENERATOR, RULES
 from southtile.tech import sky130
 from southtile.tech.sky130 import rule_nm
@@ -99,3 +99,6 @@ class GuardRing:
 
     def lef(self):
         return lef_text(self.layout().moved_to_origin(), self.name, GENERATOR)
+
+    def write_gds(self, path):
+        write_gds(self.layout().moved_to_origin(), self.name, path)

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from southtile.primitives import params
-from southtile.primitives.layout import Box, Drawing, lef_text
+from southtile.primitives.layout import Box, Drawing, lef_text, write_gds
 from southtile.tech import sky130
 from southtile.tech.sky130 import rule_nm
 
@@ -176,6 +176,9 @@ def draw_row(device, w, l, islands):
     drawing.rect(implant, grown.x0, grown.y0, grown.x1, grown.y1)
     lvtn = Box(diffusion.x0, -r.endcap, diffusion.x1, poly_top).grown(r.lvtn_enclosure)
     drawing.rect("lvtn", lvtn.x0, lvtn.y0, lvtn.x1, lvtn.y1)
+    if device["polarity"] == "p":
+        well = Box(diffusion.x0, -r.endcap, diffusion.x1, poly_top).grown(r.nwell_enclosure)
+        drawing.rect("nwell", well.x0, well.y0, well.x1, well.y1)
     return RowLayout(drawing, tracks, diffusion)
 
 
@@ -218,6 +221,9 @@ class Row:
 
     def lef(self):
         return lef_text(self.layout().drawing.moved_to_origin(), self.name, GENERATOR)
+
+    def write_gds(self, path):
+        write_gds(self.layout().drawing.moved_to_origin(), self.name, path)
 
     def _check_common(self):
         sky130.check_kit(self.kit)

@@ -1,0 +1,120 @@
+"""Parameter check tests"""
+
+import re
+
+import pytest
+
+from southtile.primitives.guard_ring import GuardRing
+from southtile.primitives.mos import CurrentMirror, DiffPair, Dummies, Mosfet
+
+ROWS = (Mosfet, Dummies, DiffPair, CurrentMirror)
+DEVICE = "nfet_01v8_lvt"
+
+
+def build(primitive, **changes):
+    return primitive(**{"device": DEVICE, "w": 1.0, "l": 0.5, **changes})
+
+
+def message(name, value, rule):
+    return re.escape(f"{name} = {value!r}: rule '{rule}'")
+
+
+def ring(**changes):
+    return GuardRing(**{"kind": "ptap", "box": (0, 0, 1.0, 1.0), **changes})
+
+
+@pytest.mark.parametrize("primitive", ROWS)
+@pytest.mark.parametrize("name, value, rule", [
+    ("w", 0.415, "minimum"),
+    ("l", 0.345, "minimum"),
+    ("w", float("nan"), "finite"),
+    ("w", float("inf"), "finite"),
+    ("w", -float("inf"), "finite"),
+    ("w", 0.4213, "grid"),
+])
+def test_size_rejected(primitive, name, value, rule):
+    with pytest.raises(ValueError, match=message(name, value, rule)):
+        build(primitive, **{name: value})
+
+
+@pytest.mark.parametrize("primitive", ROWS)
+@pytest.mark.parametrize("name, value, expected", [("w", 0.42, 420), ("l", 0.35, 350), ("w", 0.425, 425)])
+def test_size_accepted(primitive, name, value, expected):
+    assert getattr(build(primitive, **{name: value}), f"{name}_nm") == expected
+
+
+@pytest.mark.parametrize("primitive, name", [
+    (Mosfet, "fingers"), (DiffPair, "fingers"), (Dummies, "count"), (DiffPair, "dummies"), (CurrentMirror, "dummies"),
+])
+@pytest.mark.parametrize("value, rule", [(True, "integer"), (0, "minimum"), (-1, "minimum"), (1.0, "integer")])
+def test_count_rejected(primitive, name, value, rule):
+    with pytest.raises(ValueError, match=message(name, value, rule)):
+        build(primitive, **{name: value})
+
+
+@pytest.mark.parametrize("primitive", ROWS)
+@pytest.mark.parametrize("device", ["nfet_01v8", "nokit_fet"])
+def test_unknown_device(primitive, device):
+    with pytest.raises(ValueError, match=message("device", device, "device")):
+        build(primitive, device=device)
+
+
+@pytest.mark.parametrize("primitive, arguments", [
+    *((row, {"device": DEVICE, "w": 1.0, "l": 0.5}) for row in ROWS),
+    (GuardRing, {"kind": "ptap", "box": (0, 0, 1.0, 1.0)}),
+], ids=[*(row.__name__ for row in ROWS), "GuardRing"])
+def test_unknown_kit(primitive, arguments):
+    with pytest.raises(ValueError, match=message("kit", "nokit", "kit")):
+        primitive(**arguments, kit="nokit")
+
+
+def test_unknown_pattern():
+    with pytest.raises(ValueError, match=message("pattern", "spiral", "pattern")):
+        build(DiffPair, pattern="spiral")
+
+
+@pytest.mark.parametrize("pattern, fingers", [
+    ("common_centroid", 2), ("common_centroid", 6), ("interdigitated", 3), ("interdigitated", 5),
+])
+def test_pattern_fingers_rejected(pattern, fingers):
+    with pytest.raises(ValueError, match=message("fingers", fingers, "pattern")):
+        build(DiffPair, pattern=pattern, fingers=fingers)
+
+
+@pytest.mark.parametrize("pattern, fingers", [("common_centroid", 4), ("common_centroid", 8), ("interdigitated", 2)])
+def test_pattern_fingers_accepted(pattern, fingers):
+    assert build(DiffPair, pattern=pattern, fingers=fingers).fingers == fingers
+
+
+@pytest.mark.parametrize("ratios, rule", [
+    ((1, 0), "ratio"), ((1, -2), "ratio"), ((1, 1.5), "ratio"), ((1, True), "ratio"),
+    ([1, 2], "ratios"), ((1,), "ratios"),
+])
+def test_mirror_ratios_rejected(ratios, rule):
+    with pytest.raises(ValueError, match=message("ratios", ratios, rule)):
+        build(CurrentMirror, ratios=ratios)
+
+
+def test_mirror_ratios_accepted():
+    assert build(CurrentMirror, ratios=(1, 2, 3)).ports() == ("ref", "out1", "out2", "s", "b")
+
+
+def test_ring_unknown_kind():
+    with pytest.raises(ValueError, match=message("kind", "ptub", "kind")):
+        ring(kind="ptub")
+
+
+@pytest.mark.parametrize("box, name, value, rule", [
+    ((float("nan"), 0, 1.0, 1.0), "x0", float("nan"), "finite"),
+    ((0, 0, 1.0013, 1.0), "x1", 1.0013, "grid"),
+    ((0, 0, 0.405, 1.0), "box", (0, 0, 0.405, 1.0), "box"),
+    ((0, 0, 1.0, 0.2), "box", (0, 0, 1.0, 0.2), "box"),
+    ([0, 0, 1.0, 1.0], "box", [0, 0, 1.0, 1.0], "box"),
+])
+def test_ring_box_rejected(box, name, value, rule):
+    with pytest.raises(ValueError, match=message(name, value, rule)):
+        ring(box=box)
+
+
+def test_ring_smallest_box_accepted():
+    assert ring(box=(0, 0, 0.41, 0.41)).name == "guardring_ptap_0p41x0p41"
