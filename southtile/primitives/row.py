@@ -109,16 +109,18 @@ def draw_row(device, w, l, islands):
     gate_contact_y = max(li_top + r.li_space + r.gate_li_pad, w + r.poly_contact_space)
     gate_contact_top = gate_contact_y + r.contact
     poly_top = gate_contact_top + r.poly_enclosure_end
+    # snap gate centres to the grid, since l may be an odd number of steps
+    half_length = l // 2 // sky130.GRID_NM * sky130.GRID_NM
     for net, gx in gates:
-        centre = gx + l // 2
+        centre = gx + half_length
         cx = centre - r.contact // 2
         drawing.rect("poly", gx, -r.endcap, gx + l, poly_top)
         drawing.rect("licon", cx, gate_contact_y, cx + r.contact, gate_contact_top)
         drawing.rect("mcon", cx, gate_contact_y, cx + r.contact, gate_contact_top)
         half = r.contact // 2 + r.li_enclosure
         drawing.rect("li", centre - half, gate_contact_y - r.gate_li_pad, centre + half, gate_contact_top + r.gate_li_pad)
-    first_gate = gates[0][1] + l // 2 - r.contact // 2
-    last_gate = gates[-1][1] + l // 2 + r.contact // 2
+    first_gate = gates[0][1] + half_length - r.contact // 2
+    last_gate = gates[-1][1] + half_length + r.contact // 2
     drawing.rect("npc", first_gate - r.npc_enclosure, gate_contact_y - r.npc_enclosure,
                  last_gate + r.npc_enclosure, gate_contact_top + r.npc_enclosure)
 
@@ -137,7 +139,7 @@ def draw_row(device, w, l, islands):
 
     half_strap = r.strap // 2
     for net, gx in gates:
-        centre = gx + l // 2
+        centre = gx + half_length
         vy = via_at(centre, top_y[net])
         drawing.rect("met1", centre - half_strap, gate_contact_y - r.met1_enclosure_end,
                      centre + half_strap, vy + r.via + r.via_enclosure_end)
