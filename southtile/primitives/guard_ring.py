@@ -17,7 +17,7 @@ def _positions(start, end, size, pitch):
         return []
     count = (end - start - size) // pitch + 1
     span = (count - 1) * pitch + size
-    first = start + ((end - start - span) // 2 // sky130.GRID_NM) * sky130.GRID_NM
+    first = start + sky130.snap((end - start - span) // 2)
     return [first + i * pitch for i in range(count)]
 
 

@@ -84,8 +84,7 @@ def write_gds(drawing, name, path):
         number = sky130.LAYERS[layer][0]
         pin = layout.layer(number, sky130.PIN_PURPOSE)
         label = layout.layer(number, sky130.LABEL_PURPOSE)
-        grid = sky130.GRID_NM
-        centre = kdb.Trans((box.x0 + box.x1) // 2 // grid * grid, (box.y0 + box.y1) // 2 // grid * grid)
+        centre = kdb.Trans(sky130.snap((box.x0 + box.x1) // 2), sky130.snap((box.y0 + box.y1) // 2))
         cell.shapes(pin).insert(kdb.Box(box.x0, box.y0, box.x1, box.y1))
         cell.shapes(pin).insert(kdb.Text(net, centre))
         cell.shapes(label).insert(kdb.Text(net, centre))

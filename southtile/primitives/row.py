@@ -60,7 +60,7 @@ def _contact_column(y_low, y_high):
     room = y_high - y_low - 2 * r.diff_enclosure
     count = (room - r.contact) // r.contact_pitch + 1
     span = (count - 1) * r.contact_pitch + r.contact
-    start = y_low + ((y_high - y_low - span) // 2 // sky130.GRID_NM) * sky130.GRID_NM
+    start = y_low + sky130.snap((y_high - y_low - span) // 2)
     return [start + i * r.contact_pitch for i in range(count)]
 
 
@@ -110,7 +110,7 @@ def draw_row(device, w, l, islands):
     gate_contact_top = gate_contact_y + r.contact
     poly_top = gate_contact_top + r.poly_enclosure_end
     # snap gate centres to the grid, since l may be an odd number of steps
-    half_length = l // 2 // sky130.GRID_NM * sky130.GRID_NM
+    half_length = sky130.snap(l // 2)
     for net, gx in gates:
         centre = gx + half_length
         cx = centre - r.contact // 2
@@ -176,10 +176,11 @@ def draw_row(device, w, l, islands):
     implant = "nsdm" if device["polarity"] == "n" else "psdm"
     grown = diffusion.grown(r.implant_enclosure)
     drawing.rect(implant, grown.x0, grown.y0, grown.x1, grown.y1)
-    lvtn = Box(diffusion.x0, -r.endcap, diffusion.x1, poly_top).grown(r.lvtn_enclosure)
+    devices = Box(diffusion.x0, -r.endcap, diffusion.x1, poly_top)
+    lvtn = devices.grown(r.lvtn_enclosure)
     drawing.rect("lvtn", lvtn.x0, lvtn.y0, lvtn.x1, lvtn.y1)
     if device["polarity"] == "p":
-        well = Box(diffusion.x0, -r.endcap, diffusion.x1, poly_top).grown(r.nwell_enclosure)
+        well = devices.grown(r.nwell_enclosure)
         drawing.rect("nwell", well.x0, well.y0, well.x1, well.y1)
     return RowLayout(drawing, tracks, diffusion)
 

@@ -154,6 +154,11 @@ LEF_NAMES = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3"}
 METALS = ("li", "met1", "met2", "met3")
 
 
+def snap(nm):
+    """Round a length in nm down to the grid."""
+    return nm // GRID_NM * GRID_NM
+
+
 def rule_nm(name):
     """A rule in nm, rounded up to the grid."""
     return int(math.ceil(round(RULES[name] * 1000) / GRID_NM) * GRID_NM)
