@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all views test unit signoff views-commit clean
+.PHONY: all views test unit signoff views-commit clean check-patterns check-wiring
 
 all: views
 
@@ -12,13 +12,21 @@ all: views
 views:
 	$(PYTHON) -m southtile.build $(BUILD)
 
-test: unit signoff
+test: unit check-patterns check-wiring signoff
 
 unit: views
 	$(PYTHON) -m pytest -q tests
 
 signoff: views
 	$(SIGNOFF) run signoff/if_filter.toml
+
+# compare the fingers drawn with each primitive's pattern
+check-patterns: views
+	$(PYTHON) -m southtile.checks.patterns $(BUILD)
+
+# compare the drawn wiring of each pair of nets
+check-wiring: views
+	$(PYTHON) -m southtile.checks.wiring $(BUILD)
 
 # refresh the committed SPICE and LEF views
 views-commit: views

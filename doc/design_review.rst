@@ -67,3 +67,71 @@ This table tracks each finding of the design review of the filter architecture, 
      - medium
      - Units 1.41 um wide or wider, resistance from the kit model with heads
      - Not built yet: comes with the resistor string and the design code
+
+Primitive review
+----------------
+
+These faults were found by running the landed primitives before the OTA composes them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 24 24 24
+
+   * - #
+     - Finding
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - P1
+     - Cell names collide
+     - A DiffPair with 1 and with 3 dummies both named ``diffpair_nfet_w1_l0p5_f4_id``
+     - Each name is built from every field that changes the views, the device name in full
+     - tests/test_names.py, one changed field at a time for each primitive
+   * - P2
+     - The smallest guard ring breaks DRC
+     - An inner side from 0.41 to 0.625 um draws a psdm.1 or nsdm.1 error
+     - A box under 0.63 um a side is refused with rule psdm.1 or nsdm.1
+     - tests/test_params.py at 0.625 and 0.63 um, and the gallery rings in drc
+   * - P3
+     - Dummies sit on their own diffusion
+     - The end gate saw 0.88 um of poly space against 0.32 um inside
+     - Dummy fingers share the diffusion at the regular pitch, gates tied in li to the body below the row
+     - The SPICE view carries the dummies, lvs of every gallery cell
+   * - P4
+     - Matched nets get unequal wiring
+     - ncc_pair_demo had 13 % more wiring on ga than gb and on da than db
+     - Pairs take neighbouring tracks between two body tracks, every strap on that side runs to the last track, and a multiple of four units a side use ABBA BAAB
+     - tests/test_wiring.py (drawn area and cuts within 1 %), rows pair_gate_match and pair_drain_match (3 %), tests/test_pair_caps_bench.py
+   * - P5
+     - The finger pitch is wider than the FET rules need
+     - licon.11 took the SONOS value, nfet rows the p-diffusion contact space
+     - Front-end rules are taken for the device they apply to
+     - tests/test_tech.py, unequal values in both orders
+   * - P6
+     - A Mosfet with its own source pin cannot be ringed
+     - ``port vss ... has no track``
+     - The ring carries the body port where no finger sits on it
+     - gallery_mosfet_source_pin in drc, lvs, pex and lef
+   * - P7
+     - Nothing checks the placement pattern
+     - ABAB drawn for ABBA passes LVS
+     - southtile/checks/patterns.py compares the drawn fingers with the description
+     - tests/test_patterns.py and ``make check-patterns``
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 24 24 24
+
+   * - #
+     - Case
+     - Failing case
+     - Rule for the part
+     - Test or run that covers it
+   * - R1
+     - S2 and S3 can stay dead after power-up
+     - From all nodes at 0 V the AC-coupled sections see only their own outputs at 0 V, the input pairs stay off, and the ac and dc benches still pass from a solved operating point
+     - Every OTA carries a start-up path that holds while both first-stage outputs sit near vdd and releases with hysteresis, and a transient bench ramps vdd from 0 V at every corner
+     - Not built yet: the OTA, its ota_startup bench and the filter's startup bench. Pending row unbuilt:bench:startup

@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from southtile.cells.demo import CELLS
+from southtile.cells.library import CELLS
 
 
 def main(argv):

@@ -5,7 +5,7 @@ import re
 import klayout.db as kdb
 import pytest
 
-from southtile.cells.demo import CELLS
+from southtile.cells.library import CELLS
 from southtile.primitives.mos import CurrentMirror, Mosfet
 from southtile.tech import sky130
 

@@ -1,13 +1,8 @@
 """Mirror bench against hand calculation"""
 
-import re
-import shutil
-import subprocess
-from pathlib import Path
+from signoff_runs import figures
 
 from southtile.cells.demo import PMIRROR
-
-ROOT = Path(__file__).resolve().parents[1]
 
 
 def hand_ratio(mirror):
@@ -20,14 +15,7 @@ def hand_ratio(mirror):
 
 def bench_ratio(corner):
     """Run the mirror bench on the extracted netlist and read its ratio."""
-    assert shutil.which("signoff"), "the signoff command is not on PATH"
-    print(f"running the mirror bench at {corner}", flush=True)
-    result = subprocess.run(["signoff", "sim", "signoff/if_filter.toml", "mirror", "--corner", corner],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
-    match = re.search(rf"^mirror {corner}: .*\bratio=([-+0-9.eE]+)", result.stdout, re.M)
-    assert match, f"no ratio in the bench output:\n{result.stdout}"
-    return float(match.group(1))
+    return figures("mirror", corner)["ratio"]
 
 
 def test_hand_ratio_is_two():

@@ -116,5 +116,13 @@ def test_ring_box_rejected(box, name, value, rule):
         ring(box=box)
 
 
-def test_ring_smallest_box_accepted():
-    assert ring(box=(0, 0, 0.41, 0.41)).name == "guardring_ptap_0p41x0p41"
+@pytest.mark.parametrize("kind, implant", [("ptap", "psdm"), ("ntap", "nsdm")])
+@pytest.mark.parametrize("box", [(0, 0, 0.625, 0.63), (0, 0, 0.63, 0.625), (0, 0, 0.41, 0.41)])
+def test_ring_below_implant_minimum_rejected(kind, implant, box):
+    with pytest.raises(ValueError, match=message("box", box, f"{implant}.1")):
+        ring(kind=kind, box=box)
+
+
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+def test_ring_smallest_box_accepted(kind):
+    assert ring(kind=kind, box=(0, 0, 0.63, 0.63)).name == f"guardring_{kind}_0p63x0p63"

@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from southtile.tech import sky130
-from southtile.tech.sky130 import TechError, parse_klayout_layers, parse_klayout_rules, parse_magic_rules
+from southtile.tech.sky130 import (TechError, device_rule, parse_klayout_layers, parse_klayout_rules,
+                                  parse_magic_rule_lines, parse_magic_rules)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -68,3 +69,46 @@ def test_load_empty_kit(tmp_path):
 @pytest.mark.parametrize("name, value", [("poly.1a", 0.15), ("licon.14", 0.19), ("met1.2", 0.14), ("lvtn.4b", 0.18)])
 def test_kit_rule(name, value):
     assert sky130.RULES[name] == pytest.approx(value)
+
+
+def aliased_text(*lines):
+    aliases = "tech\n  format 35\nend\n\naliases\n  allnfets nfet,nfetlvt,nsonos\n  allpdifflv *pdif,pfetlvt\nend\n\n"
+    return aliases + magic_text(*lines)
+
+
+LOGIC_GATE = 'spacing ndc,pdc nfet,nfetlvt,pfetlvt 55 touching_illegal "Diffusion contact to gate < %d (licon.11)"'
+SONOS_GATE = 'spacing ndc,pdc nsonos 75 touching_illegal "Diffusion contact to SONOS gate < %d (licon.11)"'
+
+
+@pytest.mark.parametrize("order", [(LOGIC_GATE, SONOS_GATE), (SONOS_GATE, LOGIC_GATE)])
+def test_device_rule_ignores_other_devices(order):
+    lines = parse_magic_rule_lines(aliased_text(*order))
+    assert device_rule("licon.11", "nfet_01v8_lvt", lines) == pytest.approx(0.055)
+    assert parse_magic_rules(aliased_text(*order)) == {"licon.11": pytest.approx(0.075)}
+
+
+@pytest.mark.parametrize("values", [(55, 60), (60, 55)])
+def test_device_rule_largest_that_applies(values):
+    text = aliased_text(*(f'spacing ndc allnfets {value} touching_illegal "gate < %d (licon.11)"' for value in values))
+    assert device_rule("licon.11", "nfet_01v8_lvt", parse_magic_rule_lines(text)) == pytest.approx(0.06)
+
+
+def test_device_rule_through_alias():
+    text = aliased_text('spacing pc allpdifflv 235 touching_illegal "poly contact to P-diffusion < %d (licon.9 + psdm.5a)"')
+    lines = parse_magic_rule_lines(text)
+    assert device_rule("licon.9 + psdm.5a", "pfet_01v8_lvt", lines) == pytest.approx(0.235)
+    assert device_rule("licon.9 + psdm.5a", "nfet_01v8_lvt", lines) is None
+
+
+def test_device_rule_unknown_name():
+    with pytest.raises(TechError, match="no rule licon.99"):
+        device_rule("licon.99", "nfet_01v8_lvt", parse_magic_rule_lines(aliased_text(LOGIC_GATE)))
+
+
+@pytest.mark.parametrize("device, name, value", [
+    ("nfet_01v8_lvt", "licon.11", 0.055), ("pfet_01v8_lvt", "licon.11", 0.055),
+    ("pfet_01v8_lvt", "licon.9 + psdm.5a", 0.235), ("nfet_01v8_lvt", "licon.9 + psdm.5a", None),
+])
+def test_kit_device_rule(device, name, value):
+    found = device_rule(name, device)
+    assert found == (None if value is None else pytest.approx(value))

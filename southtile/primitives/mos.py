@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from southtile.primitives import params
-from southtile.primitives.row import Row, dummy_island
+from southtile.primitives.row import Row, dummy_island, with_dummies
 
 PATTERNS = ("interdigitated", "common_centroid")
 
@@ -80,7 +80,10 @@ class DiffPair(Row):
     """Two matched devices with a common source, dummies at both ends.
 
     Fingers come in pairs that share a drain, so fingers per device is even,
-    and a multiple of four for the common-centroid pattern (ABBA).
+    and a multiple of four for the common-centroid pattern (ABBA, or ABBA
+    BAAB where the units allow). The dummy
+    fingers share the diffusion at the regular pitch, so every active gate has
+    the same neighbours.
     """
 
     device: str
@@ -106,7 +109,7 @@ class DiffPair(Row):
     @property
     def name(self):
         short = "cc" if self.pattern == "common_centroid" else "id"
-        return f"diffpair_{self._size_name()}_f{self.fingers}_{short}"
+        return f"diffpair_{self._size_name()}_f{self.fingers}_{short}_d{self.dummies}"
 
     def ports(self):
         return ("da", "db", "ga", "gb", "s", "b")
@@ -114,15 +117,20 @@ class DiffPair(Row):
     def sources(self):
         return {"s"}
 
+    def pairs(self):
+        return (("ga", "gb"), ("da", "db"))
+
     def islands(self):
         pairs = self.fingers // 2
         if self.pattern == "interdigitated":
             order = ["a", "b"] * pairs
-        else:
+        elif pairs % 4:
             order = ["a", "b", "b", "a"] * (pairs // 2)
+        else:
+            # ABBA BAAB puts one device at each end, so both see the same end fringe
+            order = ["a", "b", "b", "a", "b", "a", "a", "b"] * (pairs // 4)
         gates, regions = _pairs_to_regions([("g" + side, "d" + side) for side in order])
-        end = dummy_island(self.dummies)
-        return [end, (gates, regions), end]
+        return with_dummies(gates, regions, self.dummies)
 
 
 @dataclass(frozen=True)
@@ -156,7 +164,7 @@ class CurrentMirror(Row):
     @property
     def name(self):
         ratio = "to".join(str(r) for r in self.ratios)
-        return f"mirror_{self._size_name()}_r{ratio}"
+        return f"mirror_{self._size_name()}_r{ratio}_d{self.dummies}"
 
     def ports(self):
         outputs = tuple(f"out{i}" for i in range(1, len(self.ratios)))
@@ -177,5 +185,4 @@ class CurrentMirror(Row):
         drains = ["ref"] + [f"out{i}" for i in range(1, len(self.ratios))]
         units = [("ref", drains[device]) for device in self.order()]
         gates, regions = _pairs_to_regions(units)
-        end = dummy_island(self.dummies)
-        return [end, (gates, regions), end]
+        return with_dummies(gates, regions, self.dummies)

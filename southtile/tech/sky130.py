@@ -10,8 +10,10 @@ VARIANT = "sky130A"
 GRID_NM = 5
 
 DEVICES = {
-    "nfet_01v8_lvt": {"model": "sky130_fd_pr__nfet_01v8_lvt", "polarity": "n", "min_w": 0.42, "min_l": 0.35},
-    "pfet_01v8_lvt": {"model": "sky130_fd_pr__pfet_01v8_lvt", "polarity": "p", "min_w": 0.42, "min_l": 0.35},
+    "nfet_01v8_lvt": {"model": "sky130_fd_pr__nfet_01v8_lvt", "polarity": "n", "min_w": 0.42, "min_l": 0.35,
+                      "magic_types": ("nfetlvt", "ndiff", "ndc")},
+    "pfet_01v8_lvt": {"model": "sky130_fd_pr__pfet_01v8_lvt", "polarity": "p", "min_w": 0.42, "min_l": 0.35,
+                      "magic_types": ("pfetlvt", "pdiff", "pdc")},
 }
 
 # Rules the primitives draw to, by the kit's own names
@@ -81,26 +83,68 @@ def parse_klayout_rules(text):
     return rules
 
 
-def parse_magic_rules(text):
-    """Rule values in um from the full DRC style of Magic's tech file."""
+RULE_KEYWORDS = ("width", "spacing", "surround", "overhang", "extend", "area", "edge4way")
+
+
+def parse_magic_aliases(text):
+    """Alias names of Magic's tech file, each expanded to plain layer types."""
+    start = text.find("\naliases\n")
+    if start < 0:
+        return {}
+    end = text.find("\nend\n", start)
+    raw = {}
+    for line in text[start + 9:end].splitlines():
+        words = line.split()
+        if len(words) == 2:
+            raw[words[0]] = words[1].split(",")
+
+    def expand(name, seen):
+        name = name.lstrip("*")
+        if name not in raw or name in seen:
+            return {name}
+        types = set()
+        for part in raw[name]:
+            types |= expand(part, seen | {name})
+        return types
+
+    return {name: frozenset(expand(name, frozenset())) for name in raw}
+
+
+def parse_magic_rule_lines(text):
+    """Each rule line of Magic's full DRC style as (name, value in um, layer types)."""
     start = text.find("\ndrc\n")
     if start < 0:
         raise TechError("Magic's tech file has no drc section")
     end = text.find("\nend\n", start)
     body = text[start:end].replace("\\\n", " ")
-    rules = {}
+    aliases = parse_magic_aliases(text)
+    lines = []
     for line in body.splitlines():
         words = line.split()
-        if not words or words[0] not in ("width", "spacing", "surround", "overhang", "extend", "area", "edge4way"):
+        if not words or words[0] not in RULE_KEYWORDS:
             continue
         names = re.findall(r"\(([\w./+ *-]+)\)\s*\"?\s*$", line)
         if not names:
             continue
-        numbers = [w for w in words[1:] if re.fullmatch(r"\d+", w)]
+        numbers = [index for index, word in enumerate(words) if re.fullmatch(r"\d+", word)]
         if not numbers:
             continue
-        value = int(numbers[0]) / (1e6 if words[0] == "area" else 1000.0)
-        name = names[0]
+        value = int(words[numbers[0]]) / (1e6 if words[0] == "area" else 1000.0)
+        groups = []
+        for word in words[1:numbers[0]]:
+            types = set()
+            for part in word.split(","):
+                part = part.split("/")[0].lstrip("*")
+                types |= aliases.get(part, {part})
+            groups.append(frozenset(types))
+        lines.append((names[0], value, tuple(groups)))
+    return lines
+
+
+def parse_magic_rules(text):
+    """Rule values in um from the full DRC style of Magic's tech file, the largest of each name."""
+    rules = {}
+    for name, value, _ in parse_magic_rule_lines(text):
         rules[name] = max(value, rules.get(name, 0.0))
     return rules
 
@@ -125,7 +169,8 @@ def load():
     tech = _read(magic_tech())
     layers = parse_klayout_layers(deck)
     rules = parse_klayout_rules(deck)
-    for name, value in parse_magic_rules(tech).items():
+    lines = parse_magic_rule_lines(tech)
+    for name, value, _ in lines:
         rules[name] = max(value, rules.get(name, 0.0))
     grows = parse_magic_grows(tech)
     for rule, (layer, _) in OUTPUT_GROWS.items():
@@ -134,10 +179,10 @@ def load():
     missing = [name for name in USED_RULES + tuple(OUTPUT_GROWS) if name not in rules]
     if missing:
         raise TechError(f"the kit's decks lack the rules {', '.join(missing)}")
-    return layers, rules
+    return layers, rules, lines
 
 
-LAYERS_FROM_DECK, RULES = load()
+LAYERS_FROM_DECK, RULES, MAGIC_LINES = load()
 
 # Drawing, pin and label purposes of the layers the primitives use
 LAYERS = {
@@ -162,6 +207,40 @@ def snap(nm):
 def rule_nm(name):
     """A rule in nm, rounded up to the grid."""
     return int(math.ceil(round(RULES[name] * 1000) / GRID_NM) * GRID_NM)
+
+
+# Layer types that every device row draws besides its own
+SHARED_TYPES = frozenset({"poly", "pc"})
+
+
+def device_rule(name, device, lines=None):
+    """A front-end rule in um as it applies to one device, or None where no line of it does.
+
+    Magic states some rules once for each kind of device, such as licon.11 for
+    logic, SRAM and SONOS gates. A line applies where each of its layer lists
+    names a type that the device's row draws, and the largest such value is taken.
+    """
+    lines = MAGIC_LINES if lines is None else lines
+    own = set(DEVICES[device]["magic_types"]) | SHARED_TYPES
+    values = [value for rule, value, groups in lines
+              if rule == name and all(group & own for group in groups)]
+    if not any(rule == name for rule, _, _ in lines):
+        raise TechError(f"Magic's tech file has no rule {name}")
+    return max(values) if values else None
+
+
+def device_rule_nm(name, device, absent=None):
+    """A device's rule in nm, rounded up to the grid.
+
+    Where no line of the rule applies to the device, absent is returned, and
+    with no absent given that is an error of the kit's tech file.
+    """
+    value = device_rule(name, device)
+    if value is None:
+        if absent is None:
+            raise TechError(f"no line of the rule {name} applies to {device}")
+        return absent
+    return int(math.ceil(round(value * 1000) / GRID_NM) * GRID_NM)
 
 
 def check_kit(kit):

@@ -1,0 +1,36 @@
+"""Gallery of primitive cells"""
+
+from southtile.cells.compose import RingCell, RingedRow
+from southtile.primitives.guard_ring import GuardRing
+from southtile.primitives.mos import CurrentMirror, DiffPair, Dummies, Mosfet
+
+NFET = "nfet_01v8_lvt"
+PFET = "pfet_01v8_lvt"
+N_PAIR_NETS = (("da", "da"), ("db", "db"), ("ga", "ga"), ("gb", "gb"), ("s", "s"), ("b", "vss"))
+P_PAIR_NETS = (("da", "da"), ("db", "db"), ("ga", "ga"), ("gb", "gb"), ("s", "s"), ("b", "vdd"))
+
+
+def n_pair(name, pair):
+    return RingedRow(name, pair, N_PAIR_NETS, "ptap", "vss", ("da", "db", "ga", "gb", "s", "vss"))
+
+
+def p_pair(name, pair):
+    return RingedRow(name, pair, P_PAIR_NETS, "ntap", "vdd", ("da", "db", "ga", "gb", "s", "vdd"))
+
+
+GALLERY = (
+    n_pair("gallery_pair_cc_smallest", DiffPair(NFET, w=0.42, l=0.35, fingers=4, pattern="common_centroid")),
+    n_pair("gallery_pair_id_odd_length", DiffPair(NFET, w=0.42, l=0.355, fingers=2, pattern="interdigitated")),
+    p_pair("gallery_pair_cc_16", DiffPair(PFET, w=1.0, l=0.5, fingers=16, pattern="common_centroid")),
+    n_pair("gallery_pair_id_16", DiffPair(NFET, w=0.42, l=0.355, fingers=16, pattern="interdigitated", dummies=2)),
+    RingedRow("gallery_mirror_2_5", CurrentMirror(NFET, w=1.0, l=1.0, ratios=(2, 5)),
+              (("ref", "ref"), ("out1", "out"), ("s", "vss"), ("b", "vss")), "ptap", "vss", ("ref", "out", "vss")),
+    RingedRow("gallery_mirror_1_2_4", CurrentMirror(PFET, w=2.0, l=0.5, ratios=(1, 2, 4)),
+              (("ref", "ref"), ("out1", "out1"), ("out2", "out2"), ("s", "vdd"), ("b", "vdd")),
+              "ntap", "vdd", ("ref", "out1", "out2", "vdd")),
+    RingedRow("gallery_mosfet_source_pin", Mosfet(NFET, w=2.0, l=0.5, fingers=3),
+              (("d", "d"), ("g", "g"), ("s", "s"), ("b", "vss")), "ptap", "vss", ("d", "g", "s", "vss")),
+    RingedRow("gallery_dummies", Dummies(PFET, w=0.42, l=0.35, count=3), (("b", "vdd"),), "ntap", "vdd", ("vdd",)),
+    RingCell("gallery_ring_ptap_smallest", GuardRing("ptap", (0, 0, 0.63, 0.63)), "vss"),
+    RingCell("gallery_ring_ntap_smallest", GuardRing("ntap", (0, 0, 0.63, 0.63)), "vdd"),
+)
