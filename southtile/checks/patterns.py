@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from southtile.cells.library import CELLS
+from southtile.checks.runner import run_cells
 from southtile.tech import sky130
 
 TOLERANCE_NM = 5
@@ -388,40 +389,22 @@ def check_cell(path, cell):
 
 
 def main(argv, cells=None):
-    if len(argv) != 2:
-        print("usage: python -m southtile.checks.patterns BUILD_FOLDER", file=sys.stderr)
-        return 2
-    cells = CELLS if cells is None else cells
-    folder = Path(argv[1])
-    checked, failed, without = 0, 0, []
-    for cell in cells:
-        if not checkable(cell):
-            without.append(cell.name)
-            print(f"{cell.name}: no placement pattern to check, since {type(cell.primitive).__name__} "
-                  "has no finger islands", flush=True)
-            continue
-        path = folder / "gds" / f"{cell.name}.gds"
+    def skip(cell):
+        if checkable(cell):
+            return None
+        return f"no placement pattern to check, since {type(cell.primitive).__name__} has no finger islands"
+
+    def check(path, cell):
         try:
             result = examine(path, cell)
         except Exception as error:
             traceback.print_exc()
             result = Result(pattern_of(cell.primitive), "not checked",
                             [f"the check crashed with {type(error).__name__}: {error}"])
-        checked += 1
-        failed += bool(result.failures)
-        verdict = "FAIL" if result.failures else "pass"
-        print(f"{cell.name}: {result.pattern}, {result.summary}, {verdict}", flush=True)
-        for failure in result.failures:
-            print(f"    {failure}", flush=True)
+        return f"{result.pattern}, {result.summary}", result.failures
 
-    # verdict over all cells
-    if without:
-        print(f"no placement pattern to check in {', '.join(without)}")
-    if not checked:
-        print("patterns FAIL, no cell had a placement pattern to check")
-        return 1
-    print(f"patterns {'FAIL' if failed else 'pass'}, {checked} cells checked, {failed} failed")
-    return 1 if failed else 0
+    return run_cells(argv, "patterns", CELLS if cells is None else cells, skip, check,
+                     "a placement pattern to check", "no placement pattern to check")
 
 
 if __name__ == "__main__":

@@ -1,11 +1,11 @@
 """Paired net wiring check"""
 
 import sys
-import traceback
 from dataclasses import dataclass
 from pathlib import Path
 
 from southtile.cells.library import CELLS
+from southtile.checks.runner import run_cells
 from southtile.checks.patterns import UnreadableLayout, read_top, trace, um
 
 METALS = ("li", "met1", "met2")
@@ -154,37 +154,15 @@ def check_cell(path, cell):
 
 
 def main(argv, cells=None):
-    if len(argv) != 2:
-        print("usage: python -m southtile.checks.wiring BUILD_FOLDER", file=sys.stderr)
-        return 2
-    cells = CELLS if cells is None else cells
-    folder = Path(argv[1])
-    checked, failed, without = 0, 0, []
-    for cell in cells:
-        if not pairs_of(cell):
-            without.append(cell.name)
-            print(f"{cell.name}: no paired nets to compare", flush=True)
-            continue
-        try:
-            failures = check_cell(folder / "gds" / f"{cell.name}.gds", cell)
-        except Exception as error:
-            traceback.print_exc()
-            failures = [f"the check crashed with {type(error).__name__}: {error}"]
-        checked += 1
-        failed += bool(failures)
-        pairs = ", ".join(f"{first}/{second}" for first, second in pairs_of(cell))
-        print(f"{cell.name}: pairs {pairs}, {'FAIL' if failures else 'pass'}", flush=True)
-        for failure in failures:
-            print(f"    {failure}", flush=True)
+    def skip(cell):
+        return None if pairs_of(cell) else "no paired nets to compare"
 
-    # verdict over all cells
-    if without:
-        print(f"no paired nets to compare in {', '.join(without)}")
-    if not checked:
-        print("wiring FAIL, no cell had paired nets to compare")
-        return 1
-    print(f"wiring {'FAIL' if failed else 'pass'}, {checked} cells checked, {failed} failed")
-    return 1 if failed else 0
+    def check(path, cell):
+        pairs = ", ".join(f"{first}/{second}" for first, second in pairs_of(cell))
+        return f"pairs {pairs}", check_cell(path, cell)
+
+    return run_cells(argv, "wiring", CELLS if cells is None else cells, skip, check,
+                     "paired nets to compare", "no paired nets to compare")
 
 
 if __name__ == "__main__":
