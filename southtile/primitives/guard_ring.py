@@ -43,17 +43,19 @@ class GuardRing:
         smallest = rule_nm("licon.1") + 2 * rule_nm("licon.7")
         if not (x1 - x0 >= smallest and y1 - y0 >= smallest):
             raise ValueError(f"box = {self.box!r}: rule 'box': the box must be {smallest / 1000} um or more on each side")
-        implant = "psdm" if self.kind == "ptap" else "nsdm"
         hole = self.implant_hole_nm()
         if not (x1 - x0 >= hole and y1 - y0 >= hole):
-            raise ValueError(f"box = {self.box!r}: rule '{implant}.1': the box must be {hole / 1000} um or more "
-                             f"on each side, so that the hole of the {implant} ring meets the {implant} spacing")
+            raise ValueError(f"box = {self.box!r}: rule '{self.implant}.1': the box must be {hole / 1000} um or more "
+                             f"on each side, so that the hole of the {self.implant} ring meets the {self.implant} spacing")
         object.__setattr__(self, "inner", Box(x0, y0, x1, y1))
+
+    @property
+    def implant(self):
+        return "psdm" if self.kind == "ptap" else "nsdm"
 
     def implant_hole_nm(self):
         """The smallest inner side whose implant hole meets the implant spacing."""
-        implant = "psdm" if self.kind == "ptap" else "nsdm"
-        return rule_nm(f"{implant}.1") + 2 * self.implant_enclosure_nm()
+        return rule_nm(f"{self.implant}.1") + 2 * self.implant_enclosure_nm()
 
     @staticmethod
     def implant_enclosure_nm():
@@ -99,12 +101,11 @@ class GuardRing:
             drawing.rect("mcon", x, y, x + contact, y + contact)
 
         # implant ring and well
-        implant = "psdm" if self.kind == "ptap" else "nsdm"
         e = self.implant_enclosure_nm()
         outer, hole = b.grown(t + e), b.grown(-e)
         for box in (Box(outer.x0, outer.y0, outer.x1, hole.y0), Box(outer.x0, hole.y1, outer.x1, outer.y1),
                     Box(outer.x0, hole.y0, hole.x0, hole.y1), Box(hole.x1, hole.y0, outer.x1, hole.y1)):
-            drawing.rect(implant, box.x0, box.y0, box.x1, box.y1)
+            drawing.rect(self.implant, box.x0, box.y0, box.x1, box.y1)
         if self.kind == "ntap":
             well = b.grown(t + rule_nm("diff/tap.10"))
             drawing.rect("nwell", well.x0, well.y0, well.x1, well.y1)

@@ -81,9 +81,8 @@ class DiffPair(Row):
 
     Fingers come in pairs that share a drain, so fingers per device is even,
     and a multiple of four for the common-centroid pattern (ABBA, or ABBA
-    BAAB where the units allow). The dummy
-    fingers share the diffusion at the regular pitch, so every active gate has
-    the same neighbours.
+    BAAB where the units allow). The dummy fingers share the diffusion at the
+    regular pitch, so every active gate has the same neighbours.
     """
 
     device: str
@@ -127,7 +126,7 @@ class DiffPair(Row):
         elif pairs % 4:
             order = ["a", "b", "b", "a"] * (pairs // 2)
         else:
-            # ABBA BAAB puts one device at each end, so both see the same end fringe
+            # ABBA BAAB puts one device at each end of the row, where ABBA puts A at both
             order = ["a", "b", "b", "a", "b", "a", "a", "b"] * (pairs // 4)
         gates, regions = _pairs_to_regions([("g" + side, "d" + side) for side in order])
         return with_dummies(gates, regions, self.dummies)

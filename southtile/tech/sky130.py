@@ -204,9 +204,14 @@ def snap(nm):
     return nm // GRID_NM * GRID_NM
 
 
+def up_to_grid(um):
+    """A length in um as nm, rounded up to the grid."""
+    return int(math.ceil(round(um * 1000) / GRID_NM) * GRID_NM)
+
+
 def rule_nm(name):
     """A rule in nm, rounded up to the grid."""
-    return int(math.ceil(round(RULES[name] * 1000) / GRID_NM) * GRID_NM)
+    return up_to_grid(RULES[name])
 
 
 # Layer types that every device row draws besides its own
@@ -240,7 +245,7 @@ def device_rule_nm(name, device, absent=None):
         if absent is None:
             raise TechError(f"no line of the rule {name} applies to {device}")
         return absent
-    return int(math.ceil(round(value * 1000) / GRID_NM) * GRID_NM)
+    return up_to_grid(value)
 
 
 def check_kit(kit):
