@@ -1,6 +1,7 @@
 # southtile views and tests
 
-PYTHON ?= python3
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 BUILD := build
 
@@ -8,8 +9,14 @@ BUILD := build
 
 all: views
 
+# local environment with the package and its test dependencies
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --editable ".[test]"
+	touch $@
+
 # write GDS, SPICE and LEF of every cell
-views:
+views: $(VENV)/installed
 	$(PYTHON) -m southtile.build $(BUILD)
 
 test: unit check-patterns check-wiring signoff

@@ -13,7 +13,9 @@ Xdut ref out vdd pmirror_demo
 .control
 set num_threads=1
 op
-let ratio = i(vout) / 10u
+* measure against the reference source's own current
+let reference = @iref[current]
+let ratio = i(vout) / reference
 let vsg_ref = v(vdd) - v(ref)
 print ratio vsg_ref
 .endc

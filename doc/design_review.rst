@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table tracks each finding of the design review of the filter architecture, with the fix that the project made and the test or run that covers it. A row whose fix is not built yet says so.
+This table tracks each finding of the design review of the filter architecture (rows 1 to 9) and of its second and third rounds (rows 10 to 21), with the fix that the project made and the test or run that covers it. A row whose fix is not built yet says so and names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,7 @@ This table tracks each finding of the design review of the filter architecture, 
      - w = NaN passes ``w < 0.42``, w = 0.4213 is drawn as 421 nm, True passes as a finger count
      - medium
      - Every size is checked as ``not (w >= minimum)``, must be finite and on the 5 nm grid, and counts reject booleans and floats
-     - tests/test_params.py: NaN, infinity, 0.4213, 0.415 and 0.42, 0.345 and 0.35, True, 0, -1, 1.0, an unknown device, pattern and kit (nokit), bad ratios, each failing with a named rule
+     - tests/test_params.py. NaN, infinity and off-grid values of w, l and each ring coordinate, 0.415 for w, 0.345 for l, "1.0", None and True as a size, True, 0, -1 and 1.0 as a count, an unknown device, pattern and kit (nokit), bad ratios, sizes past the kit model's range and a pair one finger short of its pattern each fail with a named rule. The edge sizes 0.42 and 0.35 are accepted
    * - 6
      - A tight OTA offset target breaks the Q target
      - 1 mV input sigma needs 105 um2 per device and 0.47 pF on each virtual ground
@@ -67,6 +67,79 @@ This table tracks each finding of the design review of the filter architecture, 
      - medium
      - Units 1.41 um wide or wider, resistance from the kit model with heads
      - Not built yet: comes with the resistor string and the design code
+
+   * - 10
+     - S2 and S3 can stay dead after power-up, and no operating-point bench shows it
+     - From all nodes at 0 V the AC-coupled sections see only their own outputs at 0 V, the input pairs stay off, and the ac and dc benches still pass from a solved operating point
+     - high
+     - Every OTA carries a start-up path, and a startup bench ramps vdd from 0 V in 1 us and in 100 us
+     - Not built yet: ota_startup with the dead start kept as a fault, and the filter's startup bench. Pending rows unbuilt:cell:ota and unbuilt:bench:startup
+   * - 11
+     - A skewed inverter on the output common mode releases before the OTA can hold itself
+     - The inverter trips at 0.39 to 0.51 V, where the input pair carries 10 to 15 % of its tail
+     - high
+     - The start-up path senses the starved first stage directly (both outputs within Vthp of vdd), with hysteresis and a buffered sense input
+     - Not built yet: ota_startup at every corner. Pending row unbuilt:cell:ota
+   * - 12
+     - The startup row passes outputs stuck at opposite rails
+     - Outputs at 0 V and vdd give a common mode of vcm and an error of 0
+     - medium
+     - The differential output is held as well, and the ota_startup inputs get DC only through their own feedback resistors
+     - Not built yet: cm_error and diff_error printed by startup and ota_startup. Pending row unbuilt:bench:startup
+   * - 13
+     - The limiter misses 50 dB at ss
+     - A fixed tail gives 52.8 dB at tt and 42.8 dB at ss
+     - high
+     - Constant-gm tail bias with a res_xhigh_po resistor matched to the loads
+     - Not built yet: lim_gain at every corner and at the crossings. Pending row unbuilt:cell:limiter
+   * - 14
+     - The alias-bin row passes a broken comparator
+     - 13 wrong decisions in 72 with the bin still at -0.21 dB against -1 dB
+     - high
+     - Wrong bits counted against the sign of the comparator input outside a 5 mV band, and a hysteresis row from up and down ramps
+     - Not built yet: quant_errors and cmp_hysteresis at every corner and in 30 mismatch samples. Pending rows unbuilt:cell:comparator and unbuilt:cell:quantiser
+   * - 15
+     - The new benches break the CI time budget
+     - 186 quantiser runs of 14 to 16 s each, and about 25 CPU minutes of filter startup runs
+     - medium
+     - 36 counted periods, the 100 uV case at the nominal corner only, the 100 us ramp at ss_cold and ff_hot only
+     - Not built yet: the closing note of each issue gives the ``signoff run`` time on 2 cores. Pending rows unbuilt:cell:quantiser and unbuilt:bench:startup
+   * - 16
+     - The comparator's NAND latch starts at its metastable point
+     - q = qb = 0.846 V in the operating point at tt
+     - low
+     - Four settling periods before any measure, both edge directions measured, averages started late
+     - Not built yet: the comparator and quantiser benches. Pending row unbuilt:cell:comparator
+   * - 17
+     - S1 has no start-up path and can stay dead
+     - S1's virtual ground at vdd/4 leaves its input device 1 to 18 % of its half-tail
+     - high
+     - A start-up path in all five OTAs, and startup cases with the input common mode early and late
+     - Not built yet: ota_startup in the S1 network and the startup bench at every corner. Pending rows unbuilt:cell:ota and unbuilt:bench:startup
+   * - 18
+     - A common-mode oscillation passes every row
+     - A CM swinging from 0.65 to 1.14 V falls within 100 mV of vcm in 29 % of single startup samples
+     - high
+     - Startup figures taken as maxima over the last 5 us, settle time held as a row, and a cm_step bench for each section
+     - Not built yet: ota_cm_step and cm_step rows at every corner. Pending rows unbuilt:cell:ota and unbuilt:bench:startup
+   * - 19
+     - Predistorted damping cannot be built from whole units
+     - S2 needs 4.60 units and S3 11.35 units of R/8, and five units give S2 a Q error of +6.4 to +12.1 %
+     - medium
+     - Half units (two in parallel) at the end of a string, rounding judged against the predistorted Q within 2 %
+     - Not built yet: the design-code test of the rounded, predistorted Q and the string's parallel groups. Pending rows unbuilt:check:butterworth_lcapy and unbuilt:primitive:res_string
+   * - 20
+     - The trim range is off centre once real OTAs are included
+     - The nominal code falls to 10 or 11, and ss_cold needs code -0.15 to +0.34 with a fixed part of 0.60 C
+     - medium
+     - Fixed part and unit set by the design code from the trimmed cascade model, both extremes at least one code inside
+     - Not built yet: the design-code test of the code range and trim_code at ss_cold and ff_hot. Pending rows unbuilt:check:butterworth_lcapy and unbuilt:cell:cap_bank
+   * - 21
+     - The unity-gain target is higher than the rows need
+     - Every row keeps 20 % margin down to about 40 MHz at the slowest corner, while 112 MHz cost the stand-in 255 to 300 uA
+     - medium
+     - 70 MHz or more at the slowest corner and 200 uA aimed per OTA, the current spent on start-up paths and CMFB loop gain
+     - Not built yet: ota_ac rows at every corner and the filter rows. Pending row unbuilt:cell:ota
 
 Primitive review
 ----------------
@@ -96,7 +169,7 @@ These faults were found by running the landed primitives before the OTA composes
      - Dummies sit on their own diffusion
      - The end gate saw 0.88 um of poly space against 0.32 um inside
      - Dummy fingers share the diffusion at the regular pitch, gates tied in li to the body below the row
-     - The SPICE view carries the dummies, lvs of every gallery cell
+     - The SPICE view carries the dummies, lvs of every gallery cell that holds a device
    * - P4
      - Matched nets get unequal wiring
      - ncc_pair_demo had 13 % more wiring on ga than gb and on da than db
@@ -118,20 +191,3 @@ These faults were found by running the landed primitives before the OTA composes
      - southtile/checks/patterns.py compares the drawn fingers with the description
      - tests/test_patterns.py and ``make check-patterns``
 
-Second reading of the plan
---------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 24 24 24 24
-
-   * - #
-     - Case
-     - Failing case
-     - Rule for the part
-     - Test or run that covers it
-   * - R1
-     - S2 and S3 can stay dead after power-up
-     - From all nodes at 0 V the AC-coupled sections see only their own outputs at 0 V, the input pairs stay off, and the ac and dc benches still pass from a solved operating point
-     - Every OTA carries a start-up path that holds while both first-stage outputs sit near vdd and releases with hysteresis, and a transient bench ramps vdd from 0 V at every corner
-     - Not built yet: the OTA, its ota_startup bench and the filter's startup bench. Pending row unbuilt:bench:startup

@@ -1,6 +1,7 @@
 """Technology table tests"""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -112,3 +113,38 @@ def test_device_rule_unknown_name():
 def test_kit_device_rule(device, name, value):
     found = device_rule(name, device)
     assert found == (None if value is None else pytest.approx(value))
+
+
+def model_card(name, **values):
+    keys = " ".join(f"{key} = {value}" for key, value in values.items())
+    return f".model {name} nmos\n+ level = 54\n+ {keys}\n+ rdswmin = 0.0\n"
+
+
+def test_model_bins():
+    text = (".subckt device d g s b\n" + model_card("m.0", lmin="1.5e-07", lmax="1e-06", wmin="4.2e-07", wmax="1.0e-4")
+            + model_card("m.1", lmin="1e-06", lmax="1.0e-04", wmin="4.2e-07", wmax="1.0e-4") + ".ends\n")
+    assert sky130.parse_model_bins(text) == [sky130.Bin(150, 1000, 420, 100000), sky130.Bin(1000, 100000, 420, 100000)]
+
+
+@pytest.mark.parametrize("text, error", [
+    (".subckt device d g s b\n.ends\n", "no .model card"),
+    (model_card("m.0", lmin="1e-6", lmax="2e-6", wmin="1e-6"), "m.0 lacks wmax"),
+    (model_card("m.0", lmin="1e-6", lmax="{lbig}", wmin="1e-6", wmax="2e-6"), "lmax = {lbig}, which is not a number"),
+    (model_card("m.0", lmin="1e-6", lmax="2e-6", wmin="1e-6", wmax="2e-6") + "+ lmin = 3e-6\n", "gives lmin twice"),
+])
+def test_model_bins_garbled(text, error):
+    with pytest.raises(TechError, match=re.escape(error)):
+        sky130.parse_model_bins(text)
+
+
+def test_model_file_missing(tmp_path):
+    with pytest.raises(TechError, match="cannot read the kit file"):
+        sky130.read_model_bins(tmp_path / "nokit.pm3.spice")
+
+
+@pytest.mark.parametrize("device, l_min", [("nfet_01v8_lvt", 150), ("pfet_01v8_lvt", 350)])
+def test_kit_model_range(device, l_min):
+    for corner, bins in sky130.model_bins(device).items():
+        assert min(item.l_min for item in bins) == l_min, corner
+        assert max(item.l_max for item in bins) == 100000, corner
+        assert (min(item.w_min for item in bins), max(item.w_max for item in bins)) == (420, 100000), corner

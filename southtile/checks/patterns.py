@@ -33,7 +33,7 @@ class UnreadableLayout(Exception):
 
 @dataclass(frozen=True)
 class Finger:
-    """One gate with its source and drain regions, in cell nets."""
+    """One gate with its source and drain regions, in cell nets, and its size in nm."""
 
     gate: str
     left: str
@@ -41,6 +41,8 @@ class Finger:
     area: float = 0.0
     x: float = 0.0
     y: float = 0.0
+    width: float = 0.0
+    length: float = 0.0
 
 
 @dataclass
@@ -278,7 +280,8 @@ def extract(layout, top):
         sides = [name_of(side[0][1], side[0][0], "source or drain region") if len(side) == 1 else UNKNOWN
                  for side in (left, right)]
         gate = name_of(cluster, polygon, "gate")
-        fingers.append(Finger(gate, sides[0], sides[1], area * scale * scale, x * scale, y * scale))
+        fingers.append(Finger(gate, sides[0], sides[1], area * scale * scale, x * scale, y * scale,
+                              box.height() * scale, box.width() * scale))
     fingers.sort(key=lambda finger: (finger.x, finger.y))
     for where in unlabelled.values():
         failures.append(f"{where} is on a net with no label on met1 or met2")

@@ -1,5 +1,6 @@
 """Mosfet, dummies, differential pair and current mirror"""
 
+import numbers
 from dataclasses import dataclass, field
 
 from southtile.primitives import params
@@ -22,7 +23,7 @@ class Mosfet(Row):
 
     def __post_init__(self):
         self._check_common()
-        params.count("fingers", self.fingers)
+        object.__setattr__(self, "fingers", params.count("fingers", self.fingers))
 
     @property
     def name(self):
@@ -53,7 +54,7 @@ class Dummies(Row):
 
     def __post_init__(self):
         self._check_common()
-        params.count("count", self.count)
+        object.__setattr__(self, "count", params.count("count", self.count))
 
     @property
     def name(self):
@@ -98,8 +99,8 @@ class DiffPair(Row):
     def __post_init__(self):
         self._check_common()
         params.choice("pattern", self.pattern, PATTERNS)
-        params.count("fingers", self.fingers, 2)
-        params.count("dummies", self.dummies)
+        object.__setattr__(self, "fingers", params.count("fingers", self.fingers, 2))
+        object.__setattr__(self, "dummies", params.count("dummies", self.dummies))
         step = 4 if self.pattern == "common_centroid" else 2
         if self.fingers % step:
             raise ValueError(f"fingers = {self.fingers!r}: rule 'pattern': the {self.pattern} pattern "
@@ -152,13 +153,14 @@ class CurrentMirror(Row):
 
     def __post_init__(self):
         self._check_common()
-        params.count("dummies", self.dummies)
+        object.__setattr__(self, "dummies", params.count("dummies", self.dummies))
         if not isinstance(self.ratios, tuple) or len(self.ratios) < 2:
             raise ValueError(f"ratios = {self.ratios!r}: rule 'ratios': a tuple of the reference "
                              "and one or more outputs")
         for ratio in self.ratios:
-            if isinstance(ratio, bool) or not isinstance(ratio, int) or not (ratio >= 1):
+            if isinstance(ratio, bool) or not isinstance(ratio, numbers.Integral) or not (ratio >= 1):
                 raise ValueError(f"ratios = {self.ratios!r}: rule 'ratio': each ratio is a positive integer")
+        object.__setattr__(self, "ratios", tuple(int(ratio) for ratio in self.ratios))
 
     @property
     def name(self):

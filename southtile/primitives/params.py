@@ -22,6 +22,21 @@ def size(name, value, minimum):
     return steps * sky130.GRID_NM
 
 
+def modelled(device, w, l, w_nm, l_nm):
+    """Check that every corner's model of a device has a bin for the size."""
+    model = sky130.DEVICES[device]["model"]
+    for corner, bins in sky130.model_bins(device).items():
+        for name, value, nm, low, high in (("w", w, w_nm, "w_min", "w_max"), ("l", l, l_nm, "l_min", "l_max")):
+            least = min(getattr(item, low) for item in bins)
+            greatest = max(getattr(item, high) for item in bins)
+            if not least <= nm <= greatest:
+                raise ValueError(f"{name} = {value!r}: rule 'model': the kit's {corner} model {model} covers "
+                                 f"{name} from {um(least)} to {um(greatest)} um")
+        if not any(item.w_min <= w_nm <= item.w_max and item.l_min <= l_nm <= item.l_max for item in bins):
+            raise ValueError(f"w = {w!r}, l = {l!r}: rule 'model': no bin of the kit's {corner} model {model} "
+                             "covers this size")
+
+
 def count(name, value, minimum=1):
     """Check a whole count."""
     if isinstance(value, bool) or not isinstance(value, numbers.Integral):

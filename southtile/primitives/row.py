@@ -327,6 +327,7 @@ class Row:
         entry = params.device(self.device)
         object.__setattr__(self, "w_nm", params.size("w", self.w, entry["min_w"]))
         object.__setattr__(self, "l_nm", params.size("l", self.l, entry["min_l"]))
+        params.modelled(self.device, self.w, self.l, self.w_nm, self.l_nm)
 
     def _size_name(self):
         return f"{self.device}_w{params.um(self.w_nm).replace('.', 'p')}_l{params.um(self.l_nm).replace('.', 'p')}"

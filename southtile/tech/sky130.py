@@ -1,8 +1,10 @@
 """SKY130 technology table"""
 
+import functools
 import math
 import os
 import re
+from collections import namedtuple
 from pathlib import Path
 
 KIT = "sky130"
@@ -49,6 +51,10 @@ def klayout_deck():
 
 def magic_tech():
     return pdk_root() / "libs.tech/magic/sky130A.tech"
+
+
+def model_file(device, corner):
+    return pdk_root() / "libs.ref/sky130_fd_pr/spice" / f"{DEVICES[device]['model']}__{corner}.pm3.spice"
 
 
 def _read(path):
@@ -251,3 +257,50 @@ def device_rule_nm(name, device, absent=None):
 def check_kit(kit):
     if kit != KIT:
         raise ValueError(f"kit = {kit!r}: rule 'kit': only {KIT!r} is supported")
+
+
+# Process corners whose model files bound the sizes a primitive may take
+MODEL_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+BIN_KEYS = ("lmin", "lmax", "wmin", "wmax")
+
+Bin = namedtuple("Bin", "l_min l_max w_min w_max")
+
+
+def parse_model_bins(text):
+    """The length and width range in nm of each .model card of a binned model file."""
+    cards = re.split(r"^\s*\.model\s+", text, flags=re.M | re.I)[1:]
+    if not cards:
+        raise TechError("the model file has no .model card")
+    bins = []
+    for card in cards:
+        name = card.split(None, 1)[0]
+
+        # end the card at the next dot command
+        card = re.split(r"^\s*\.", card, maxsplit=1, flags=re.M)[0]
+        found = {}
+        for key, value in re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*(\S+)", card, re.I):
+            key = key.lower()
+            if key in found:
+                raise TechError(f"the model card {name} gives {key} twice")
+            try:
+                found[key] = round(float(value) * 1e9)
+            except ValueError:
+                raise TechError(f"the model card {name} gives {key} = {value}, which is not a number") from None
+        missing = [key for key in BIN_KEYS if key not in found]
+        if missing:
+            raise TechError(f"the model card {name} lacks {', '.join(missing)}")
+        bins.append(Bin(*(found[key] for key in BIN_KEYS)))
+    return bins
+
+
+def read_model_bins(path):
+    try:
+        return parse_model_bins(_read(path))
+    except TechError as error:
+        raise TechError(f"{path}: {error}") from error
+
+
+@functools.lru_cache(maxsize=None)
+def model_bins(device):
+    """The bins of a device's model at each process corner."""
+    return {corner: read_model_bins(model_file(device, corner)) for corner in MODEL_CORNERS}

@@ -1,24 +1,34 @@
 # south-tile
 
-south-tile is a Python library of typed layout primitives for the SKY130 kit. You describe a device group once, as a frozen dataclass, and the same description writes its SPICE subcircuit, its GDS cell (drawn with klayout.db) and its LEF macro. The library is built for the fully differential fifth-order Butterworth second-IF filter of a low-IF GPS receiver, which is composed entirely from these primitives.
+south-tile is a Python library of typed layout primitives for the SKY130 kit. You describe a device group once, as a frozen dataclass, and the same description writes its SPICE subcircuit, its GDS cell (drawn with klayout.db) and its LEF macro. The library is meant for the fully differential fifth-order Butterworth second-IF filter of a low-IF GPS receiver. The filter is not built yet. Today the library holds the transistor primitives and the guard ring, two demo cells and a gallery of each primitive at its edge sizes.
 
-## Commands
+## Getting started
+
+On a fresh clone you run two commands.
+
+```sh
+make
+make test
+```
+
+`make` creates a virtual environment in .venv with the package and its test dependencies on first use, reuses it after, and writes the GDS, SPICE and LEF views of every cell into build/. `make test` does the same set-up, then runs the unit tests, the pattern and wiring checks and `signoff run signoff/if_filter.toml` on the views just built.
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make` | Writes the GDS, SPICE and LEF views of every cell into build/ and prints how long it took |
-| `make test` | Runs the unit tests, the pattern and wiring checks, then `signoff run signoff/if_filter.toml` on the views just built |
+| `make` | Sets up .venv when it is missing, then writes the views of every cell into build/ and prints how long it took |
+| `make test` | Unit tests, pattern and wiring checks, then the sign-off run |
 | `make check-patterns` | Compares the fingers drawn in every built cell with its primitive's pattern |
 | `make check-wiring` | Compares the drawn wiring of the two nets of each pair in every built cell |
-
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
+| `make views-commit` | Copies the SPICE and LEF views just built into views/ |
 
 ## Tools you need
 
 | Tool | Used for |
 |---|---|
-| Python 3.10 or newer with klayout (`pip install ".[test]"`) | Drawing the views, unit tests |
-| The SKY130 kit under `$PDK_ROOT` (default /opt/pdk) | Layer numbers and design rules, read from the kit's KLayout deck and Magic tech file |
+| Python 3.10 or newer with its venv module, and make | Setting up .venv, drawing the views, unit tests |
+| The SKY130 kit under `$PDK_ROOT` (default /opt/pdk) | Layer numbers, design rules and device model ranges, read from the kit's KLayout deck, Magic tech file and ngspice models |
 | ngspice | Benches |
 | Magic and Netgen | Extraction and LVS, run by signoff |
 | KLayout | DRC, run by signoff |
@@ -34,7 +44,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `CurrentMirror` | device, w, l, ratios (reference first), dummies | ref out1 ... s b |
 | `GuardRing` | kind (`ptap` or `ntap`), box (inner edge in um, 0.63 um or more a side) | tap |
 
-Devices are `nfet_01v8_lvt` and `pfet_01v8_lvt`, with w of 0.42 um or more per finger and l of 0.35 um or more. Every size is a finite number on the kit's 5 nm grid, and counts are whole numbers. A bad parameter raises a ValueError that names the parameter, its value and the rule. A cell's name carries every field that changes its views, so two primitives of one name have the same views.
+Devices are `nfet_01v8_lvt` and `pfet_01v8_lvt`, with w of 0.42 um or more per finger and l of 0.35 um or more. A size must also lie in a bin of the device's model at every process corner of the kit (tt, ss, ff, sf and fs), which today bounds w and l at 100 um. Every size is a finite number on the kit's 5 nm grid, and counts and ratios are whole numbers (Python or NumPy integers, not booleans). A bad parameter raises a ValueError that names the parameter, its value and the rule. A cell's name carries every field that changes its views, so two primitives of one name have the same views.
 
 Each row primitive draws one row of fingers on one shared diffusion. Gates are contacted above the row and run on met2 tracks above it, sources and drains run on met2 tracks below it. A net that has both a gate and a diffusion track is joined by a met1 column at the right end. Fingers of a pair or mirror come in twos around a shared drain, so a differential pair has an even number of fingers per device, and a multiple of four for the common-centroid pattern. The common-centroid pattern is ABBA, or ABBA BAAB where a device has a multiple of eight fingers.
 
@@ -97,5 +107,6 @@ The wiring alone of ncc_pair_demo, from Magic's extracted netlist at tt, is 4.48
 | southtile/checks | the placement pattern check and the paired-net wiring check |
 | benches | ngspice decks |
 | signoff | sign-off configuration, the locked limits and the open items |
-| tests | unit tests, tests/cases (own inputs), tests/fixtures (files from elsewhere), tests/faults (fault patches) |
-| doc | design review table and design notes |
+| tests | unit tests, with their own inputs in tests/cases |
+| views | committed SPICE and LEF views, generated |
+| doc | the design review table |
