@@ -7,7 +7,7 @@ import pytest
 from signoff_runs import figures
 
 from southtile.cells.library import CELLS
-from southtile.checks.patterns import UnreadableLayout, extract, read_top
+from southtile.checks.patterns import UnreadableLayout, device_of, extract, read_top
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -32,7 +32,7 @@ def drawn_ratios(cell, path=None):
     for finger in fingers:
         if finger.gate != reference:
             continue
-        drain = finger.right if finger.left in sources else finger.left
+        _, drain = device_of(finger, sources)
         strength[drain] += finger.width / finger.length
     assert strength[reference] > 0, f"no reference finger is drawn in {path.name}"
     return {drain: value / strength[reference] for drain, value in strength.items() if drain != reference}
