@@ -8,6 +8,7 @@ from types import SimpleNamespace
 
 import klayout.db as kdb
 import pytest
+from gds_edits import drop_label, edit_gds, labels, written
 
 from southtile.cells.compose import RingedRow
 from southtile.cells.demo import NCC_PAIR
@@ -41,11 +42,6 @@ def ringed(name, primitive):
     nets = tuple((port, "vss" if port in tied else port) for port in primitive.ports())
     ports = tuple(dict.fromkeys(net for _, net in nets))
     return RingedRow(name=name, primitive=primitive, nets=nets, ring_kind="ptap", ring_net="vss", ports=ports)
-
-
-def written(cell, folder):
-    cell.write(folder)
-    return folder / "gds" / f"{cell.name}.gds"
 
 
 def redrawn(primitive, change):
@@ -89,14 +85,6 @@ def finger_places(primitive, gate):
     """Places from the left of the fingers with a given gate port."""
     gates = [net for gate_nets, _ in primitive.islands() for net in gate_nets]
     return [index for index, net in enumerate(gates) if net == gate]
-
-
-def edit_gds(path, edit):
-    """Read a GDS, apply edit to its layout and top cell, and write it back."""
-    layout = kdb.Layout()
-    layout.read(str(path))
-    edit(layout, layout.top_cell())
-    layout.write(str(path))
 
 
 def trim_gates(places, depth):
@@ -186,13 +174,7 @@ def test_no_gates_fail(tmp_path):
 def test_unlabelled_net_fails(tmp_path):
     path = written(NCC_PAIR, tmp_path)
 
-    def drop_gb(layout, top):
-        for index in layout.layer_indexes():
-            for shape in list(top.shapes(index).each()):
-                if shape.is_text() and shape.text_string == "gb":
-                    top.shapes(index).erase(shape)
-
-    edit_gds(path, drop_gb)
+    edit_gds(path, drop_label("gb"))
     failures = patterns.check_cell(path, NCC_PAIR)
     assert "net gb of the description has no label on met1 or met2 in ncc_pair_demo.gds" in failures
     assert any("is on a net with no label" in failure for failure in failures), failures
@@ -202,10 +184,8 @@ def test_floating_label_fails(tmp_path):
     path = written(NCC_PAIR, tmp_path)
 
     def lift_gb(layout, top):
-        for index in layout.layer_indexes():
-            for shape in list(top.shapes(index).each()):
-                if shape.is_text() and shape.text_string == "gb":
-                    shape.text = kdb.Text("gb", kdb.Trans(-5000, -5000))
+        for _, shape in labels(layout, top, "gb"):
+            shape.text = kdb.Text("gb", kdb.Trans(-5000, -5000))
 
     edit_gds(path, lift_gb)
     failures = patterns.check_cell(path, NCC_PAIR)

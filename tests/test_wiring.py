@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 import pytest
+from gds_edits import drop_label, edit_gds, written
 
 from southtile.cells.compose import RingedRow
 from southtile.cells.demo import NCC_PAIR, PMIRROR
@@ -28,19 +29,6 @@ def ringed(primitive):
     nets = tuple((port, rail if port == "b" else port) for port in primitive.ports())
     ports = tuple(dict.fromkeys(net for _, net in nets))
     return RingedRow(name=primitive.name, primitive=primitive, nets=nets, ring_kind=ring, ring_net=rail, ports=ports)
-
-
-def written(cell, folder):
-    cell.write(folder)
-    return folder / "gds" / f"{cell.name}.gds"
-
-
-def edit_gds(path, edit):
-    """Read a GDS, apply edit to its layout and top cell, and write it back."""
-    layout = kdb.Layout()
-    layout.read(str(path))
-    edit(layout, layout.top_cell())
-    layout.write(str(path))
 
 
 def net_shapes(path, name, layer):
@@ -130,13 +118,7 @@ def test_extra_via_fails(net, other, tmp_path):
 def test_unlabelled_net_fails(tmp_path):
     path = written(NCC_PAIR, tmp_path)
 
-    def drop_gb(layout, top):
-        for index in layout.layer_indexes():
-            for shape in list(top.shapes(index).each()):
-                if shape.is_text() and shape.text_string == "gb":
-                    top.shapes(index).erase(shape)
-
-    edit_gds(path, drop_gb)
+    edit_gds(path, drop_label("gb"))
     failures = wiring.check_cell(path, NCC_PAIR)
     assert "net gb has no label on met1 or met2 in ncc_pair_demo.gds" in failures
     assert any(failure.endswith("is on a net with no label on met1 or met2") for failure in failures), failures

@@ -1,0 +1,33 @@
+"""GDS edits for check tests"""
+
+import klayout.db as kdb
+
+
+def written(cell, folder):
+    cell.write(folder)
+    return folder / "gds" / f"{cell.name}.gds"
+
+
+def edit_gds(path, edit):
+    """Read a GDS, apply edit to its layout and top cell, and write it back."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    edit(layout, layout.top_cell())
+    layout.write(str(path))
+
+
+def labels(layout, top, name):
+    """Each text shape of the top cell that reads name, with the shapes it sits in."""
+    for index in layout.layer_indexes():
+        for shape in list(top.shapes(index).each()):
+            if shape.is_text() and shape.text_string == name:
+                yield top.shapes(index), shape
+
+
+def drop_label(name):
+    """An edit that erases every label reading name."""
+    def edit(layout, top):
+        for shapes, shape in list(labels(layout, top, name)):
+            shapes.erase(shape)
+
+    return edit
