@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all views test unit signoff views-commit clean check-patterns check-wiring
+.PHONY: all views test unit signoff views-commit clean check-patterns check-wiring check-rings
 
 all: views
 
@@ -19,7 +19,7 @@ $(VENV)/installed: pyproject.toml
 views: $(VENV)/installed
 	$(PYTHON) -m southtile.build $(BUILD)
 
-test: unit check-patterns check-wiring signoff
+test: unit check-patterns check-wiring check-rings signoff
 
 unit: views
 	$(PYTHON) -m pytest -q tests
@@ -34,6 +34,10 @@ check-patterns: views
 # compare the drawn wiring of each pair of nets
 check-wiring: views
 	$(PYTHON) -m southtile.checks.wiring $(BUILD)
+
+# require a closed, contacted tap ring of the right kind around every gate
+check-rings: views
+	$(PYTHON) -m southtile.checks.rings $(BUILD)
 
 # refresh the committed SPICE and LEF views
 views-commit: views

@@ -66,7 +66,7 @@ This table tracks each finding of the design review of the filter architecture (
      - 10 squares give 25.6 kOhm at 0.35 um width
      - medium
      - Units 1.41 um wide or wider, resistance from the kit model with heads
-     - Not built yet: comes with the resistor string and the design code
+     - ``unit_resistance`` in southtile/tech/resistance.py takes an ngspice operating point of one unit, heads included, and tests/test_resistance.py compares it with the hand figure (2500.6 against 2621.6 Ohm for 1.41 by 1.66 um at tt). Rows string_r8, string_r8_nominal and string_ratio_13_8 hold the gallery strings after extraction. The design code that sizes the filter from it is not built yet. Pending row unbuilt:check:butterworth_lcapy
 
    * - 10
      - S2 and S3 can stay dead after power-up, and no operating-point bench shows it
@@ -127,7 +127,7 @@ This table tracks each finding of the design review of the filter architecture (
      - S2 needs 4.60 units and S3 11.35 units of R/8, and five units give S2 a Q error of +6.4 to +12.1 %
      - medium
      - Half units (two in parallel) at the end of a string, rounding judged against the predistorted Q within 2 %
-     - Not built yet: the design-code test of the rounded, predistorted Q and the string's parallel groups. Pending rows unbuilt:check:butterworth_lcapy and unbuilt:primitive:res_string
+     - ResistorString joins units in parallel groups (tests/test_resistor.py), so a half unit is a group of two. The design-code test of the rounded, predistorted Q is not built yet. Pending row unbuilt:check:butterworth_lcapy
    * - 20
      - The trim range is off centre once real OTAs are included
      - The nominal code falls to 10 or 11, and ss_cold needs code -0.15 to +0.34 with a fixed part of 0.60 C
@@ -190,4 +190,18 @@ These faults were found by running the landed primitives before the OTA composes
      - ABAB drawn for ABBA passes LVS
      - southtile/checks/patterns.py compares the drawn fingers with the description
      - tests/test_patterns.py and ``make check-patterns``
-
+   * - P8
+     - The kit's shortest res_xhigh_po breaks Magic's DRC
+     - A body of 0.5 um, the lmin of the kit's Magic device script, leaves 0.34 um of resistor between the two contact regions that Magic reads 80 nm into it, under the 0.35 um of P+ poly.1a
+     - ResistorString refuses a length under 0.51 um with rule 'minimum'
+     - tests/test_resistor.py at 0.505 and 0.51 um, and gallery_string_smallest in drc
+   * - P9
+     - The resistor string's implant leaves a gap to its ring
+     - psdm.1 at four places in each gallery string, between the string's psdm and the ring's
+     - psdm fills the ring's hole
+     - The three gallery strings in drc
+   * - P10
+     - ngspice moves res_xhigh_po by less than 1 % over temperature
+     - One unit at tt is 2497.1 Ohm at -40 C and 2490.8 Ohm at 85 C, where the model's body tc1 of about -2470 ppm/K gives about 31 %. The body resistor is an expression of its own voltage, and ngspice leaves out the model's tc1 and tc2 for such a resistor, as a plain resistor with the same model card shows
+     - None in the library. Every simulated corner spreads R only by the kit's 15 % sheet and 12.5 % head variation, while the architecture's RC range of 0.65 to 1.51 assumes the temperature coefficient. The design code and the trim bank must cover the architecture's range, which holds the simulated one
+     - tests/test_resistance.py keeps the case, and fails once the kit or ngspice applies the coefficient

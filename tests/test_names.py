@@ -4,6 +4,7 @@ import pytest
 
 from southtile.primitives.guard_ring import GuardRing
 from southtile.primitives.mos import CurrentMirror, DiffPair, Dummies, Mosfet
+from southtile.primitives.resistor import ResistorString
 
 BASE = {"device": "nfet_01v8_lvt", "w": 1.0, "l": 0.5}
 
@@ -50,3 +51,18 @@ def test_ring_fields_change_the_name(field, value):
     first = GuardRing("ptap", (0, 0, 1.5, 1.5))
     second = GuardRing(**{"kind": "ptap", "box": (0, 0, 1.5, 1.5), field: value})
     assert first.name != second.name
+
+
+@pytest.mark.parametrize("field, value", [("width", 2.85), ("length", 1.665), ("units", 6), ("group", 2),
+                                          ("taps", (1,)), ("taps", (2,)), ("dummies", 2)])
+def test_string_fields_change_the_name(field, value):
+    base = {"width": 1.41, "length": 1.66, "units": 4}
+    first = ResistorString(**base)
+    second = ResistorString(**{**base, field: value})
+    print(f"{first.name} against {second.name}")
+    assert first.name != second.name
+    assert first.spice().replace(first.name, "") != second.spice().replace(second.name, "")
+
+
+def test_string_taps_one_and_two_differ_from_tap_twelve():
+    assert ResistorString(1.41, 1.66, units=13, taps=(1, 2)).name != ResistorString(1.41, 1.66, units=13, taps=(12,)).name

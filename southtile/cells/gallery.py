@@ -1,8 +1,9 @@
 """Gallery of primitive cells"""
 
-from southtile.cells.compose import RingCell, RingedRow
+from southtile.cells.compose import RingCell, RingedRow, RingedString
 from southtile.primitives.guard_ring import GuardRing
 from southtile.primitives.mos import CurrentMirror, DiffPair, Dummies, Mosfet
+from southtile.primitives.resistor import ResistorString
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
@@ -33,4 +34,8 @@ GALLERY = (
     RingedRow("gallery_dummies", Dummies(PFET, w=0.42, l=0.35, count=3), (("b", "vdd"),), "ntap", "vdd", ("vdd",)),
     RingCell("gallery_ring_ptap_smallest", GuardRing("ptap", (0, 0, 0.63, 0.63)), "vss"),
     RingCell("gallery_ring_ntap_smallest", GuardRing("ntap", (0, 0, 0.63, 0.63)), "vdd"),
+    RingedString("gallery_string_20k", ResistorString(1.41, 1.66, units=8), (("a", "a"), ("b", "b")), "vss"),
+    RingedString("gallery_string_13_tap", ResistorString(1.41, 1.66, units=13, taps=(6,)),
+                 (("a", "a"), ("b", "b"), ("tap6", "tap")), "vss"),
+    RingedString("gallery_string_smallest", ResistorString(0.35, 0.51, units=1), (("a", "a"), ("b", "b")), "vss"),
 )

@@ -31,6 +31,7 @@ USED_RULES = (
     "diff/tap.8", "diff/tap.9", "diff/tap.10", "diff/tap.11",
     "nwell.1", "nwell.2a", "nsdm.1", "nsdm.2", "psdm.1", "psdm.2",
     "psd.5a", "nsd.5a", "lvtn.1a", "lvtn.2", "npc.1", "npc.2",
+    "licon.1c + li.5", "urpm.1a", "urpm.2", "P+ poly.1a",
 )
 
 # Enclosures that the kit states only as Magic's GDS output rules
@@ -51,6 +52,14 @@ def klayout_deck():
 
 def magic_tech():
     return pdk_root() / "libs.tech/magic/sky130A.tech"
+
+
+def magic_cells():
+    return pdk_root() / "libs.tech/magic/sky130A.tcl"
+
+
+def combined_models():
+    return pdk_root() / "libs.tech/combined"
 
 
 def model_file(device, corner):
@@ -197,7 +206,7 @@ LAYERS = {
     "nsdm": LAYERS_FROM_DECK["nsdm"], "psdm": LAYERS_FROM_DECK["psdm"], "lvtn": LAYERS_FROM_DECK["lvtn"],
     "li": LAYERS_FROM_DECK["li"], "mcon": LAYERS_FROM_DECK["mcon"], "met1": LAYERS_FROM_DECK["m1"],
     "via": LAYERS_FROM_DECK["via"], "met2": LAYERS_FROM_DECK["m2"], "via2": LAYERS_FROM_DECK["via2"],
-    "met3": LAYERS_FROM_DECK["m3"],
+    "met3": LAYERS_FROM_DECK["m3"], "polyres": LAYERS_FROM_DECK["poly_rs"], "urpm": LAYERS_FROM_DECK["urpm"],
 }
 PIN_PURPOSE = 16
 LABEL_PURPOSE = 5
@@ -304,3 +313,92 @@ def read_model_bins(path):
 def model_bins(device):
     """The bins of a device's model at each process corner."""
     return {corner: read_model_bins(model_file(device, corner)) for corner in MODEL_CORNERS}
+
+
+# Precision resistor
+RESISTOR_MODEL = "sky130_fd_pr__res_xhigh_po"
+
+# Magic reads a head's contact region 80 nm into the marked body, and
+# extracts the length of the marker
+RESISTOR_MARKER_OVERLAP = 80
+PASSIVES = ("typical", "high", "low")
+
+ResistorCell = namedtuple("ResistorCell", "model l_min rho term")
+
+
+def resistor_model_file():
+    return combined_models() / "rescap/sky130_fd_pr__model__res.model.spice"
+
+
+def parse_resistor_widths(text):
+    """The width in nm of each fixed-width res_xhigh_po subcircuit of the kit's model file."""
+    widths = {}
+    pattern = rf"^\.subckt\s+({RESISTOR_MODEL}_(\d+)p(\d+))\b(.*?)^\.ends"
+    for match in re.finditer(pattern, text, re.M | re.S):
+        name, whole, fraction, body = match.groups()
+        found = re.search(r"\bw\s*=\s*([0-9.]+)", body)
+        if not found:
+            raise TechError(f"the subcircuit {name} gives no width")
+        width = round(float(found.group(1)) * 1000)
+        if width != int(whole) * 1000 + int(fraction.ljust(3, "0")[:3]):
+            raise TechError(f"the subcircuit {name} gives w = {found.group(1)}, which its name does not")
+        widths[width] = name
+    if not widths:
+        raise TechError(f"the model file has no {RESISTOR_MODEL} subcircuit of fixed width")
+    return widths
+
+
+def parse_resistor_defaults(text, models):
+    """Each width's shortest length in nm, sheet resistance and head term from Magic's device defaults."""
+    cells = {}
+    for width, name in models.items():
+        match = re.search(rf"proc sky130::{name}_defaults \{{\}} \{{\s*return \{{(.*?)\}}\s*\}}", text, re.S)
+        if not match:
+            raise TechError(f"Magic's device script has no defaults for {name}")
+        words = match.group(1).replace("\\\n", " ").split()
+        values = {}
+        for key in ("lmin", "rho", "term"):
+            if key not in words:
+                raise TechError(f"the defaults of {name} give no {key}")
+            try:
+                values[key] = float(words[words.index(key) + 1])
+            except (IndexError, ValueError):
+                raise TechError(f"the defaults of {name} give {key} with no number") from None
+        cells[width] = ResistorCell(name, up_to_grid(values["lmin"]), values["rho"], values["term"])
+    return cells
+
+
+@functools.lru_cache(maxsize=None)
+def resistor_cells():
+    """The kit's res_xhigh_po widths in nm, each with its model and Magic's defaults."""
+    models = parse_resistor_widths(_read(resistor_model_file()))
+    return parse_resistor_defaults(_read(magic_cells()), models)
+
+
+def model_header(process, passives):
+    """The model lines of an ngspice deck at a process corner and a passive corner.
+
+    The list is the kit's combined model library, as the sign-off simulations load it.
+    """
+    if process not in MODEL_CORNERS:
+        raise ValueError(f"process = {process!r}: rule 'corner': the process corner must be one of "
+                         f"{', '.join(MODEL_CORNERS)}")
+    if passives not in PASSIVES:
+        raise ValueError(f"passives = {passives!r}: rule 'corner': the passive corner must be one of "
+                         f"{', '.join(PASSIVES)}")
+    folder = combined_models()
+    level = {"typical": "nom", "high": "high", "low": "low"}[passives]
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{level}.spice",
+             f"continuous/parameters_cap_{level}.spice"]
+    files += [f"continuous/models_{kind}.spice"
+              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/res_{passives}__cap_{passives}.spice", f"rescap/res_{passives}__cap_{passives}__lin.spice"]
+    for name in files:
+        path = folder / name
+        if not path.exists():
+            raise TechError(f"the kit has no model file {path}")
+        lines.append(f".include {path}")
+    return "\n".join(lines) + "\n"

@@ -1,6 +1,6 @@
 # south-tile
 
-south-tile is a Python library of typed layout primitives for the SKY130 kit. You describe a device group once, as a frozen dataclass, and the same description writes its SPICE subcircuit, its GDS cell (drawn with klayout.db) and its LEF macro. The library is meant for the fully differential fifth-order Butterworth second-IF filter of a low-IF GPS receiver. The filter is not built yet. Today the library holds the transistor primitives and the guard ring, two demo cells and a gallery of each primitive at its edge sizes.
+south-tile is a Python library of typed layout primitives for the SKY130 kit. You describe a device group once, as a frozen dataclass, and the same description writes its SPICE subcircuit, its GDS cell (drawn with klayout.db) and its LEF macro. The library is meant for the fully differential fifth-order Butterworth second-IF filter of a low-IF GPS receiver. The filter is not built yet. Today the library holds the transistor primitives, the guard ring and the res_xhigh_po resistor string, two demo cells and a gallery of each primitive at its edge sizes.
 
 ## Getting started
 
@@ -11,16 +11,17 @@ make
 make test
 ```
 
-`make` creates a virtual environment in .venv with the package and its test dependencies on first use, reuses it after, and writes the GDS, SPICE and LEF views of every cell into build/. `make test` does the same set-up, then runs the unit tests, the pattern and wiring checks and `signoff run signoff/if_filter.toml` on the views just built.
+`make` creates a virtual environment in .venv with the package and its test dependencies on first use, reuses it after, and writes the GDS, SPICE and LEF views of every cell into build/. `make test` does the same set-up, then runs the unit tests, the pattern, wiring and guard-ring checks and `signoff run signoff/if_filter.toml` on the views just built.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make` | Sets up .venv when it is missing, then writes the views of every cell into build/ and prints how long it took |
-| `make test` | Unit tests, pattern and wiring checks, then the sign-off run |
+| `make test` | Unit tests, pattern, wiring and guard-ring checks, then the sign-off run |
 | `make check-patterns` | Compares the fingers drawn in every built cell with its primitive's pattern |
 | `make check-wiring` | Compares the drawn wiring of the two nets of each pair in every built cell |
+| `make check-rings` | Requires a closed, contacted tap ring of the right kind around every gate of every built cell |
 | `make views-commit` | Copies the SPICE and LEF views just built into views/ |
 
 ## Tools you need
@@ -43,6 +44,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `DiffPair` | device, w, l, fingers, pattern (`interdigitated` or `common_centroid`), dummies | da db ga gb s b |
 | `CurrentMirror` | device, w, l, ratios (reference first), dummies | ref out1 ... s b |
 | `GuardRing` | kind (`ptap` or `ntap`), box (inner edge in um, 0.63 um or more a side) | tap |
+| `ResistorString` | width, length, units, group, taps, dummies | a b tap1 ... body |
 
 Devices are `nfet_01v8_lvt` and `pfet_01v8_lvt`, with w of 0.42 um or more per finger and l of 0.35 um or more. A size must also lie in a bin of the device's model at every process corner of the kit (tt, ss, ff, sf and fs), which today bounds w and l at 100 um. Every size is a finite number on the kit's 5 nm grid, and counts and ratios are whole numbers (Python or NumPy integers, not booleans). A bad parameter raises a ValueError that names the parameter, its value and the rule. A cell's name carries every field that changes its views, so two primitives of one name have the same views.
 
@@ -51,6 +53,36 @@ Each row primitive draws one row of fingers on one shared diffusion. Gates are c
 Dummy fingers sit at both ends of the same diffusion at the regular pitch, so every active gate has the same neighbours. Their gates are contacted below the row and tied in li to the body, and the innermost dummy shares its inner region with the active device, so it appears in the SPICE view and in LVS.
 
 The two nets of a pair (ga and gb, da and db) take neighbouring tracks between two body tracks, and every strap on that side runs out to the last track, so both nets carry the same metal and cuts. The row's contact-to-gate and poly-contact spaces are the kit's rules for the device drawn, which gives a finger pitch of l plus 0.28 um.
+
+### Resistor string
+
+`ResistorString` draws res_xhigh_po units of one size side by side, each with its own heads, so the string is a sum of whole units as the kit model computes them.
+
+| Parameter | Meaning | Allowed |
+|---|---|---|
+| width | unit width in um | the kit's res_xhigh_po widths, 0.35, 0.69, 1.41, 2.85 and 5.73 |
+| length | body length in um, between the heads | 0.51 um or more, on the 5 nm grid |
+| units | active units | 1 or more |
+| group | units in parallel in each group, the groups in series | divides units (default 1) |
+| taps | nodes between groups brought out as tap1, tap2 and so on | 1 to units / group - 1, rising |
+| dummies | dummy units at each end, both heads on body | 0 or more (default 1) |
+
+Node k is the node after k groups, so a is node 0 and b is the last. The string folds, each group running up from its first node where its number is even and down where it is odd, and met1 joins the heads of each node. A half unit is a group of two, so a string that ends in a half unit is two strings in series.
+
+The length is the length of the body marker, which is what Magic extracts and the model reads. The kit's Magic device script allows 0.5 um, but Magic reads each head's contact region 80 nm into the body, which leaves 0.34 um of resistor under the 0.35 um of its P+ poly.1a rule, so 0.51 um is the shortest.
+
+`unit_resistance(width, length, process, passives, temp)` in southtile/tech/resistance.py gives one unit's resistance, heads included, from an ngspice operating point on the kit's combined models, which the sign-off runs load too. `hand_resistance(width, length)` gives the kit device script's formula, (2 x 188.2 + 2000 l) / w ohms with l and w in um. The integrator resistor's unit is 1.41 by 1.66 um.
+
+| Corner | Unit at 1.41 by 1.66 um (ohm) | Unit at 0.35 by 0.51 um (ohm) |
+|---|---|---|
+| tt, 27 C | 2500.6 | 3548.8 |
+| ss, high passives, 85 C | 2861.3 | 4057.4 |
+| ff, low passives, -40 C | 2125.8 | 3016.9 |
+| ss, high passives, -40 C | 2868.3 | 4068.9 |
+| ff, low passives, 85 C | 2120.4 | 3008.0 |
+| hand figure | 2621.6 | 3989.7 |
+
+The figures come from `unit_resistance` at each corner. The hand figure is 4.8 % above the model at 1.41 um, because the model narrows the body by 0.056 um and adds smaller heads. ngspice leaves out the model's temperature coefficient of the body (row P10 of doc/design_review.rst), so a unit moves by less than 1 % from -40 to 85 C in simulation.
 
 ```python
 from southtile.primitives.mos import DiffPair
@@ -80,20 +112,34 @@ The gallery in southtile/cells/gallery.py holds each primitive at its edge sizes
 | gallery_dummies | three pfet dummies of 0.42/0.35 um | vdd |
 | gallery_ring_ptap_smallest | p-tap ring of the smallest box | vss |
 | gallery_ring_ntap_smallest | n-tap ring in nwell of the smallest box | vdd |
+| gallery_string_20k | 8 units of 1.41 by 1.66 um in series, 20 kOhm at tt, in a p-tap ring | a b vss |
+| gallery_string_13_tap | 13 units of 1.41 by 1.66 um with a tap after unit 6 | a b tap vss |
+| gallery_string_smallest | one unit of 0.35 by 0.51 um | a b vss |
+
+Thirteen units have no whole-unit centre, so the tap of gallery_string_13_tap sits between units 6 and 7 and the bench prints the fraction of the string between it and b (7/13). The string cells are extracted with wire resistance (parasitics = "rc").
 
 A lone ring holds no device, and signoff's LVS refuses a schematic without one, so the two ring cells stand open in signoff/pending with a 'tool:' reason. tests/test_ring_cell.py checks them in its place.
 
 The committed SPICE and LEF views in views/ are generated. After a change to a cell, run `make views-commit` and commit them, because signoff compares them with the ones just built.
 
+## Guard-ring check
+
+`make check-rings` checks that every MOS gate in each built cell lies in a closed, contacted tap ring of its kind. An nfet needs a p tap ring outside nwell, and a pfet an n tap ring on its own nwell. A ring is closed when one hole of the tap holds the whole gate, and contacted when each of its four sides has a licon cut on the tap under li. Cells whose description draws no MOS device, such as lone rings and resistor strings, are listed and not counted. A failure names the cell, the device kind, the gate's position in um and its gate net.
+
+The fault missing_guard_ring in signoff/if_filter.toml applies tests/faults/missing_guard_ring.patch, which leaves out the ring of ncc_pair_demo, and expects `make check-rings` to fail on it. The command passes `--old-file=.venv/installed` to make, so the copy that signoff patches reuses .venv instead of installing it again.
+
 ## Rows of the project's own
 
-Each row holds at every corner on the extracted netlist. The figures are from `signoff sim signoff/if_filter.toml BENCH` on the extracted netlists at the five corners.
+Each row holds at every corner on the extracted netlist, unless it names fewer corners. The figures are from `signoff run signoff/if_filter.toml --only spec -v` on the extracted netlists at the five corners (build/signoff/if_filter/spec/values.csv). The ratio of the strings departs from 13/8 only by their wiring, since both are made of one unit.
 
 | Row | Bench | Limit | Figures over the five corners |
 |---|---|---|---|
 | mirror_ratio | mirror, pmirror_demo output over reference current | 1.9 to 2.1 | 2.00 |
 | pair_gate_match | pair_caps, capacitance of ga over gb less one, ncc_pair_demo biased in saturation | -3 % to 3 % | 1.48 % to 1.74 % |
 | pair_drain_match | pair_caps, capacitance of da over db less one | -3 % to 3 % | -0.24 % to -0.22 % |
+| string_r8 | res_string, resistance of gallery_string_20k | 16.8 to 23.2 kOhm | 16.978 (ff_hot) to 22.961 (ss_cold) |
+| string_r8_nominal | res_string, the same at tt only | 19.9 to 20.1 kOhm | 20.020 |
+| string_ratio_13_8 | res_string, gallery_string_13_tap over gallery_string_20k | 1.616875 to 1.633125 (13/8 within 0.5 %) | 1.62501 |
 
 The wiring alone of ncc_pair_demo, from Magic's extracted netlist at tt, is 4.48 fF on ga against 4.27 fF on gb (4.9 %) and 3.94 fF on da against 3.95 fF on db. An ABBA pair of two units a side puts device A at both ends of the row, and that gate difference stays. Common-centroid pairs of a multiple of four units a side (ABBA BAAB) and interdigitated pairs keep the wiring of both nets within 0.4 %. tests/test_pair_caps_bench.py keeps the ABBA gate case as a listed miss.
 
@@ -101,12 +147,12 @@ The wiring alone of ncc_pair_demo, from Magic's extracted netlist at tt, is 4.48
 
 | Folder | Contents |
 |---|---|
-| southtile/tech | SKY130 layers and rules, read from the kit |
+| southtile/tech | SKY130 layers, rules and resistor sizes read from the kit, and the unit resistance from its models |
 | southtile/primitives | the primitives |
 | southtile/cells | cells composed from primitives, the demo cells and the gallery |
-| southtile/checks | the placement pattern check and the paired-net wiring check |
+| southtile/checks | the placement pattern check, the paired-net wiring check and the guard-ring check |
 | benches | ngspice decks |
 | signoff | sign-off configuration, the locked limits and the open items |
-| tests | unit tests, with their own inputs in tests/cases |
+| tests | unit tests, with their own inputs in tests/cases and the fault patches in tests/faults |
 | views | committed SPICE and LEF views, generated |
 | doc | the design review table |
