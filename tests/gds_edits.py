@@ -8,6 +8,15 @@ def written(cell, folder):
     return folder / "gds" / f"{cell.name}.gds"
 
 
+def with_top_cells(names, path):
+    """Write a GDS whose top cells are the empty cells names, and return its path."""
+    layout = kdb.Layout()
+    for name in names:
+        layout.create_cell(name)
+    layout.write(str(path))
+    return path
+
+
 def edit_gds(path, edit):
     """Read a GDS, apply edit to its layout and top cell, and write it back."""
     layout = kdb.Layout()

@@ -8,7 +8,7 @@ from types import SimpleNamespace
 
 import klayout.db as kdb
 import pytest
-from gds_edits import drop_label, edit_gds, labels, written
+from gds_edits import drop_label, edit_gds, labels, with_top_cells, written
 
 from southtile.cells.compose import RingedRow
 from southtile.cells.demo import NCC_PAIR
@@ -227,11 +227,7 @@ def test_missing_file_fails(tmp_path):
 
 @pytest.mark.parametrize("names", [(), ("one", "two")])
 def test_top_cell_count_fails(names, tmp_path):
-    layout = kdb.Layout()
-    for name in names:
-        layout.create_cell(name)
-    path = tmp_path / "tops.gds"
-    layout.write(str(path))
+    path = with_top_cells(names, tmp_path / "tops.gds")
     failures = patterns.check_cell(path, NCC_PAIR)
     assert len(failures) == 1 and f"has {len(names)} top cells" in failures[0], failures
 

@@ -9,7 +9,7 @@ from types import SimpleNamespace
 
 import klayout.db as kdb
 import pytest
-from gds_edits import edit_gds, written
+from gds_edits import edit_gds, with_top_cells, written
 
 from southtile.cells.demo import NCC_PAIR, PMIRROR
 from southtile.cells.library import CELLS
@@ -170,11 +170,7 @@ def test_text_file_fails(tmp_path):
 
 @pytest.mark.parametrize("names", [(), ("one", "two")], ids=["no_top_cell", "two_top_cells"])
 def test_top_cell_count_fails(names, tmp_path):
-    layout = kdb.Layout()
-    for name in names:
-        layout.create_cell(name)
-    path = tmp_path / "tops.gds"
-    layout.write(str(path))
+    path = with_top_cells(names, tmp_path / "tops.gds")
     failures = rings.check_gds(path, "tops")
     assert len(failures) == 1 and failures[0].startswith(f"tops: {path} has {len(names)} top cells"), failures
 
