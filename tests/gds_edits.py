@@ -1,6 +1,8 @@
-"""GDS edits for check tests"""
+"""GDS reads and edits for check tests"""
 
 import klayout.db as kdb
+
+from southtile.checks.patterns import flat_region
 
 
 def written(cell, folder):
@@ -40,3 +42,20 @@ def drop_label(name):
             shapes.erase(shape)
 
     return edit
+
+
+def contact_stack(layout, top, bottom_name, bottom):
+    """Extract the nets from the region bottom up through licon, li and mcon to met1.
+
+    Return the extractor and its layers by name, bottom under bottom_name.
+    """
+    extractor = kdb.LayoutToNetlist(top.name, layout.dbu)
+    layers = {bottom_name: bottom} | {name: flat_region(layout, top, name) for name in ("licon", "li", "mcon", "met1")}
+    for name, shapes in layers.items():
+        extractor.register(shapes, name)
+        extractor.connect(shapes)
+    stack = list(layers)
+    for lower, upper in zip(stack, stack[1:]):
+        extractor.connect(layers[lower], layers[upper])
+    extractor.extract_netlist()
+    return extractor, layers

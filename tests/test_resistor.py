@@ -6,7 +6,9 @@ import klayout.db as kdb
 import numpy
 import pytest
 
+from gds_edits import contact_stack
 from southtile.cells.compose import RingedString
+from southtile.checks.patterns import flat_region
 from southtile.primitives.resistor import ResistorString
 from southtile.tech import sky130
 
@@ -173,21 +175,8 @@ def connected_heads(path):
     layout.read(str(path))
     (top,) = layout.top_cells()
 
-    def region(name, purpose=None):
-        number, datatype = sky130.LAYERS[name]
-        index = layout.find_layer(number, datatype if purpose is None else purpose)
-        return kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index))
-
-    heads = region("poly") - region("polyres")
-    extractor = kdb.LayoutToNetlist(top.name, layout.dbu)
-    layers = {"head": heads, "licon": region("licon"), "li": region("li"), "mcon": region("mcon"),
-              "met1": region("met1")}
-    for name, shapes in layers.items():
-        extractor.register(shapes, name)
-        extractor.connect(shapes)
-    for lower, upper in (("head", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1")):
-        extractor.connect(layers[lower], layers[upper])
-    extractor.extract_netlist()
+    heads = flat_region(layout, top, "poly") - flat_region(layout, top, "polyres")
+    extractor, layers = contact_stack(layout, top, "head", heads)
     nets = {}
     index = layout.find_layer(sky130.LAYERS["met1"][0], sky130.LABEL_PURPOSE)
     for text in kdb.Texts(top.begin_shapes_rec(index)).each():

@@ -3,17 +3,13 @@
 import klayout.db as kdb
 import pytest
 
+from gds_edits import contact_stack
 from southtile.cells.gallery import GALLERY
 from southtile.cells.compose import RingCell
+from southtile.checks.patterns import flat_region
 from southtile.tech import sky130
 
 RINGS = [cell for cell in GALLERY if isinstance(cell, RingCell)]
-
-
-def region(layout, top, name, purpose=None):
-    number, datatype = sky130.LAYERS[name]
-    index = layout.find_layer(number, datatype if purpose is None else purpose)
-    return kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index))
 
 
 def ring_failures(path, net, kind):
@@ -24,7 +20,7 @@ def ring_failures(path, net, kind):
     failures = []
 
     # closed tap ring
-    tap = region(layout, top, "tap").merged()
+    tap = flat_region(layout, top, "tap").merged()
     holes = [polygon.holes() for polygon in tap.each()]
     if holes != [1]:
         failures.append(f"the tap is {len(holes)} pieces with {sum(holes)} holes, where a closed ring is one with one")
@@ -32,7 +28,7 @@ def ring_failures(path, net, kind):
     # contacts on every side
     box = tap.bbox()
     hole = kdb.Region(box) - tap
-    licon = region(layout, top, "licon") & tap
+    licon = flat_region(layout, top, "licon") & tap
     inner = hole.bbox()
     sides = {"bottom": kdb.Box(box.left, box.bottom, box.right, inner.bottom),
              "top": kdb.Box(box.left, inner.top, box.right, box.top),
@@ -43,15 +39,7 @@ def ring_failures(path, net, kind):
             failures.append(f"the {side} side of the ring has no contact")
 
     # one net from tap to labelled met1
-    extractor = kdb.LayoutToNetlist(top.name, layout.dbu)
-    layers = {name: region(layout, top, name) for name in ("licon", "li", "mcon", "met1")}
-    layers["tap"] = tap
-    for name, shapes in layers.items():
-        extractor.register(shapes, name)
-        extractor.connect(shapes)
-    for lower, upper in (("tap", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1")):
-        extractor.connect(layers[lower], layers[upper])
-    extractor.extract_netlist()
+    extractor, layers = contact_stack(layout, top, "tap", tap)
     nets = list(extractor.netlist().top_circuit().each_net())
     if len(nets) != 1:
         failures.append(f"the ring makes {len(nets)} nets, where it is one")
@@ -62,7 +50,7 @@ def ring_failures(path, net, kind):
         failures.append(f"the label {net} lies on no met1 of the ring")
 
     # well under an n tap ring
-    if kind == "ntap" and not (kdb.Region(box) - region(layout, top, "nwell")).is_empty():
+    if kind == "ntap" and not (kdb.Region(box) - flat_region(layout, top, "nwell")).is_empty():
         failures.append("the nwell does not cover the n tap ring")
     return failures
 

@@ -105,6 +105,13 @@ def describe(cell):
     return fingers, dummies, sources, list(dict.fromkeys(failures))
 
 
+def flat_region(layout, top, name, purpose=None):
+    """The shapes of one layer under the top cell, flattened, on the layer's drawing purpose or on purpose."""
+    number, datatype = sky130.LAYERS[name]
+    index = layout.find_layer(number, datatype if purpose is None else purpose)
+    return kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index))
+
+
 def read_top(path):
     """Read a GDS file and return its layout and its one top cell."""
     path = Path(path)
@@ -184,11 +191,7 @@ def trace(layout, top):
     failures = []
 
     # flat layers of the top cell
-    def region(name):
-        index = layout.find_layer(*sky130.LAYERS[name])
-        return kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index))
-
-    drawn = {name: region(name) for name in DRAWN_LAYERS}
+    drawn = {name: flat_region(layout, top, name) for name in DRAWN_LAYERS}
     diffusion_regions = drawn["diff"] - drawn["poly"]
     layers = {
         "gate": drawn["diff"] & drawn["poly"],

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from southtile.cells.library import CELLS
-from southtile.checks.patterns import UnreadableLayout, checkable, read_top, trace, um
+from southtile.checks.patterns import UnreadableLayout, checkable, flat_region, read_top, trace, um
 from southtile.checks.runner import run_cells
 from southtile.tech import sky130
 
@@ -155,11 +155,7 @@ def examine(path, name):
         failures.append(f"{name}: the top cell of {Path(path).name} is {top.name}, where {name} is expected")
 
     # flat layers of the top cell
-    def region(layer):
-        index = layout.find_layer(*sky130.LAYERS[layer])
-        return kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index)).merged()
-
-    layers = {layer: region(layer) for layer in READ_LAYERS}
+    layers = {layer: flat_region(layout, top, layer).merged() for layer in READ_LAYERS}
     gates = (layers["diff"] & layers["poly"]).merged()
     if gates.is_empty():
         failures.append(f"{name}: no MOS device is drawn, since the top cell {top.name} has no poly over diffusion")
