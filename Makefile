@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all views test unit signoff views-commit clean check-patterns check-wiring check-rings
+.PHONY: all views test unit signoff views-commit clean check-patterns check-wiring check-rings check-design study
 
 all: views
 
@@ -19,13 +19,21 @@ $(VENV)/installed: pyproject.toml
 views: $(VENV)/installed
 	$(PYTHON) -m southtile.build $(BUILD)
 
-test: unit check-patterns check-wiring check-rings signoff
+test: unit check-design check-patterns check-wiring check-rings signoff
 
 unit: views
 	$(PYTHON) -m pytest -q tests
 
 signoff: views
 	$(SIGNOFF) run signoff/if_filter.toml
+
+# compare the design code's poles, Q and figures with an lcapy model
+check-design: $(VENV)/installed
+	$(PYTHON) -m southtile.design.lcapy_check
+
+# trimmed cascade with one-pole OTAs over the OTA's spread
+study: $(VENV)/installed
+	$(PYTHON) -m southtile.design.study
 
 # compare the fingers drawn with each primitive's pattern
 check-patterns: views

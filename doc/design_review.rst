@@ -24,7 +24,7 @@ This table tracks each finding of the design review of the filter architecture (
      - The S3 output OTA needs 440 to 600 uA for 300 MHz
      - high
      - Predistorted damping resistors, 150 MHz at ss, 300 uA per OTA
-     - Not built yet: comes with the OTA and the design code
+     - southtile/design predistorts the damping for the centre of the OTA's spread, and ``make check-design`` compares its one-pole model with lcapy (tests/test_design.py, tests/test_lcapy_check.py). The design-code test of Q from 0.67 to 1.67 times the design frequency is not built. The ota_ac rows and the filter rows are not built yet. Pending rows unbuilt:cell:ota and unbuilt:cell:if_filter
    * - 3
      - Nothing sets the first-stage common mode of the OTA
      - Second-stage current from 44 to 170 uA across corners
@@ -53,8 +53,8 @@ This table tracks each finding of the design review of the filter architecture (
      - Whole string units miss the 2 % Q rounding
      - 0.618 R rounds to 3/5 or 6/10 units, a Q error of -2.9 %
      - medium
-     - R is 8 units, damping 5/8 and 13/8
-     - Not built yet: comes with the design code
+     - R is 8 units, damping 5/8 and 13/8, and half units after predistortion (row 19)
+     - tests/test_design.py. With ideal OTAs the damping is 4.944 and 12.944 units of R/8. The rounded, predistorted Q of S2 (4.5 units) lies +0.95 % from 0.618. S3 (10.5 units, -2.86 % from 1.618) is a listed miss in test_s3_rounded_q_within_two_percent
    * - 8
      - The sign-off run may not fit the CI limit on 2 cores
      - An estimate of 35 to 45 minutes on 2 cores
@@ -66,7 +66,7 @@ This table tracks each finding of the design review of the filter architecture (
      - 10 squares give 25.6 kOhm at 0.35 um width
      - medium
      - Units 1.41 um wide or wider, resistance from the kit model with heads
-     - ``unit_resistance`` in southtile/tech/resistance.py takes an ngspice operating point of one unit, heads included, and tests/test_resistance.py compares it with the hand figure (2500.6 against 2621.6 Ohm for 1.41 by 1.66 um at tt). Rows string_r8, string_r8_nominal and string_ratio_13_8 hold the gallery strings after extraction. The design code that sizes the filter from it is not built yet. Pending row unbuilt:check:butterworth_lcapy
+     - ``unit_resistance`` in southtile/tech/resistance.py takes an ngspice operating point of one unit, heads included, and tests/test_resistance.py compares it with the hand figure (2500.6 against 2621.6 Ohm for 1.41 by 1.66 um at tt). Rows string_r8, string_r8_nominal and string_ratio_13_8 hold the gallery strings after extraction. ``design()`` in southtile/design/elements.py takes R as 8 of these units (tests/test_design.py, test_unit_from_the_kit_model) and sizes the bank against RC 0.643 and 1.497 (row 20). The crossing study at ss_cold is not done yet. Pending row unbuilt:study:crossings
 
    * - 10
      - S2 and S3 can stay dead after power-up, and no operating-point bench shows it
@@ -127,19 +127,19 @@ This table tracks each finding of the design review of the filter architecture (
      - S2 needs 4.60 units and S3 11.35 units of R/8, and five units give S2 a Q error of +6.4 to +12.1 %
      - medium
      - Half units (two in parallel) at the end of a string, rounding judged against the predistorted Q within 2 %
-     - ResistorString joins units in parallel groups (tests/test_resistor.py), so a half unit is a group of two. The design-code test of the rounded, predistorted Q is not built yet. Pending row unbuilt:check:butterworth_lcapy
+     - ResistorString joins units in parallel groups (tests/test_resistor.py), so a half unit is a group of two. The design code rounds each predistorted damping to the half unit with the smaller worst Q error over the spread. For 70 MHz, a spread of 1.7 and 43 dB it predistorts to 4.459 and 10.768 units, not 4.60 and 11.35, and builds 4.5 (+0.95 %) and 10.5 (-2.86 %). Both hold 10 % over the spread (tests/test_design.py). The S3 rounding misses 2 % and stays a listed miss, since 11 units (+2.49 %) reach +11.2 % at the slowest corner
    * - 20
      - The trim range is off centre once real OTAs are included
      - The nominal code falls to 10 or 11, and ss_cold needs code -0.15 to +0.34 with a fixed part of 0.60 C
      - medium
      - Fixed part and unit set by the design code from the trimmed cascade model, both extremes at least one code inside
-     - Not built yet: the design-code test of the code range and trim_code at ss_cold and ff_hot. Pending rows unbuilt:check:butterworth_lcapy and unbuilt:cell:cap_bank
+     - The design code sets the fixed part to 0.5156 C and the unit to 0.0358 C, so that both RC extremes need code 1.5 and 29.5 with units 15 % off. tests/test_design.py, test_codes_to_spare_at_each_rc_extreme, calibrates at both extremes over the spread and finds codes 2 to 30. trim_code at ss_cold and ff_hot comes with the bank and the ac bench. Pending rows unbuilt:cell:cap_bank and unbuilt:cell:if_filter
    * - 21
      - The unity-gain target is higher than the rows need
      - Every row keeps 20 % margin down to about 40 MHz at the slowest corner, while 112 MHz cost the stand-in 255 to 300 uA
      - medium
      - 70 MHz or more at the slowest corner and 200 uA aimed per OTA, the current spent on start-up paths and CMFB loop gain
-     - Not built yet: ota_ac rows at every corner and the filter rows. Pending row unbuilt:cell:ota
+     - The cascade study in doc/filter_design.md (``make study``) keeps every row with 20 % margin down to 34 MHz at the slowest corner. The ota_ac rows and the filter rows are not built yet. Pending rows unbuilt:cell:ota and unbuilt:cell:if_filter
 
 Primitive review
 ----------------

@@ -1,0 +1,251 @@
+"""Cascade model of the filter"""
+
+import math
+import numbers
+from dataclasses import dataclass
+
+import numpy as np
+from numpy.polynomial import Polynomial
+
+from southtile.design.butterworth import checked_positive
+
+TOPOLOGIES = ("lossy_integrator", "tow_thomas")
+
+# Resistances in kohm, capacitances in pF and the Laplace variable in rad/ns keep every coefficient near 1
+KILOHM = 1e3
+PICOFARAD = 1e-12
+PER_NANOSECOND = 1e9
+
+SWEEP_START = 0.1e6
+SWEEP_STOP = 30e6
+POINTS_PER_DECADE = 200
+PEAK_STOP = 13.2e6
+PASSBAND = 4.7e6
+STOPBAND = 13.2e6
+CROSSING_TOLERANCE = 1e-9
+SEARCH_STEPS = 60
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Ota:
+    """A one-pole OTA of unity-gain frequency unity_gain (Hz) and DC gain gain_db, or an ideal one."""
+
+    unity_gain: float | None = None
+    gain_db: float | None = None
+
+    def __post_init__(self):
+        if (self.unity_gain is None) != (self.gain_db is None):
+            raise ValueError(f"unity_gain = {self.unity_gain!r}, gain_db = {self.gain_db!r}: rule 'ota': "
+                             "an OTA has both a unity-gain frequency and a DC gain, or neither when ideal")
+        if self.unity_gain is not None:
+            checked_positive("unity_gain", self.unity_gain, "Hz")
+            checked_positive("gain_db", self.gain_db, "dB")
+
+    @property
+    def ideal(self):
+        return self.unity_gain is None
+
+    def inverse_gain(self):
+        """1/A(s) as a polynomial in s (rad/ns), which is (s + wp) / (A0 wp) for a one-pole OTA."""
+        if self.ideal:
+            return Polynomial([0.0])
+        gain = 10 ** (self.gain_db / 20)
+        pole = 2 * math.pi * self.unity_gain / gain / PER_NANOSECOND
+        return Polynomial([pole, 1.0]) / (gain * pole)
+
+
+@dataclass(frozen=True)
+class Section:
+    """One section of the cascade, in ohms and farads.
+
+    A lossy integrator has its input resistor of `resistance`, its feedback resistor of `damping` and its
+    capacitor. A Tow-Thomas biquad has three resistors of `resistance` (input, second integrator, loop),
+    its damping resistor and two capacitors of `capacitance`, and a coupling capacitor in series with
+    its input resistor unless `coupling` is 0.
+    """
+
+    topology: str
+    resistance: float
+    damping: float
+    capacitance: float
+    coupling: float = 0.0
+
+    def __post_init__(self):
+        if not isinstance(self.topology, str) or self.topology not in TOPOLOGIES:
+            raise ValueError(f"topology = {self.topology!r}: rule 'topology': a section is one of "
+                             f"{', '.join(TOPOLOGIES)}")
+        for name, unit in (("resistance", "ohm"), ("damping", "ohm"), ("capacitance", "F")):
+            checked_positive(name, getattr(self, name), unit)
+        coupling = self.coupling
+        if isinstance(coupling, bool) or not isinstance(coupling, numbers.Real) or not math.isfinite(coupling) \
+                or not (coupling >= 0):
+            raise ValueError(f"coupling = {coupling!r}: rule 'coupling': the coupling capacitor is a finite "
+                             "number of 0 F or more, 0 for none")
+        if self.topology == "lossy_integrator" and coupling != 0:
+            raise ValueError(f"coupling = {coupling!r}: rule 'coupling': the lossy integrator is DC coupled")
+
+    @property
+    def centre(self):
+        """The ideal section's pole frequency in Hz."""
+        return 1 / (2 * math.pi * self.resistance * self.capacitance)
+
+
+def checked_factor(name, value):
+    return checked_positive(name, value, "times nominal")
+
+
+def transfer(section, ota, resistance_factor=1.0, capacitance_factor=1.0):
+    """Numerator and denominator of the differential gain, polynomials in s (rad/ns).
+
+    Each OTA is a voltage amplifier of gain A(s) whose inverting input is the summing node, and the
+    crossing of the loop wires is an inversion. resistance_factor scales every resistor, and
+    capacitance_factor scales the integrating capacitors but not the coupling capacitor.
+    """
+    factor_r = checked_factor("resistance_factor", resistance_factor)
+    factor_c = checked_factor("capacitance_factor", capacitance_factor)
+    inverse = ota.inverse_gain()
+    conductance = KILOHM / (section.resistance * factor_r)
+    damping = KILOHM / (section.damping * factor_r)
+    integrating = Polynomial([0.0, section.capacitance * factor_c / PICOFARAD])
+    gain_error = 1 + inverse
+
+    # lossy integrator
+    if section.topology == "lossy_integrator":
+        denominator = (integrating + damping) * gain_error + conductance * inverse
+        return Polynomial([conductance]), denominator
+
+    # input branch, with its coupling capacitor when there is one
+    if section.coupling:
+        coupling = section.coupling / PICOFARAD
+        branch_numerator = Polynomial([0.0, coupling])
+        branch_denominator = Polynomial([1.0, coupling / conductance])
+    else:
+        branch_numerator = Polynomial([conductance])
+        branch_denominator = Polynomial([1.0])
+
+    # damped and lossless integrators, closed by the crossed loop resistor
+    damped = (integrating + damping) * gain_error * branch_denominator \
+        + (branch_numerator + conductance * branch_denominator) * inverse
+    lossless = integrating * gain_error + conductance * inverse
+    denominator = damped * lossless + conductance * conductance * branch_denominator
+    return conductance * branch_numerator, denominator
+
+
+def poles(section, ota, resistance_factor=1.0, capacitance_factor=1.0):
+    """The section's poles in rad/s."""
+    _, denominator = transfer(section, ota, resistance_factor, capacitance_factor)
+    return np.sort_complex(denominator.roots() * PER_NANOSECOND)
+
+
+def dominant_pair(section, ota):
+    """The two poles nearest the ideal section's pole frequency on a log scale."""
+    centre = 2 * math.pi * section.centre
+    found = poles(section, ota)
+    if len(found) < 2:
+        raise ModelError(f"a {section.topology} section has {len(found)} pole, where a pair is expected")
+    nearest = sorted(found, key=lambda pole: abs(math.log(abs(pole) / centre)))[:2]
+    return nearest
+
+
+def section_quality(section, ota):
+    """Q and pole frequency (Hz) of the section's dominant pair, from the two poles nearest its centre."""
+    first, second = dominant_pair(section, ota)
+    natural = math.sqrt(abs(first * second))
+    damping = -(first + second).real
+    if not (damping > 0):
+        raise ModelError(f"the dominant pair of a {section.topology} section is not in the left half plane")
+    return natural / damping, natural / (2 * math.pi)
+
+
+def sweep_frequencies():
+    decades = math.log10(SWEEP_STOP / SWEEP_START)
+    return np.geomspace(SWEEP_START, SWEEP_STOP, int(round(decades * POINTS_PER_DECADE)) + 1)
+
+
+def gain_db(sections, ota, frequencies, resistance_factor=1.0, capacitance_factor=1.0):
+    """The gain of the cascade in dB at each frequency in Hz."""
+    return evaluate(transfers(sections, ota, resistance_factor, capacitance_factor), frequencies)
+
+
+def transfers(sections, ota, resistance_factor=1.0, capacitance_factor=1.0):
+    if len(sections) == 0:
+        raise ValueError("sections = []: rule 'sections': a cascade has one section or more")
+    return [transfer(section, ota, resistance_factor, capacitance_factor) for section in sections]
+
+
+def evaluate(functions, frequencies):
+    variable = 2j * math.pi * np.asarray(frequencies, dtype=float) / PER_NANOSECOND
+    response = np.ones_like(variable)
+    for numerator, denominator in functions:
+        response = response * numerator(variable) / denominator(variable)
+    return 20 * np.log10(np.abs(response))
+
+
+@dataclass(frozen=True)
+class Figures:
+    """The ac bench's figures: f3db in Hz, and atten_13m2, droop_4m7 and gain_4m7 in dB."""
+
+    f3db: float
+    atten_13m2: float
+    droop_4m7: float
+    gain_4m7: float
+
+
+def figures(sections, ota, resistance_factor=1.0, capacitance_factor=1.0):
+    """The figures of the cascade."""
+    functions = transfers(sections, ota, resistance_factor, capacitance_factor)
+    return figures_of(lambda frequencies: evaluate(functions, frequencies))
+
+
+def figures_of(gain):
+    """The figures of a response whose gain in dB at an array of frequencies in Hz gain() gives.
+
+    The peak is the highest gain from 0.1 to 13.2 MHz. f3db is the first frequency above the peak
+    where the gain falls 3 dB below it.
+    """
+    frequencies = sweep_frequencies()
+    gains = np.asarray(gain(frequencies), dtype=float)
+    if gains.shape != frequencies.shape or not np.all(np.isfinite(gains)):
+        raise ModelError("the cascade's gain is not finite somewhere in the sweep")
+    passband, stopband = gain(np.array([PASSBAND, STOPBAND]))
+
+    # take the peak at 4.7 MHz itself when it lies between two sweep points
+    band = frequencies <= PEAK_STOP
+    peak_index = int(np.argmax(np.where(band, gains, -np.inf)))
+    peak = max(gains[peak_index], passband)
+    below = np.nonzero(gains[peak_index:] < peak - 3)[0]
+    if len(below) == 0:
+        raise ModelError(f"the gain stays within 3 dB of its peak up to {SWEEP_STOP / 1e6:g} MHz")
+    high = peak_index + int(below[0])
+    low = high - 1
+
+    # refine the crossing by regula falsi on a log scale, with the Illinois step
+    def excess(logarithm):
+        return float(gain(np.array([math.exp(logarithm)]))[0]) - (peak - 3)
+
+    lower, upper = math.log(frequencies[low]), math.log(frequencies[high])
+    lower_excess, upper_excess = excess(lower), excess(upper)
+    side = 0
+    for _ in range(SEARCH_STEPS):
+        middle = upper - upper_excess * (upper - lower) / (upper_excess - lower_excess)
+        middle_excess = excess(middle)
+        if abs(middle_excess) < CROSSING_TOLERANCE:
+            break
+        if middle_excess > 0:
+            lower, lower_excess = middle, middle_excess
+            if side == -1:
+                upper_excess /= 2
+            side = -1
+        else:
+            upper, upper_excess = middle, middle_excess
+            if side == 1:
+                lower_excess /= 2
+            side = 1
+    else:
+        raise ModelError(f"the -3 dB crossing did not settle within {SEARCH_STEPS} steps")
+    return Figures(f3db=math.exp(middle), atten_13m2=float(passband - stopband),
+                   droop_4m7=float(peak - passband), gain_4m7=float(passband))

@@ -1,0 +1,5 @@
+# Limits table cut off inside a row
+[[spec]]
+name = "f3db"
+min = 5.28
+max =

@@ -1,0 +1,329 @@
+"""Butterworth design code"""
+
+import math
+from types import SimpleNamespace
+
+import pytest
+
+from southtile.design import butterworth, elements
+from southtile.design.cascade import ModelError, Ota, Section, figures, section_quality
+from southtile.design.elements import Bank, OtaSpread, calibrate, check_spare, design, size_bank
+
+UNIT_OHMS = 2500.6
+QUALITY_ROUNDING = 0.02
+QUALITY_SPREAD = 0.10
+
+
+@pytest.fixture(scope="module")
+def filter_design():
+    print("designing the filter with a unit of 2500.6 ohm", flush=True)
+    return design(unit_ohms=UNIT_OHMS)
+
+
+def damping_of(filter_design, name):
+    return next(damping for damping in filter_design.dampings if damping.name == name)
+
+
+# poles against textbook values
+
+def test_fifth_order_poles_against_textbook():
+    found = butterworth.poles(5)
+    textbook = [complex(-1.0, 0.0), complex(-0.8090, 0.5878), complex(-0.3090, 0.9511)]
+    assert len(found) == 3
+    for pole, value in zip(found, textbook):
+        assert round(pole.real, 4) == value.real
+        assert round(pole.imag, 4) == value.imag
+    assert [round(quality, 4) for quality in butterworth.section_qualities(5)] == [0.5, 0.618, 1.618]
+
+
+def test_second_order_pole_against_textbook():
+    pole, = butterworth.poles(2)
+    assert (round(pole.real, 4), round(pole.imag, 4)) == (-0.7071, 0.7071)
+
+
+def test_element_values(filter_design):
+    assert filter_design.resistance == pytest.approx(8 * UNIT_OHMS)
+
+    # RC = 1 / (2 pi 6.6 MHz) = 24.114 ns
+    assert filter_design.resistance * filter_design.capacitance == pytest.approx(24.114e-9, rel=1e-4)
+    assert filter_design.capacitance == pytest.approx(1.2054e-12, rel=1e-4)
+    assert [damping.ideal_units for damping in filter_design.dampings] == pytest.approx([8, 4.944, 12.944],
+                                                                                      abs=1e-3)
+
+
+def test_ideal_sections_have_the_butterworth_poles(filter_design):
+    omega = 2 * math.pi * 6.6e6
+    for section, pole in zip(filter_design.sections("ideal"), butterworth.poles(5)):
+        if pole.imag == 0:
+            continue
+        quality, frequency = section_quality(section, Ota())
+        assert quality == pytest.approx(butterworth.quality(pole), rel=1e-9)
+        assert 2 * math.pi * frequency == pytest.approx(abs(pole) * omega, rel=1e-9)
+
+
+def test_ideal_f3db_against_hand():
+    print("ideal cascade without coupling capacitors", flush=True)
+    built = design(unit_ohms=UNIT_OHMS)
+    direct = [Section(section.topology, section.resistance, section.damping, section.capacitance)
+              for section in built.sections("ideal")]
+
+    # a 3 dB fall of 1 / (1 + w^10) lies at (10^0.3 - 1)^(1/10) of the pole frequency
+    hand = 6.6e6 * (10 ** 0.3 - 1) ** 0.1
+    assert figures(direct, Ota()).f3db == pytest.approx(hand, rel=1e-6)
+    assert abs(figures(direct, Ota()).f3db - 6.6e6) < 0.01 * 6.6e6
+
+
+# Q against a first-order hand expansion
+
+@pytest.mark.parametrize("quality", [0.618034, 1.618034])
+def test_quality_rise_against_hand(quality):
+    resistance = 20e3
+    capacitance = 1 / (2 * math.pi * 6.6e6 * resistance)
+    section = Section("tow_thomas", resistance, quality * resistance, capacitance)
+    ratio = 0.01
+    found, frequency = section_quality(section, Ota(6.6e6 / ratio, 120))
+
+    # to first order in w0/wt the Q rises by (2 Q + 1/2) w0/wt and the pole frequency falls by 1.5 w0/wt
+    hand = (2 * quality + 0.5) * ratio
+    assert found / quality - 1 == pytest.approx(hand, rel=0.05)
+    assert frequency / 6.6e6 - 1 == pytest.approx(-1.5 * ratio, rel=0.05)
+
+
+def test_three_hundred_megahertz_less_rise_than_seventy():
+    resistance = 20e3
+    capacitance = 1 / (2 * math.pi * 6.6e6 * resistance)
+    section = Section("tow_thomas", resistance, 1.618034 * resistance, capacitance)
+    slow = section_quality(section, Ota(70e6, 43))[0]
+    fast = section_quality(section, Ota(300e6, 43))[0]
+    assert slow > fast > 1.618034
+
+
+# predistortion and rounding
+
+def test_predistortion_hits_the_butterworth_q(filter_design):
+    centre = filter_design.ota.centre_ota()
+    for section, damping in zip(filter_design.sections("predistorted"), filter_design.dampings):
+        if section.topology == "tow_thomas":
+            assert section_quality(section, centre)[0] == pytest.approx(damping.quality, rel=1e-6)
+            assert damping.predistorted_units < damping.ideal_units
+
+
+def test_damping_is_half_units(filter_design):
+    for damping in filter_design.dampings:
+        assert (damping.units * 2) == int(damping.units * 2)
+
+
+def test_s2_rounded_q_within_two_percent(filter_design):
+    damping = damping_of(filter_design, "S2")
+    print(f"S2: {damping.units} units, Q error {damping.centre_error * 100:+.2f} %", flush=True)
+    assert abs(damping.centre_error) <= QUALITY_ROUNDING
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the predistorted S3 damping is 10.768 units, and neither "
+                                       "10.5 (-2.86 %) nor 11 (+2.49 %) half units lands within 2 % of its Q")
+def test_s3_rounded_q_within_two_percent(filter_design):
+    damping = damping_of(filter_design, "S3")
+    print(f"S3: {damping.units} units, Q error {damping.centre_error * 100:+.2f} %", flush=True)
+    assert abs(damping.centre_error) <= QUALITY_ROUNDING
+
+
+@pytest.mark.parametrize("name", ["S2", "S3"])
+def test_rounded_q_within_ten_percent_over_the_spread(filter_design, name):
+    damping = damping_of(filter_design, name)
+    section = next(section for section, item in zip(filter_design.sections("rounded"), filter_design.dampings)
+                   if item.name == name)
+    errors = [section_quality(section, ota)[0] / damping.quality - 1 for ota in filter_design.ota.corners()]
+    print(f"{name}: Q error {min(errors) * 100:+.2f} to {max(errors) * 100:+.2f} % over the spread", flush=True)
+    assert max(abs(error) for error in errors) <= QUALITY_SPREAD
+    assert (damping.least_error, damping.greatest_error) == pytest.approx((min(errors), max(errors)))
+
+
+def test_rounding_keeps_the_smaller_worst_error(filter_design):
+    damping = damping_of(filter_design, "S3")
+
+    # 11 units lands nearer the Q at the centre but reaches +11 % at the slow corner with 48 dB
+    eleven = elements.quality_errors("tow_thomas", filter_design, 11.0, damping.quality, filter_design.ota.corners())
+    half = elements.quality_errors("tow_thomas", filter_design, 10.5, damping.quality, filter_design.ota.corners())
+    assert max(map(abs, eleven)) > QUALITY_SPREAD > max(map(abs, half))
+    assert damping.units == 10.5
+
+
+def test_rounding_picks_either_neighbour(filter_design):
+    # S2 keeps the half unit above its predistorted damping and S3 the one below
+    s2, s3 = damping_of(filter_design, "S2"), damping_of(filter_design, "S3")
+    assert s2.units > s2.predistorted_units and s2.units - s2.predistorted_units < 0.5
+    assert s3.units < s3.predistorted_units and s3.predistorted_units - s3.units < 0.5
+
+
+# trim bank
+
+def test_codes_to_spare_at_each_rc_extreme(filter_design):
+    top = filter_design.bank.top
+    low_rc, high_rc = filter_design.rc_range
+    codes = []
+    for ota in filter_design.ota.corners():
+        for unit_factor in (0.85, 1.0, 1.15):
+            codes.append(calibrate(filter_design, ota, low_rc, unit_factor).code)
+            codes.append(calibrate(filter_design, ota, high_rc, unit_factor).code)
+    print(f"codes at the RC extremes: {min(codes)} to {max(codes)}", flush=True)
+    assert min(codes) >= 1
+    assert max(codes) <= top - 1
+    assert filter_design.bank.lowest_code >= 1
+    assert filter_design.bank.highest_code <= top - 1
+
+
+def test_ideal_code_against_hand(filter_design):
+    bank = filter_design.bank
+
+    # with ideal OTAs the bank must make up C itself, less the little that the coupling capacitors move f3db
+    hand = (1 - bank.fixed) / bank.unit
+    code = calibrate(filter_design, Ota(), which="ideal").code
+    print(f"ideal OTAs: code {code}, {hand:.2f} by hand", flush=True)
+    assert abs(code - hand) <= 1
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_bank_takes_the_least_and_greatest_need_in_both_orders(monkeypatch, reverse):
+    needs = {(70e6, 43.0): (0.62, 1.40), (70e6, 48.0): (0.60, 1.41), (119e6, 43.0): (0.63, 1.45),
+             (119e6, 48.0): (0.61, 1.43)}
+    if reverse:
+        needs = {key: (1.2 - low, 2.05 - high) for key, (low, high) in needs.items()}
+
+    def fake(sections, ota, resistance_factor, frequency):
+        low, high = needs[(ota.unity_gain, ota.gain_db)]
+        return low if resistance_factor > 1 else high
+
+    monkeypatch.setattr(elements, "needed_capacitance", fake)
+    built = design(unit_ohms=UNIT_OHMS)
+    least = min(low for low, _ in needs.values())
+    greatest = max(high for _, high in needs.values())
+    assert (built.bank.fixed, built.bank.unit) == pytest.approx(size_bank(least, greatest))
+    assert built.bank.lowest_code == pytest.approx(1.5)
+    assert built.bank.highest_code == pytest.approx(29.5)
+
+
+def test_nominal_code_near_the_middle(filter_design):
+    code = calibrate(filter_design, filter_design.ota.centre_ota()).code
+    assert 8 <= code <= 14
+
+
+def test_check_spare_just_past_each_end():
+    check_spare(1.0, 30.0, 31)
+    with pytest.raises(ModelError, match="less than 1 code inside 0"):
+        check_spare(0.999, 30.0, 31)
+    with pytest.raises(ModelError, match="less than 1 code inside 31"):
+        check_spare(1.0, 30.001, 31)
+
+
+def test_size_bank_puts_the_ends_at_the_margin():
+    fixed, unit = size_bank(0.6, 1.4, bits=5, unit_spread=0.15, margin=1.5)
+    assert (0.6 - fixed) / (unit * 1.15) == pytest.approx(1.5)
+    assert (1.4 - fixed) / (unit * 0.85) == pytest.approx(29.5)
+
+
+def test_size_bank_refuses_a_reversed_range():
+    with pytest.raises(ValueError, match="rule 'range'"):
+        size_bank(1.4, 0.6)
+
+
+def test_bank_code_out_of_range():
+    bank = Bank(0.5, 0.036, 5, 1.5, 29.5)
+    assert bank.capacitance_factor(31) == pytest.approx(0.5 + 31 * 0.036)
+    for code in (-1, 32, True, 1.0):
+        with pytest.raises(ValueError, match="rule 'code'"):
+            bank.capacitance_factor(code)
+
+
+def test_calibration_picks_the_nearest_code_in_both_orders(monkeypatch, filter_design):
+    bank = filter_design.bank
+
+    # the nearest f3db lies below 6.6 MHz in the first table and above it in the second
+    for table, wanted in (({4: 6.40e6, 5: 6.58e6, 6: 6.63e6}, 5), ({4: 6.57e6, 5: 6.64e6, 6: 6.80e6}, 4)):
+        def fake(sections, ota, resistance_factor=1.0, capacitance_factor=1.0, table=table):
+            code = round((capacitance_factor - bank.fixed) / bank.unit)
+            return SimpleNamespace(f3db=table.get(code, 9e6 if code < 4 else 4e6))
+
+        monkeypatch.setattr(elements, "figures", fake)
+        assert calibrate(filter_design, Ota()).code == wanted
+
+
+# bad inputs
+
+@pytest.mark.parametrize("order", [0, -1, True, 2.0, None])
+def test_bad_order(order):
+    with pytest.raises(ValueError, match="order"):
+        butterworth.poles(order)
+
+
+@pytest.mark.parametrize("frequency", [-6.6e6, 0.0, math.nan, math.inf, "6.6e6", True])
+def test_bad_frequency(frequency):
+    with pytest.raises(ValueError, match="frequency"):
+        design(frequency=frequency, unit_ohms=UNIT_OHMS)
+
+
+def test_order_zero_in_design():
+    with pytest.raises(ValueError, match="rule 'minimum'"):
+        design(order=0, unit_ohms=UNIT_OHMS)
+
+
+@pytest.mark.parametrize("topologies", [("lossy_integrator", "sallen_key", "tow_thomas"),
+                                        ("tow_thomas", "tow_thomas", "tow_thomas"),
+                                        ("lossy_integrator", "tow_thomas")])
+def test_unknown_or_misplaced_topology(topologies):
+    with pytest.raises(ValueError, match="rule 'topolog"):
+        design(topologies=topologies, unit_ohms=UNIT_OHMS)
+
+
+def test_unknown_topology_in_a_section():
+    with pytest.raises(ValueError, match="rule 'topology'"):
+        Section("sallen_key", 20e3, 20e3, 1e-12)
+
+
+@pytest.mark.parametrize("spread", [0.99, 0.0, -1.7, math.nan])
+def test_spread_below_one(spread):
+    with pytest.raises(ValueError, match="spread"):
+        OtaSpread(spread=spread)
+
+
+def test_spread_of_one_is_accepted():
+    assert OtaSpread(spread=1.0).centre == OtaSpread(spread=1.0).slowest
+
+
+@pytest.mark.parametrize("factor", [0, 0.0, -1.0, math.nan])
+def test_rc_factor_of_zero(filter_design, factor):
+    with pytest.raises(ValueError, match="resistance_factor"):
+        figures(filter_design.sections(), Ota(), resistance_factor=factor)
+    with pytest.raises(ValueError, match="resistance_factor"):
+        calibrate(filter_design, Ota(), factor)
+
+
+def test_rc_range_of_zero():
+    with pytest.raises(ValueError, match="rc_range"):
+        design(rc_range=(0, 1.497), unit_ohms=UNIT_OHMS)
+
+
+def test_half_given_ota():
+    with pytest.raises(ValueError, match="rule 'ota'"):
+        Ota(70e6, None)
+
+
+@pytest.mark.parametrize("unit_ohms", [0, -2500.6, math.nan, "2500"])
+def test_bad_unit_resistance(unit_ohms):
+    with pytest.raises(ValueError, match="unit_ohms"):
+        design(unit_ohms=unit_ohms)
+
+
+def test_unknown_damping_kind(filter_design):
+    with pytest.raises(ValueError, match="rule 'which'"):
+        filter_design.sections("whole")
+
+
+# unit from the kit model
+
+def test_unit_from_the_kit_model():
+    from southtile.tech.resistance import unit_resistance
+
+    print("designing from an ngspice operating point of one unit", flush=True)
+    built = design()
+    assert built.unit_ohms == pytest.approx(unit_resistance(1.41, 1.66), rel=1e-9)
+    assert built.resistance == pytest.approx(20.005e3, rel=1e-3)

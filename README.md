@@ -1,6 +1,6 @@
 # south-tile
 
-south-tile is a Python library of typed layout primitives for the SKY130 kit. You describe a device group once, as a frozen dataclass, and the same description writes its SPICE subcircuit, its GDS cell (drawn with klayout.db) and its LEF macro. The library is meant for the fully differential fifth-order Butterworth second-IF filter of a low-IF GPS receiver. The filter is not built yet. Today the library holds the transistor primitives, the guard ring and the res_xhigh_po resistor string, two demo cells and a gallery of each primitive at its edge sizes.
+south-tile is a Python library of typed layout primitives for the SKY130 kit. You describe a device group once, as a frozen dataclass, and the same description writes its SPICE subcircuit, its GDS cell (drawn with klayout.db) and its LEF macro. The library is meant for the fully differential fifth-order Butterworth second-IF filter of a low-IF GPS receiver. The filter is not built yet. Today the library holds the transistor primitives, the guard ring and the res_xhigh_po resistor string, two demo cells, a gallery of each primitive at its edge sizes, and the design code that computes the filter's element values.
 
 ## Getting started
 
@@ -11,14 +11,16 @@ make
 make test
 ```
 
-`make` creates a virtual environment in .venv with the package and its test dependencies on first use, reuses it after, and writes the GDS, SPICE and LEF views of every cell into build/. `make test` does the same set-up, then runs the unit tests, the pattern, wiring and guard-ring checks and `signoff run signoff/if_filter.toml` on the views just built.
+`make` creates a virtual environment in .venv with the package and its test dependencies on first use, reuses it after, and writes the GDS, SPICE and LEF views of every cell into build/. `make test` does the same set-up, then runs the unit tests, the design check against lcapy, the pattern, wiring and guard-ring checks and `signoff run signoff/if_filter.toml` on the views just built.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make` | Sets up .venv when it is missing, then writes the views of every cell into build/ and prints how long it took |
-| `make test` | Unit tests, pattern, wiring and guard-ring checks, then the sign-off run |
+| `make test` | Unit tests, the design check, pattern, wiring and guard-ring checks, then the sign-off run |
+| `make check-design` | Prints the filter's element values and compares the design code with an lcapy model |
+| `make study` | Trims the cascade with one-pole OTAs over the OTA's spread and prints the slowest OTA that keeps every row with 20 % margin |
 | `make check-patterns` | Compares the fingers drawn in every built cell with its primitive's pattern |
 | `make check-wiring` | Compares the drawn wiring of the two nets of each pair in every built cell |
 | `make check-rings` | Requires a closed, contacted tap ring of the right kind around every gate of every built cell |
@@ -28,7 +30,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 | Tool | Used for |
 |---|---|
-| Python 3.10 or newer with its venv module, and make | Setting up .venv, drawing the views, unit tests |
+| Python 3.11 or newer with its venv module, and make | Setting up .venv, drawing the views, unit tests |
+| lcapy 1.26 from PyPI, which `make` installs into .venv | The design check |
 | The SKY130 kit under `$PDK_ROOT` (default /opt/pdk) | Layer numbers, design rules and device model ranges, read from the kit's KLayout deck, Magic tech file and ngspice models |
 | ngspice | Benches |
 | Magic and Netgen | Extraction and LVS, run by signoff |
@@ -128,6 +131,10 @@ The committed SPICE and LEF views in views/ are generated. After a change to a c
 
 The fault missing_guard_ring in signoff/if_filter.toml applies tests/faults/missing_guard_ring.patch, which leaves out the ring of ncc_pair_demo, and expects `make check-rings` to fail on it. The command passes `--old-file=.venv/installed` to make, so the copy that signoff patches reuses .venv instead of installing it again.
 
+## Design code
+
+southtile/design computes the Butterworth poles, the Q of each section and every R and C of the cascade from the 6.6 MHz -3 dB frequency, with the unit resistance from the kit model. It predistorts the damping strings for the OTA's spread, rounds them to half units and sizes the trim bank from a trimmed model of the cascade with one-pole OTAs. doc/filter_design.md gives its inputs, the element values, the checks against lcapy and the cascade study.
+
 ## Rows of the project's own
 
 Each row holds at every corner on the extracted netlist, unless it names fewer corners. The figures are from `signoff run signoff/if_filter.toml --only spec -v` on the extracted netlists at the five corners (build/signoff/if_filter/spec/values.csv). The ratio of the strings departs from 13/8 only by their wiring, since both are made of one unit.
@@ -151,8 +158,9 @@ The wiring alone of ncc_pair_demo, from Magic's extracted netlist at tt, is 4.48
 | southtile/primitives | the primitives |
 | southtile/cells | cells composed from primitives, the demo cells and the gallery |
 | southtile/checks | the placement pattern check, the paired-net wiring check and the guard-ring check |
+| southtile/design | Butterworth poles, element values, the cascade model, the cascade study and the lcapy check |
 | benches | ngspice decks |
 | signoff | sign-off configuration, the locked limits and the open items |
 | tests | unit tests, with their own inputs in tests/cases and the fault patches in tests/faults |
 | views | committed SPICE and LEF views, generated |
-| doc | the design review table |
+| doc | the design review table and the guide to the design code |
