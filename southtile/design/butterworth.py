@@ -5,24 +5,38 @@ import math
 import numbers
 
 
+def checked_count(name, value):
+    """Check a whole count of 1 or more and return it as an int.
+
+    This is params.count without the kit, which params reads when it is imported.
+    """
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+        raise ValueError(f"{name} = {value!r}: rule 'integer': {name} is a whole number, not a boolean")
+    if not (value >= 1):
+        raise ValueError(f"{name} = {value!r}: rule 'minimum': {name} must be 1 or more")
+    return int(value)
+
+
 def checked_order(order):
     """Check a filter order and return it as an int."""
-    if isinstance(order, bool) or not isinstance(order, numbers.Integral):
-        raise ValueError(f"order = {order!r}: rule 'integer': the order is a whole number, not a boolean")
-    if not (order >= 1):
-        raise ValueError(f"order = {order!r}: rule 'minimum': the order must be 1 or more")
-    return int(order)
+    return checked_count("order", order)
 
 
-def checked_positive(name, value, unit):
-    """Check a finite positive number and return it as a float."""
+def checked_real(name, value, unit):
+    """Check a finite number and return it as a float."""
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise ValueError(f"{name} = {value!r}: rule 'number': {name} is a finite number in {unit}")
     if not math.isfinite(value):
         raise ValueError(f"{name} = {value!r}: rule 'finite': {name} is a finite number in {unit}")
+    return float(value)
+
+
+def checked_positive(name, value, unit):
+    """Check a finite positive number and return it as a float."""
+    value = checked_real(name, value, unit)
     if not (value > 0):
         raise ValueError(f"{name} = {value!r}: rule 'positive': {name} must be above 0 {unit}")
-    return float(value)
+    return value
 
 
 def poles(order):

@@ -1,13 +1,12 @@
 """Cascade model of the filter"""
 
 import math
-import numbers
 from dataclasses import dataclass
 
 import numpy as np
 from numpy.polynomial import Polynomial
 
-from southtile.design.butterworth import checked_positive
+from southtile.design.butterworth import checked_positive, checked_real
 
 TOPOLOGIES = ("lossy_integrator", "tow_thomas")
 
@@ -80,9 +79,8 @@ class Section:
                              f"{', '.join(TOPOLOGIES)}")
         for name, unit in (("resistance", "ohm"), ("damping", "ohm"), ("capacitance", "F")):
             checked_positive(name, getattr(self, name), unit)
-        coupling = self.coupling
-        if isinstance(coupling, bool) or not isinstance(coupling, numbers.Real) or not math.isfinite(coupling) \
-                or not (coupling >= 0):
+        coupling = checked_real("coupling", self.coupling, "F")
+        if not (coupling >= 0):
             raise ValueError(f"coupling = {coupling!r}: rule 'coupling': the coupling capacitor is a finite "
                              "number of 0 F or more, 0 for none")
         if self.topology == "lossy_integrator" and coupling != 0:
@@ -141,23 +139,20 @@ def poles(section, ota, resistance_factor=1.0, capacitance_factor=1.0):
     return np.sort_complex(denominator.roots() * PER_NANOSECOND)
 
 
-def dominant_pair(section, ota):
-    """The two poles nearest the ideal section's pole frequency on a log scale."""
-    centre = 2 * math.pi * section.centre
-    found = poles(section, ota)
-    if len(found) < 2:
-        raise ModelError(f"a {section.topology} section has {len(found)} pole, where a pair is expected")
-    nearest = sorted(found, key=lambda pole: abs(math.log(abs(pole) / centre)))[:2]
-    return nearest
-
-
 def section_quality(section, ota):
-    """Q and pole frequency (Hz) of the section's dominant pair, from the two poles nearest its centre."""
-    first, second = dominant_pair(section, ota)
+    """Q and pole frequency (Hz) of the section's dominant pair."""
+    return pair_quality(poles(section, ota), 2 * math.pi * section.centre)
+
+
+def pair_quality(found, centre):
+    """Q and pole frequency (Hz) of the two poles nearest `centre` (rad/s) on a log scale."""
+    if len(found) < 2:
+        raise ModelError(f"{len(found)} pole found, where a pair is expected")
+    first, second = sorted(found, key=lambda pole: abs(math.log(abs(pole) / centre)))[:2]
     natural = math.sqrt(abs(first * second))
     damping = -(first + second).real
     if not (damping > 0):
-        raise ModelError(f"the dominant pair of a {section.topology} section is not in the left half plane")
+        raise ModelError("the dominant pair is not in the left half plane")
     return natural / damping, natural / (2 * math.pi)
 
 

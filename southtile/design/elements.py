@@ -1,11 +1,12 @@
 """Filter element values"""
 
+import dataclasses
 import math
 import numbers
 from dataclasses import dataclass
 
 from southtile.design import butterworth
-from southtile.design.butterworth import checked_positive
+from southtile.design.butterworth import checked_positive, checked_real
 from southtile.design.cascade import TOPOLOGIES, ModelError, Ota, Section, figures, section_quality
 
 FREQUENCY = 6.6e6
@@ -43,9 +44,8 @@ class OtaSpread:
             raise ValueError(f"spread = {self.spread!r}: rule 'spread': the fastest corner over the slowest is "
                              "1 or more")
         checked_positive("gain_db", self.gain_db, "dB")
-        spread = self.gain_spread_db
-        if isinstance(spread, bool) or not isinstance(spread, numbers.Real) or not math.isfinite(spread) \
-                or not (spread >= 0):
+        spread = checked_real("gain_spread_db", self.gain_spread_db, "dB")
+        if not (spread >= 0):
             raise ValueError(f"gain_spread_db = {spread!r}: rule 'spread': the gain spread is a finite number "
                              "of 0 dB or more")
 
@@ -212,14 +212,13 @@ def needed_capacitance(sections, ota, resistance_factor, frequency):
 def size_bank(least, greatest, bits=BITS, unit_spread=UNIT_SPREAD, margin=CODE_MARGIN):
     """Fixed part and unit over C that put the least needed capacitance at code `margin` with units
     unit_spread too large, and the greatest at `margin` codes below the top with units unit_spread too small."""
-    top = 2 ** butterworth.checked_order(bits) - 1
+    top = 2 ** butterworth.checked_count("bits", bits) - 1
     checked_positive("least", least, "C")
     checked_positive("greatest", greatest, "C")
     if not (greatest > least):
         raise ValueError(f"greatest = {greatest!r}: rule 'range': the greatest needed capacitance must lie above "
                          f"the least ({least!r})")
-    if isinstance(unit_spread, bool) or not isinstance(unit_spread, numbers.Real) \
-            or not (0 <= unit_spread < 1):
+    if not (0 <= checked_real("unit_spread", unit_spread, "times") < 1):
         raise ValueError(f"unit_spread = {unit_spread!r}: rule 'spread': the unit spread lies from 0 to below 1")
     span = (1 - unit_spread) * (top - margin) - (1 + unit_spread) * margin
     if not (span > 0):
@@ -271,9 +270,7 @@ def design(frequency=FREQUENCY, order=ORDER, ota=OtaSpread(), unit_ohms=None,
     # damping of each section
     dampings = tuple(round_damping(f"S{index}", topology, draft, quality, ota)
                      for index, (topology, quality) in enumerate(zip(topologies, qualities), start=1))
-    rounded = Design(frequency, order, unit_ohms, resistance, capacitance, coupling, topologies, dampings, None, ota,
-                     (low_rc, high_rc), unit_spread)
-    sections = rounded.sections("rounded")
+    sections = dataclasses.replace(draft, dampings=dampings).sections("rounded")
 
     # bank from the capacitance that each RC extreme needs
     least = min(needed_capacitance(sections, corner, high_rc, frequency) for corner in ota.corners())
@@ -283,8 +280,7 @@ def design(frequency=FREQUENCY, order=ORDER, ota=OtaSpread(), unit_ohms=None,
     highest = (greatest - fixed) / (unit * (1 - unit_spread))
     bank = Bank(fixed, unit, bits, lowest, highest)
     check_spare(lowest, highest, bank.top)
-    return Design(frequency, order, unit_ohms, resistance, capacitance, coupling, topologies, dampings, bank, ota,
-                  (low_rc, high_rc), unit_spread)
+    return dataclasses.replace(draft, dampings=dampings, bank=bank)
 
 
 @dataclass(frozen=True)

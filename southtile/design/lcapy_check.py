@@ -8,7 +8,7 @@ import warnings
 import numpy as np
 
 from southtile.design import butterworth, cascade
-from southtile.design.cascade import ModelError, Ota, Section, figures, figures_of
+from southtile.design.cascade import ModelError, Ota, figures, figures_of, pair_quality
 from southtile.design.elements import calibrate, design, report
 
 POLE_TOLERANCE = 1e-6
@@ -129,12 +129,6 @@ def lcapy_gain(sections, ota):
     return gain
 
 
-def dominant(found, centre):
-    nearest = sorted(found, key=lambda pole: abs(math.log(abs(pole) / centre)))[:2]
-    first, second = nearest
-    return math.sqrt(abs(first * second)) / -(first + second).real
-
-
 def run(unit_ohms=None):
     """Compare the design code with lcapy and return the list of failures and the list of listed misses."""
     failures, misses = [], []
@@ -189,7 +183,7 @@ def run(unit_ohms=None):
             distance = matched(found, model)
             judge(distance < POLE_TOLERANCE, f"{damping.name} {which}: the design code's poles match lcapy's "
                                              f"within {distance:.1e}")
-            error = dominant(found, 2 * math.pi * section.centre) / damping.quality - 1
+            error = pair_quality(found, 2 * math.pi * section.centre)[0] / damping.quality - 1
             judge(abs(error) < QUALITY_TOLERANCE,
                   f"{damping.name} {which} ({getattr(damping, 'units' if which == 'rounded' else 'predistorted_units'):.3f}"
                   f" units): Q {error * 100:+.2f} % from {damping.quality:.4f}", miss=which == "rounded")

@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from southtile.design.butterworth import checked_positive
+from southtile.design.butterworth import checked_positive, checked_real
 from southtile.design.cascade import ModelError, Ota, figures
 from southtile.design.elements import OtaSpread, calibrate, design, report
 
@@ -57,7 +57,7 @@ def margined(limits, ideal, margin=MARGIN):
 
     Droop's lower limit of 0 dB stays, because a droop of 0 only means that the passband peaks at 4.7 MHz.
     """
-    if isinstance(margin, bool) or not isinstance(margin, (int, float)) or not (0 <= margin < 1):
+    if not (0 <= checked_real("margin", margin, "times the room") < 1):
         raise ValueError(f"margin = {margin!r}: rule 'margin': the margin lies from 0 to below 1")
     moved = {}
     for name, (low, high) in limits.items():
