@@ -161,11 +161,6 @@ def sweep_frequencies():
     return np.geomspace(SWEEP_START, SWEEP_STOP, int(round(decades * POINTS_PER_DECADE)) + 1)
 
 
-def gain_db(sections, ota, frequencies, resistance_factor=1.0, capacitance_factor=1.0):
-    """The gain of the cascade in dB at each frequency in Hz."""
-    return evaluate(transfers(sections, ota, resistance_factor, capacitance_factor), frequencies)
-
-
 def transfers(sections, ota, resistance_factor=1.0, capacitance_factor=1.0):
     if len(sections) == 0:
         raise ValueError("sections = []: rule 'sections': a cascade has one section or more")

@@ -13,6 +13,7 @@ from southtile.design.elements import OtaSpread, calibrate, design, report
 
 LIMITS = Path("signoff/if_filter.limits.toml")
 ROWS = ("f3db", "atten_13m2", "droop_4m7")
+SCALES = {"f3db": 1e6, "atten_13m2": 1.0, "droop_4m7": 1.0}
 MARGIN = 0.2
 SCAN = tuple(range(70, 29, -1))
 
@@ -36,7 +37,7 @@ def read_limits(path=LIMITS):
         if name not in rows:
             raise StudyError(f"{path}: the row {name} is missing")
         row = rows[name]
-        scale = 1e6 if name == "f3db" else 1.0
+        scale = SCALES[name]
         bounds = []
         for side in ("min", "max"):
             value = row.get(side)
@@ -114,7 +115,7 @@ def worst(found):
 
 def shown(name, value):
     """A figure in its unit as text, f3db in MHz."""
-    return "-" if value is None else f"{value / (1e6 if name == 'f3db' else 1):.3f}"
+    return "-" if value is None else f"{value / SCALES[name]:.3f}"
 
 
 def misses(extremes, limits):
