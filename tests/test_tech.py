@@ -1,5 +1,6 @@
 """Technology table tests"""
 
+import ast
 import os
 import re
 import subprocess
@@ -148,3 +149,66 @@ def test_kit_model_range(device, l_min):
         assert min(item.l_min for item in bins) == l_min, corner
         assert max(item.l_max for item in bins) == 100000, corner
         assert (min(item.w_min for item in bins), max(item.w_max for item in bins)) == (420, 100000), corner
+
+
+# layers
+
+def imported_modules(path, package="southtile.tech"):
+    """The modules that a source file of the package imports, by their full names."""
+    names = []
+    for node in ast.walk(ast.parse(path.read_text(), str(path))):
+        if isinstance(node, ast.Import):
+            names += [alias.name for alias in node.names]
+        elif isinstance(node, ast.ImportFrom):
+            base = node.module or ""
+            if node.level:
+                parent = ".".join(package.split(".")[:len(package.split(".")) + 1 - node.level])
+                base = ".".join(part for part in (parent, node.module) if part)
+            names += [f"{base}.{alias.name}" for alias in node.names]
+    return names
+
+
+def upper_layer_imports(path):
+    """Imports of southtile modules outside southtile.tech."""
+    found = []
+    for name in imported_modules(path):
+        parts = name.split(".")
+        if parts[0] == "southtile" and len(parts) > 1 and parts[1] != "tech":
+            found.append(name)
+    return found
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "southtile" / "tech").glob("*.py")), ids=lambda path: path.name)
+def test_tech_imports_only_tech(path):
+    assert upper_layer_imports(path) == []
+
+
+@pytest.mark.parametrize("line, found", [
+    ("from southtile.primitives import params", ["southtile.primitives.params"]),
+    ("import southtile.cells.compose", ["southtile.cells.compose"]),
+    ("from southtile import primitives", ["southtile.primitives"]),
+    ("from .. import design", ["southtile.design"]),
+    ("from southtile import tech", []),
+    ("from . import sky130", []),
+    ("import math", []),
+])
+def test_upper_layer_import_found(tmp_path, line, found):
+    source = tmp_path / "module.py"
+    source.write_text(f"{line}\nfrom southtile.tech import sky130\n")
+    assert upper_layer_imports(source) == found
+
+
+def test_garbled_source_fails(tmp_path):
+    source = tmp_path / "module.py"
+    source.write_text("from southtile.tech import (\n")
+    with pytest.raises(SyntaxError):
+        upper_layer_imports(source)
+
+
+def test_tech_loads_without_primitives():
+    program = ("import sys, southtile.tech.resistance, southtile.tech.sizes\n"
+               "print(sorted(name for name in sys.modules if name.startswith('southtile.') "
+               "and not name.startswith('southtile.tech')))\n")
+    run = subprocess.run([sys.executable, "-c", program], capture_output=True, text=True, cwd=ROOT, timeout=120)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.strip() == "[]"

@@ -4,8 +4,8 @@ from dataclasses import dataclass
 
 from southtile.primitives.guard_ring import GuardRing
 from southtile.primitives.layout import Box, Drawing, lef_text, write_gds
-from southtile.primitives.params import um
 from southtile.primitives.row import RULES
+from southtile.tech.sizes import um
 from southtile.tech.sky130 import rule_nm
 
 GENERATOR = "southtile.cells"

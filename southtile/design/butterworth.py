@@ -8,7 +8,8 @@ import numbers
 def checked_count(name, value):
     """Check a whole count of 1 or more and return it as an int.
 
-    This is params.count without the kit, which params reads when it is imported.
+    This is params.count without its upper bound and without the kit, which
+    params reads when it is imported.
     """
     if isinstance(value, bool) or not isinstance(value, numbers.Integral):
         raise ValueError(f"{name} = {value!r}: rule 'integer': {name} is a whole number, not a boolean")

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from southtile.primitives import params
 from southtile.primitives.layout import Box, Drawing, lef_text, write_gds
 from southtile.primitives.row import GENERATOR, RULES
-from southtile.tech import sky130
+from southtile.tech import sizes, sky130
 from southtile.tech.sky130 import rule_nm
 
 KINDS = ("ptap", "ntap")
@@ -39,7 +39,7 @@ class GuardRing:
         params.choice("kind", self.kind, KINDS)
         if not isinstance(self.box, tuple) or len(self.box) != 4:
             raise ValueError(f"box = {self.box!r}: rule 'box': the box is a tuple (x0, y0, x1, y1) in um")
-        x0, y0, x1, y1 = (params.size(name, value, -1e6) for name, value in zip(("x0", "y0", "x1", "y1"), self.box))
+        x0, y0, x1, y1 = (sizes.size(name, value, -1e6) for name, value in zip(("x0", "y0", "x1", "y1"), self.box))
         smallest = rule_nm("licon.1") + 2 * rule_nm("licon.7")
         if not (x1 - x0 >= smallest and y1 - y0 >= smallest):
             raise ValueError(f"box = {self.box!r}: rule 'box': the box must be {smallest / 1000} um or more on each side")
@@ -68,7 +68,7 @@ class GuardRing:
     @property
     def name(self):
         b = self.inner
-        return f"guardring_{self.kind}_{params.um(b.width).replace('.', 'p')}x{params.um(b.height).replace('.', 'p')}"
+        return f"guardring_{self.kind}_{sizes.um(b.width).replace('.', 'p')}x{sizes.um(b.height).replace('.', 'p')}"
 
     def ports(self):
         return ("tap",)

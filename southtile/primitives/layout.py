@@ -4,8 +4,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from southtile.primitives.params import um
 from southtile.tech import sky130
+from southtile.tech.sizes import um
 
 
 @dataclass(frozen=True)

@@ -1,6 +1,7 @@
 """Mosfet, dummies, differential pair and current mirror"""
 
 import numbers
+import reprlib
 from dataclasses import dataclass, field
 
 from southtile.primitives import params
@@ -23,7 +24,7 @@ class Mosfet(Row):
 
     def __post_init__(self):
         self._check_common()
-        object.__setattr__(self, "fingers", params.count("fingers", self.fingers))
+        object.__setattr__(self, "fingers", params.count("fingers", self.fingers, 1, params.ROW_FINGERS))
 
     @property
     def name(self):
@@ -54,7 +55,7 @@ class Dummies(Row):
 
     def __post_init__(self):
         self._check_common()
-        object.__setattr__(self, "count", params.count("count", self.count))
+        object.__setattr__(self, "count", params.count("count", self.count, 1, params.ROW_FINGERS))
 
     @property
     def name(self):
@@ -99,8 +100,8 @@ class DiffPair(Row):
     def __post_init__(self):
         self._check_common()
         params.choice("pattern", self.pattern, PATTERNS)
-        object.__setattr__(self, "fingers", params.count("fingers", self.fingers, 2))
-        object.__setattr__(self, "dummies", params.count("dummies", self.dummies))
+        object.__setattr__(self, "fingers", params.count("fingers", self.fingers, 2, params.PAIR_FINGERS))
+        object.__setattr__(self, "dummies", params.count("dummies", self.dummies, 1, params.END_DUMMIES))
         step = 4 if self.pattern == "common_centroid" else 2
         if self.fingers % step:
             raise ValueError(f"fingers = {self.fingers!r}: rule 'pattern': the {self.pattern} pattern "
@@ -153,14 +154,25 @@ class CurrentMirror(Row):
 
     def __post_init__(self):
         self._check_common()
-        object.__setattr__(self, "dummies", params.count("dummies", self.dummies))
+        object.__setattr__(self, "dummies", params.count("dummies", self.dummies, 1, params.END_DUMMIES))
+        shown = reprlib.repr(self.ratios)
         if not isinstance(self.ratios, tuple) or len(self.ratios) < 2:
-            raise ValueError(f"ratios = {self.ratios!r}: rule 'ratios': a tuple of the reference "
-                             "and one or more outputs")
+            raise ValueError(f"ratios = {shown}: rule 'ratios': a tuple of the reference and one or more outputs")
+        outputs = params.MIRROR_OUTPUTS
+        if not (len(self.ratios) - 1 <= outputs.most):
+            raise ValueError(f"ratios = {shown}: rule 'maximum': a mirror has {outputs.most} outputs or less, "
+                             f"as {outputs.reason}")
         for ratio in self.ratios:
             if isinstance(ratio, bool) or not isinstance(ratio, numbers.Integral) or not (ratio >= 1):
-                raise ValueError(f"ratios = {self.ratios!r}: rule 'ratio': each ratio is a positive integer")
+                raise ValueError(f"ratios = {shown}: rule 'ratio': each ratio is a positive integer")
+            if not (ratio <= params.MIRROR_RATIO.most):
+                raise ValueError(f"ratios = {shown}: rule 'maximum': each ratio must be "
+                                 f"{params.MIRROR_RATIO.most} or less, as {params.MIRROR_RATIO.reason}")
         object.__setattr__(self, "ratios", tuple(int(ratio) for ratio in self.ratios))
+        units = params.MIRROR_UNITS
+        if not (sum(self.ratios) <= units.most):
+            raise ValueError(f"ratios = {shown}: rule 'row': the ratios add up to {sum(self.ratios)} units, "
+                             f"where a row holds {units.most} or less, as {units.reason}")
 
     @property
     def name(self):

@@ -1,25 +1,32 @@
 """Parameter checks"""
 
-import math
 import numbers
+from dataclasses import dataclass
 
 from southtile.tech import sky130
+from southtile.tech.sizes import um
 
-GRID_UM = sky130.GRID_NM / 1000.0
+
+@dataclass(frozen=True)
+class Bound:
+    """The largest value of a count, and why."""
+
+    most: int
+    reason: str
 
 
-def size(name, value, minimum):
-    """Check a size in um and return it in nm."""
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise ValueError(f"{name} = {value!r}: rule 'number': a size is a finite number in um")
-    if not math.isfinite(value):
-        raise ValueError(f"{name} = {value!r}: rule 'finite': a size is a finite number in um")
-    if not (value >= minimum):
-        raise ValueError(f"{name} = {value!r}: rule 'minimum': {name} must be {minimum} um or more")
-    steps = round(value / GRID_UM)
-    if abs(steps * GRID_UM - value) > 1e-9:
-        raise ValueError(f"{name} = {value!r}: rule 'grid': {name} must lie on the kit's {sky130.GRID_NM} nm grid")
-    return steps * sky130.GRID_NM
+# Largest counts
+ROW_FINGERS = Bound(320, "a row of 320 fingers at the shortest gate is 0.2 mm long, "
+                         "the side of the filter's 42,000 um2 of MiM")
+PAIR_FINGERS = Bound(ROW_FINGERS.most // 2, "the two devices of a pair share one row")
+END_DUMMIES = Bound(16, "16 dummies at each end span 10 um or more, past the few um over which edge effects act")
+MIRROR_RATIO = Bound(64, "64 units give 640 uA from the filter's 10 uA reference, "
+                         "more than twice the most an OTA may draw")
+MIRROR_OUTPUTS = Bound(16, "16 outputs are more than three times the five OTAs that the filter's bias mirror feeds")
+MIRROR_UNITS = Bound(ROW_FINGERS.most // 2, "the mirror's units of two fingers share one row")
+STRING_UNITS = Bound(320, "320 units are twice the 160 units of 2.5 kohm in the filter's 400 kohm vcm divider")
+STRING_GROUP = Bound(STRING_UNITS.most, "the units of a group are part of the string's units")
+STRING_TAP = Bound(STRING_UNITS.most - 1, "a tap is a node between two groups of the longest string")
 
 
 def modelled(device, w, l, w_nm, l_nm):
@@ -37,12 +44,15 @@ def modelled(device, w, l, w_nm, l_nm):
                              "covers this size")
 
 
-def count(name, value, minimum=1):
-    """Check a whole count."""
+def count(name, value, minimum, bound):
+    """Check a whole count from minimum to the bound."""
     if isinstance(value, bool) or not isinstance(value, numbers.Integral):
         raise ValueError(f"{name} = {value!r}: rule 'integer': {name} is a whole number, not a boolean")
     if not (value >= minimum):
         raise ValueError(f"{name} = {value!r}: rule 'minimum': {name} must be {minimum} or more")
+    if not (value <= bound.most):
+        raise ValueError(f"{name} = {value!r}: rule 'maximum': {name} must be {bound.most} or less, "
+                         f"as {bound.reason}")
     return int(value)
 
 
@@ -58,8 +68,3 @@ def choice(name, value, allowed):
     if not isinstance(value, str) or value not in allowed:
         raise ValueError(f"{name} = {value!r}: rule '{name}': {name} must be one of {', '.join(allowed)}")
     return value
-
-
-def um(nm):
-    """Format nm as um for SPICE and LEF."""
-    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".")

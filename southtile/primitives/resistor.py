@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from southtile.primitives import params
 from southtile.primitives.layout import Box, Drawing, lef_text, write_gds
 from southtile.primitives.row import GENERATOR
-from southtile.tech import sky130
+from southtile.tech import sizes, sky130
 from southtile.tech.resistance import checked_unit
 from southtile.tech.sky130 import rule_nm
 
@@ -63,14 +63,14 @@ class ResistorString:
         object.__setattr__(self, "width_nm", width_nm)
         object.__setattr__(self, "length_nm", length_nm)
         object.__setattr__(self, "model", cell.model)
-        object.__setattr__(self, "units", params.count("units", self.units))
-        object.__setattr__(self, "group", params.count("group", self.group))
-        object.__setattr__(self, "dummies", params.count("dummies", self.dummies, 0))
+        object.__setattr__(self, "units", params.count("units", self.units, 1, params.STRING_UNITS))
+        object.__setattr__(self, "group", params.count("group", self.group, 1, params.STRING_GROUP))
+        object.__setattr__(self, "dummies", params.count("dummies", self.dummies, 0, params.END_DUMMIES))
         if self.units % self.group:
             raise ValueError(f"group = {self.group!r}: rule 'divides': the group must divide the {self.units} units")
         if not isinstance(self.taps, tuple):
             raise ValueError(f"taps = {self.taps!r}: rule 'taps': the taps are a tuple of node numbers")
-        taps = tuple(params.count("tap", tap, 0) for tap in self.taps)
+        taps = tuple(params.count("tap", tap, 0, params.STRING_TAP) for tap in self.taps)
         for tap in taps:
             if not 0 < tap < self.groups:
                 raise ValueError(f"tap = {tap!r}: rule 'inside': a tap is a node between groups, "
@@ -85,7 +85,7 @@ class ResistorString:
 
     @property
     def name(self):
-        size = f"w{params.um(self.width_nm)}_l{params.um(self.length_nm)}".replace(".", "p")
+        size = f"w{sizes.um(self.width_nm)}_l{sizes.um(self.length_nm)}".replace(".", "p")
         taps = "".join(f"_t{tap}" for tap in self.taps)
         return f"resstring_{size}_u{self.units}_g{self.group}{taps}_d{self.dummies}"
 
@@ -115,7 +115,7 @@ class ResistorString:
         """The subcircuit, one kit resistor for each unit, dummies included."""
         lines = [f".subckt {self.name} {' '.join(self.ports())}"]
         for number, (first, second) in enumerate(self.unit_nets()):
-            lines.append(f"XR{number} {first} {second} {BODY} {self.model} l={params.um(self.length_nm)}")
+            lines.append(f"XR{number} {first} {second} {BODY} {self.model} l={sizes.um(self.length_nm)}")
         lines.append(".ends")
         return "\n".join(lines) + "\n"
 

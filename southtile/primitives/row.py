@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from southtile.primitives import params
 from southtile.primitives.layout import Box, Drawing, lef_text, write_gds
-from southtile.tech import sky130
+from southtile.tech import sizes, sky130
 from southtile.tech.sky130 import rule_nm
 
 GENERATOR = "southtile.primitives"
@@ -299,7 +299,7 @@ class Row:
                 left, right = region_nets[index], region_nets[index + 1]
                 drain, source = (right, left) if left in self.sources() else (left, right)
                 lines.append(f"XM{number} {drain} {gate} {source} b {model} "
-                             f"w={params.um(self.w_nm)} l={params.um(self.l_nm)}")
+                             f"w={sizes.um(self.w_nm)} l={sizes.um(self.l_nm)}")
                 number += 1
         lines.append(".ends")
         return "\n".join(lines) + "\n"
@@ -325,12 +325,12 @@ class Row:
     def _check_common(self):
         sky130.check_kit(self.kit)
         entry = params.device(self.device)
-        object.__setattr__(self, "w_nm", params.size("w", self.w, entry["min_w"]))
-        object.__setattr__(self, "l_nm", params.size("l", self.l, entry["min_l"]))
+        object.__setattr__(self, "w_nm", sizes.size("w", self.w, entry["min_w"]))
+        object.__setattr__(self, "l_nm", sizes.size("l", self.l, entry["min_l"]))
         params.modelled(self.device, self.w, self.l, self.w_nm, self.l_nm)
 
     def _size_name(self):
-        return f"{self.device}_w{params.um(self.w_nm).replace('.', 'p')}_l{params.um(self.l_nm).replace('.', 'p')}"
+        return f"{self.device}_w{sizes.um(self.w_nm).replace('.', 'p')}_l{sizes.um(self.l_nm).replace('.', 'p')}"
 
 
 def dummy_island(count):

@@ -7,8 +7,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from southtile.primitives import params
-from southtile.tech import sky130
+from southtile.tech import sizes, sky130
 
 PROBE_VOLTS = 0.01
 SECONDS = 60
@@ -20,17 +19,17 @@ class SimulationError(RuntimeError):
 
 def checked_unit(width, length):
     """The kit's cell of a unit size, with the size in nm, or a ValueError naming the rule."""
-    width_nm = params.size("width", width, 0)
+    width_nm = sizes.size("width", width, 0)
     cells = sky130.resistor_cells()
     if width_nm not in cells:
-        allowed = ", ".join(params.um(nm) for nm in sorted(cells))
+        allowed = ", ".join(sizes.um(nm) for nm in sorted(cells))
         raise ValueError(f"width = {width!r}: rule 'width': res_xhigh_po comes in the widths {allowed} um")
     cell = cells[width_nm]
-    length_nm = params.size("length", length, 0)
+    length_nm = sizes.size("length", length, 0)
     shortest = max(cell.l_min, sky130.rule_nm("P+ poly.1a") + 2 * sky130.RESISTOR_MARKER_OVERLAP)
     if not (length_nm >= shortest):
         raise ValueError(f"length = {length!r}: rule 'minimum': the kit's shortest {cell.model} is "
-                         f"{params.um(shortest)} um, the body of 0.35 um that Magic's P+ poly.1a asks "
+                         f"{sizes.um(shortest)} um, the body of 0.35 um that Magic's P+ poly.1a asks "
                          f"and the two contact regions of {sky130.RESISTOR_MARKER_OVERLAP} nm that reach into it")
     return cell, width_nm, length_nm
 
@@ -39,7 +38,7 @@ def unit_deck(model, length_nm, process, passives, temp):
     """An operating point of one unit, heads included, with a small voltage across it."""
     return (f"* one {model} unit\n" + sky130.model_header(process, passives)
             + f".temp {temp}\n"
-            + f"Xunit a 0 0 {model} l={params.um(length_nm)}\n"
+            + f"Xunit a 0 0 {model} l={sizes.um(length_nm)}\n"
             + f"Vprobe a 0 {PROBE_VOLTS}\n"
             + ".control\nset num_threads=1\nop\n"
             + f"let resistance = {PROBE_VOLTS} / (-i(vprobe))\nprint resistance\n.endc\n.end\n")

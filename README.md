@@ -49,13 +49,24 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `GuardRing` | kind (`ptap` or `ntap`), box (inner edge in um, 0.63 um or more a side) | tap |
 | `ResistorString` | width, length, units, group, taps, dummies | a b tap1 ... body |
 
-Devices are `nfet_01v8_lvt` and `pfet_01v8_lvt`, with w of 0.42 um or more per finger and l of 0.35 um or more. A size must also lie in a bin of the device's model at every process corner of the kit (tt, ss, ff, sf and fs), which today bounds w and l at 100 um. Every size is a finite number on the kit's 5 nm grid, and counts and ratios are whole numbers (Python or NumPy integers, not booleans). A bad parameter raises a ValueError that names the parameter, its value and the rule. A cell's name carries every field that changes its views, so two primitives of one name have the same views.
+Devices are `nfet_01v8_lvt` and `pfet_01v8_lvt`, with w of 0.42 um or more per finger and l of 0.35 um or more. A size must also lie in a bin of the device's model at every process corner of the kit (tt, ss, ff, sf and fs), which today bounds w and l at 100 um. Every size is a finite number on the kit's 5 nm grid, and counts and ratios are whole numbers (Python or NumPy integers, not booleans) up to the bounds below. A bad parameter raises a ValueError that names the parameter, its value and the rule. A cell's name carries every field that changes its views, so two primitives of one name have the same views.
 
 Each row primitive draws one row of fingers on one shared diffusion. Gates are contacted above the row and run on met2 tracks above it, sources and drains run on met2 tracks below it. A net that has both a gate and a diffusion track is joined by a met1 column at the right end. Fingers of a pair or mirror come in twos around a shared drain, so a differential pair has an even number of fingers per device, and a multiple of four for the common-centroid pattern. The common-centroid pattern is ABBA, or ABBA BAAB where a device has a multiple of eight fingers.
 
 Dummy fingers sit at both ends of the same diffusion at the regular pitch, so every active gate has the same neighbours. Their gates are contacted below the row and tied in li to the body, and the innermost dummy shares its inner region with the active device, so it appears in the SPICE view and in LVS.
 
 The two nets of a pair (ga and gb, da and db) take neighbouring tracks between two body tracks, and every strap on that side runs out to the last track, so both nets carry the same metal and cuts. The row's contact-to-gate and poly-contact spaces are the kit's rules for the device drawn, which gives a finger pitch of l plus 0.28 um.
+
+Every count of a row has an upper bound, so a mistyped count fails at once under the rule 'maximum' (or 'row' for the sum of a mirror's ratios) instead of drawing a row metres long. The bounds and their reasons are given in southtile/primitives/params.py.
+
+| Count | Bound | Reason |
+|---|---|---|
+| Mosfet fingers, Dummies count | 320 | a row of 320 fingers at the shortest gate is 0.2 mm long, the side of the filter's 42,000 um2 of MiM |
+| DiffPair fingers per device | 160 | the two devices share one row |
+| dummies at each end of a row | 16 | 16 dummies span 10 um or more, past the few um over which edge effects act |
+| each CurrentMirror ratio | 64 | 64 units give 640 uA from the filter's 10 uA reference, more than twice the most an OTA may draw |
+| CurrentMirror outputs | 16 | more than three times the five OTAs that the filter's bias mirror feeds |
+| sum of the CurrentMirror ratios | 160 | the units of two fingers share one row |
 
 ### Resistor string
 
@@ -65,10 +76,10 @@ The two nets of a pair (ga and gb, da and db) take neighbouring tracks between t
 |---|---|---|
 | width | unit width in um | the kit's res_xhigh_po widths, 0.35, 0.69, 1.41, 2.85 and 5.73 |
 | length | body length in um, between the heads | 0.51 um or more, on the 5 nm grid |
-| units | active units | 1 or more |
+| units | active units | 1 to 320, twice the 160 units of 2.5 kohm in the filter's 400 kohm vcm divider |
 | group | units in parallel in each group, the groups in series | divides units (default 1) |
 | taps | nodes between groups brought out as tap1, tap2 and so on | 1 to units / group - 1, rising |
-| dummies | dummy units at each end, both heads on body | 0 or more (default 1) |
+| dummies | dummy units at each end, both heads on body | 0 to 16 (default 1) |
 
 Node k is the node after k groups, so a is node 0 and b is the last. The string folds, each group running up from its first node where its number is even and down where it is odd, and met1 joins the heads of each node. A half unit is a group of two, so a string that ends in a half unit is two strings in series.
 
