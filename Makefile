@@ -22,7 +22,7 @@ views: $(VENV)/installed
 test: unit check-design check-patterns check-wiring check-rings signoff
 
 unit: views
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 signoff: views
 	$(SIGNOFF) run signoff/if_filter.toml

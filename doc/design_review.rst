@@ -42,7 +42,7 @@ This table tracks each finding of the design review of the filter architecture (
      - w = NaN passes ``w < 0.42``, w = 0.4213 is drawn as 421 nm, True passes as a finger count
      - medium
      - Every size is checked as ``not (w >= minimum)``, must be finite and on the 5 nm grid, and counts reject booleans and floats and have an upper bound each (README, Primitives)
-     - tests/test_params.py. NaN, infinity and off-grid values of w, l and each ring coordinate, 0.415 for w, 0.345 for l, "1.0", None and True as a size, True, 0, -1 and 1.0 as a count, an unknown device, pattern and kit (nokit), bad ratios, sizes past the kit model's range and a pair one finger short of its pattern each fail with a named rule. The edge sizes 0.42 and 0.35 are accepted. tests/test_bounds.py builds the three views of each count at its upper bound, and a count just past its bound or far past it fails under the rule 'maximum' ('row' for the sum of a mirror's ratios)
+     - tests/test_params.py. NaN, infinity and off-grid values of w, l and each ring coordinate, 0.415 for w, 0.345 for l, "1.0", None and True as a size, True, 0, -1 and 1.0 as a count, an unknown device, pattern and kit (nokit), bad ratios, sizes past the kit model's range and a pair one finger short of its pattern each fail with a named rule. The edge sizes 0.42 and 0.35 are accepted. tests/test_bounds.py builds the three views of each count at its upper bound, and a count just past its bound or far past it fails under the rule 'maximum' ('row' for the sum of a mirror's ratios). A ring box and a resistor length have no upper bound yet, listed misses in tests/test_bounds.py
    * - 6
      - A tight OTA offset target breaks the Q target
      - 1 mV input sigma needs 105 um2 per device and 0.47 pF on each virtual ground

@@ -5,6 +5,7 @@ import re
 import pytest
 
 from southtile.primitives import params
+from southtile.primitives.guard_ring import GuardRing
 from southtile.primitives.mos import CurrentMirror, DiffPair, Dummies, Mosfet
 from southtile.primitives.resistor import ResistorString
 
@@ -156,3 +157,19 @@ def test_count_refuses(value, rule):
 
 def test_count_at_bound():
     assert params.count("width", 10, 1, params.Bound(10, "ten is the test's bound")) == 10
+
+
+# sizes without an upper bound, listed misses
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a ring box has no upper bound, and a side of 10 mm "
+                                       "takes about 3 s to draw, a time that grows with the side")
+def test_ring_box_far_past_a_block_fails():
+    with pytest.raises(ValueError, match=r"rule 'maximum'"):
+        GuardRing("ptap", (0, 0, 1e5, 1e5))
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a resistor length has no upper bound, and 1e7 um "
+                                       "fails only in klayout.db with a TypeError")
+def test_string_length_past_the_database_fails():
+    with pytest.raises(ValueError, match=r"length = 10000000.0: rule 'maximum'"):
+        string(length=1e7)
