@@ -156,13 +156,14 @@ def test_kit_model_range(device, l_min):
 def imported_modules(path, package="southtile.tech"):
     """The modules that a source file of the package imports, by their full names."""
     names = []
+    parts = package.split(".")
     for node in ast.walk(ast.parse(path.read_text(), str(path))):
         if isinstance(node, ast.Import):
             names += [alias.name for alias in node.names]
         elif isinstance(node, ast.ImportFrom):
             base = node.module or ""
             if node.level:
-                parent = ".".join(package.split(".")[:len(package.split(".")) + 1 - node.level])
+                parent = ".".join(parts[:len(parts) + 1 - node.level])
                 base = ".".join(part for part in (parent, node.module) if part)
             names += [f"{base}.{alias.name}" for alias in node.names]
     return names

@@ -169,9 +169,9 @@ class CurrentMirror(Row):
                 raise ValueError(f"ratios = {shown}: rule 'maximum': each ratio must be "
                                  f"{params.MIRROR_RATIO.most} or less, as {params.MIRROR_RATIO.reason}")
         object.__setattr__(self, "ratios", tuple(int(ratio) for ratio in self.ratios))
-        units = params.MIRROR_UNITS
-        if not (sum(self.ratios) <= units.most):
-            raise ValueError(f"ratios = {shown}: rule 'row': the ratios add up to {sum(self.ratios)} units, "
+        units, total = params.MIRROR_UNITS, sum(self.ratios)
+        if not (total <= units.most):
+            raise ValueError(f"ratios = {shown}: rule 'row': the ratios add up to {total} units, "
                              f"where a row holds {units.most} or less, as {units.reason}")
 
     @property
