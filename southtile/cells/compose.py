@@ -39,7 +39,7 @@ class RingedRow:
         inner = row.drawing
         hole = hole_around(inner, [(("diff",), rule_nm("difftap.3")), (("met1",), rule_nm("met1.2")),
                                    (("li",), rule_nm("li.3")), (("poly",), rule_nm("poly.8"))])
-        ring = GuardRing(self.ring_kind, tuple(float(um(v)) for v in (hole.x0, hole.y0, hole.x1, hole.y1)))
+        ring = ring_in(self.ring_kind, hole)
         drawing = Drawing()
         drawing.shapes += inner.shapes
         ring_drawing = ring.layout(self.ring_net)
@@ -104,7 +104,7 @@ class RingedString:
         inner = string.drawing
         hole = hole_around(inner, [(("poly",), rule_nm("poly.9")), (("met1",), rule_nm("met1.2")),
                                    (("li",), rule_nm("li.3"))])
-        ring = GuardRing("ptap", tuple(float(um(v)) for v in (hole.x0, hole.y0, hole.x1, hole.y1)))
+        ring = ring_in("ptap", hole)
         drawing = Drawing()
         drawing.shapes += inner.shapes
         ring_drawing = ring.layout(self.ring_net)
@@ -172,6 +172,11 @@ def hole_around(drawing, margins):
         box = drawing.bbox(layers).grown(margin)
         hole = box if hole is None else hole.union(box)
     return hole
+
+
+def ring_in(kind, hole):
+    """The guard ring whose inner edge is the hole."""
+    return GuardRing(kind, tuple(float(um(nm)) for nm in (hole.x0, hole.y0, hole.x1, hole.y1)))
 
 
 def write_views(cell, folder):
