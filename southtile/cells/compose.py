@@ -34,7 +34,8 @@ class RingedRow:
     def spice(self):
         return wrapped_spice(self)
 
-    def layout(self):
+    def assemble(self):
+        """The row inside its ring, unmoved, with the row's tracks and the ring's inner edge."""
         row = self.primitive.layout(self.net_map())
         inner = row.drawing
         hole = hole_around(inner, [(("diff",), rule_nm("difftap.3")), (("met1",), rule_nm("met1.2")),
@@ -68,7 +69,10 @@ class RingedRow:
             if port == self.ring_net:
                 box = Box(centre_left - reach, box.y0, centre_right + reach, box.y1)
             drawing.pin(port, "met2", box)
-        return drawing.moved_to_origin()
+        return drawing, row.tracks, hole, ring
+
+    def layout(self):
+        return self.assemble()[0].moved_to_origin()
 
     def write(self, folder):
         """Write the SPICE, GDS and LEF views into folder/spice, gds and lef."""
@@ -125,6 +129,36 @@ class RingedString:
         drawing.pins += [pin for pin in inner.pins if pin[0] != self.ring_net]
         drawing.pins += [pin for pin in ring_drawing.pins if pin[0] == self.ring_net]
         return drawing.moved_to_origin()
+
+    def write(self, folder):
+        write_views(self, folder)
+
+
+@dataclass(frozen=True)
+class ArrayCell:
+    """A MiM array on its own, its ports on the array's buses.
+
+    nets maps each port of the array to a net of the cell, and ports that
+    share a net share its bus.
+    """
+
+    name: str
+    primitive: object
+    nets: tuple
+
+    def net_map(self):
+        return dict(self.nets)
+
+    @property
+    def ports(self):
+        mapping = self.net_map()
+        return tuple(dict.fromkeys(mapping[port] for port in self.primitive.ports()))
+
+    def spice(self):
+        return wrapped_spice(self)
+
+    def layout(self):
+        return self.primitive.layout(self.net_map()).drawing.moved_to_origin()
 
     def write(self, folder):
         write_views(self, folder)

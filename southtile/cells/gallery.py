@@ -1,7 +1,9 @@
 """Gallery of primitive cells"""
 
-from southtile.cells.compose import RingCell, RingedRow, RingedString
+from southtile.cells.capacitors import CapBank, CouplingCap
+from southtile.cells.compose import ArrayCell, RingCell, RingedRow, RingedString
 from southtile.primitives.guard_ring import GuardRing
+from southtile.primitives.mim import MimArray
 from southtile.primitives.mos import CurrentMirror, DiffPair, Dummies, Mosfet
 from southtile.primitives.resistor import ResistorString
 
@@ -38,4 +40,9 @@ GALLERY = (
     RingedString("gallery_string_13_tap", ResistorString(1.41, 1.66, units=13, taps=(6,)),
                  (("a", "a"), ("b", "b"), ("tap6", "tap")), "vss"),
     RingedString("gallery_string_smallest", ResistorString(0.35, 0.51, units=1), (("a", "a"), ("b", "b")), "vss"),
+    ArrayCell("gallery_mim_4_4", MimArray(2.0, 2.0, groups=(4, 4)),
+              (("top1", "top_a"), ("bottom1", "bottom_a"), ("top2", "top_b"), ("bottom2", "bottom_b"),
+               ("dummy", "vss"))),
+    CapBank("gallery_cap_bank", fixed=6.2157e-13, unit=4.3155e-14),
+    CouplingCap("gallery_coupling_16p", capacitance=16e-12, units=9),
 )

@@ -39,6 +39,7 @@ class Drawing:
 
     shapes: list = field(default_factory=list)
     pins: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
 
     def rect(self, layer, x0, y0, x1, y1):
         if layer not in sky130.LAYERS:
@@ -52,9 +53,14 @@ class Drawing:
     def pin(self, net, layer, box):
         self.pins.append((net, layer, box))
 
+    def label(self, net, layer, box):
+        """Name an inner net on its metal, with no pin."""
+        self.labels.append((net, layer, box))
+
     def add(self, other, dx=0, dy=0):
         self.shapes += [(layer, box.moved(dx, dy)) for layer, box in other.shapes]
         self.pins += [(net, layer, box.moved(dx, dy)) for net, layer, box in other.pins]
+        self.labels += [(net, layer, box.moved(dx, dy)) for net, layer, box in other.labels]
 
     def bbox(self, layers=None):
         boxes = [box for layer, box in self.shapes if layers is None or layer in layers]
@@ -87,6 +93,10 @@ def write_gds(drawing, name, path):
         centre = kdb.Trans(sky130.snap((box.x0 + box.x1) // 2), sky130.snap((box.y0 + box.y1) // 2))
         cell.shapes(pin).insert(kdb.Box(box.x0, box.y0, box.x1, box.y1))
         cell.shapes(pin).insert(kdb.Text(net, centre))
+        cell.shapes(label).insert(kdb.Text(net, centre))
+    for net, layer, box in drawing.labels:
+        label = layout.layer(sky130.LAYERS[layer][0], sky130.LABEL_PURPOSE)
+        centre = kdb.Trans(sky130.snap((box.x0 + box.x1) // 2), sky130.snap((box.y0 + box.y1) // 2))
         cell.shapes(label).insert(kdb.Text(net, centre))
     layout.write(str(path))
 

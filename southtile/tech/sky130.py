@@ -32,6 +32,9 @@ USED_RULES = (
     "nwell.1", "nwell.2a", "nsdm.1", "nsdm.2", "psdm.1", "psdm.2",
     "psd.5a", "nsd.5a", "lvtn.1a", "lvtn.2", "npc.1", "npc.2",
     "licon.1c + li.5", "urpm.1a", "urpm.2", "P+ poly.1a",
+    "capm.1", "capm.3", "capm.4", "capm.8 - via2.4", "capm.11",
+    "via2.1a_a", "via2.2", "via2.5", "m3.1", "m3.2", "m3.3cd", "m3.6",
+    "via3.1_a", "via3.2", "via3.5", "m4.1", "m4.2", "m4.4a",
 )
 
 # Enclosures that the kit states only as Magic's GDS output rules
@@ -207,11 +210,12 @@ LAYERS = {
     "li": LAYERS_FROM_DECK["li"], "mcon": LAYERS_FROM_DECK["mcon"], "met1": LAYERS_FROM_DECK["m1"],
     "via": LAYERS_FROM_DECK["via"], "met2": LAYERS_FROM_DECK["m2"], "via2": LAYERS_FROM_DECK["via2"],
     "met3": LAYERS_FROM_DECK["m3"], "polyres": LAYERS_FROM_DECK["poly_rs"], "urpm": LAYERS_FROM_DECK["urpm"],
+    "capm": LAYERS_FROM_DECK["capm"], "via3": LAYERS_FROM_DECK["via3"], "met4": LAYERS_FROM_DECK["m4"],
 }
 PIN_PURPOSE = 16
 LABEL_PURPOSE = 5
-LEF_NAMES = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3"}
-METALS = ("li", "met1", "met2", "met3")
+LEF_NAMES = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
+METALS = ("li", "met1", "met2", "met3", "met4")
 
 
 def snap(nm):

@@ -1,0 +1,105 @@
+"""MiM capacitor sizes from the kit"""
+
+import functools
+import math
+import re
+from collections import namedtuple
+
+from southtile.tech import sizes, sky130
+
+MODEL = "sky130_fd_pr__cap_mim_m3_1"
+
+MimCell = namedtuple("MimCell", "model w_min w_max l_min l_max carea cperi")
+MimModel = namedtuple("MimModel", "farads_per_um2 growth_um")
+
+
+class CapacitanceError(RuntimeError):
+    pass
+
+
+def parse_mim_defaults(text):
+    """Size limits in nm, and area (fF/um2) and edge (fF/um) capacitance, from Magic's device defaults."""
+    match = re.search(rf"proc sky130::{MODEL}_defaults \{{\}} \{{\s*return \{{(.*?)\}}\s*\}}", text, re.S)
+    if not match:
+        raise CapacitanceError(f"Magic's device script has no defaults for {MODEL}")
+    words = match.group(1).replace("\\\n", " ").split()
+    values = {}
+    for key in ("wmin", "wmax", "lmin", "lmax", "carea", "cperi"):
+        if key not in words:
+            raise CapacitanceError(f"the defaults of {MODEL} give no {key}")
+        try:
+            values[key] = float(words[words.index(key) + 1])
+        except (IndexError, ValueError):
+            raise CapacitanceError(f"the defaults of {MODEL} give {key} with no number") from None
+        if not (math.isfinite(values[key]) and values[key] > 0):
+            raise CapacitanceError(f"the defaults of {MODEL} give {key} = {values[key]}, not a positive number")
+    limits = [sky130.up_to_grid(values[key]) for key in ("wmin", "wmax", "lmin", "lmax")]
+    return MimCell(MODEL, *limits, values["carea"], values["cperi"])
+
+
+def parse_mim_model(text):
+    """Capacitance per area and side growth of the kit model, from a parameters_cap file."""
+    found = {}
+    for key in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+        match = re.search(rf"^\.param\s+{key}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}}",
+                          text, re.M)
+        if not match:
+            raise CapacitanceError(f"the capacitor parameters give no {key} in the form {{value + corner_factor*step}}")
+        found[key] = float(match.group(1)) + float(match.group(2))
+    if not (found["sw_cap_mim_ca"] > 0):
+        raise CapacitanceError(f"the capacitor parameters give sw_cap_mim_ca = {found['sw_cap_mim_ca']}")
+    return MimModel(found["sw_cap_mim_ca"], found["sw_cap_mim_dw"] * 1e6)
+
+
+@functools.lru_cache(maxsize=None)
+def mim_cell():
+    return parse_mim_defaults(sky130._read(sky130.magic_cells()))
+
+
+@functools.lru_cache(maxsize=None)
+def mim_model(passives="typical"):
+    if passives not in sky130.PASSIVES:
+        raise ValueError(f"passives = {passives!r}: rule 'corner': the passive corner must be one of "
+                         f"{', '.join(sky130.PASSIVES)}")
+    level = {"typical": "nom", "high": "high", "low": "low"}[passives]
+    path = sky130.combined_models() / "continuous" / f"parameters_cap_{level}.spice"
+    return parse_mim_model(sky130._read(path))
+
+
+def checked_side(name, value, low, high):
+    """A unit side in nm within the kit's cell limits, or a ValueError naming the rule."""
+    nm = sizes.size(name, value, 0)
+    if not (low <= nm <= high):
+        raise ValueError(f"{name} = {value!r}: rule 'kit': {MODEL} takes {name} from {sizes.um(low)} to "
+                         f"{sizes.um(high)} um")
+    return nm
+
+
+def unit_capacitance(width, length, passives="typical"):
+    """Capacitance in farads of one unit, as the kit model computes it."""
+    model = mim_model(passives)
+    return model.farads_per_um2 * (width + model.growth_um) * (length + model.growth_um)
+
+
+def hand_capacitance(width, length):
+    """Capacitance in farads of one unit from Magic's area and edge capacitance."""
+    cell = mim_cell()
+    return (cell.carea * width * length + cell.cperi * 2 * (width + length)) * 1e-15
+
+
+def square_side(capacitance, passives="typical"):
+    """The side in um on the grid of the square unit nearest a capacitance in farads."""
+    if isinstance(capacitance, bool) or not isinstance(capacitance, (int, float)) \
+            or not (math.isfinite(capacitance) and capacitance > 0):
+        raise ValueError(f"capacitance = {capacitance!r}: rule 'positive': a capacitance is a positive finite "
+                         "number in farads")
+    model = mim_model(passives)
+    exact = math.sqrt(capacitance / model.farads_per_um2) - model.growth_um
+    steps = exact / sizes.GRID_UM
+    best = min((math.floor(steps), math.ceil(steps)),
+               key=lambda step: abs(unit_capacitance(step * sizes.GRID_UM, step * sizes.GRID_UM, passives)
+                                    - capacitance))
+    side = round(best * sizes.GRID_UM, 3)
+    cell = mim_cell()
+    checked_side("side", side, max(cell.w_min, cell.l_min), min(cell.w_max, cell.l_max))
+    return side
