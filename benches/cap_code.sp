@@ -1,0 +1,74 @@
+* gallery_cap_bank capacitance of each side over the 32 trim codes
+
+.param code = 0
+.param vcm = {vdd / 2}
+
+* bottom plates at the common mode, one source a side to take the current through the bank
+Vbottom_p bottom_p 0 {vcm}
+Vbottom_n bottom_n 0 {vcm}
+
+* top plates biased through a large resistor, each driven with 1 A in its own run
+Vbias bias 0 {vcm}
+Rbias_p top_p bias 100e6
+Rbias_n top_n bias 100e6
+Idrive_p 0 top_p dc 0 ac 1
+Idrive_n 0 top_n dc 0 ac 0
+
+* bit k of the code on trimk, at 0 V or vdd
+Vtrim0 trim0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
+Vtrim1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+Vtrim2 trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+Vtrim3 trim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+Vtrim4 trim4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+
+Xdut top_p bottom_p top_n bottom_n 0 trim0 trim1 trim2 trim3 trim4 gallery_cap_bank
+
+.control
+set num_threads=1
+let fmeas = 1e6
+let nominal = 10
+let side_p = vector(32)
+let side_n = vector(32)
+let top_nominal = 0
+
+* Take each side's capacitance from the current through its bottom source over the top voltage.
+* The total at the top also holds the switches' channel and junctions to the trim pins and vss,
+* which sit at a virtual ground in the integrator and do not set its RC.
+let code = 0
+while code < 32
+  alterparam code = $&code
+  reset
+
+  * side p
+  alter idrive_p acmag = 1
+  alter idrive_n acmag = 0
+  ac lin 1 $&fmeas $&fmeas
+  let side_p[code] = 1e12 * imag(i(vbottom_p) / v(top_p)) / (2 * pi * fmeas)
+  * total at the top, the load on the OTA input
+  if code = nominal
+    let top_nominal = 1e12 * imag(1 / v(top_p)) / (2 * pi * fmeas)
+  end
+
+  * side n
+  alter idrive_p acmag = 0
+  alter idrive_n acmag = 1
+  ac lin 1 $&fmeas $&fmeas
+  let side_n[code] = 1e12 * imag(i(vbottom_n) / v(top_n)) / (2 * pi * fmeas)
+  let code = code + 1
+end
+
+* figures in pF, fF and %
+setplot const
+let c_code0 = side_p[0]
+let c_nominal = side_p[nominal]
+let c_code31 = side_p[31]
+let c_top_nominal = top_nominal
+let range_ratio = c_code31 / c_code0
+let rise_p = side_p[1, 31] - side_p[0, 30]
+let rise_n = side_n[1, 31] - side_n[0, 30]
+let least_step = 1e3 * min(vecmin(rise_p), vecmin(rise_n))
+let largest_step = 100 * max(vecmax(rise_p / side_p[0, 30]), vecmax(rise_n / side_n[0, 30]))
+let side_mismatch = 100 * (side_n[nominal] / side_p[nominal] - 1)
+print c_code0 c_nominal c_code31 c_top_nominal range_ratio least_step largest_step side_mismatch
+.endc
+.end
