@@ -1,0 +1,3 @@
+* MiM parameters with two decimal points in the area capacitance
+.param sw_cap_mim_ca = {2.0.0e-15+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.027,1)
+.param sw_cap_mim_dw = {1.5e-07+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*AGAUSS(0,2.4e-08,1)
