@@ -1,11 +1,14 @@
 """Count bounds of the primitives"""
 
 import re
+import reprlib
 
 import pytest
 
+from southtile.cells.capacitors import SWITCH, CapBank, CouplingCap, Switches
 from southtile.primitives import params
 from southtile.primitives.guard_ring import GuardRing
+from southtile.primitives.mim import MimArray
 from southtile.primitives.mos import CurrentMirror, DiffPair, Dummies, Mosfet
 from southtile.primitives.resistor import ResistorString
 
@@ -18,6 +21,14 @@ def row(primitive, **changes):
 
 def string(**changes):
     return ResistorString(**{"width": 0.35, "length": 0.51, "units": 8, **changes})
+
+
+def mim(**changes):
+    return MimArray(**{"width": 2.0, "length": 2.0, "groups": (4, 4), **changes})
+
+
+def bank(**changes):
+    return CapBank(**{"name": "bank", "fixed": 6.2157e-13, "unit": 4.3155e-14, **changes})
 
 
 def past_bound(name, value, bound):
@@ -143,6 +154,112 @@ def test_string_tap_past_bound_fails(past):
     value = params.STRING_TAP.most + past
     with pytest.raises(ValueError, match=past_bound("tap", value, params.STRING_TAP)):
         string(units=params.STRING_UNITS.most, taps=(value,))
+
+
+# MiM arrays, banks and coupling capacitors
+
+def build_cell(cell, folder):
+    """Write a cell's three views and return its SPICE text."""
+    cell.write(folder)
+    assert (folder / "gds" / f"{cell.name}.gds").stat().st_size > 0
+    assert f"MACRO {cell.name}" in (folder / "lef" / f"{cell.name}.lef").read_text()
+    return (folder / "spice" / f"{cell.name}.spice").read_text()
+
+
+def test_mim_units_at_bound_build(tmp_path):
+    half = params.MIM_UNITS.most // 2
+    print(f"building a MiM array of {2 * half} units", flush=True)
+    assert build_views(mim(groups=(half, half)), tmp_path) >= params.MIM_UNITS.most
+
+
+@pytest.mark.parametrize("past", [1, 10 ** 7])
+def test_mim_units_past_bound_fail(past):
+    bound = params.MIM_UNITS
+    groups = (bound.most // 2, bound.most // 2 + past)
+    with pytest.raises(ValueError, match=re.escape(f"groups = {groups!r}: rule 'maximum': the groups add up to "
+                                                   f"{sum(groups)} units, where an array holds {bound.most} or "
+                                                   f"less, as {bound.reason}")):
+        mim(groups=groups)
+
+
+def test_mim_groups_at_bound_build(tmp_path):
+    groups = (2,) * params.MIM_GROUPS.most
+    print(f"building a MiM array of {len(groups)} groups", flush=True)
+    primitive = mim(groups=groups)
+    assert primitive.ports()[-2] == f"bottom{params.MIM_GROUPS.most}"
+    assert build_views(primitive, tmp_path) >= sum(groups)
+
+
+@pytest.mark.parametrize("entries", [params.MIM_GROUPS.most + 1, 10 ** 6])
+def test_mim_groups_past_bound_fail(entries):
+    bound = params.MIM_GROUPS
+    groups = (2,) * entries
+    print(f"refusing a MiM array of {entries} groups", flush=True)
+    with pytest.raises(ValueError, match=re.escape(f"groups = {reprlib.repr(groups)}: rule 'maximum': an array has "
+                                                   f"{bound.most} groups or less, as {bound.reason}")) as error:
+        mim(groups=groups)
+    assert len(str(error.value)) < 300
+
+
+def test_mim_dummy_rings_at_bound_build(tmp_path):
+    primitive = mim(dummies=params.MIM_DUMMY_RINGS.most)
+    rows, columns = primitive.grid()
+    ring = params.MIM_DUMMY_RINGS.most
+    assert build_views(primitive, tmp_path) == (rows + 2 * ring) * (columns + 2 * ring)
+
+
+@pytest.mark.parametrize("past", [1, 10 ** 7])
+def test_mim_dummy_rings_past_bound_fail(past):
+    value = params.MIM_DUMMY_RINGS.most + past
+    with pytest.raises(ValueError, match=past_bound("dummies", value, params.MIM_DUMMY_RINGS)):
+        mim(dummies=value)
+
+
+def test_bank_bits_at_bound_build(tmp_path):
+    most = params.BANK_BITS.most
+    print(f"building a trim bank of {most} bits", flush=True)
+    cell = bank(bits=most)
+    assert cell.ports[-1] == f"trim{most - 1}"
+    assert len(cell.array().groups) == params.MIM_GROUPS.most
+    text = build_cell(cell, tmp_path)
+    fingers = [line for line in text.splitlines() if line.startswith("XM") and f" g{most - 1} " in line]
+    assert len(fingers) == 2 * 2 * 2 ** (most - 1)
+
+
+@pytest.mark.parametrize("past", [1, 10 ** 7])
+def test_bank_bits_past_bound_fail(past):
+    value = params.BANK_BITS.most + past
+    with pytest.raises(ValueError, match=past_bound("bits", value, params.BANK_BITS)):
+        bank(bits=value)
+
+
+def test_switch_bits_at_bound_build(tmp_path):
+    most = params.BANK_BITS.most
+    switches = Switches(SWITCH, 1.0, 0.35, most, ("_p", "_n"))
+    assert build_views(switches, tmp_path) >= 2 * 2 * (2 ** most - 1)
+
+
+@pytest.mark.parametrize("past", [1, 10 ** 7])
+def test_switch_bits_past_bound_fail(past):
+    value = params.BANK_BITS.most + past
+    with pytest.raises(ValueError, match=past_bound("bits", value, params.BANK_BITS)):
+        Switches(SWITCH, 1.0, 0.35, value)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a coupling capacitor bounds its units a side by MIM_UNITS, "
+                                       "but its array holds both sides, so 129 to 256 units fail for groups")
+def test_coupling_units_at_bound_build(tmp_path):
+    most = params.MIM_UNITS.most
+    print(f"building a coupling capacitor of {most} units a side", flush=True)
+    cell = CouplingCap("coupling", 16e-12, most)
+    assert build_cell(cell, tmp_path).count("sky130_fd_pr__cap_mim_m3_1 ") == 2 * most
+
+
+@pytest.mark.parametrize("past", [1, 10 ** 7])
+def test_coupling_units_past_bound_fail(past):
+    value = params.MIM_UNITS.most + past
+    with pytest.raises(ValueError, match=past_bound("units", value, params.MIM_UNITS)):
+        CouplingCap("coupling", 16e-12, value)
 
 
 # the check itself
