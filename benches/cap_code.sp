@@ -26,7 +26,7 @@ Xdut top_p bottom_p top_n bottom_n 0 trim0 trim1 trim2 trim3 trim4 gallery_cap_b
 .control
 set num_threads=1
 let fmeas = 1e6
-let nominal = 10
+let nominal = 11
 let side_p = vector(32)
 let side_n = vector(32)
 let top_nominal = 0

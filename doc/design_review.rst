@@ -36,7 +36,7 @@ This table tracks each finding of the design review of the filter architecture (
      - Code 16 gives 1.115 C, and code 31 at the fast hot crossing has no margin
      - medium
      - Fixed part 0.60 C, C at code 13, corners ss_cold and ff_hot in signoff/if_filter.toml
-     - Corners ss_cold and ff_hot are in signoff/if_filter.toml. The bank and its bench are not built yet
+     - Corners ss_cold and ff_hot are in signoff/if_filter.toml, and the bank gallery_cap_bank is built with the design code's values (row 20). The cap_code bench prints its capacitance over all 32 codes after extraction at every corner, with rows cap_code0, cap_nominal, cap_code31, cap_range, cap_monotonic, cap_step and cap_side_match (README, Trim bank). The nominal code of the bank as drawn is 11 at tt. trim_code at each corner comes with the ac bench. Pending row unbuilt:cell:if_filter
    * - 5
      - Primitive parameter checks accept NaN, off-grid sizes and booleans
      - w = NaN passes ``w < 0.42``, w = 0.4213 is drawn as 421 nm, True passes as a finger count
@@ -60,7 +60,7 @@ This table tracks each finding of the design review of the filter architecture (
      - An estimate of 35 to 45 minutes on 2 cores
      - medium
      - Few large MiM units, few bank units, the run timed from the first filter layout on
-     - Not built yet: the run time is given in the closing note of each layout issue
+     - The coupling capacitor is 9 units of 29.665 um a side and the bank 13 fixed and 31 switched units a side, and Magic extracts them in 1.1 s and 1.4 s on 2 cores (signoff extract). The whole run of the filter's layout is not timed yet: the run time is given in the closing note of each layout issue
    * - 9
      - The drawn integrator resistor is not 20 kOhm and the slow crossing runs out of trim
      - 10 squares give 25.6 kOhm at 0.35 um width
@@ -133,7 +133,7 @@ This table tracks each finding of the design review of the filter architecture (
      - The nominal code falls to 10 or 11, and ss_cold needs code -0.15 to +0.34 with a fixed part of 0.60 C
      - medium
      - Fixed part and unit set by the design code from the trimmed cascade model, both extremes at least one code inside
-     - The design code sets the fixed part to 0.5156 C and the unit to 0.0358 C, so that both RC extremes need code 1.5 and 29.5 with units 15 % off. tests/test_design.py, test_codes_to_spare_at_each_rc_extreme, calibrates at both extremes over the spread and finds codes 2 to 30. trim_code at ss_cold and ff_hot comes with the bank and the ac bench. Pending rows unbuilt:cell:cap_bank and unbuilt:cell:if_filter
+     - The design code sets the fixed part to 0.5156 C and the unit to 0.0358 C, so that both RC extremes need code 1.5 and 29.5 with units 15 % off. tests/test_design.py, test_codes_to_spare_at_each_rc_extreme, calibrates at both extremes over the spread and finds codes 2 to 30. The bank is drawn with units of 4.495 um (43.15 fF at tt) and 13 fixed units, since the wiring adds about one unit at code 0. From the cap_code bench at tt after extraction (code 0 0.6092 pF, unit 42.97 fF), ``drawn_bank`` finds that the RC extremes need codes 1.76 and 29.97, one code to spare at each end (tests/test_cap_code.py, test_bench_bank_keeps_a_code_to_spare_at_each_rc_extreme). Fourteen units would leave code 0.8 at the high RC end, and twelve code 30.9 at the low end (tests/test_drawn_bank.py). trim_code at ss_cold and ff_hot comes with the ac bench. Pending row unbuilt:cell:if_filter
    * - 21
      - The unity-gain target is higher than the rows need
      - Every row keeps 20 % margin down to about 40 MHz at the slowest corner, while 112 MHz cost the stand-in 255 to 300 uA

@@ -246,10 +246,8 @@ def test_switch_bits_past_bound_fail(past):
         Switches(SWITCH, 1.0, 0.35, value)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a coupling capacitor bounds its units a side by MIM_UNITS, "
-                                       "but its array holds both sides, so 129 to 256 units fail for groups")
 def test_coupling_units_at_bound_build(tmp_path):
-    most = params.MIM_UNITS.most
+    most = params.COUPLING_UNITS.most
     print(f"building a coupling capacitor of {most} units a side", flush=True)
     cell = CouplingCap("coupling", 16e-12, most)
     assert build_cell(cell, tmp_path).count("sky130_fd_pr__cap_mim_m3_1 ") == 2 * most
@@ -257,8 +255,8 @@ def test_coupling_units_at_bound_build(tmp_path):
 
 @pytest.mark.parametrize("past", [1, 10 ** 7])
 def test_coupling_units_past_bound_fail(past):
-    value = params.MIM_UNITS.most + past
-    with pytest.raises(ValueError, match=past_bound("units", value, params.MIM_UNITS)):
+    value = params.COUPLING_UNITS.most + past
+    with pytest.raises(ValueError, match=past_bound("units", value, params.COUPLING_UNITS)):
         CouplingCap("coupling", 16e-12, value)
 
 

@@ -5,23 +5,28 @@ import math
 import pytest
 from signoff_runs import figures
 
+from southtile.cells.gallery import BANK_WIRING
 from southtile.design.butterworth import checked_count, checked_positive
+from southtile.design.elements import design, drawn_bank
 from southtile.tech.capacitance import hand_capacitance, unit_capacitance
 
 UNIT_SIDE = 4.495
-NOMINAL_UNITS = 14 + 10
+NOMINAL_UNITS = 13 + 11
+TRIM_STEP_AIM = 5.0
 
 # The hand figure lies 1.6 % above the kit model, whose side growth stands in for Magic's edge term,
-# and extraction adds the wiring between the plates. 6 % still catches bit 1 lost or doubled (2 units
-# in 24, 8 %) and a factor of 2.
+# and the wiring that extraction adds moves with the code. 6 % still catches bit 1 lost or doubled
+# (2 units in 24, 8 %) and a factor of 2.
 HAND_TOLERANCE = 0.06
 
 
-def hand_bank(units, side=UNIT_SIDE):
-    """Capacitance in pF of `units` square MiM units of `side` um, from Magic's area and edge capacitance."""
+def hand_bank(units, side=UNIT_SIDE, wiring=0.0):
+    """Capacitance in pF of `units` square MiM units of `side` um, from Magic's area and edge capacitance,
+    and `wiring` farads more."""
     units = checked_count("units", units)
     side = checked_positive("side", side, "um")
-    return units * hand_capacitance(side, side) * 1e12
+    wiring = checked_positive("wiring", wiring, "F") if wiring else 0.0
+    return (units * hand_capacitance(side, side) + wiring) * 1e12
 
 
 # hand figure
@@ -70,10 +75,26 @@ def tt():
 
 def test_bench_nominal_matches_hand_calculation_at_tt(tt):
     measured = tt["c_nominal"]
-    expected = hand_bank(NOMINAL_UNITS)
-    print(f"code 10: bench {measured:.4f} pF, hand {expected:.4f} pF", flush=True)
+    expected = hand_bank(NOMINAL_UNITS, wiring=BANK_WIRING)
+    print(f"code 11: bench {measured:.4f} pF, hand {expected:.4f} pF", flush=True)
     assert abs(measured / expected - 1) < HAND_TOLERANCE
 
 
 def test_bench_range_is_code31_over_code0(tt):
     assert tt["range_ratio"] == pytest.approx(tt["c_code31"] / tt["c_code0"], rel=1e-4)
+
+
+def test_bench_bank_keeps_a_code_to_spare_at_each_rc_extreme(tt):
+    # take the fixed part and the unit as the extracted bank gives them at tt
+    unit = (tt["c_code31"] - tt["c_code0"]) / 31 * 1e-12
+    wiring = tt["c_code0"] * 1e-12 - 13 * unit
+    print(f"extracted bank at tt: unit {unit * 1e15:.2f} fF, code 0 {tt['c_code0']:.4f} pF", flush=True)
+    bank = drawn_bank(design(unit_ohms=2500.599), 13, unit, wiring)
+    print(f"RC extremes need codes {bank.lowest_code:.2f} and {bank.highest_code:.2f}", flush=True)
+    assert 1 <= bank.lowest_code and bank.highest_code <= 30
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the first codes step by 8.8 % at tt, where a trimmed f3db "
+                                       "within 2.5 % of 6.6 MHz needs steps of 5 % or less")
+def test_bench_steps_meet_the_trim_aim(tt):
+    assert tt["largest_step"] <= TRIM_STEP_AIM

@@ -42,6 +42,7 @@ def test_defaults_read():
     ("defaults_garbled.tcl", "give carea with no number"),
     ("defaults_zero.tcl", "give wmin = 0.0, not a positive number"),
     ("defaults_negative.tcl", "give carea = -2.0, not a positive number"),
+    ("defaults_min_above_max.tcl", "give lmin = 2.0 above lmax = 1.5"),
 ])
 def test_garbled_defaults(name, match):
     with pytest.raises(CapacitanceError, match=re.escape(match)):
@@ -79,8 +80,6 @@ def test_garbled_model(name, match):
         parse_mim_model(case(name))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a number of the right characters but no number's form, "
-                                       "such as 2.0.0e-15, fails in float() with a bare ValueError")
 def test_model_with_two_points():
     with pytest.raises(CapacitanceError, match="sw_cap_mim_ca"):
         parse_mim_model(case("model_two_points.spice"))
@@ -138,8 +137,6 @@ def test_hand_tolerance_catches_factor_two():
         assert abs(model / wrong - 1) > HAND_TOLERANCE
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: unit_capacitance and hand_capacitance check no size, and "
-                                       "return a number for a negative side or a side under the kit's 2 um")
 @pytest.mark.parametrize("function", [unit_capacitance, hand_capacitance])
 @pytest.mark.parametrize("side", [-1.0, 1.995])
 def test_unit_size_outside_kit_fails(function, side):
@@ -160,10 +157,17 @@ def test_square_side_round_trip(side):
 
 @pytest.mark.parametrize("side", [1.995, 30.005])
 def test_square_side_past_kit_fails(side):
-    value = unit_capacitance(side, side)
+    model = mim_model("typical")
+    value = model.farads_per_um2 * (side + model.growth_um) ** 2
     print(f"{value / FEMTO:.2f} fF asks for a side of {side} um", flush=True)
-    with pytest.raises(ValueError, match=re.escape(f"side = {side}: rule 'kit': {MODEL} takes side from 2 to 30 um")):
+    with pytest.raises(ValueError, match=re.escape(f"rule 'kit': a square unit of this capacitance has a side of "
+                                                   f"{side:.3f} um, outside the kit's 2 to 30 um")):
         square_side(value)
+
+
+def test_square_side_of_a_tiny_capacitance_fails_for_the_kit():
+    with pytest.raises(ValueError, match="capacitance = 1e-18: rule 'kit'"):
+        square_side(1e-18)
 
 
 @pytest.mark.parametrize("value", [math.nan, math.inf, 0, -1, True, "1e-15"])

@@ -27,14 +27,8 @@ BANK = {"name": "bank", "fixed": 6.2157e-13, "unit": 4.3155e-14}
 
 GROUP_SETS = [(4, 4), (2, 6), (6, 2), (14, 1, 2, 4, 8, 16) * 2, (3, 5), (5, 3), (1, 1), (9, 9), (1, 1, 1), (3, 3, 3),
               (7, 1, 1, 1), (2,) * 14]
-PLACEMENT_MISS = pytest.mark.xfail(strict=True, reason="listed miss: place breaks a tie in the dealing of pairs by "
-                                                       "group index, so two unequal groups in swapped order are no "
-                                                       "mirror image, and in (2, 6), (4, 12) and (8, 24) the smaller "
-                                                       "group lies nearer the centre in one order than in the other")
-TWO_ORDERS = [(3, 5), (1, 2), (9, 7), (16, 4), (2, 14), (1, 7), (6, 10),
-              pytest.param((2, 6), marks=PLACEMENT_MISS), pytest.param((4, 12), marks=PLACEMENT_MISS),
-              pytest.param((8, 24), marks=PLACEMENT_MISS)]
-MIRROR_ORDERS = [*TWO_ORDERS[:6], pytest.param((6, 10), marks=PLACEMENT_MISS), *TWO_ORDERS[7:]]
+TWO_ORDERS = [(3, 5), (1, 2), (9, 7), (16, 4), (2, 14), (1, 7), (6, 10), (2, 6), (4, 12), (8, 24)]
+MIRROR_ORDERS = TWO_ORDERS
 
 
 def array(**changes):
@@ -381,15 +375,11 @@ def test_bank_refused(name, value, rule):
         CapBank(**{**BANK, name: value})
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: sides = 2.0 passes the check and fails later with a "
-                                       "TypeError from a tuple times a float")
 def test_bank_float_sides_refused():
     with pytest.raises(ValueError, match=message("sides", 2.0, "sides")):
         CapBank(**{**BANK, "sides": 2.0})
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a fixed part past what the array holds is refused for "
-                                       "groups, a parameter that the bank's user never gave")
 def test_bank_large_fixed_refused():
     with pytest.raises(ValueError, match=re.escape("fixed = 1e-11: rule ")):
         CapBank(**{**BANK, "fixed": 1e-11})
@@ -398,8 +388,8 @@ def test_bank_large_fixed_refused():
 def test_gallery_bank_units():
     bank = gallery_cell("gallery_cap_bank")
     assert bank.side == 4.495
-    assert bank.fixed_units == 14
-    assert bank.array().groups == (14, 1, 2, 4, 8, 16) * 2
+    assert bank.fixed_units == 13
+    assert bank.array().groups == (13, 1, 2, 4, 8, 16) * 2
 
 
 def test_gallery_bank_spice_units():
@@ -408,7 +398,7 @@ def test_gallery_bank_spice_units():
     print(f"gallery_cap_bank units by plates: {dict(units)}", flush=True)
     expected = {}
     for side in ("_p", "_n"):
-        expected[(f"top{side}", f"bottom{side}")] = 14
+        expected[(f"top{side}", f"bottom{side}")] = 13
         for bit in range(5):
             expected[(f"switched{side}{bit}", f"bottom{side}")] = 2 ** bit
     dummies = units.pop(("vss", "vss"))

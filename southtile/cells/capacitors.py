@@ -7,13 +7,16 @@ from dataclasses import dataclass, field
 from southtile.cells.compose import GENERATOR, RingedRow, write_views
 from southtile.primitives import params
 from southtile.primitives.layout import Box, Drawing
-from southtile.primitives.mim import MimArray
+from southtile.primitives.mim import CUTS, MimArray
 from southtile.primitives.row import RULES, Row
 from southtile.tech import capacitance, sizes
 from southtile.tech.sky130 import rule_nm
 
 SWITCH = "nfet_01v8_lvt"
 SIDES = {1: ("",), 2: ("_p", "_n")}
+
+# Keep the two switch rings 1 um apart, well past every tap, li and met1 spacing
+RING_GAP = 1000
 
 
 def checked_farads(name, value):
@@ -79,7 +82,8 @@ class CapBank:
 
     fixed and unit are capacitances in farads. The unit is drawn as the square
     cap_mim_m3_1 nearest it, and the fixed part as the whole number of those
-    units nearest it. Each side's top plates face the virtual ground: the
+    units nearest fixed less wiring, the capacitance that the bank's wiring
+    adds at code 0 after extraction. Each side's top plates face the virtual ground: the
     fixed part's top plates join top directly, and bit k's 2**k units join it
     through an nfet_01v8_lvt switch whose gate is trimk. The bottom plates of
     a side join bottom, which the OTA output drives.
@@ -90,6 +94,7 @@ class CapBank:
     unit: float
     bits: int = 5
     sides: int = 2
+    wiring: float = 0.0
     switch_w: float = 1.0
     switch_l: float = 0.35
     side: float = field(init=False, repr=False, compare=False)
@@ -99,7 +104,7 @@ class CapBank:
         fixed = checked_farads("fixed", self.fixed)
         unit = checked_farads("unit", self.unit)
         params.count("bits", self.bits, 1, params.BANK_BITS)
-        if isinstance(self.sides, bool) or self.sides not in SIDES:
+        if isinstance(self.sides, bool) or not isinstance(self.sides, numbers.Integral) or self.sides not in SIDES:
             raise ValueError(f"sides = {self.sides!r}: rule 'sides': a bank has 1 or 2 sides")
         try:
             object.__setattr__(self, "side", capacitance.square_side(unit))
@@ -107,10 +112,19 @@ class CapBank:
             raise ValueError(f"unit = {self.unit!r}: rule 'kit': the unit's square side lies outside the kit's "
                              f"range ({error})") from None
         drawn = capacitance.unit_capacitance(self.side, self.side)
-        object.__setattr__(self, "fixed_units", round(fixed / drawn))
+        wiring = self.wiring
+        if isinstance(wiring, bool) or not isinstance(wiring, numbers.Real) or not math.isfinite(wiring) \
+                or not (0 <= wiring < fixed):
+            raise ValueError(f"wiring = {wiring!r}: rule 'wiring': the wiring is a finite capacitance in farads "
+                             "from 0 to below the fixed part")
+        object.__setattr__(self, "fixed_units", round((fixed - wiring) / drawn))
         if not (self.fixed_units >= 1):
             raise ValueError(f"fixed = {self.fixed!r}: rule 'units': the fixed part rounds to no unit of "
                              f"{drawn * 1e15:.2f} fF")
+        total = self.sides * (self.fixed_units + 2 ** self.bits - 1)
+        if not (total <= params.MIM_UNITS.most):
+            raise ValueError(f"fixed = {self.fixed!r}: rule 'maximum': the bank needs {total} units, where an array "
+                             f"holds {params.MIM_UNITS.most} or less, as {params.MIM_UNITS.reason}")
         self.array()
         self.switches()
 
@@ -161,10 +175,12 @@ class CapBank:
     def net_map(self):
         return self.switch_nets()
 
-    def ringed_switches(self):
-        nets = self.switch_nets()
-        ports = tuple(dict.fromkeys(nets[port] for port in self.switches().ports()))
-        return RingedRow(f"{self.name}_switches", self.switches(), tuple(nets.items()), "ptap", "vss", ports)
+    def ringed_switches(self, suffix):
+        """The switches of one side in a ring of their own."""
+        switches = Switches(SWITCH, self.switch_w, self.switch_l, self.bits, (suffix,))
+        nets = {port: net for port, net in self.switch_nets().items() if port in switches.ports()}
+        ports = tuple(dict.fromkeys(nets[port] for port in switches.ports()))
+        return RingedRow(f"{self.name}_switches{suffix}", switches, tuple(nets.items()), "ptap", "vss", ports)
 
     def spice(self):
         array, switches = self.array(), self.switches()
@@ -175,48 +191,75 @@ class CapBank:
                 + f"X1 {' '.join(switch_nets[port] for port in switches.ports())} {switches.name}\n.ends\n")
 
     def layout(self):
-        """The array above the ringed switches, each shared net joined on met2 left of the ring.
+        """The array above the ringed switches of each side, each shared net joined on met2 beside its ring.
 
-        The switches' source and drain tracks run out left over the ring, the
-        track nearest the row ending furthest right, and each turns up in met2
-        to the array's bus of its net, so no two joins cross.
+        The first side's ring sits at the left and the second's at the right.
+        A ring's source and drain tracks run out over its outer side, the
+        track nearest the row ending nearest the ring, and each turns up in
+        met2 to the array's bus of its net, so no two joins cross. The gate
+        tracks of the two rings lie at one height and are bridged in met2.
         """
         array = self.array().layout(self.array_nets())
         drawing = Drawing()
         drawing.add(array.drawing)
-        ringed, tracks, hole, ring = self.ringed_switches().assemble()
-        pitch = RULES.track_pitch
-        space = max(rule_nm("m2.2"), rule_nm("met1.2"))
-
-        # joins, ordered from the row outwards
-        shared = [net for net in array.buses if net in tracks and net != "vss"]
-        below = sorted(shared, key=lambda net: -tracks[net][0].y0)
-        lowest_bus = min(bus.y0 for bus in array.buses.values())
-        ring_outer = hole.grown(ring.width_nm)
-        left = min(bus.x0 for bus in array.buses.values()) - (len(below) + 1) * pitch
-        dx = left + len(below) * pitch + space - ring_outer.x0
-        dy = lowest_bus - space - 2 * pitch - ring_outer.y1
-        drawing.add(ringed, dx, dy)
-        ring_outer = ring_outer.moved(dx, dy)
+        pitch = CUTS.wire_pitch
+        space = CUTS.metal_space
+        overhang = RULES.via_enclosure_end - RULES.via_enclosure
         via, side = RULES.via, (RULES.track - RULES.via) // 2
-        for index, net in enumerate(below):
-            track = tracks[net][0].moved(dx, dy)
-            bus = array.buses[net]
-            x0 = left + (len(below) - 1 - index) * pitch
-            drawing.rect("met2", x0, track.y0, track.x0 + RULES.track, track.y1)
-            overhang = RULES.via_enclosure_end - RULES.via_enclosure
-            drawing.rect("met2", x0, track.y0, x0 + RULES.track, bus.y1 + overhang)
-            drawing.rect("met1", x0 - overhang, bus.y0, bus.x1, bus.y1)
-            middle = bus.y0 + side
-            drawing.rect("via", x0 + side, middle, x0 + side + via, middle + via)
+        lowest_bus = min(bus.y0 for bus in array.buses.values())
+        left = min(bus.x0 for bus in array.buses.values())
+        right = max(bus.x1 for bus in array.buses.values())
+        rings = []
+        for index, suffix in enumerate(self.suffixes):
+            ringed, tracks, hole, ring = self.ringed_switches(suffix).assemble()
+            outer = hole.grown(ring.width_nm)
+            joins = sorted((net for net in array.buses if net in tracks and net != "vss"),
+                           key=lambda net: -tracks[net][0].y0)
 
-        # array's vss bus down onto the ring
-        bus = array.buses["vss"]
-        x0 = bus.x0 + (RULES.via_enclosure_end - RULES.via_enclosure)
-        drawing.rect("met2", x0, ring_outer.y1 - ring.width_nm, x0 + RULES.track, bus.y1)
-        drawing.rect("via", x0 + side, bus.y0 + side, x0 + side + via, bus.y0 + side + via)
-        tap_y = ring_outer.y1 - ring.width_nm + (ring.width_nm - via) // 2
-        drawing.rect("via", x0 + side, tap_y, x0 + side + via, tap_y + via)
+            # place the ring, then its joins outward from it
+            direction = -1 if index == 0 else 1
+            dy = lowest_bus - space - 2 * pitch - outer.y1
+            if direction < 0:
+                dx = left - outer.x0
+            else:
+                dx = max(right - outer.x1, rings[0].x1 + RING_GAP - outer.x0)
+            drawing.add(ringed, dx, dy)
+            outer = outer.moved(dx, dy)
+            rings.append(outer)
+            for order, net in enumerate(joins):
+                track = tracks[net][0].moved(dx, dy)
+                bus = array.buses[net]
+                if direction < 0:
+                    x0 = outer.x0 - space - (order + 1) * pitch + (pitch - RULES.track)
+                    drawing.rect("met2", x0, track.y0, track.x0 + RULES.track, track.y1)
+                    drawing.rect("met1", x0 - overhang, bus.y0, bus.x1, bus.y1)
+                else:
+                    x0 = outer.x1 + space + order * pitch
+                    drawing.rect("met2", track.x1 - RULES.track, track.y0, x0 + RULES.track, track.y1)
+                    drawing.rect("met1", bus.x0, bus.y0, x0 + RULES.track + overhang, bus.y1)
+                drawing.rect("met2", x0, track.y0, x0 + RULES.track, bus.y1 + overhang)
+                drawing.rect("via", x0 + side, bus.y0 + side, x0 + side + via, bus.y0 + side + via)
+
+            # a vss track of the array down onto the ring
+            inside = [track for track in array.tracks["vss"]
+                      if outer.x0 + space <= track.x0 and track.x1 <= outer.x1 - space]
+            if not inside:
+                raise ValueError(f"no vss track of the array of {self.name} lies over the ring of side {suffix}")
+            track = inside[len(inside) // 2]
+            drawing.rect("met2", track.x0, outer.y1 - ring.width_nm, track.x1, track.y0 + overhang)
+            tap_y = outer.y1 - ring.width_nm + (ring.width_nm - via) // 2
+            drawing.rect("via", track.x0 + side, tap_y, track.x0 + side + via, tap_y + via)
+            if index == 0:
+                first_tracks = {net: [box.moved(dx, dy) for box in found] for net, found in tracks.items()}
+            else:
+                # bridge the gate tracks
+                for bit in range(self.bits):
+                    net = f"trim{bit}"
+                    start = first_tracks[net][0]
+                    end = tracks[net][0].moved(dx, dy)
+                    if start.y0 != end.y0:
+                        raise ValueError(f"the gate tracks of {net} in {self.name} lie at different heights")
+                    drawing.rect("met2", start.x1 - RULES.track, start.y0, end.x0 + RULES.track, start.y1)
 
         # pins of the ports, labels of the switched nets
         drawing.labels += [pin for pin in drawing.pins if pin[0] not in self.ports]
@@ -242,7 +285,7 @@ class CouplingCap:
 
     def __post_init__(self):
         checked_farads("capacitance", self.capacitance)
-        params.count("units", self.units, 1, params.MIM_UNITS)
+        params.count("units", self.units, 1, params.COUPLING_UNITS)
         self.array()
 
     @property

@@ -283,6 +283,31 @@ def design(frequency=FREQUENCY, order=ORDER, ota=OtaSpread(), unit_ohms=None,
     return dataclasses.replace(draft, dampings=dampings, bank=bank)
 
 
+def drawn_bank(design, fixed_units, unit_farads, wiring=0.0):
+    """The bank drawn from whole units of unit_farads, with the codes that each RC extreme then needs.
+
+    wiring is the capacitance in farads that the layout adds at code 0. The
+    needed capacitances are the ones that design() sized the bank for, so a
+    fixed part rounded to whole units moves both needed codes, and
+    check_spare fails if either leaves less than one code to spare.
+    """
+    bank = design.bank
+    count = butterworth.checked_count("fixed_units", fixed_units)
+    unit = checked_positive("unit_farads", unit_farads, "F") / design.capacitance
+    wiring = checked_real("wiring", wiring, "F")
+    if not (wiring >= 0):
+        raise ValueError(f"wiring = {wiring!r}: rule 'wiring': the wiring is 0 F or more")
+    spread = design.unit_spread
+    least = bank.fixed + bank.lowest_code * bank.unit * (1 + spread)
+    greatest = bank.fixed + bank.highest_code * bank.unit * (1 - spread)
+    fixed = count * unit + wiring / design.capacitance
+    lowest = (least - fixed) / (unit * (1 + spread))
+    highest = (greatest - fixed) / (unit * (1 - spread))
+    drawn = Bank(fixed, unit, bank.bits, lowest, highest)
+    check_spare(lowest, highest, drawn.top)
+    return drawn
+
+
 @dataclass(frozen=True)
 class Trim:
     code: int

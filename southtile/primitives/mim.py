@@ -13,6 +13,10 @@ from southtile.tech.sky130 import rule_nm
 
 DUMMY = "dummy"
 SPARE = -1
+
+# Wires of different nets run side by side the length of a column, so they sit
+# three spacings apart, which cuts their coupling to about half
+WIRE_SPACES = 3
 NOBODY = -2
 
 
@@ -33,6 +37,7 @@ class Cuts:
     met3_space: int = rule_nm("m3.3cd")
     met4_width: int = rule_nm("m4.1")
     metal_space: int = max(rule_nm("met1.2"), rule_nm("m2.2"))
+    wire_pitch: int = RULES.track + WIRE_SPACES * max(rule_nm("met1.2"), rule_nm("m2.2"))
 
 
 CUTS = Cuts()
@@ -42,6 +47,7 @@ CUTS = Cuts()
 class ArrayLayout:
     drawing: Drawing
     buses: dict
+    tracks: dict
     units: dict
 
 
@@ -80,7 +86,8 @@ def place(counts, rows, columns):
     extra unit on a central cell, and the odd groups share the central cells
     in mirrored pairs. The pairs are dealt from the centre outwards, each to
     the group furthest behind its share, so every group spreads over every
-    distance from the centre. Spare cells take the outermost pairs.
+    distance from the centre, the larger group first where two are equally
+    behind. Spare cells take the outermost pairs.
     """
     def mirror(cell):
         return rows - 1 - cell[0], columns - 1 - cell[1]
@@ -122,7 +129,7 @@ def place(counts, rows, columns):
     dealt = {group: 0 for group in wanted}
     for step, pair in enumerate(remaining, start=1):
         group = max((group for group in wanted if dealt[group] < wanted[group]),
-                    key=lambda group: (step * wanted[group] / total - dealt[group], -group))
+                    key=lambda group: (step * wanted[group] / total - dealt[group], -wanted[group], -group))
         dealt[group] += 1
         assigned.update({pair[0]: group, pair[1]: group})
     return {cell: None if group == SPARE else group for cell, group in assigned.items()}
@@ -246,7 +253,7 @@ class MimArray:
 
     def pitch(self, tracks):
         """Column and row pitch of units with a channel of tracks."""
-        track_end = self.track_start() + tracks * RULES.track_pitch - RULES.met1_space
+        track_end = self.track_start() + tracks * CUTS.wire_pitch - (CUTS.wire_pitch - RULES.track)
         next_plate = max(self.pad_box().x1 + CUTS.clearance, track_end + CUTS.metal_space + CUTS.plate_margin)
         return next_plate, self.length_nm + self.tab_depth() + CUTS.clearance
 
@@ -257,16 +264,15 @@ class MimArray:
         rows = max(r for r, _ in cells) + 1
         columns = max(c for _, c in cells) + 1
 
-        # tracks of each column
+        # tracks of each column, the most used nearest the units so that fewest stubs cross
         column_nets = []
         for column in range(columns):
-            found = []
+            uses = {}
             for row in range(rows):
                 for net in self.unit_nets(cells[(row, column)]):
                     net = rename.get(net, net)
-                    if net not in found:
-                        found.append(net)
-            column_nets.append(found)
+                    uses[net] = uses.get(net, 0) + 1
+            column_nets.append(sorted(uses, key=lambda net: -uses[net]))
         pitch_x, pitch_y = self.pitch(max(len(found) for found in column_nets))
 
         drawing = Drawing()
@@ -285,15 +291,16 @@ class MimArray:
         lowest = min(stub.y0 for found in stubs.values() for stub in found)
         bus_top = lowest - CUTS.metal_space
         order = list(dict.fromkeys(rename.get(port, port) for port in self.ports()))
-        bus_y = {net: bus_top - (index + 1) * RULES.track_pitch + RULES.met1_space
+        bus_y = {net: bus_top - (index + 1) * CUTS.wire_pitch + (CUTS.wire_pitch - RULES.track)
                  for index, net in enumerate(order)}
         reach = {}
+        tracks = {}
         for column, found in enumerate(column_nets):
             for index, net in enumerate(found):
-                x0 = column * pitch_x + self.track_start() + index * RULES.track_pitch
+                x0 = column * pitch_x + self.track_start() + index * CUTS.wire_pitch
                 x1 = x0 + RULES.track
                 top = max(stub.y1 for stub in stubs[(column, net)])
-                drawing.rect("met2", x0, bus_y[net] - overhang, x1, top)
+                tracks.setdefault(net, []).append(drawing.rect("met2", x0, bus_y[net] - overhang, x1, top))
                 for stub in stubs[(column, net)] + [Box(x0, bus_y[net], x1, bus_y[net] + RULES.track)]:
                     middle = sky130.snap((stub.y0 + stub.y1) // 2)
                     drawing.rect("via", x0 + side, middle - via // 2, x0 + side + via, middle - via // 2 + via)
@@ -308,7 +315,7 @@ class MimArray:
             low, high = reach[net]
             buses[net] = drawing.rect("met1", low - overhang, bus_y[net], high + overhang, bus_y[net] + RULES.track)
             drawing.pin(net, "met1", buses[net])
-        return ArrayLayout(drawing, buses, units)
+        return ArrayLayout(drawing, buses, tracks, units)
 
     def _draw_unit(self, drawing, x, y):
         """One unit at (x, y), returning the met1 stub start of its top (0) and bottom (1) plate."""

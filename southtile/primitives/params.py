@@ -28,6 +28,7 @@ STRING_UNITS = Bound(320, "320 units are twice the 160 units of 2.5 kohm in the 
 STRING_GROUP = Bound(STRING_UNITS.most, "the units of a group are part of the string's units")
 STRING_TAP = Bound(STRING_UNITS.most - 1, "a tap is a node between two groups of the longest string")
 MIM_UNITS = Bound(256, "Magic takes 2 to 3 minutes to extract 256 MiM units")
+COUPLING_UNITS = Bound(MIM_UNITS.most // 2, "both sides of a coupling capacitor share one MiM array")
 MIM_GROUPS = Bound(14, "14 groups hold both halves of a trim bank of six bits")
 MIM_DUMMY_RINGS = Bound(1, "one ring of dummy units gives every active unit the same neighbours")
 BANK_BITS = Bound(6, "six bits switch 63 units a side, which with the fixed part fill the MiM array")

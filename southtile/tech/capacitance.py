@@ -34,6 +34,9 @@ def parse_mim_defaults(text):
         if not (math.isfinite(values[key]) and values[key] > 0):
             raise CapacitanceError(f"the defaults of {MODEL} give {key} = {values[key]}, not a positive number")
     limits = [sky130.up_to_grid(values[key]) for key in ("wmin", "wmax", "lmin", "lmax")]
+    for low, high in (("wmin", "wmax"), ("lmin", "lmax")):
+        if not (values[low] <= values[high]):
+            raise CapacitanceError(f"the defaults of {MODEL} give {low} = {values[low]} above {high} = {values[high]}")
     return MimCell(MODEL, *limits, values["carea"], values["cperi"])
 
 
@@ -45,7 +48,10 @@ def parse_mim_model(text):
                           text, re.M)
         if not match:
             raise CapacitanceError(f"the capacitor parameters give no {key} in the form {{value + corner_factor*step}}")
-        found[key] = float(match.group(1)) + float(match.group(2))
+        try:
+            found[key] = float(match.group(1)) + float(match.group(2))
+        except ValueError:
+            raise CapacitanceError(f"the capacitor parameters give {key} with a garbled number") from None
     if not (found["sw_cap_mim_ca"] > 0):
         raise CapacitanceError(f"the capacitor parameters give sw_cap_mim_ca = {found['sw_cap_mim_ca']}")
     return MimModel(found["sw_cap_mim_ca"], found["sw_cap_mim_dw"] * 1e6)
@@ -75,14 +81,23 @@ def checked_side(name, value, low, high):
     return nm
 
 
+def kit_sides(width, length):
+    """Check both sides of a unit against the kit's cell limits."""
+    cell = mim_cell()
+    checked_side("width", width, cell.w_min, cell.w_max)
+    checked_side("length", length, cell.l_min, cell.l_max)
+
+
 def unit_capacitance(width, length, passives="typical"):
     """Capacitance in farads of one unit, as the kit model computes it."""
+    kit_sides(width, length)
     model = mim_model(passives)
     return model.farads_per_um2 * (width + model.growth_um) * (length + model.growth_um)
 
 
 def hand_capacitance(width, length):
     """Capacitance in farads of one unit from Magic's area and edge capacitance."""
+    kit_sides(width, length)
     cell = mim_cell()
     return (cell.carea * width * length + cell.cperi * 2 * (width + length)) * 1e-15
 
@@ -95,11 +110,18 @@ def square_side(capacitance, passives="typical"):
                          "number in farads")
     model = mim_model(passives)
     exact = math.sqrt(capacitance / model.farads_per_um2) - model.growth_um
-    steps = exact / sizes.GRID_UM
-    best = min((math.floor(steps), math.ceil(steps)),
-               key=lambda step: abs(unit_capacitance(step * sizes.GRID_UM, step * sizes.GRID_UM, passives)
-                                    - capacitance))
-    side = round(best * sizes.GRID_UM, 3)
     cell = mim_cell()
-    checked_side("side", side, max(cell.w_min, cell.l_min), min(cell.w_max, cell.l_max))
+    least, most = max(cell.w_min, cell.l_min), min(cell.w_max, cell.l_max)
+    steps = exact / sizes.GRID_UM
+    if not (least <= steps * sky130.GRID_NM <= most):
+        raise ValueError(f"capacitance = {capacitance!r}: rule 'kit': a square unit of this capacitance has a side "
+                         f"of {exact:.3f} um, outside the kit's {sizes.um(least)} to {sizes.um(most)} um")
+
+    def error(step):
+        side = step * sizes.GRID_UM
+        return abs(model.farads_per_um2 * (side + model.growth_um) ** 2 - capacitance)
+
+    best = min((math.floor(steps), math.ceil(steps)), key=error)
+    side = round(best * sizes.GRID_UM, 3)
+    checked_side("side", side, least, most)
     return side

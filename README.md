@@ -1,6 +1,6 @@
 # south-tile
 
-south-tile is a Python library of typed layout primitives for the SKY130 kit. You describe a device group once, as a frozen dataclass, and the same description writes its SPICE subcircuit, its GDS cell (drawn with klayout.db) and its LEF macro. The library is meant for the fully differential fifth-order Butterworth second-IF filter of a low-IF GPS receiver. The filter is not built yet. Today the library holds the transistor primitives, the guard ring and the res_xhigh_po resistor string, two demo cells, a gallery of each primitive at its edge sizes, and the design code that computes the filter's element values.
+south-tile is a Python library of typed layout primitives for the SKY130 kit. You describe a device group once, as a frozen dataclass, and the same description writes its SPICE subcircuit, its GDS cell (drawn with klayout.db) and its LEF macro. The library is meant for the fully differential fifth-order Butterworth second-IF filter of a low-IF GPS receiver. The filter is not built yet. Today the library holds the transistor primitives, the guard ring, the res_xhigh_po resistor string, the common-centroid cap_mim_m3_1 array with the switched trim bank and the coupling capacitor built on it, two demo cells, a gallery of each primitive at its edge sizes, and the design code that computes the filter's element values.
 
 ## Getting started
 
@@ -48,6 +48,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `CurrentMirror` | device, w, l, ratios (reference first), dummies | ref out1 ... s b |
 | `GuardRing` | kind (`ptap` or `ntap`), box (inner edge in um, 0.63 um or more a side) | tap |
 | `ResistorString` | width, length, units, group, taps, dummies | a b tap1 ... body |
+| `MimArray` | width, length, groups (unit counts), dummies (rings of dummy units, 0 or 1) | top1 bottom1 top2 bottom2 ... dummy |
 
 Devices are `nfet_01v8_lvt` and `pfet_01v8_lvt`, with w of 0.42 um or more per finger and l of 0.35 um or more. A size must also lie in a bin of the device's model at every process corner of the kit (tt, ss, ff, sf and fs), which today bounds w and l at 100 um. Every size is a finite number on the kit's 5 nm grid, and counts and ratios are whole numbers (Python or NumPy integers, not booleans) up to the bounds below. A bad parameter raises a ValueError that names the parameter, its value and the rule. A cell's name carries every field that changes its views, so two primitives of one name have the same views.
 
@@ -98,6 +99,27 @@ The length is the length of the body marker, which is what Magic extracts and th
 
 The figures come from `unit_resistance` at each corner. The hand figure is 4.8 % above the model at 1.41 um, because the model narrows the body by 0.056 um and adds smaller heads. ngspice leaves out the model's temperature coefficient of the body (row P10 of doc/design_review.rst), so a unit moves by less than 1 % from -40 to 85 C in simulation.
 
+### MiM array
+
+`MimArray` draws cap_mim_m3_1 units of one size in a common-centroid array. Each group is one capacitor of the given number of units, with its top plate on topg and its bottom plate on bottomg, numbered from 1. The SPICE view holds one kit capacitor for each unit, top plate first, and the dummy units have both plates on the port dummy.
+
+| Parameter | Meaning | Allowed |
+|---|---|---|
+| width, length | capm side of one unit in um, on the 5 nm grid | 2 to 30 um, the limits of the kit's Magic device script |
+| groups | unit count of each capacitor | a tuple of two or more counts of 1 or more, 14 groups and 256 units at most |
+| dummies | rings of dummy units around the array | 0 or 1 (default 1) |
+
+The array is near square, with as few spare cells as the groups allow. A group of even count takes its cells in pairs mirrored through the centre, so its centroid is the array's centre. A group of odd count puts its extra unit on one of the central cells, so no more than four groups may have an odd count, and its centroid lies within half a pitch of the centre in each direction. The pairs are dealt from the centre outwards, each to the group furthest behind its share, and spare cells take the outermost pairs as dummy units.
+
+Each unit is a capm square on its own met3 bottom plate. The plate reaches 0.425 um below the capm, where a via2 takes it down to met2. A column of via3 along the capm's right edge joins the top plate to met4, and a met4 strap takes it to a met3 pad 1.34 um right of the capm, where a via2 takes it down to met2. Met3 and met4 join nothing between units. Each net runs on a met2 track in the channel right of each column, met1 stubs join each unit's landings to its tracks, and every track ends on a met1 bus of its net below the array, which holds the port's pin. The clearance of 1.34 um between a capm and any met3 that does not surround it is Magic's capm.11 rule.
+
+`unit_capacitance(width, length, passives)` in southtile/tech/capacitance.py gives one unit's capacitance as the kit model computes it, 2.0 fF/um2 over the capm grown by 0.15 um on each side at typical passives. `hand_capacitance(width, length)` gives the area and edge terms of the kit's Magic device script, 2.0 fF/um2 and 0.19 fF/um. `square_side(capacitance)` gives the side on the grid of the square unit nearest a capacitance.
+
+| Unit | Model, typical (fF) | Model, high (fF) | Model, low (fF) | Hand figure (fF) |
+|---|---|---|---|---|
+| 4.495 by 4.495 um, trim bank | 43.15 | 50.10 | 36.85 | 43.83 |
+| 29.665 by 29.665 um, coupling capacitor | 1777.9 | 1995.0 | 1572.2 | 1782.6 |
+
 ```python
 from southtile.primitives.mos import DiffPair
 
@@ -129,12 +151,52 @@ The gallery in southtile/cells/gallery.py holds each primitive at its edge sizes
 | gallery_string_20k | 8 units of 1.41 by 1.66 um in series, 20 kOhm at tt, in a p-tap ring | a b vss |
 | gallery_string_13_tap | 13 units of 1.41 by 1.66 um with a tap after unit 6 | a b tap vss |
 | gallery_string_smallest | one unit of 0.35 by 0.51 um | a b vss |
+| gallery_mim_4_4 | MimArray of two groups of four 2 by 2 um units, with a ring of dummy units | top_a bottom_a top_b bottom_b vss |
+| gallery_cap_bank | the filter's switched integrator capacitor, both sides in one array (see Trim bank) | top_p bottom_p top_n bottom_n vss trim0 ... trim4 |
+| gallery_coupling_16p | 16 pF a side as 9 units of 29.665 um, no dummies | a_p b_p a_n b_n |
 
 Thirteen units have no whole-unit centre, so the tap of gallery_string_13_tap sits between units 6 and 7 and the bench prints the fraction of the string between it and b (7/13). The string cells are extracted with wire resistance (parasitics = "rc").
+
+The MiM cells are extracted with capacitance only (parasitics = "c"). Magic extracts gallery_mim_4_4 in 1.0 s, gallery_cap_bank in 1.4 s and gallery_coupling_16p in 1.1 s (`signoff extract signoff/if_filter.toml CELL` on 2 cores of this machine).
 
 A lone ring holds no device, and signoff's LVS refuses a schematic without one, so the two ring cells stand open in signoff/pending with a 'tool:' reason. tests/test_ring_cell.py checks them in its place.
 
 The committed SPICE and LEF views in views/ are generated. After a change to a cell, run `make views-commit` and commit them, because signoff compares them with the ones just built.
+
+## Trim bank
+
+`CapBank` in southtile/cells/capacitors.py is the switched integrator capacitor of the filter. Both sides of a differential integrator share one common-centroid MimArray, and each side's units are switched by a row of nfet_01v8_lvt devices in a p-tap ring of its own.
+
+| Port | Meaning |
+|---|---|
+| top_p, top_n | top plates, the virtual-ground side, at the common mode |
+| bottom_p, bottom_n | bottom plates, driven by the OTA output |
+| vss | dummy units, switch bodies and rings |
+| trim0 to trim4 | trim code, trim4 the most significant bit, at vdd to switch a bit in |
+
+A one-sided bank (`sides=1`) has the ports top, bottom, vss and trim0 to trim4.
+
+Each side holds a fixed part wired straight from bottom to top, and bit k of 2**k units whose top plates join a switched net. Bit k's switch has 2**k units of two fingers of 1.0/0.35 um, one for each capacitor unit, so every bit switches with the same time constant. The switch sits on the virtual-ground side, where its source is at the common mode and its gate sees the whole supply.
+
+`CapBank(name, fixed, unit, bits, sides, wiring)` takes the fixed part and the unit in farads. The unit is drawn as the square MiM unit nearest it, and the fixed part as the whole number of those units nearest `fixed - wiring`, where wiring is what the layout adds at code 0. The gallery bank takes the design code's fixed part of 0.6216 pF and unit of 43.155 fF, and a wiring of 51.5 fF from the cap_code bench at tt, which gives 13 fixed units of 4.495 um. `drawn_bank(design, fixed_units, unit, wiring)` in southtile/design/elements.py gives the codes that the two RC extremes then need.
+
+The bench cap_code drives 1 A at 1 MHz into each side's top plate in turn, at every code, and takes the capacitance from the current through the bottom plate's source over the top voltage. The switches' own capacitance to vss and to the trim pins sits at the virtual ground and does not set the integrator's RC, so it is left out, and the deck prints it apart as c_top_nominal. The nominal code is 11, the code that the design code's trimmed cascade model picks at tt for the bank as drawn.
+
+| Row | Figure | Limit | Over the five corners |
+|---|---|---|---|
+| cap_code0 | side p at code 0 | 0.474 to 0.751 pF | 0.5265 (ff) to 0.7002 (ss) |
+| cap_nominal | side p at code 11 | 0.875 to 1.302 pF | 0.9656 (ff) to 1.2868 (ss) |
+| cap_code31 | side p at code 31 | 1.605 to 2.304 pF | 1.6641 (ff) to 2.2471 (ss) |
+| cap_range | code 31 over code 0 | 2.448 or more | 3.160 (ff) to 3.209 (ss) |
+| cap_monotonic | smallest rise from one code to the next, both sides | 18.4 fF or more | 22.4 (ff) to 35.1 (ss) |
+| cap_step | largest rise over the capacitance at the lower code | 10 % or less | 8.71 % (ss) to 8.97 % (ff) |
+| cap_side_match | side n over side p less one at code 11 | -2 % to 2 % | 0.86 % (ss) to 1.08 % (ff) |
+
+The figures are from `signoff run signoff/if_filter.toml` on the extracted bank (build/signoff/if_filter/spec/values.csv). The MiM model has no temperature term, so ss_cold repeats ss and ff_hot repeats ff. The reasons for the limits are written above the rows in signoff/if_filter.toml.
+
+The wiring between the units adds 43 to 83 fF to a side. A switched net's coupling to the bottom plates joins its bit when the bit is on, and its coupling to the top leaks past the switch when it is off, so one step of the code ranges from 0.61 to 1.28 units at ff. The bank stays monotonic at every corner. The first steps are larger than one unit over 13, up to 9.0 %, so a trimmed f3db lies within 4.5 % of 6.6 MHz at the lowest codes, not within the 2.5 % that the architecture aims at. tests/test_cap_code.py keeps this as a listed miss. With the extracted bank at tt (unit 42.97 fF, code 0 0.6092 pF), the RC extremes need codes 1.76 and 29.97, so one code is left to spare at each end (test_bench_bank_keeps_a_code_to_spare_at_each_rc_extreme).
+
+tests/test_cap_code.py compares the code 11 figure at tt, 1.1185 pF, with a hand figure of 24 units from Magic's area and edge capacitance (43.83 fF each) and the 51.5 fF of wiring, 1.1033 pF, within 6 %.
 
 ## Guard-ring check
 
@@ -165,7 +227,7 @@ The wiring alone of ncc_pair_demo, from Magic's extracted netlist at tt, is 4.48
 
 | Folder | Contents |
 |---|---|
-| southtile/tech | SKY130 layers, rules and resistor sizes read from the kit, and the unit resistance from its models |
+| southtile/tech | SKY130 layers, rules, resistor and MiM sizes read from the kit, and the unit resistance and capacitance from its models |
 | southtile/primitives | the primitives |
 | southtile/cells | cells composed from primitives, the demo cells and the gallery |
 | southtile/checks | the placement pattern check, the paired-net wiring check and the guard-ring check |
