@@ -4,7 +4,7 @@ import math
 import numbers
 from dataclasses import dataclass, field
 
-from southtile.cells.compose import GENERATOR, RingedRow, write_views
+from southtile.cells.compose import GENERATOR, RingedRow, mapped_ports, write_views
 from southtile.primitives import params
 from southtile.primitives.layout import Box, Drawing
 from southtile.primitives.mim import CUTS, MimArray
@@ -179,8 +179,8 @@ class CapBank:
         """The switches of one side in a ring of their own."""
         switches = Switches(SWITCH, self.switch_w, self.switch_l, self.bits, (suffix,))
         nets = {port: net for port, net in self.switch_nets().items() if port in switches.ports()}
-        ports = tuple(dict.fromkeys(nets[port] for port in switches.ports()))
-        return RingedRow(f"{self.name}_switches{suffix}", switches, tuple(nets.items()), "ptap", "vss", ports)
+        return RingedRow(f"{self.name}_switches{suffix}", switches, tuple(nets.items()), "ptap", "vss",
+                         mapped_ports(switches, nets))
 
     def spice(self):
         array, switches = self.array(), self.switches()

@@ -97,8 +97,7 @@ class RingedString:
 
     @property
     def ports(self):
-        mapping = self.net_map()
-        return tuple(dict.fromkeys(mapping[port] for port in self.primitive.ports()))
+        return mapped_ports(self.primitive, self.net_map())
 
     def spice(self):
         return wrapped_spice(self)
@@ -151,8 +150,7 @@ class ArrayCell:
 
     @property
     def ports(self):
-        mapping = self.net_map()
-        return tuple(dict.fromkeys(mapping[port] for port in self.primitive.ports()))
+        return mapped_ports(self.primitive, self.net_map())
 
     def spice(self):
         return wrapped_spice(self)
@@ -188,6 +186,11 @@ class RingCell:
 
     def write(self, folder):
         write_views(self, folder)
+
+
+def mapped_ports(primitive, mapping):
+    """The cell nets of a primitive's ports, each once, in port order."""
+    return tuple(dict.fromkeys(mapping[port] for port in primitive.ports()))
 
 
 def wrapped_spice(cell):

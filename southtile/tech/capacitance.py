@@ -19,18 +19,9 @@ class CapacitanceError(RuntimeError):
 
 def parse_mim_defaults(text):
     """Size limits in nm, and area (fF/um2) and edge (fF/um) capacitance, from Magic's device defaults."""
-    match = re.search(rf"proc sky130::{MODEL}_defaults \{{\}} \{{\s*return \{{(.*?)\}}\s*\}}", text, re.S)
-    if not match:
-        raise CapacitanceError(f"Magic's device script has no defaults for {MODEL}")
-    words = match.group(1).replace("\\\n", " ").split()
-    values = {}
-    for key in ("wmin", "wmax", "lmin", "lmax", "carea", "cperi"):
-        if key not in words:
-            raise CapacitanceError(f"the defaults of {MODEL} give no {key}")
-        try:
-            values[key] = float(words[words.index(key) + 1])
-        except (IndexError, ValueError):
-            raise CapacitanceError(f"the defaults of {MODEL} give {key} with no number") from None
+    values = sky130.device_defaults(text, MODEL, ("wmin", "wmax", "lmin", "lmax", "carea", "cperi"),
+                                    CapacitanceError)
+    for key in values:
         if not (math.isfinite(values[key]) and values[key] > 0):
             raise CapacitanceError(f"the defaults of {MODEL} give {key} = {values[key]}, not a positive number")
     limits = [sky130.up_to_grid(values[key]) for key in ("wmin", "wmax", "lmin", "lmax")]

@@ -352,22 +352,28 @@ def parse_resistor_widths(text):
     return widths
 
 
+def device_defaults(text, name, keys, error=TechError):
+    """The numbers that Magic's device script gives for keys in the defaults of one device."""
+    match = re.search(rf"proc sky130::{name}_defaults \{{\}} \{{\s*return \{{(.*?)\}}\s*\}}", text, re.S)
+    if not match:
+        raise error(f"Magic's device script has no defaults for {name}")
+    words = match.group(1).replace("\\\n", " ").split()
+    values = {}
+    for key in keys:
+        if key not in words:
+            raise error(f"the defaults of {name} give no {key}")
+        try:
+            values[key] = float(words[words.index(key) + 1])
+        except (IndexError, ValueError):
+            raise error(f"the defaults of {name} give {key} with no number") from None
+    return values
+
+
 def parse_resistor_defaults(text, models):
     """Each width's shortest length in nm, sheet resistance and head term from Magic's device defaults."""
     cells = {}
     for width, name in models.items():
-        match = re.search(rf"proc sky130::{name}_defaults \{{\}} \{{\s*return \{{(.*?)\}}\s*\}}", text, re.S)
-        if not match:
-            raise TechError(f"Magic's device script has no defaults for {name}")
-        words = match.group(1).replace("\\\n", " ").split()
-        values = {}
-        for key in ("lmin", "rho", "term"):
-            if key not in words:
-                raise TechError(f"the defaults of {name} give no {key}")
-            try:
-                values[key] = float(words[words.index(key) + 1])
-            except (IndexError, ValueError):
-                raise TechError(f"the defaults of {name} give {key} with no number") from None
+        values = device_defaults(text, name, ("lmin", "rho", "term"))
         cells[width] = ResistorCell(name, up_to_grid(values["lmin"]), values["rho"], values["term"])
     return cells
 
