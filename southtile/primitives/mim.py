@@ -13,11 +13,11 @@ from southtile.tech.sky130 import rule_nm
 
 DUMMY = "dummy"
 SPARE = -1
+NOBODY = -2
 
 # Wires of different nets run side by side the length of a column, so they sit
-# three spacings apart, which cuts their coupling to about half
+# three spacings apart to keep their coupling small
 WIRE_SPACES = 3
-NOBODY = -2
 
 
 @dataclass(frozen=True)
@@ -34,7 +34,6 @@ class Cuts:
     via3_enclosure: int = max(rule_nm("via3.5"), rule_nm("m4.3"))
     via3_inside: int = rule_nm("capm.4")
     clearance: int = rule_nm("capm.11")
-    met3_space: int = rule_nm("m3.3cd")
     met4_width: int = rule_nm("m4.1")
     metal_space: int = max(rule_nm("met1.2"), rule_nm("m2.2"))
     wire_pitch: int = RULES.track + WIRE_SPACES * max(rule_nm("met1.2"), rule_nm("m2.2"))
@@ -48,7 +47,6 @@ class ArrayLayout:
     drawing: Drawing
     buses: dict
     tracks: dict
-    units: dict
 
 
 def centre_capacity(rows, columns):
@@ -276,12 +274,10 @@ class MimArray:
         pitch_x, pitch_y = self.pitch(max(len(found) for found in column_nets))
 
         drawing = Drawing()
-        units = {}
         stubs = {}
         for (row, column), group in sorted(cells.items()):
             x, y = column * pitch_x, row * pitch_y
             top, bottom = (rename.get(net, net) for net in self.unit_nets(group))
-            units[(row, column)] = Box(x, y, x + self.width_nm, y + self.length_nm)
             for net, stub in self._draw_unit(drawing, x, y):
                 stubs.setdefault((column, (top, bottom)[net]), []).append(stub)
 
@@ -315,7 +311,7 @@ class MimArray:
             low, high = reach[net]
             buses[net] = drawing.rect("met1", low - overhang, bus_y[net], high + overhang, bus_y[net] + RULES.track)
             drawing.pin(net, "met1", buses[net])
-        return ArrayLayout(drawing, buses, tracks, units)
+        return ArrayLayout(drawing, buses, tracks)
 
     def _draw_unit(self, drawing, x, y):
         """One unit at (x, y), returning the met1 stub start of its top (0) and bottom (1) plate."""

@@ -32,9 +32,9 @@ USED_RULES = (
     "nwell.1", "nwell.2a", "nsdm.1", "nsdm.2", "psdm.1", "psdm.2",
     "psd.5a", "nsd.5a", "lvtn.1a", "lvtn.2", "npc.1", "npc.2",
     "licon.1c + li.5", "urpm.1a", "urpm.2", "P+ poly.1a",
-    "capm.1", "capm.3", "capm.4", "capm.8 - via2.4", "capm.11",
-    "via2.1a_a", "via2.2", "via2.5", "m3.1", "m3.2", "m3.3cd", "m3.6",
-    "via3.1_a", "via3.2", "via3.5", "m4.1", "m4.2", "m4.4a",
+    "capm.3", "capm.4", "capm.8 - via2.4", "capm.11",
+    "via2.1a_a", "via2.2", "via2.4", "via2.5", "m3.6",
+    "via3.1_a", "via3.2", "via3.5", "m4.1", "m4.3",
 )
 
 # Enclosures that the kit states only as Magic's GDS output rules
