@@ -5,11 +5,11 @@ import reprlib
 
 import pytest
 
-from southtile.cells.capacitors import SWITCH, CapBank, CouplingCap, Switches
+from southtile.cells.capacitors import SWITCH, CapBank, CouplingCap
 from southtile.primitives import params
 from southtile.primitives.guard_ring import GuardRing
 from southtile.primitives.mim import MimArray
-from southtile.primitives.mos import CurrentMirror, DiffPair, Dummies, Mosfet
+from southtile.primitives.mos import CurrentMirror, DiffPair, Dummies, Mosfet, Switches
 from southtile.primitives.resistor import ResistorString
 
 DEVICE = "nfet_01v8_lvt"

@@ -15,6 +15,7 @@ from southtile.cells.gallery import GALLERY
 from southtile.checks.patterns import flat_region
 from southtile.primitives import params
 from southtile.primitives.mim import MimArray, centre_capacity, choose_grid, place
+from southtile.primitives.mos import Switches
 from southtile.tech import capacitance, sky130
 from southtile.tech.capacitance import unit_capacitance
 
@@ -467,3 +468,17 @@ def test_coupling_side_past_kit_fails():
 def test_coupling_refused(name, value, rule):
     with pytest.raises(ValueError, match=message(name, value, rule)):
         CouplingCap(**{"name": "coupling", "capacitance": 16e-12, "units": 9, name: value})
+
+
+# switch row
+
+@pytest.mark.parametrize("sides", [["_p"], (), ("_p", "_n", "_q"), ("_p", "_p"), ("a b",), (1,), "_p"], ids=repr)
+def test_switch_sides_refused(sides):
+    with pytest.raises(ValueError, match=re.escape(f"sides = {sides!r}: rule 'sides'")):
+        Switches("nfet_01v8_lvt", 1.0, 0.35, 2, sides)
+
+
+def test_switch_units_per_bit():
+    switches = Switches("nfet_01v8_lvt", 1.0, 0.35, 3, ("_p",))
+    gates = [gate for gate in switches.islands()[0][0] if gate != "b"]
+    assert [gates.count(f"g{bit}") for bit in range(3)] == [2, 4, 8]

@@ -6,11 +6,11 @@ from dataclasses import dataclass, field
 
 from southtile.cells.compose import GENERATOR, RingedRow, mapped_ports, write_views
 from southtile.primitives import params
-from southtile.primitives.layout import Box, Drawing
+from southtile.primitives.layout import Drawing
 from southtile.primitives.mim import CUTS, MimArray
-from southtile.primitives.row import RULES, Row
-from southtile.tech import capacitance, sizes
-from southtile.tech.sky130 import rule_nm
+from southtile.primitives.mos import Switches
+from southtile.primitives.row import RULES
+from southtile.tech import capacitance
 
 SWITCH = "nfet_01v8_lvt"
 SIDES = {1: ("",), 2: ("_p", "_n")}
@@ -24,56 +24,6 @@ def checked_farads(name, value):
             or not (value > 0):
         raise ValueError(f"{name} = {value!r}: rule 'positive': {name} is a positive finite number in farads")
     return float(value)
-
-
-@dataclass(frozen=True)
-class Switches(Row):
-    """The trim switches of a bank, one row of units of two fingers around a drain.
-
-    Bit k of each side has 2**k units, each switching its drain dk onto the
-    side's source s, with gate gk. Each side is an island of its own with
-    dummies at both ends.
-    """
-
-    device: str
-    w: float
-    l: float
-    bits: int
-    sides: tuple = ("",)
-    dummies: int = 1
-    kit: str = "sky130"
-    w_nm: int = field(init=False, repr=False, compare=False)
-    l_nm: int = field(init=False, repr=False, compare=False)
-
-    def __post_init__(self):
-        self._check_common()
-        object.__setattr__(self, "bits", params.count("bits", self.bits, 1, params.BANK_BITS))
-        object.__setattr__(self, "dummies", params.count("dummies", self.dummies, 1, params.END_DUMMIES))
-
-    @property
-    def name(self):
-        return f"switches_{self._size_name()}_b{self.bits}_s{len(self.sides)}_d{self.dummies}"
-
-    def ports(self):
-        nets = []
-        for side in self.sides:
-            nets += [f"s{side}"] + [f"d{side}{bit}" for bit in range(self.bits)]
-        return tuple(nets) + tuple(f"g{bit}" for bit in range(self.bits)) + ("b",)
-
-    def sources(self):
-        return {f"s{side}" for side in self.sides}
-
-    def islands(self):
-        islands = []
-        ends = ["b"] * self.dummies
-        for side in self.sides:
-            gates, regions = [], [f"s{side}"]
-            for bit in range(self.bits):
-                for _ in range(2 ** bit):
-                    gates += [f"g{bit}", f"g{bit}"]
-                    regions += [f"d{side}{bit}", f"s{side}"]
-            islands.append((ends + gates + ends, ends + regions + ends))
-        return islands
 
 
 @dataclass(frozen=True)

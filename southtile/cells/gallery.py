@@ -4,7 +4,7 @@ from southtile.cells.capacitors import CapBank, CouplingCap
 from southtile.cells.compose import ArrayCell, RingCell, RingedRow, RingedString
 from southtile.primitives.guard_ring import GuardRing
 from southtile.primitives.mim import MimArray
-from southtile.primitives.mos import CurrentMirror, DiffPair, Dummies, Mosfet
+from southtile.primitives.mos import CurrentMirror, DiffPair, Dummies, Mosfet, Switches
 from southtile.primitives.resistor import ResistorString
 
 NFET = "nfet_01v8_lvt"
@@ -44,6 +44,9 @@ GALLERY = (
     RingedString("gallery_string_13_tap", ResistorString(1.41, 1.66, units=13, taps=(6,)),
                  (("a", "a"), ("b", "b"), ("tap6", "tap")), "vss"),
     RingedString("gallery_string_smallest", ResistorString(0.35, 0.51, units=1), (("a", "a"), ("b", "b")), "vss"),
+    RingedRow("gallery_switches_2", Switches(NFET, w=0.42, l=0.35, bits=2),
+              (("s", "s"), ("d0", "d0"), ("d1", "d1"), ("g0", "g0"), ("g1", "g1"), ("b", "vss")), "ptap", "vss",
+              ("s", "d0", "d1", "g0", "g1", "vss")),
     ArrayCell("gallery_mim_4_4", MimArray(2.0, 2.0, groups=(4, 4)),
               (("top1", "top_a"), ("bottom1", "bottom_a"), ("top2", "top_b"), ("bottom2", "bottom_b"),
                ("dummy", "vss"))),

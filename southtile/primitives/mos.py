@@ -1,6 +1,7 @@
-"""Mosfet, dummies, differential pair and current mirror"""
+"""Mosfet, dummies, differential pair, current mirror and trim switches"""
 
 import numbers
+import re
 import reprlib
 from dataclasses import dataclass, field
 
@@ -199,3 +200,57 @@ class CurrentMirror(Row):
         units = [("ref", drains[device]) for device in self.order()]
         gates, regions = _pairs_to_regions(units)
         return with_dummies(gates, regions, self.dummies)
+
+
+@dataclass(frozen=True)
+class Switches(Row):
+    """The trim switches of a bank, one row of units of two fingers around a drain.
+
+    Bit k of each side has 2**k units, each switching its drain dk onto the
+    side's source s, with gate gk. Each side is an island of its own with
+    dummies at both ends.
+    """
+
+    device: str
+    w: float
+    l: float
+    bits: int
+    sides: tuple = ("",)
+    dummies: int = 1
+    kit: str = "sky130"
+    w_nm: int = field(init=False, repr=False, compare=False)
+    l_nm: int = field(init=False, repr=False, compare=False)
+
+    def __post_init__(self):
+        self._check_common()
+        object.__setattr__(self, "bits", params.count("bits", self.bits, 1, params.BANK_BITS))
+        object.__setattr__(self, "dummies", params.count("dummies", self.dummies, 1, params.END_DUMMIES))
+        if not (isinstance(self.sides, tuple) and 1 <= len(self.sides) <= 2
+                and all(isinstance(side, str) and re.fullmatch(r"\w*", side) for side in self.sides)
+                and len(set(self.sides)) == len(self.sides)):
+            raise ValueError(f"sides = {self.sides!r}: rule 'sides': one or two distinct suffixes of word characters")
+
+    @property
+    def name(self):
+        return f"switches_{self._size_name()}_b{self.bits}_s{len(self.sides)}_d{self.dummies}"
+
+    def ports(self):
+        nets = []
+        for side in self.sides:
+            nets += [f"s{side}"] + [f"d{side}{bit}" for bit in range(self.bits)]
+        return tuple(nets) + tuple(f"g{bit}" for bit in range(self.bits)) + ("b",)
+
+    def sources(self):
+        return {f"s{side}" for side in self.sides}
+
+    def islands(self):
+        islands = []
+        ends = ["b"] * self.dummies
+        for side in self.sides:
+            gates, regions = [], [f"s{side}"]
+            for bit in range(self.bits):
+                for _ in range(2 ** bit):
+                    gates += [f"g{bit}", f"g{bit}"]
+                    regions += [f"d{side}{bit}", f"s{side}"]
+            islands.append((ends + gates + ends, ends + regions + ends))
+        return islands

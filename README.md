@@ -48,6 +48,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `CurrentMirror` | device, w, l, ratios (reference first), dummies | ref out1 ... s b |
 | `GuardRing` | kind (`ptap` or `ntap`), box (inner edge in um, 0.63 um or more a side) | tap |
 | `ResistorString` | width, length, units, group, taps, dummies | a b tap1 ... body |
+| `Switches` | device, w, l, bits, sides (suffixes, one or two), dummies | s d0 ... g0 ... b, each s and d with its side's suffix |
 | `MimArray` | width, length, groups (unit counts), dummies (rings of dummy units, 0 or 1) | top1 bottom1 top2 bottom2 ... dummy |
 
 Devices are `nfet_01v8_lvt` and `pfet_01v8_lvt`, with w of 0.42 um or more per finger and l of 0.35 um or more. A size must also lie in a bin of the device's model at every process corner of the kit (tt, ss, ff, sf and fs), which today bounds w and l at 100 um. Every size is a finite number on the kit's 5 nm grid, and counts and ratios are whole numbers (Python or NumPy integers, not booleans) up to the bounds below. A bad parameter raises a ValueError that names the parameter, its value and the rule. A cell's name carries every field that changes its views, so two primitives of one name have the same views.
@@ -151,6 +152,7 @@ The gallery in southtile/cells/gallery.py holds each primitive at its edge sizes
 | gallery_string_20k | 8 units of 1.41 by 1.66 um in series, 20 kOhm at tt, in a p-tap ring | a b vss |
 | gallery_string_13_tap | 13 units of 1.41 by 1.66 um with a tap after unit 6 | a b tap vss |
 | gallery_string_smallest | one unit of 0.35 by 0.51 um | a b vss |
+| gallery_switches_2 | nfet trim switches of two bits, 0.42/0.35 um fingers, one unit of two fingers for bit 0 and two for bit 1 | s d0 d1 g0 g1 vss |
 | gallery_mim_4_4 | MimArray of two groups of four 2 by 2 um units, with a ring of dummy units | top_a bottom_a top_b bottom_b vss |
 | gallery_cap_bank | the filter's switched integrator capacitor, both sides in one array (see Trim bank) | top_p bottom_p top_n bottom_n vss trim0 ... trim4 |
 | gallery_coupling_16p | 16 pF a side as 9 units of 29.665 um, no dummies | a_p b_p a_n b_n |
