@@ -19,13 +19,6 @@ SIDES = {1: ("",), 2: ("_p", "_n")}
 RING_GAP = 1000
 
 
-def checked_farads(name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) \
-            or not (value > 0):
-        raise ValueError(f"{name} = {value!r}: rule 'positive': {name} is a positive finite number in farads")
-    return float(value)
-
-
 @dataclass(frozen=True)
 class CapBank:
     """Switched MiM integrator capacitors, one for each side, sharing one common-centroid array.
@@ -51,8 +44,8 @@ class CapBank:
     fixed_units: int = field(init=False, repr=False, compare=False)
 
     def __post_init__(self):
-        fixed = checked_farads("fixed", self.fixed)
-        unit = checked_farads("unit", self.unit)
+        fixed = capacitance.checked_farads("fixed", self.fixed)
+        unit = capacitance.checked_farads("unit", self.unit)
         params.count("bits", self.bits, 1, params.BANK_BITS)
         if isinstance(self.sides, bool) or not isinstance(self.sides, numbers.Integral) or self.sides not in SIDES:
             raise ValueError(f"sides = {self.sides!r}: rule 'sides': a bank has 1 or 2 sides")
@@ -234,7 +227,7 @@ class CouplingCap:
     units: int
 
     def __post_init__(self):
-        checked_farads("capacitance", self.capacitance)
+        capacitance.checked_farads("capacitance", self.capacitance)
         params.count("units", self.units, 1, params.COUPLING_UNITS)
         self.array()
 

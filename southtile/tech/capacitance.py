@@ -2,6 +2,7 @@
 
 import functools
 import math
+import numbers
 import re
 from collections import namedtuple
 
@@ -55,12 +56,16 @@ def mim_cell():
 
 @functools.lru_cache(maxsize=None)
 def mim_model(passives="typical"):
-    if passives not in sky130.PASSIVES:
-        raise ValueError(f"passives = {passives!r}: rule 'corner': the passive corner must be one of "
-                         f"{', '.join(sky130.PASSIVES)}")
-    level = {"typical": "nom", "high": "high", "low": "low"}[passives]
-    path = sky130.combined_models() / "continuous" / f"parameters_cap_{level}.spice"
+    path = sky130.combined_models() / "continuous" / f"parameters_cap_{sky130.passive_level(passives)}.spice"
     return parse_mim_model(sky130._read(path))
+
+
+def checked_farads(name, value):
+    """A capacitance in farads that is a positive finite number, or a ValueError naming the rule."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) \
+            or not (value > 0):
+        raise ValueError(f"{name} = {value!r}: rule 'positive': {name} is a positive finite number in farads")
+    return float(value)
 
 
 def checked_side(name, value, low, high):
@@ -95,10 +100,7 @@ def hand_capacitance(width, length):
 
 def square_side(capacitance, passives="typical"):
     """The side in um on the grid of the square unit nearest a capacitance in farads."""
-    if isinstance(capacitance, bool) or not isinstance(capacitance, (int, float)) \
-            or not (math.isfinite(capacitance) and capacitance > 0):
-        raise ValueError(f"capacitance = {capacitance!r}: rule 'positive': a capacitance is a positive finite "
-                         "number in farads")
+    capacitance = checked_farads("capacitance", capacitance)
     model = mim_model(passives)
     exact = math.sqrt(capacitance / model.farads_per_um2) - model.growth_um
     cell = mim_cell()

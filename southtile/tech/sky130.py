@@ -385,6 +385,14 @@ def resistor_cells():
     return parse_resistor_defaults(_read(magic_cells()), models)
 
 
+def passive_level(passives):
+    """The word that the kit's model files use for a passive corner."""
+    if passives not in PASSIVES:
+        raise ValueError(f"passives = {passives!r}: rule 'corner': the passive corner must be one of "
+                         f"{', '.join(PASSIVES)}")
+    return {"typical": "nom", "high": "high", "low": "low"}[passives]
+
+
 def model_header(process, passives):
     """The model lines of an ngspice deck at a process corner and a passive corner.
 
@@ -393,11 +401,8 @@ def model_header(process, passives):
     if process not in MODEL_CORNERS:
         raise ValueError(f"process = {process!r}: rule 'corner': the process corner must be one of "
                          f"{', '.join(MODEL_CORNERS)}")
-    if passives not in PASSIVES:
-        raise ValueError(f"passives = {passives!r}: rule 'corner': the passive corner must be one of "
-                         f"{', '.join(PASSIVES)}")
     folder = combined_models()
-    level = {"typical": "nom", "high": "high", "low": "low"}[passives]
+    level = passive_level(passives)
     lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1"]
     files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{level}.spice",
