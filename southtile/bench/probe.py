@@ -1,0 +1,240 @@
+"""Loop-break copies of a cell for its benches"""
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+SECONDS = 1200
+MOS = re.compile(r"sky130_fd_pr__([np])fet_\w+$")
+
+# Place of each terminal that a break moves, on a kit MOSFET line
+TERMINALS = {"gate": 1, "drain": 0}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Element:
+    name: str
+    nodes: tuple
+    rest: tuple
+
+
+@dataclass(frozen=True)
+class Subcircuit:
+    name: str
+    ports: tuple
+    elements: tuple
+
+
+@dataclass(frozen=True)
+class Break:
+    """Move one terminal of every device of a polarity on a net to a net of its own.
+
+    The new net is net__terminal, and the copy brings out both nets as ports,
+    so a deck closes the break with a source of its own.
+    """
+
+    net: str
+    terminal: str
+    polarity: str
+
+    def __post_init__(self):
+        if self.terminal not in TERMINALS:
+            raise NetlistError(f"terminal = {self.terminal!r}: a break moves a gate or a drain")
+        if self.polarity not in ("n", "p", "np"):
+            raise NetlistError(f"polarity = {self.polarity!r}: a break moves nfet, pfet or both (n, p, np)")
+
+    @property
+    def moved(self):
+        return f"{self.net}__{self.terminal}"
+
+
+def logical_lines(text):
+    """The lines of a netlist with continuations joined and comments left out."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$ ")[0].rstrip() if "$ " in raw else raw.rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise NetlistError(f"a continuation line opens the netlist: {raw!r}")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def parse(text):
+    """The subcircuits of a netlist, by lower-case name."""
+    subcircuits = {}
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(f"subcircuit {words[1]} opens inside {current[0]}")
+            ports = tuple(word for word in words[2:] if "=" not in word)
+            current = (words[1].lower(), ports, [])
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError("an .ends closes no subcircuit")
+            name, ports, elements = current
+            subcircuits[name] = Subcircuit(name, ports, tuple(elements))
+            current = None
+        elif keyword.startswith("."):
+            if current is not None:
+                raise NetlistError(f"unparsed line inside {current[0]}: {line}")
+        elif current is not None:
+            current[2].append(element(words, line))
+    if current is not None:
+        raise NetlistError(f"subcircuit {current[0]} has no .ends")
+    return subcircuits
+
+
+def element(words, line):
+    """One element line as its name, nodes and the rest."""
+    kind = words[0][0].lower()
+    if kind == "x":
+        plain = [index for index, word in enumerate(words) if "=" not in word]
+        if len(plain) < 3:
+            raise NetlistError(f"unparsed instance: {line}")
+        last = plain[-1]
+        return Element(words[0], tuple(words[1:last]), tuple(words[last:]))
+    if kind in "rcl":
+        if len(words) < 4:
+            raise NetlistError(f"unparsed element: {line}")
+        return Element(words[0], tuple(words[1:3]), tuple(words[3:]))
+    raise NetlistError(f"element kind {words[0][0]!r} is not one a cell holds: {line}")
+
+
+def flatten(subcircuits, top):
+    """The leaf elements of a subcircuit, inner nets named by their instance path."""
+    if top.lower() not in subcircuits:
+        raise NetlistError(f"the netlist holds no subcircuit {top}")
+    leaves = []
+
+    def walk(name, mapping, prefix, depth):
+        if depth > 20:
+            raise NetlistError(f"subcircuit {name} nests more than 20 deep")
+        for item in subcircuits[name].elements:
+            nodes = tuple(net(node, mapping, prefix) for node in item.nodes)
+            inner = item.rest[0].lower() if item.name[0].lower() == "x" else None
+            if inner in subcircuits:
+                ports = subcircuits[inner].ports
+                if len(ports) != len(nodes):
+                    raise NetlistError(f"instance {prefix}{item.name} gives {len(nodes)} nodes to {inner}, "
+                                       f"which has {len(ports)} ports")
+                walk(inner, dict(zip(ports, nodes)), f"{prefix}{item.name}_", depth + 1)
+            else:
+                leaves.append(Element(f"{prefix}{item.name}", nodes, item.rest))
+
+    top_ports = subcircuits[top.lower()].ports
+    walk(top.lower(), {port: port for port in top_ports}, "", 0)
+    return top_ports, leaves
+
+
+def net(node, mapping, prefix):
+    if node == "0":
+        return node
+    return mapping.get(node, f"{prefix}{node}")
+
+
+def polarity(leaf):
+    """n or p for a kit MOSFET, or None."""
+    if leaf.name[0].lower() != "x":
+        return None
+    match = MOS.match(leaf.rest[0].lower())
+    return match.group(1) if match else None
+
+
+def broken(leaves, breaks):
+    """The leaves with each break's terminals moved, or a NetlistError where a break moves nothing."""
+    result = list(leaves)
+    for item in breaks:
+        index = TERMINALS[item.terminal]
+        moved = 0
+        for number, leaf in enumerate(result):
+            kind = polarity(leaf)
+            if kind is None or kind not in item.polarity or leaf.nodes[index] != item.net:
+                continue
+            nodes = list(leaf.nodes)
+            nodes[index] = item.moved
+            result[number] = Element(leaf.name, tuple(nodes), leaf.rest)
+            moved += 1
+        if not moved:
+            raise NetlistError(f"no {item.polarity}fet {item.terminal} lies on net {item.net}")
+    return result
+
+
+def probe_copy(text, top, breaks, name):
+    """A flat copy of subcircuit top named name, with the breaks made and both nets of each brought out."""
+    ports, leaves = flatten(parse(text), top)
+    extra = []
+    for item in breaks:
+        for node in (item.net, item.moved):
+            if node not in ports and node not in extra:
+                extra.append(node)
+    lines = [f".subckt {name} {' '.join(ports + tuple(extra))}"]
+    lines += [" ".join((leaf.name,) + leaf.nodes + leaf.rest) for leaf in broken(leaves, breaks)]
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+# Breaks of the OTA: both common-mode loops at the gates they drive, the second stage's drains and the tail
+OTA_BREAKS = (
+    Break("sense", "gate", "n"),
+    Break("first_cm", "gate", "p"),
+    Break("outp", "drain", "p"),
+    Break("outn", "drain", "p"),
+    Break("tail", "drain", "n"),
+)
+
+
+def run_deck(deck_path, environment=os.environ):
+    """Write the run deck from the header, the cells, the probe copy and the deck, run ngspice, echo its output."""
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not environment.get(key):
+            raise NetlistError(f"{key} is not set, so this runs only as a signoff command bench")
+    folder = Path(environment["SIGNOFF_DIR"])
+    cells = Path(environment["SIGNOFF_NETLIST"]).read_text()
+    deck = Path(deck_path).read_text()
+    title, _, body = deck.partition("\n")
+    print(f"building ota_probe from {environment['SIGNOFF_NETLIST']}", file=sys.stderr, flush=True)
+    probe = probe_copy(cells, "ota", OTA_BREAKS, "ota_probe")
+    run = folder / "run.sp"
+    run.write_text(f"{title}\n.include {environment['SIGNOFF_HEADER']}\n{cells}\n{probe}\n{body}")
+    print(f"running ngspice on {run}", file=sys.stderr, flush=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, capture_output=True, text=True,
+                                timeout=SECONDS)
+    except subprocess.TimeoutExpired:
+        raise NetlistError(f"ngspice did not finish within {SECONDS} s") from None
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    print(result.stdout)
+    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M | re.I):
+        raise NetlistError(f"ngspice failed (exit {result.returncode}), see {folder / 'run.log'}")
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python -m southtile.bench.probe DECK", file=sys.stderr)
+        return 2
+    try:
+        run_deck(argv[1])
+    except (NetlistError, OSError) as error:
+        print(f"probe bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,5 @@
+* A subcircuit that opens inside another
+.subckt amp vdd vss
+.subckt pair a b
+.ends
+.ends

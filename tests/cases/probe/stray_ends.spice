@@ -1,0 +1,2 @@
+* An .ends that closes nothing
+.ends amp
