@@ -1,0 +1,86 @@
+"""OTA benches on stand-in cells"""
+
+import re
+
+import pytest
+from bench_decks import run_on
+
+
+def failed(output):
+    return re.search(r"^\s*Error", output, re.M | re.I) is not None
+
+
+# common-mode step
+
+def test_cm_step_passes_a_quiet_ota(tmp_path):
+    output, figures = run_on("ota_cm_step.sp", "quiet.spice", tmp_path)
+    assert not failed(output), output[-2000:]
+    print(f"ripple {figures['ripple']:.4f} mV")
+    assert figures["ripple"] < 0.01
+
+
+def test_cm_step_catches_a_ringing_ota(tmp_path):
+    output, figures = run_on("ota_cm_step.sp", "ringing.spice", tmp_path)
+    assert not failed(output), output[-2000:]
+    print(f"ripple {figures['ripple']:.1f} mV against 200 mV peak to peak")
+
+    # 100 mV peak at 5 MHz, 10 periods in the window
+    assert figures["ripple"] == pytest.approx(200, rel=0.02)
+
+
+# start-up
+
+STARTUP = ["ota_startup_s3.sp", "ota_startup_s1.sp", "ota_startup_held.sp"]
+
+
+@pytest.mark.parametrize("deck", STARTUP)
+def test_startup_passes_a_live_ota(tmp_path, deck):
+    output, figures = run_on(deck, "quiet.spice", tmp_path)
+    assert not failed(output), output[-2000:]
+    print(f"cm_error {figures['cm_error']:.3f} mV, settle {figures['settle']:.3f} us")
+    assert figures["cm_error"] < 1
+    assert figures["diff_error"] < 1
+    assert figures["settle"] <= 1.0
+
+
+@pytest.mark.parametrize("deck", STARTUP)
+def test_startup_catches_a_dead_ota(tmp_path, deck):
+    output, figures = run_on(deck, "dead.spice", tmp_path)
+    assert not failed(output), output[-2000:]
+    print(f"cm_error {figures['cm_error']:.1f} mV")
+
+    # outputs at 0 V against vcm at 0.9 V
+    assert figures["cm_error"] == pytest.approx(900, rel=0.01)
+
+
+def test_startup_counts_settling_from_the_end_of_a_slow_ramp(tmp_path):
+    output, figures = run_on("ota_startup_s3.sp", "quiet.spice", tmp_path, params=(("ramp", "1e-5"),))
+    assert not failed(output), output[-2000:]
+
+    # outputs that follow vcm settle during the ramp, which counts as 0
+    print(f"settle {figures['settle']:.3f} us")
+    assert figures["settle"] == 0
+
+
+@pytest.mark.parametrize("deck", STARTUP)
+def test_startup_stops_on_outputs_outside_the_supplies(tmp_path, deck):
+    output, figures = run_on(deck, "railed.spice", tmp_path)
+    print(output[-400:])
+    assert re.search(r"Error.*the_outputs_left_the_supplies", output, re.I)
+
+
+# operating point guard
+
+def test_dc_bench_runs_on_a_quiet_probe_copy(tmp_path):
+    output, figures = run_on("ota_dc.sp", "probe_quiet.spice", tmp_path)
+    assert not failed(output), output[-2000:]
+    print(f"offset {figures['offset']} mV, cm_error {figures['cm_error']} mV")
+    assert figures["offset"] == pytest.approx(0, abs=1e-6)
+    assert figures["cm_error"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("deck", ["ota_dc.sp", "ota_ac.sp"])
+def test_benches_stop_on_an_operating_point_outside_the_supplies(tmp_path, deck):
+    output, figures = run_on(deck, "probe_railed.spice", tmp_path)
+    print(output[-600:])
+    assert re.search(r"Error.*the_operating_point_left_the_supplies", output, re.I)
