@@ -1,6 +1,6 @@
 # south-tile
 
-south-tile is a Python library of typed layout primitives for the SKY130 kit. You describe a device group once, as a frozen dataclass, and the same description writes its SPICE subcircuit, its GDS cell (drawn with klayout.db) and its LEF macro. The library is meant for the fully differential fifth-order Butterworth second-IF filter of a low-IF GPS receiver. The filter is not built yet. Today the library holds the transistor primitives, the guard ring, the res_xhigh_po resistor string, the common-centroid cap_mim_m3_1 array with the switched trim bank and the coupling capacitor built on it, two demo cells, a gallery of each primitive at its edge sizes, and the design code that computes the filter's element values.
+south-tile is a Python library of typed layout primitives for the SKY130 kit. You describe a device group once, as a frozen dataclass, and the same description writes its SPICE subcircuit, its GDS cell (drawn with klayout.db) and its LEF macro. The library is meant for the fully differential fifth-order Butterworth second-IF filter of a low-IF GPS receiver. The filter is not built yet. Today the library holds the transistor primitives, the guard ring, the res_xhigh_po resistor string, the common-centroid cap_mim_m3_1 array with the switched trim bank and the coupling capacitor built on it, two demo cells, a gallery of each primitive at its edge sizes, the design code that computes the filter's element values, and the filter's OTA as a netlist with its benches. The OTA's layout is not drawn yet.
 
 ## Getting started
 
@@ -135,6 +135,12 @@ print(pair.spice())
 | ncc_pair_demo | nfet_01v8_lvt common-centroid pair, 4 fingers of 1.0/0.5 um per side, in a p-tap ring | da db ga gb s vss |
 | pmirror_demo | pfet_01v8_lvt 1:2 mirror, 1.0/0.5 um fingers, in an n-tap ring in nwell | ref out vdd |
 
+The OTA in southtile/cells/ota.py has a netlist and no layout yet. southtile/cells/library.py lists it under NETLISTS, so `make` writes its SPICE view alone and the layout checks leave it out.
+
+| Cell | Contents | Ports |
+|---|---|---|
+| ota | fully differential two-stage OTA with two common-mode loops and a start-up path (see OTA) | vdd vss inp inn outp outn vcm ibias |
+
 The gallery in southtile/cells/gallery.py holds each primitive at its edge sizes, signed off on its own.
 
 | Cell | Contents | Ports |
@@ -206,6 +212,26 @@ tests/test_cap_code.py compares the code 11 figure at tt, 1.1185 pF, with a hand
 
 The fault missing_guard_ring in signoff/if_filter.toml applies tests/faults/missing_guard_ring.patch, which leaves out the ring of ncc_pair_demo, and expects `make check-rings` to fail on it. The command passes `--old-file=.venv/installed` to make, so the copy that signoff patches reuses .venv instead of installing it again.
 
+## OTA
+
+`Ota` composes the filter's amplifier from the library's primitives: an nfet pair with pfet loads whose gates sit at the middle of a res_xhigh_po string across the first-stage outputs, a common-source pfet second stage with Miller capacitors and nulling resistors, output common-mode feedback through a sense string onto the second stage's nfet sinks, and a start-up path that pulls both inputs up while the pair carries too little of its tail. doc/ota_design.md gives the circuit, the hand calculation at tt and the figures of every OTA row over the corners.
+
+Its benches put it in the network of S3's damped integrator, with the design code's resistors and capacitors, the trim bank's top-plate load and 0.5 pF on each output.
+
+| Bench | Rows |
+|---|---|
+| ota_ac | ota_gain, ota_loop_fu, ota_loop_pm, ota_output_cm_pm, ota_first_cm_pm, ota_ft (stretch) |
+| ota_dc | ota_idd, ota_second_least, ota_second_most and their _samples rows, ota_cm_error, ota_offset, ota_compression |
+| ota_release | ota_release, ota_release_hysteresis |
+| ota_cm_step | ota_cm_step |
+| ota_startup_s3, ota_startup_s1, ota_startup_held | ota_startup_*_cm, ota_startup_*_diff, ota_startup_*_settle, and the slow rows at a 100 us ramp |
+
+ota_ac, ota_dc and ota_release are commands, `.venv/bin/python -m southtile.bench.probe DECK`. The probe flattens the cell's netlist from signoff, moves the gates on sense and first_cm and the drains on outp, outn and tail onto nets of their own, and runs the deck, which breaks each loop there with a voltage and a current injection or reads a current through a source. Every OTA row is met on the schematic at every corner, and stands open on its extracted item until the layout exists.
+
+The fault dead_start applies tests/faults/dead_start.patch, which removes the start-up path, and row ota_startup_held_cm catches it at ff_hot.
+
+signoff/if_filter.toml holds ngspice's relative tolerance at 1e-4 for every run, because at the default the OTA's networks reached false solutions that ngspice did not report (row P11 of doc/design_review.rst).
+
 ## Design code
 
 southtile/design computes the Butterworth poles, the Q of each section and every R and C of the cascade from the 6.6 MHz -3 dB frequency, with the unit resistance from the kit model. It predistorts the damping strings for the OTA's spread, rounds them to half units and sizes the trim bank from a trimmed model of the cascade with one-pole OTAs. doc/filter_design.md gives its inputs, the element values, the checks against lcapy and the cascade study.
@@ -234,8 +260,9 @@ The wiring alone of ncc_pair_demo, from Magic's extracted netlist at tt, is 4.48
 | southtile/cells | cells composed from primitives, the demo cells and the gallery |
 | southtile/checks | the placement pattern check, the paired-net wiring check and the guard-ring check |
 | southtile/design | Butterworth poles, element values, the cascade model, the cascade study and the lcapy check |
+| southtile/bench | the probe that breaks a cell's loops for its benches |
 | benches | ngspice decks |
 | signoff | sign-off configuration, the locked limits and the open items |
 | tests | unit tests, with their own inputs in tests/cases and the fault patches in tests/faults |
 | views | committed SPICE and LEF views, generated |
-| doc | the design review table and the guide to the design code |
+| doc | the design review table, the guide to the design code and the OTA's design note |
