@@ -59,8 +59,7 @@ def logical_lines(text):
     """The lines of a netlist with continuations joined and comments left out."""
     lines = []
     for raw in text.splitlines():
-        line = raw.split("$ ")[0].rstrip() if "$ " in raw else raw.rstrip()
-        stripped = line.strip()
+        stripped = raw.split("$ ")[0].strip()
         if not stripped or stripped.startswith("*"):
             continue
         if stripped.startswith("+"):
