@@ -36,11 +36,11 @@ def test_schematic_devices_are_equal(tt):
 
 PAIRS = [
     pytest.param("ncc_pair_demo", "g", marks=pytest.mark.xfail(
-        strict=True, reason="ABBA with two units a side puts device A at both ends of the row, and ga has 4.9 % "
-                            "more wiring than gb at tt, where ABBA BAAB and interdigitated pairs keep within 0.4 %")),
+        strict=True, reason="ABBA with two units a side puts device A at both ends of the row, and ga has 5.3 % "
+                            "more wiring than gb at tt, where ABBA BAAB and interdigitated pairs keep within 0.5 %")),
     ("ncc_pair_demo", "d"),
     pytest.param("gallery_pair_cc_smallest", "g", marks=pytest.mark.xfail(
-        strict=True, reason="ABBA with two units a side, as above, 6.6 % at tt")),
+        strict=True, reason="ABBA with two units a side, as above, 7.2 % at tt")),
     ("gallery_pair_cc_smallest", "d"),
     ("gallery_pair_cc_16", "g"), ("gallery_pair_cc_16", "d"),
     ("gallery_pair_id_odd_length", "g"), ("gallery_pair_id_odd_length", "d"),

@@ -131,7 +131,9 @@ def test_shorted_pair_fails(tmp_path):
     edit_gds(path, lambda layout, top: top.shapes(layout.layer(*sky130.LAYERS["met2"])).insert(
         kdb.Box(x, centres[0], x + 50, centres[1])))
     failures = wiring.check_cell(path, NCC_PAIR)
-    assert "the labels ga, gb are on one net" in failures
+
+    # The strip also crosses the vss shield between the two tracks
+    assert "the labels ga, gb, vss are on one net" in failures
     assert "net ga has no label on met1 or met2 in ncc_pair_demo.gds" in failures
 
 

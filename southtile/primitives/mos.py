@@ -187,6 +187,20 @@ class CurrentMirror(Row):
     def sources(self):
         return {"s"}
 
+    def pairs(self):
+        """Outputs of equal ratio, in neighbouring pairs from the first."""
+        outputs = [(f"out{index}", ratio) for index, ratio in enumerate(self.ratios[1:], start=1)]
+        found, used = [], set()
+        for first, ratio in outputs:
+            if first in used:
+                continue
+            partner = next((other for other, other_ratio in outputs
+                            if other_ratio == ratio and other != first and other not in used), None)
+            if partner:
+                found.append((first, partner))
+                used |= {first, partner}
+        return tuple(found)
+
     def order(self):
         """Unit order, each device's units spread evenly over the row."""
         total = sum(self.ratios)

@@ -76,9 +76,10 @@ def _contact_column(rules, y_low, y_high):
 def track_order(nets, pairs, shield):
     """Tracks of one side from the row outwards, and whether the side holds a pair.
 
-    The two nets of a pair take neighbouring tracks after the unpaired nets,
-    and the shield net takes the first track and one more outside the last
-    pair, so every paired track has the same neighbours as its partner.
+    The two nets of a pair take tracks after the unpaired nets, and the shield
+    net takes the first track and one on each side of every paired track, so
+    every paired track has the same neighbours as its partner and the two
+    nets of a pair never run side by side.
     """
     paired = [(a, b) for a, b in pairs if a in nets and b in nets]
     members = {net for pair in paired for net in pair}
@@ -87,10 +88,13 @@ def track_order(nets, pairs, shield):
         return order, False
     if shield is not None:
         order = [shield] + [net for net in order if net != shield]
+        if len(order) > 1:
+            order.append(shield)
     for a, b in paired:
-        order += [a, b]
-    if shield is not None:
-        order.append(shield)
+        for net in (a, b):
+            order.append(net)
+            if shield is not None:
+                order.append(shield)
     return order, True
 
 
