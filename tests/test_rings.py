@@ -13,9 +13,11 @@ from gds_edits import edit_gds, with_top_cells, written
 
 from southtile.cells.demo import NCC_PAIR, PMIRROR
 from southtile.cells.library import CELLS
+from southtile.cells.ota import Ota
 from southtile.checks import rings
 from southtile.checks.patterns import checkable
 from southtile.primitives.guard_ring import GuardRing
+from southtile.primitives.mim import MimArray
 from southtile.tech import sky130
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -215,7 +217,7 @@ def test_library_passes(tmp_path, capsys):
     subprocess.run([sys.executable, "-m", "southtile.build", str(tmp_path)], cwd=ROOT, check=True)
     assert rings.main(["rings", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    checked = [cell for cell in CELLS if checkable(cell)]
+    checked = [cell for cell in CELLS if rings.has_mos(cell)]
     for cell in CELLS:
         if cell in checked:
             assert any(line.startswith(f"{cell.name}: ") and line.endswith(", pass") for line in lines), lines
@@ -242,7 +244,7 @@ def test_nothing_to_check_fails(tmp_path, capsys):
 
 def test_missing_files_fail(tmp_path, capsys):
     assert rings.main(["rings", str(tmp_path)]) == 1
-    checked = sum(checkable(cell) for cell in CELLS)
+    checked = sum(rings.has_mos(cell) for cell in CELLS)
     out = capsys.readouterr().out
     assert f"ncc_pair_demo: GDS file {tmp_path / 'gds' / 'ncc_pair_demo.gds'} does not exist" in out
     assert out.splitlines()[-1] == f"rings FAIL, {checked} cells checked, {checked} failed"
@@ -269,7 +271,7 @@ def test_command_line_usage():
 # The planted fault
 
 def test_fault_is_caught_in_a_copy(tmp_path):
-    """The fault's patch, applied to a copy of the package, drops the ring of ncc_pair_demo alone.
+    """The fault's patch, applied to a copy of the package, drops the ring of the OTA's input pair alone.
 
     The copy runs from its own folder, whose southtile comes first on sys.path,
     ahead of the editable install that points at the unpatched sources.
@@ -286,6 +288,18 @@ def test_fault_is_caught_in_a_copy(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 1, result.stdout + result.stderr
     failed = [line.split(":")[0] for line in result.stdout.splitlines() if line.endswith(", FAIL")]
-    assert failed == ["ncc_pair_demo"], result.stdout
-    assert "ncc_pair_demo: the nfet at (" in result.stdout
-    assert "has no tap ring around it" in result.stdout
+    assert failed == ["ota"], result.stdout
+    assert "ota: the nfet at (" in result.stdout
+    assert "on gate net inp has no tap ring around it" in result.stdout
+    assert "on gate net inn has no tap ring around it" in result.stdout
+
+
+def test_a_composed_cell_is_checked_by_its_instances():
+    assert rings.has_mos(Ota())
+    assert not checkable(Ota())
+
+
+def test_a_composed_cell_without_devices_is_not_counted():
+    capacitors = SimpleNamespace(name="capacitors_only", instances=lambda: (
+        SimpleNamespace(primitive=MimArray(2.0, 2.0, groups=(1, 1))),))
+    assert not rings.has_mos(capacitors)

@@ -102,7 +102,8 @@ class RingedString:
     def spice(self):
         return wrapped_spice(self)
 
-    def layout(self):
+    def assemble(self):
+        """The string inside its ring, unmoved, with the met1 heads of each net and the ring's inner edge."""
         string = self.primitive.layout(self.net_map())
         inner = string.drawing
         hole = hole_around(inner, [(("poly",), rule_nm("poly.9")), (("met1",), rule_nm("met1.2")),
@@ -127,7 +128,10 @@ class RingedString:
         # one pin a port, the ring net on the ring
         drawing.pins += [pin for pin in inner.pins if pin[0] != self.ring_net]
         drawing.pins += [pin for pin in ring_drawing.pins if pin[0] == self.ring_net]
-        return drawing.moved_to_origin()
+        return drawing, string.heads, hole, ring
+
+    def layout(self):
+        return self.assemble()[0].moved_to_origin()
 
     def write(self, folder):
         write_views(self, folder)

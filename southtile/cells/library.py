@@ -5,7 +5,4 @@ from southtile.cells.gallery import GALLERY
 from southtile.cells.ota import Ota
 
 # Cells with every view, which the layout checks read
-CELLS = DEMO + GALLERY
-
-# Cells whose layout is not drawn yet, with their SPICE view alone
-NETLISTS = (Ota(),)
+CELLS = DEMO + GALLERY + (Ota(),)

@@ -2,7 +2,8 @@
 
 from dataclasses import dataclass
 
-from southtile.cells.compose import Instance, composed_spice
+from southtile.cells.compose import Instance, RingedRow, RingedString, composed_spice, mapped_ports, write_views
+from southtile.cells.floorplan import array_block, place, row_block, string_block
 from southtile.primitives.mim import MimArray
 from southtile.primitives.mos import CurrentMirror, DiffPair, Mosfet
 from southtile.primitives.resistor import ResistorString
@@ -12,7 +13,7 @@ PFET = "pfet_01v8_lvt"
 PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias")
 
 # Bias mirror units of 2.5 uA from the 10 uA reference
-BIAS_RATIOS = (4, 20, 4, 1, 1)
+BIAS_RATIOS = (4, 22, 4, 1, 1)
 
 # res_xhigh_po units of about 125 kohm for the two common-mode sense strings
 SENSE_UNIT = (0.35, 17.0)
@@ -21,20 +22,41 @@ SENSE_UNIT = (0.35, 17.0)
 INPUT_PAIR = DiffPair(NFET, w=3.2, l=1.0, fingers=12, pattern="common_centroid")
 FIRST_LOAD = DiffPair(PFET, w=4.0, l=1.0, fingers=4, pattern="common_centroid")
 FIRST_CM_STRING = ResistorString(*SENSE_UNIT, units=16, taps=(8,))
-SECOND_PAIR = DiffPair(PFET, w=2.8, l=0.7, fingers=12, pattern="common_centroid")
+SECOND_PAIR = DiffPair(PFET, w=3.0, l=0.7, fingers=12, pattern="common_centroid")
 SINKS = CurrentMirror(NFET, w=1.0, l=0.5, ratios=(1, 17, 17))
-MILLER_RESISTOR = ResistorString(1.41, 4.4, units=1)
-MILLER_CAPACITORS = MimArray(9.7, 9.7, (2, 2), dummies=0)
-BYPASS_CAPACITORS = MimArray(3.6, 3.6, (1, 1, 1, 1), dummies=0)
+MILLER_RESISTOR = ResistorString(1.41, 3.6, units=1)
+MILLER_CAPACITORS = MimArray(10.1, 10.1, (2, 2), dummies=0)
+BYPASS_CAPACITORS = MimArray(3.9, 3.9, (1, 1, 1, 1), dummies=0)
 SENSE_STRING = ResistorString(*SENSE_UNIT, units=8, taps=(4,))
 BIAS = CurrentMirror(NFET, w=1.0, l=1.0, ratios=BIAS_RATIOS)
 CMFB_PAIR = DiffPair(NFET, w=2.0, l=1.0, fingers=8, pattern="common_centroid")
 CMFB_MIRROR = CurrentMirror(PFET, w=2.0, l=1.0, ratios=(2, 2))
 CMFB_REFERENCE_LOAD = Mosfet(PFET, w=2.0, l=1.0, fingers=4)
-DETECTOR = DiffPair(PFET, w=0.9, l=1.0, fingers=2)
+DETECTOR = DiffPair(PFET, w=0.8, l=1.0, fingers=2)
 LOGIC_P = Mosfet(PFET, w=0.42, l=1.0)
 LOGIC_N = Mosfet(NFET, w=0.42, l=1.0)
 INJECTORS = DiffPair(PFET, w=0.42, l=1.0, fingers=2)
+
+# Bands of the layout from the bottom, each listing its instances left to right
+BANDS = (
+    ("miller_capacitors", "bypass_capacitors"),
+    ("sense_string", "miller_resistor_p", "miller_resistor_n", "first_cm_string"),
+    ("sinks",), ("second_pair",), ("first_load",), ("input_pair",),
+    ("detector",), ("injectors",), ("start_pull_up",), ("release_pull_up",),
+    ("hysteresis_switch",), ("start_pull_down",), ("release_pull_down",),
+    ("cmfb_pair",), ("cmfb_mirror",), ("cmfb_reference_load",), ("bias",),
+)
+
+# Verticals of the routing channel from the left, each net of a pair between two vss shields.
+# The first-stage outputs, the Miller nodes, the outputs and the inputs come first, so that their
+# runs from the blocks are the shortest.
+CHANNEL = (
+    "vss", "first_p", "vss", "first_n", "vss", "miller_p", "vss", "miller_n", "vss",
+    "outp", "vss", "outn", "vss", "inp", "vss", "inn", "vss",
+    "first_cm", "sense", "tail", "sink_gate", "cmfb_sense", "cmfb_reference", "cmfb_tail", "detect", "hysteresis",
+    "start", "release",
+    "ibias", "vcm", "vdd",
+)
 
 
 @dataclass(frozen=True)
@@ -121,7 +143,28 @@ class Ota:
     def spice(self):
         return composed_spice(self.name, self.ports, self.instances())
 
+    def block(self, instance):
+        """One instance drawn as a block, each device group in a ring of its own."""
+        name = f"{self.name}_{instance.label}"
+        primitive, nets = instance.primitive, instance.net_map()
+        if isinstance(primitive, MimArray):
+            return array_block(name, primitive, nets)
+        if isinstance(primitive, ResistorString):
+            return string_block(RingedString(name, primitive, tuple(item for item in nets.items() if item[0] != "body"),
+                                             nets["body"]))
+        body = nets["b"]
+        kind = "ptap" if body == "vss" else "ntap"
+        return row_block(RingedRow(name, primitive, tuple(nets.items()), kind, body, mapped_ports(primitive, nets)))
+
+    def layout(self):
+        """The blocks in bands beside one channel, which joins every net between blocks."""
+        instances = {instance.label: instance for instance in self.instances()}
+        placed = [label for band in BANDS for label in band]
+        if sorted(placed) != sorted(instances):
+            raise ValueError(f"the bands of {self.name} place {sorted(placed)}, where it has {sorted(instances)}")
+        bands = [[self.block(instances[label]) for label in band] for band in BANDS]
+        return place(bands, CHANNEL, self.ports)
+
     def write(self, folder):
-        """Write the SPICE view into folder/spice; the layout comes later."""
-        (folder / "spice").mkdir(parents=True, exist_ok=True)
-        (folder / "spice" / f"{self.name}.spice").write_text(self.spice())
+        """Write the SPICE, GDS and LEF views into folder/spice, gds and lef."""
+        write_views(self, folder)

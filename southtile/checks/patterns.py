@@ -17,7 +17,7 @@ BODY = "b"
 UNKNOWN = "?"
 GDS_HEADER = b"\x00\x06\x00\x02"
 LABELLED_METALS = ("met2", "met1")
-DRAWN_LAYERS = ("diff", "poly", "licon", "li", "mcon", "met1", "via", "met2")
+DRAWN_LAYERS = ("diff", "poly", "polyres", "licon", "li", "mcon", "met1", "via", "met2")
 
 # Extraction layers that touch, from gate and diffusion up to met2
 CONNECTIONS = (
@@ -196,7 +196,8 @@ def trace(layout, top):
     layers = {
         "gate": drawn["diff"] & drawn["poly"],
         "region": diffusion_regions,
-        "poly": drawn["poly"],
+        # A resistor's body joins its heads through the resistor, not as a wire
+        "poly": drawn["poly"] - drawn["polyres"],
         "gate_contact": drawn["licon"] & drawn["poly"],
         "region_contact": drawn["licon"] & diffusion_regions,
     }
@@ -398,6 +399,9 @@ def main(argv, cells=None):
     def skip(cell):
         if checkable(cell):
             return None
+        if not hasattr(cell, "primitive"):
+            return ("no placement pattern to check, since the check reads one primitive a cell "
+                    "and this one composes several")
         return f"no placement pattern to check, since {type(cell.primitive).__name__} has no finger islands"
 
     def check(path, cell):

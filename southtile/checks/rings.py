@@ -205,9 +205,17 @@ def check_gds(path, name):
     return examine(path, name).failures
 
 
+def has_mos(cell):
+    """True if the cell's primitive, or a primitive of one of its instances, describes fingers."""
+    instances = getattr(cell, "instances", None)
+    if checkable(cell):
+        return True
+    return callable(instances) and any(callable(getattr(item.primitive, "islands", None)) for item in instances())
+
+
 def main(argv, cells=None):
     def skip(cell):
-        return None if checkable(cell) else "no MOS device in its description"
+        return None if has_mos(cell) else "no MOS device in its description"
 
     def check(path, cell):
         result = examine(path, cell.name)
