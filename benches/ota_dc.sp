@@ -15,12 +15,25 @@ XR a b 0 sky130_fd_pr__res_xhigh_po_1p41 l=13.51
 XR a b 0 sky130_fd_pr__res_xhigh_po_1p41 l=17.74
 .ends
 
-Vdd vdd 0 {vdd}
-Vcm vcm 0 {vcm}
+* Supplies and drive come up from 0 V in 1 us and the drive then steps through four plateaus,
+* each read at its end. A transient reaches every operating point from the one before, where a
+* cold operating point of these networks landed on states far outside the supplies in a few
+* mismatch samples with every solver option tried.
+.param ramp = 1u
+.param first = 6u
+.param step = 3u
+.csparam read_1 = {first - 10n}
+.csparam read_2 = {first + step - 10n}
+.csparam read_3 = {first + 2 * step - 10n}
+.csparam read_4 = {first + 3 * step - 10n}
+.csparam stop_time = {first + 3 * step}
+
+Vdd vdd 0 pwl(0 0 {ramp} {vdd})
+Vcm vcm 0 pwl(0 0 {ramp} {vcm})
 Ibias vdd ibias 10u
 
 * S3 network, its own supply so that idd is this OTA's alone
-Vdd3 vdd3 0 {vdd}
+Vdd3 vdd3 0 pwl(0 0 {ramp} {vdd})
 Ibias3 vdd ibias3 10u
 Xnext_p vcm sum_p bench_r8
 Xnext_n vcm sum_n bench_r8
@@ -33,9 +46,13 @@ Vsecond_n outn__drain outn 0
 Vtail tail__drain tail 0
 Xdut vdd3 0 sum_p sum_n outp outn vcm ibias3 sense sense first_cm first_cm outp__drain outn__drain tail tail__drain ota_probe
 
-* S1 network, driven differentially at DC for the swing
-Vdrive_p drive_p vcm 0
-Vdrive_n drive_n vcm 0
+* S1 network, driven differentially for the swing: 10 mV, -10 mV, 0.4 V and -0.4 V
+.param small = 0.01
+.param large = 0.4
+Vdrive_p drive_p vcm pwl(0 {small / 2} {first} {small / 2} {first + 1n} {-small / 2} {first + step} {-small / 2}
++ {first + step + 1n} {large / 2} {first + 2 * step} {large / 2} {first + 2 * step + 1n} {-large / 2})
+Vdrive_n drive_n vcm pwl(0 {-small / 2} {first} {-small / 2} {first + 1n} {small / 2} {first + step} {small / 2}
++ {first + step + 1n} {-large / 2} {first + 2 * step} {-large / 2} {first + 2 * step + 1n} {large / 2})
 Xin_p drive_p s1_p bench_r8
 Xin_n drive_n s1_n bench_r8
 Xback_p s1out_n s1_p bench_r8
@@ -43,10 +60,6 @@ Xback_n s1out_p s1_n bench_r8
 Xs1load_p s1out_p vcm bench_r8
 Xs1load_n s1out_n vcm bench_r8
 Xswing vdd 0 s1_p s1_n s1out_p s1out_n vcm ibias ota
-
-* Start Newton near the live solution, since the resistors' voltage terms let it wander
-.nodeset v(outp)={vcm} v(outn)={vcm} v(sum_p)={vcm} v(sum_n)={vcm}
-+ v(s1out_p)={vcm} v(s1out_n)={vcm} v(s1_p)={vcm} v(s1_n)={vcm}
 
 .control
 set num_threads=1
@@ -62,44 +75,42 @@ let compression = 0
 * The S3 network's noise gain is one plus the damping over the second integrator's resistor
 let noise_gain = 1 + 10.5 / 8
 
-* Drive the S1 network with a small signal of each sign, then with 0.4 V differential of each
-* sign, the peak of 0.8 V peak to peak at its output. A pair of opposite signs leaves the
-* offset out of each gain.
-let drives = vector(4)
-let drives[0] = 0.01
-let drives[1] = -0.01
-let drives[2] = 0.4
-let drives[3] = -0.4
-let outputs = vector(4)
-let index = 0
-foreach drive 0.01 -0.01 0.4 -0.4
-  alter vdrive_p dc = $drive / 2
-  alter vdrive_n dc = -$drive / 2
-  op
+tran 10n $&stop_time 0 20n uic
 
-  * A node far outside the supplies is a false solution, so stop the run with an error that names it
-  let rails = 0
-  foreach node outp outn sum_p sum_n s1out_p s1out_n s1_p s1_n
-    let rails = rails + (v($node) lt -0.1) + (v($node) gt supply + 0.1)
-  end
-  if rails > 0
-    let stop = the_operating_point_left_the_supplies
-  end
-
-  let outputs[index] = v(s1out_p) - v(s1out_n)
-  if index = 0
-    let idd = -1e6 * i(vdd3)
-    let second_p = 1e6 * i(vsecond_p)
-    let second_n = 1e6 * i(vsecond_n)
-    let second_least = (second_p + second_n - abs(second_p - second_n)) / 2
-    let second_most = (second_p + second_n + abs(second_p - second_n)) / 2
-    let cm_error = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcm))
-    let offset = 1e3 * (v(outp) - v(outn)) / noise_gain
-  end
-  let index = index + 1
+* A node far outside the supplies is a false solution, so stop the run with an error that names it
+let rails = 0
+foreach node outp outn sum_p sum_n s1out_p s1out_n s1_p s1_n
+  let rails = rails + (vecmax(v($node)) gt supply + 0.1) + (vecmin(v($node)) lt -0.1)
 end
-let small_gain = (outputs[0] - outputs[1]) / (drives[0] - drives[1])
-let large_gain = (outputs[2] - outputs[3]) / (drives[2] - drives[3])
+if rails > 0
+  let stop = the_operating_point_left_the_supplies
+end
+
+* S3 figures at the end of the first plateau
+meas tran idd_read find i(vdd3) at=$&read_1
+meas tran second_p_read find i(vsecond_p) at=$&read_1
+meas tran second_n_read find i(vsecond_n) at=$&read_1
+meas tran outp_read find v(outp) at=$&read_1
+meas tran outn_read find v(outn) at=$&read_1
+meas tran vcm_read find v(vcm) at=$&read_1
+
+* S1 output at the end of each plateau
+let s1_out = v(s1out_p) - v(s1out_n)
+meas tran out_1 find s1_out at=$&read_1
+meas tran out_2 find s1_out at=$&read_2
+meas tran out_3 find s1_out at=$&read_3
+meas tran out_4 find s1_out at=$&read_4
+
+* A pair of opposite signs leaves the offset out of each gain
+let idd = -1e6 * idd_read
+let second_p = 1e6 * second_p_read
+let second_n = 1e6 * second_n_read
+let second_least = (second_p + second_n - abs(second_p - second_n)) / 2
+let second_most = (second_p + second_n + abs(second_p - second_n)) / 2
+let cm_error = 1e3 * ((outp_read + outn_read) / 2 - vcm_read)
+let offset = 1e3 * (outp_read - outn_read) / noise_gain
+let small_gain = (out_1 - out_2) / 0.02
+let large_gain = (out_3 - out_4) / 0.8
 let compression = db(large_gain / small_gain)
 
 setplot const

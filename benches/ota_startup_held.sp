@@ -1,9 +1,11 @@
 * ota start from the dead state in the S3 damped integrator's network
 
-* The supply is up, and the operating point is seeded with the outputs and inputs at 0 V and the
-* first-stage outputs at vdd. An OTA without a start-up path stays there where such a state
-* exists, and one with it finds no such state or leaves it. The figures are taken over the last
-* 5 us of 25 us, and settling counts from the start.
+* The supply is up, and the operating point is taken with the outputs and inputs clamped at 0 V
+* and the first-stage outputs and their common-mode node at vdd. The clamps open 1 ns into the
+* run. An OTA without a start-up path stays where such a dead state exists, and one with it leaves
+* it. The figures are taken over the last 5 us of 25 us, and settling counts from the start.
+* Clamps replace a seeded operating point, from which the solver reached states with nodes
+* megavolts outside the supplies on the extracted netlist.
 .param window = 25u
 .csparam window_time = {window}
 .param cint = 1.2054p
@@ -23,7 +25,7 @@ XR a b 0 sky130_fd_pr__res_xhigh_po_1p41 l=17.74
 .ends
 
 * S3 network of one OTA, inputs coupled to vcm and DC only through its own damping strings
-.subckt bench_s3 vdd ibias vcm sum_p sum_n outp outn
+.subckt bench_s3 vdd ibias vcm sum_p sum_n outp outn first_p first_n first_cm
 Cin_p vcm in_p {ccouple}
 Xin_p in_p sum_p bench_r8
 Cin_n vcm in_n {ccouple}
@@ -40,15 +42,26 @@ Csum_p sum_p 0 {csum}
 Csum_n sum_n 0 {csum}
 Cload_p outp 0 {cload}
 Cload_n outn 0 {cload}
-Xota vdd 0 sum_p sum_n outp outn vcm ibias ota
+Xota vdd 0 sum_p sum_n outp outn vcm ibias first_p first_n first_cm sense ota_nodes
 .ends
 
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vdd / 2}
 Ibias vdd ibias 10u
-Xs3 vdd ibias vcm sum_p sum_n outp outn bench_s3
-.nodeset v(outp)=0 v(outn)=0 v(sum_p)=0 v(sum_n)=0
-+ v(xs3.xota.first_p)={vdd} v(xs3.xota.first_n)={vdd} v(xs3.xota.first_cm)={vdd}
+Xs3 vdd ibias vcm sum_p sum_n outp outn first_p first_n first_cm bench_s3
+
+* clamps, closed for the operating point and open from 1 ns
+.model clamp sw vt=0.5 vh=0.1 ron=1 roff=1e13
+Vopen opened 0 pulse(1 0 1n 1n 1n 1 2)
+Vlow low 0 0
+Vhigh high 0 {vdd}
+Sout_p outp low opened 0 clamp
+Sout_n outn low opened 0 clamp
+Ssum_p sum_p low opened 0 clamp
+Ssum_n sum_n low opened 0 clamp
+Sfirst_p first_p high opened 0 clamp
+Sfirst_n first_n high opened 0 clamp
+Sfirst_cm first_cm high opened 0 clamp
 
 .control
 set num_threads=1

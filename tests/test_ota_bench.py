@@ -9,13 +9,13 @@ from southtile.cells.ota import MILLER_CAPACITORS
 from southtile.tech.capacitance import unit_capacitance
 
 # Operating point of the OTA in the S3 network at tt, from ngspice (doc/ota_design.md)
-PAIR_GM = 0.452e-3
-PAIR_RO = 184e3
-PAIR_CGG = 0.171e-12
-LOAD_RO = 318e3
-SECOND_GM = 0.650e-3
-SECOND_RO = 66e3
-SINK_RO = 83e3
+PAIR_GM = 0.4885e-3
+PAIR_RO = 171e3
+PAIR_CGG = 0.172e-12
+LOAD_RO = 299e3
+SECOND_GM = 0.730e-3
+SECOND_RO = 58e3
+SINK_RO = 75.7e3
 
 # The network: half of each common-mode string, the damping and the second integrator's resistor
 FIRST_CM_HALF = 8 * 125.2e3
@@ -52,7 +52,7 @@ def test_hand_figures():
     print(f"Cc {miller() * 1e15:.0f} fF, ft {hand_ft() / 1e6:.1f} MHz, loop {hand_loop_fu() / 1e6:.1f} MHz, "
           f"gain {hand_gain_db():.1f} dB")
     assert hand_ft() == pytest.approx(185e6, rel=0.01)
-    assert hand_gain_db() == pytest.approx(48.4, abs=0.1)
+    assert hand_gain_db() == pytest.approx(49.3, abs=0.1)
 
 
 @pytest.fixture(scope="module")

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from southtile.bench.probe import (OTA_BREAKS, Break, NetlistError, broken, flatten, main, parse, probe_copy,
-                                   run_deck)
+from southtile.bench.probe import (OTA_BREAKS, OTA_NODES, Break, NetlistError, broken, flatten, main, parse,
+                                   probe_copy, run_deck)
 from southtile.cells.ota import Ota
 
 CASES = Path(__file__).parent / "cases" / "probe"
@@ -74,10 +74,17 @@ def test_gate_break_moves_only_its_polarity():
     assert next(leaf for leaf in moved if leaf.name == "Rbias").nodes == ("bias", "0")
 
 
-def test_drain_break_moves_drains_of_both_polarities():
-    _, leaves = leaves_of("two_level.spice")
+def test_drain_break_moves_drains_of_both_polarities_in_either_order():
+    _, leaves = flatten(parse((CASES / "drains.spice").read_text()), "stage")
     moved = broken(leaves, [Break("outp", "drain", "np")])
-    assert sorted(leaf.name for leaf in moved if leaf.nodes[0] == "outp__drain") == ["X0_XM1", "X1_XM1"]
+    assert sorted(leaf.name for leaf in moved if "outp__drain" in leaf.nodes) == ["XM0", "XM1", "XM2", "XM3"]
+    assert [leaf.nodes for leaf in moved if leaf.name == "XM1"] == [("vdd", "inp", "outp__drain", "vdd")]
+
+
+def test_drain_break_leaves_a_device_whose_source_is_off_its_body():
+    _, leaves = flatten(parse((CASES / "drains.spice").read_text()), "stage")
+    moved = broken(leaves, [Break("outp", "drain", "n")])
+    assert [leaf.nodes for leaf in moved if leaf.name == "XM4"] == [("outp", "inp", "tail", "vss")]
 
 
 @pytest.mark.parametrize("item", [Break("bias", "gate", "n"), Break("tail", "gate", "np"),
@@ -96,14 +103,35 @@ def test_a_garbled_break_fails(terminal, polarity):
 
 def test_probe_copy_brings_out_each_net_once():
     text = probe_copy((CASES / "two_level.spice").read_text(), "amp",
-                      [Break("bias", "gate", "p"), Break("outp", "drain", "n"), Break("outn", "drain", "n")], "probe")
+                      [Break("bias", "gate", "p"), Break("outp", "drain", "p"), Break("outn", "drain", "p")], "probe")
     header = text.splitlines()[0].split()
     print(" ".join(header))
     assert header[2:] == ["vdd", "vss", "inp", "inn", "outp", "outn", "bias", "bias__gate", "outp__drain",
                           "outn__drain"]
 
 
+def test_probe_copy_brings_out_inner_nets_after_the_breaks():
+    text = probe_copy((CASES / "two_level.spice").read_text(), "amp", [Break("bias", "gate", "p")], "probe",
+                      exposed=("tail",))
+    header = text.splitlines()[0].split()
+    assert header[-3:] == ["bias", "bias__gate", "tail"]
+
+
+@pytest.mark.parametrize("exposed, message", [(("inp",), "brought out twice"), (("bias",), "brought out twice"),
+                                              (("nothing",), "no element of amp lies on net nothing")])
+def test_probe_copy_refuses_a_net_it_cannot_bring_out(exposed, message):
+    with pytest.raises(NetlistError, match=message):
+        probe_copy((CASES / "two_level.spice").read_text(), "amp", [Break("bias", "gate", "p")], "probe",
+                   exposed=exposed)
+
+
 # the OTA
+
+def test_ota_nodes_bring_out_the_inner_nets_of_the_balance_bench():
+    header = probe_copy(Ota().spice(), "ota", (), "ota_nodes", OTA_NODES).splitlines()[0].split()
+    assert header[1:] == ["ota_nodes", "vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias", "first_p",
+                          "first_n", "first_cm", "sense"]
+
 
 def test_ota_probe_moves_the_intended_terminals():
     lines = probe_copy(Ota().spice(), "ota", OTA_BREAKS, "ota_probe").splitlines()

@@ -36,6 +36,8 @@ class Subcircuit:
 class Break:
     """Move one terminal of every device of a polarity on a net to a net of its own.
 
+    A drain break moves only devices whose source sits on their body net (see terminal_index).
+
     The new net is net__terminal, and the copy brings out both nets as ports,
     so a deck closes the break with a source of its own.
     """
@@ -155,15 +157,35 @@ def polarity(leaf):
     return match.group(1) if match else None
 
 
+def terminal_index(leaf, item):
+    """Where a break moves a terminal of a kit MOSFET line, or None if it moves none there.
+
+    A gate break moves the gate on the net. A drain break moves the channel
+    terminal on the net of a device whose other channel terminal is its body
+    net, in either order, since Magic lists a device's source or drain first
+    as it finds them.
+    """
+    if item.terminal == "gate":
+        return TERMINALS["gate"] if leaf.nodes[TERMINALS["gate"]] == item.net else None
+    drain, source, body = leaf.nodes[0], leaf.nodes[2], leaf.nodes[3]
+    if drain == item.net and source == body:
+        return 0
+    if source == item.net and drain == body:
+        return 2
+    return None
+
+
 def broken(leaves, breaks):
     """The leaves with each break's terminals moved, or a NetlistError where a break moves nothing."""
     result = list(leaves)
     for item in breaks:
-        index = TERMINALS[item.terminal]
         moved = 0
         for number, leaf in enumerate(result):
             kind = polarity(leaf)
-            if kind is None or kind not in item.polarity or leaf.nodes[index] != item.net:
+            if kind is None or kind not in item.polarity:
+                continue
+            index = terminal_index(leaf, item)
+            if index is None:
                 continue
             nodes = list(leaf.nodes)
             nodes[index] = item.moved
@@ -174,19 +196,31 @@ def broken(leaves, breaks):
     return result
 
 
-def probe_copy(text, top, breaks, name):
-    """A flat copy of subcircuit top named name, with the breaks made and both nets of each brought out."""
+def probe_copy(text, top, breaks, name, exposed=()):
+    """A flat copy of subcircuit top named name, with the breaks made and both nets of each brought out.
+
+    The inner nets in exposed are brought out too, after those of the breaks.
+    """
     ports, leaves = flatten(parse(text), top)
     extra = []
     for item in breaks:
         for node in (item.net, item.moved):
             if node not in ports and node not in extra:
                 extra.append(node)
+    for node in exposed:
+        if node in ports or node in extra:
+            raise NetlistError(f"net {node} is brought out twice")
+        if not any(node in leaf.nodes for leaf in leaves):
+            raise NetlistError(f"no element of {top} lies on net {node}")
+        extra.append(node)
     lines = [f".subckt {name} {' '.join(ports + tuple(extra))}"]
     lines += [" ".join((leaf.name,) + leaf.nodes + leaf.rest) for leaf in broken(leaves, breaks)]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
+
+# Inner nets of the OTA that the balance bench drives
+OTA_NODES = ("first_p", "first_n", "first_cm", "sense")
 
 # Breaks of the OTA: both common-mode loops at the gates they drive, the second stage's drains and the tail
 OTA_BREAKS = (
@@ -207,10 +241,11 @@ def run_deck(deck_path, environment=os.environ):
     cells = Path(environment["SIGNOFF_NETLIST"]).read_text()
     deck = Path(deck_path).read_text()
     title, _, body = deck.partition("\n")
-    print(f"building ota_probe from {environment['SIGNOFF_NETLIST']}", file=sys.stderr, flush=True)
+    print(f"building ota_probe and ota_nodes from {environment['SIGNOFF_NETLIST']}", file=sys.stderr, flush=True)
     probe = probe_copy(cells, "ota", OTA_BREAKS, "ota_probe")
+    nodes = probe_copy(cells, "ota", (), "ota_nodes", OTA_NODES)
     run = folder / "run.sp"
-    run.write_text(f"{title}\n.include {environment['SIGNOFF_HEADER']}\n{cells}\n{probe}\n{body}")
+    run.write_text(f"{title}\n.include {environment['SIGNOFF_HEADER']}\n{cells}\n{probe}\n{nodes}\n{body}")
     print(f"running ngspice on {run}", file=sys.stderr, flush=True)
     try:
         result = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, capture_output=True, text=True,
