@@ -24,13 +24,13 @@ This table tracks each finding of the design review of the filter architecture (
      - The S3 output OTA needs 440 to 600 uA for 300 MHz
      - high
      - Predistorted damping resistors, 150 MHz at ss, 300 uA per OTA
-     - southtile/design predistorts the damping for the centre of the OTA's spread, and ``make check-design`` compares its one-pole model with lcapy (tests/test_design.py, tests/test_lcapy_check.py). The OTA (doc/ota_design.md) draws 220.6 to 261.8 uA and its loop in the S3 network crosses at 79.6 MHz (ff_hot) to 139.7 MHz with 59.1 degrees or more (rows ota_idd, ota_loop_fu, ota_loop_pm on the schematic). The design-code test of Q from 0.67 to 1.67 times the design frequency is not built, nor are the filter rows. Pending rows if_filter:spec:ota_* (after extraction), unbuilt:cell:ota (layout) and unbuilt:cell:if_filter
+     - southtile/design predistorts the damping for the centre of the OTA's spread, and ``make check-design`` compares its one-pole model with lcapy (tests/test_design.py, tests/test_lcapy_check.py). The OTA (doc/ota_design.md) draws 250.2 to 296.2 uA and its loop in the S3 network crosses at 70.3 MHz (ff_hot) to 110.9 MHz with 55.3 degrees or more (rows ota_idd, ota_loop_fu, ota_loop_pm after extraction, each within 1.3 % or 0.31 degrees of its limit). The design-code test of Q from 0.67 to 1.67 times the design frequency is not built, nor are the filter rows. Pending row unbuilt:cell:if_filter
    * - 3
      - Nothing sets the first-stage common mode of the OTA
      - Second-stage current from 44 to 170 uA across corners
      - high
      - A common-mode loop for the first stage
-     - The first stage's loads take their gates from the middle of a res_xhigh_po string across its outputs, a common-mode loop of its own (ota_first_cm_pm, 63.8 degrees or more). ota_dc prints the second-stage current of each side, 80.1 to 98.0 uA over the five corners and 76.2 to 108.4 uA in 30 samples at tt, ss and ff, held at 60 to 130 uA by rows ota_second_least, ota_second_most and their _samples rows. The filter's five OTAs are not built. Pending rows if_filter:spec:ota_* and unbuilt:cell:if_filter
+     - The first stage's loads take their gates from the middle of a res_xhigh_po string across its outputs, a common-mode loop of its own (ota_first_cm_pm, 59.0 degrees or more after extraction). ota_dc prints the second-stage current of each side, 92.4 to 112.5 uA over the five corners and 87.1 to 122.1 uA in 30 samples at tt, ss and ff, held at 60 to 130 uA by rows ota_second_least, ota_second_most and their _samples rows. The filter's five OTAs are not built. Pending row unbuilt:cell:if_filter
    * - 4
      - The trim bank misstates its nominal code and has no spare code
      - Code 16 gives 1.115 C, and code 31 at the fast hot crossing has no margin
@@ -48,7 +48,7 @@ This table tracks each finding of the design review of the filter architecture (
      - 1 mV input sigma needs 105 um2 per device and 0.47 pF on each virtual ground
      - medium
      - OTA offset target 6 mV at 3 sigma
-     - Row ota_offset, mean +/- 3 sigma of 30 samples at tt, ss and ff, -5.57 to 5.27 mV at worst (ss). By the hand formula the loads add about 1.6 mV of input-referred sigma, so the input devices are 38.4 um2 each, not 26 um2, and load each summing node with 171 fF. The filter's vos row is not built. Pending rows if_filter:spec:ota_* and if_filter:spec:vos
+     - Row ota_offset, mean +/- 3 sigma of 30 samples at tt, ss and ff, -5.45 to 5.71 mV at worst (ss) after extraction. By the hand formula the loads add about 1.6 mV of input-referred sigma, so the input devices are 38.4 um2 each, not 26 um2, and load each summing node with 172 fF. The filter's vos row is not built. Pending row if_filter:spec:vos
    * - 7
      - Whole string units miss the 2 % Q rounding
      - 0.618 R rounds to 3/5 or 6/10 units, a Q error of -2.9 %
@@ -73,13 +73,13 @@ This table tracks each finding of the design review of the filter architecture (
      - From all nodes at 0 V the AC-coupled sections see only their own outputs at 0 V, the input pairs stay off, and the ac and dc benches still pass from a solved operating point
      - high
      - Every OTA carries a start-up path, and a startup bench ramps vdd from 0 V in 1 us and in 100 us
-     - Every OTA carries the path (doc/ota_design.md, Start-up path). ota_startup_s3, ota_startup_s1 and ota_startup_held hold cm_error, diff_error and settle at every corner, and the 100 us ramp at ss_cold and ff_hot (rows ota_startup_*). The fault dead_start removes the path and is caught by ota_startup_held_cm at ff_hot (768.6 mV against 100 mV), where the OTA without it has a dead state. The filter's startup bench is not built. Pending rows unbuilt:bench:startup and if_filter:spec:ota_*
+     - Every OTA carries the path (doc/ota_design.md, Start-up path). ota_startup_s3, ota_startup_s1 and ota_startup_held hold cm_error, diff_error and settle at every corner, and the 100 us ramp at ss_cold and ff_hot (rows ota_startup_*). The fault dead_start removes the path from the description and the layout and is caught by ota_startup_held_cm on the extracted netlist at every corner (774.5 to 989.9 mV against 100 mV), where the OTA without it has a dead state. The filter's startup bench is not built. Pending row unbuilt:bench:startup
    * - 11
      - A skewed inverter on the output common mode releases before the OTA can hold itself
      - The inverter trips at 0.39 to 0.51 V, where the input pair carries 10 to 15 % of its tail
      - high
      - The start-up path senses the starved first stage directly (both outputs within Vthp of vdd), with hysteresis and a buffered sense input
-     - Two pfets at the loads' gate length sense both first-stage outputs at their gates, so their current is a fixed fraction of the pair's. ota_release ramps the inputs up and down: the path releases at 0.584 to 0.736 of the tail and takes hold again 0.307 to 0.368 lower (rows ota_release, 0.55 to 0.9, and ota_release_hysteresis, 0.2 or more). Pending row if_filter:spec:ota_* after extraction
+     - Two pfets at the loads' gate length sense both first-stage outputs at their gates, so their current is a fixed fraction of the pair's. ota_release ramps the inputs up and down: the path releases at 0.630 to 0.811 of the tail and takes hold again 0.377 to 0.446 lower after extraction (rows ota_release, 0.55 to 0.9, and ota_release_hysteresis, 0.2 or more)
    * - 12
      - The startup row passes outputs stuck at opposite rails
      - Outputs at 0 V and vdd give a common mode of vcm and an error of 0
@@ -115,7 +115,7 @@ This table tracks each finding of the design review of the filter architecture (
      - S1's virtual ground at vdd/4 leaves its input device 1 to 18 % of its half-tail
      - high
      - A start-up path in all five OTAs, and startup cases with the input common mode early and late
-     - ota_startup_s1 starts the OTA in the S1 network with its input common mode at 0 V until vdd is up, at every corner and with the 100 us ramp at ss_cold and ff_hot (0.63 us to settle at worst). The path chatters about every 0.11 us while the input is held. The filter's startup bench is not built. Pending row unbuilt:bench:startup
+     - ota_startup_s1 starts the OTA in the S1 network with its input common mode at 0 V until vdd is up, at every corner and with the 100 us ramp at ss_cold and ff_hot (0.83 us to settle at worst after extraction). The path chatters about every 0.11 us while the input is held. The filter's startup bench is not built. Pending row unbuilt:bench:startup
    * - 18
      - A common-mode oscillation passes every row
      - A CM swinging from 0.65 to 1.14 V falls within 100 mV of vcm in 29 % of single startup samples
@@ -139,7 +139,7 @@ This table tracks each finding of the design review of the filter architecture (
      - Every row keeps 20 % margin down to about 40 MHz at the slowest corner, while 112 MHz cost the stand-in 255 to 300 uA
      - medium
      - 70 MHz or more at the slowest corner and 200 uA aimed per OTA, the current spent on start-up paths and CMFB loop gain
-     - The cascade study in doc/filter_design.md (``make study``) keeps every row with 20 % margin down to 34 MHz at the slowest corner. The OTA draws 246.8 uA at tt, 261.8 uA at most, and its loop crosses at 79.6 MHz at ff_hot, its slowest corner. Its own unity-gain frequency spreads from 109.4 to 185.6 MHz, 1.70 to 1, which the design code's OTA spread of 1.7 matches. The filter rows are not built. Pending rows if_filter:spec:ota_* and unbuilt:cell:if_filter
+     - The cascade study in doc/filter_design.md (``make study``) keeps every row with 20 % margin down to 34 MHz at the slowest corner. The OTA draws 280.2 uA at tt, 296.2 uA at most, and after extraction its loop crosses at 70.3 MHz at ff_hot, its slowest corner. Its own unity-gain frequency spreads from 95.0 to 145.8 MHz, 1.53 to 1, inside the design code's OTA spread of 1.7. The filter rows are not built. Pending row unbuilt:cell:if_filter
 
 Primitive review
 ----------------
@@ -173,7 +173,7 @@ These faults were found by running the landed primitives before the OTA composes
    * - P4
      - Matched nets get unequal wiring
      - ncc_pair_demo had 13 % more wiring on ga than gb and on da than db
-     - Pairs take neighbouring tracks between two body tracks, every strap on that side runs to the last track, and a multiple of four units a side use ABBA BAAB
+     - Each net of a pair takes a track between two body tracks, every strap on that side runs to the last track, and a multiple of four units a side use ABBA BAAB
      - tests/test_wiring.py (drawn area and cuts within 1 %), rows pair_gate_match and pair_drain_match (3 %), tests/test_pair_caps_bench.py
    * - P5
      - The finger pitch is wider than the FET rules need
@@ -208,5 +208,10 @@ These faults were found by running the landed primitives before the OTA composes
    * - P11
      - ngspice lands on false solutions with res_xhigh_po in the OTA
      - At ngspice's default relative tolerance an operating point of mismatch sample 28 at ff put an input at -2e9 V, and a 100 us ramp of the S1 start-up case drove the node between a Miller capacitor and its nulling resistor to 620 kV, where the res_xhigh_po body, an expression of its own voltage, turns negative. ngspice reported no error in either
-     - signoff/if_filter.toml holds the relative tolerance at 1e-4 for every run, the start-up cases run one to a deck, and the OTA's benches stop with a named error when a node leaves the supplies
+     - signoff/if_filter.toml holds the relative tolerance at 1e-4 for every run, the start-up cases run one to a deck, and the OTA's benches stop with a named error when a node leaves the supplies. On the extracted netlist cold operating points still went astray, so ota_dc reaches its points by a transient from 0 V and ota_startup_held clamps its nodes for the operating point and lets go 1 ns into the run
      - tests/test_ota_standins.py runs each bench on a stand-in whose output sits at 3 V and expects the error
+   * - P12
+     - The OTA's layout cost its loop a fifth of its crossing
+     - With the netlist signed off on the schematic, the extracted OTA crossed at 64.2 MHz at ff_hot against 79.6 MHz, with 50.2 degrees at ss_cold against 59.1. Taking every parasitic capacitor off the first-stage outputs brought back 75.2 MHz. Those nets carried 105 fF of wiring, 27 fF of it to each other, which counts twice for a differential signal
+     - A shield track on each side of each net of a pair in every row and in the channel, the pairs nearest the blocks in the channel, and the OTA retuned against the extracted netlist: 55 uA tail, second stage 3.0/0.7 um, Miller capacitor 420 fF with 5.37 kohm, bypass 33 fF and detector 0.8 um
+     - Rows ota_loop_fu and ota_loop_pm after extraction, 70.3 MHz and 55.3 degrees at worst, and tests/test_rows.py for the track order

@@ -1,6 +1,6 @@
 # south-tile
 
-south-tile is a Python library of typed layout primitives for the SKY130 kit. You describe a device group once, as a frozen dataclass, and the same description writes its SPICE subcircuit, its GDS cell (drawn with klayout.db) and its LEF macro. The library is meant for the fully differential fifth-order Butterworth second-IF filter of a low-IF GPS receiver. The filter is not built yet. Today the library holds the transistor primitives, the guard ring, the res_xhigh_po resistor string, the common-centroid cap_mim_m3_1 array with the switched trim bank and the coupling capacitor built on it, two demo cells, a gallery of each primitive at its edge sizes, the design code that computes the filter's element values, and the filter's OTA as a netlist with its benches. The OTA's layout is not drawn yet.
+south-tile is a Python library of typed layout primitives for the SKY130 kit. You describe a device group once, as a frozen dataclass, and the same description writes its SPICE subcircuit, its GDS cell (drawn with klayout.db) and its LEF macro. The library is meant for the fully differential fifth-order Butterworth second-IF filter of a low-IF GPS receiver. The filter is not built yet. Today the library holds the transistor primitives, the guard ring, the res_xhigh_po resistor string, the common-centroid cap_mim_m3_1 array with the switched trim bank and the coupling capacitor built on it, two demo cells, a gallery of each primitive at its edge sizes, the design code that computes the filter's element values, and the filter's OTA, laid out from the primitives and signed off after extraction with its benches.
 
 ## Getting started
 
@@ -57,7 +57,7 @@ Each row primitive draws one row of fingers on one shared diffusion. Gates are c
 
 Dummy fingers sit at both ends of the same diffusion at the regular pitch, so every active gate has the same neighbours. Their gates are contacted below the row and tied in li to the body, and the innermost dummy shares its inner region with the active device, so it appears in the SPICE view and in LVS.
 
-The two nets of a pair (ga and gb, da and db) take neighbouring tracks between two body tracks, and every strap on that side runs out to the last track, so both nets carry the same metal and cuts. The row's contact-to-gate and poly-contact spaces are the kit's rules for the device drawn, which gives a finger pitch of l plus 0.28 um.
+The two nets of a pair (ga and gb, da and db, and the outputs of a mirror whose ratios are equal) each take a track between two body tracks, after a body track that closes off the unpaired nets, and every strap on that side runs out to the last track. Both nets of a pair then carry the same metal and cuts, see the same neighbours and never run side by side, which would double their coupling for a differential signal. The row's contact-to-gate and poly-contact spaces are the kit's rules for the device drawn, which gives a finger pitch of l plus 0.28 um.
 
 Every count of a row has an upper bound, so a mistyped count fails at once under the rule 'maximum' (or 'row' for the sum of a mirror's ratios) instead of drawing a row metres long. The bounds and their reasons are given in southtile/primitives/params.py.
 
@@ -135,11 +135,11 @@ print(pair.spice())
 | ncc_pair_demo | nfet_01v8_lvt common-centroid pair, 4 fingers of 1.0/0.5 um per side, in a p-tap ring | da db ga gb s vss |
 | pmirror_demo | pfet_01v8_lvt 1:2 mirror, 1.0/0.5 um fingers, in an n-tap ring in nwell | ref out vdd |
 
-The OTA in southtile/cells/ota.py has a netlist and no layout yet. southtile/cells/library.py lists it under NETLISTS, so `make` writes its SPICE view alone and the layout checks leave it out.
+The OTA in southtile/cells/ota.py is laid out from the primitives, each device group in a ring of its own, beside one routing channel (doc/ota_design.md, Layout). The pattern and wiring checks read one primitive a cell, so they leave it out, and the guard-ring check reads it whole.
 
 | Cell | Contents | Ports |
 |---|---|---|
-| ota | fully differential two-stage OTA with two common-mode loops and a start-up path (see OTA) | vdd vss inp inn outp outn vcm ibias |
+| ota | fully differential two-stage OTA with two common-mode loops and a start-up path (see OTA), 108.585 by 194.635 um | vdd vss inp inn outp outn vcm ibias |
 
 The gallery in southtile/cells/gallery.py holds each primitive at its edge sizes, signed off on its own.
 
@@ -210,11 +210,11 @@ tests/test_cap_code.py compares the code 11 figure at tt, 1.1185 pF, with a hand
 
 `make check-rings` checks that every MOS gate in each built cell lies in a closed, contacted tap ring of its kind. An nfet needs a p tap ring outside nwell, and a pfet an n tap ring on its own nwell. A ring is closed when one hole of the tap holds the whole gate, and contacted when each of its four sides has a licon cut on the tap under li. Cells whose description draws no MOS device, such as lone rings and resistor strings, are listed and not counted. A failure names the cell, the device kind, the gate's position in um and its gate net.
 
-The fault missing_guard_ring in signoff/if_filter.toml applies tests/faults/missing_guard_ring.patch, which leaves out the ring of ncc_pair_demo, and expects `make check-rings` to fail on it. The command passes `--old-file=.venv/installed` to make, so the copy that signoff patches reuses .venv instead of installing it again.
+The fault missing_guard_ring in signoff/if_filter.toml applies tests/faults/missing_guard_ring.patch, which leaves out the ring around the OTA's input pair, and expects `make check-rings` to fail on it. The check reads a cell composed of several primitives, such as the OTA, when any of its instances describes fingers. The command passes `--old-file=.venv/installed` to make, so the copy that signoff patches reuses .venv instead of installing it again.
 
 ## OTA
 
-`Ota` composes the filter's amplifier from the library's primitives: an nfet pair with pfet loads whose gates sit at the middle of a res_xhigh_po string across the first-stage outputs, a common-source pfet second stage with Miller capacitors and nulling resistors, output common-mode feedback through a sense string onto the second stage's nfet sinks, and a start-up path that pulls both inputs up while the pair carries too little of its tail. doc/ota_design.md gives the circuit, the hand calculation at tt and the figures of every OTA row over the corners.
+`Ota` composes the filter's amplifier from the library's primitives: an nfet pair with pfet loads whose gates sit at the middle of a res_xhigh_po string across the first-stage outputs, a common-source pfet second stage with Miller capacitors and nulling resistors, output common-mode feedback through a sense string onto the second stage's nfet sinks, and a start-up path that pulls both inputs up while the pair carries too little of its tail. Its layout places each instance as a block in a ring of its own, in bands beside one routing channel. doc/ota_design.md gives the circuit, the layout, the hand calculation at tt and the figures of every OTA row over the corners, on the schematic and after extraction.
 
 Its benches put it in the network of S3's damped integrator, with the design code's resistors and capacitors, the trim bank's top-plate load and 0.5 pF on each output.
 
@@ -225,12 +225,15 @@ Its benches put it in the network of S3's damped integrator, with the design cod
 | ota_release | ota_release, ota_release_hysteresis |
 | ota_cm_step | ota_cm_step |
 | ota_startup_s3, ota_startup_s1, ota_startup_held | ota_startup_*_cm, ota_startup_*_diff, ota_startup_*_settle, and the slow rows at a 100 us ramp |
+| ota_balance | ota_input_balance, ota_first_balance, ota_output_balance, each pair's capacitance mismatch within 3 % |
 
-ota_ac, ota_dc and ota_release are commands, `.venv/bin/python -m southtile.bench.probe DECK`. The probe flattens the cell's netlist from signoff, moves the gates on sense and first_cm and the drains on outp, outn and tail onto nets of their own, and runs the deck, which breaks each loop there with a voltage and a current injection or reads a current through a source. Every OTA row is met on the schematic at every corner, and stands open on its extracted item until the layout exists.
+ota_ac, ota_dc, ota_release, ota_startup_held and ota_balance are commands, `.venv/bin/python -m southtile.bench.probe DECK`. The probe flattens the cell's netlist from signoff, schematic or extracted, and writes two copies. ota_probe moves the gates on sense and first_cm and the drains on outp, outn and tail onto nets of their own, where the deck breaks each loop with a voltage and a current injection or reads a current through a source. ota_nodes brings first_p, first_n, first_cm and sense out as ports. Every OTA row is met after extraction at every corner.
 
-The fault dead_start applies tests/faults/dead_start.patch, which removes the start-up path, and row ota_startup_held_cm catches it at ff_hot.
+The fault dead_start applies tests/faults/dead_start.patch, which removes the start-up path from the description and the layout, and row ota_startup_held_cm catches it on the extracted netlist.
 
 signoff/if_filter.toml holds ngspice's relative tolerance at 1e-4 for every run, because at the default the OTA's networks reached false solutions that ngspice did not report (row P11 of doc/design_review.rst).
+
+`python -m southtile.bench.wiring_estimate GDS NET ...` estimates each net's wiring capacitance from its drawn poly, li, met1 and met2, with the kit's area, edge and side-by-side coefficients from Magic's technology file. tests/test_ota_balance.py compares it with the wiring that the balance bench finds on the OTA's inputs at tt.
 
 ## Design code
 
@@ -243,13 +246,13 @@ Each row holds at every corner on the extracted netlist, unless it names fewer c
 | Row | Bench | Limit | Figures over the five corners |
 |---|---|---|---|
 | mirror_ratio | mirror, pmirror_demo output over reference current | 1.9 to 2.1 | 2.00 |
-| pair_gate_match | pair_caps, capacitance of ga over gb less one, ncc_pair_demo biased in saturation | -3 % to 3 % | 1.48 % to 1.74 % |
-| pair_drain_match | pair_caps, capacitance of da over db less one | -3 % to 3 % | -0.24 % to -0.22 % |
+| pair_gate_match | pair_caps, capacitance of ga over gb less one, ncc_pair_demo biased in saturation | -3 % to 3 % | 1.65 % to 1.94 % |
+| pair_drain_match | pair_caps, capacitance of da over db less one | -3 % to 3 % | -0.33 % to -0.32 % |
 | string_r8 | res_string, resistance of gallery_string_20k | 16.8 to 23.2 kOhm | 16.978 (ff_hot) to 22.961 (ss_cold) |
 | string_r8_nominal | res_string, the same at tt only | 19.9 to 20.1 kOhm | 20.020 |
 | string_ratio_13_8 | res_string, gallery_string_13_tap over gallery_string_20k | 1.616875 to 1.633125 (13/8 within 0.5 %) | 1.62501 |
 
-The wiring alone of ncc_pair_demo, from Magic's extracted netlist at tt, is 4.48 fF on ga against 4.27 fF on gb (4.9 %) and 3.94 fF on da against 3.95 fF on db. An ABBA pair of two units a side puts device A at both ends of the row, and that gate difference stays. Common-centroid pairs of a multiple of four units a side (ABBA BAAB) and interdigitated pairs keep the wiring of both nets within 0.4 %. tests/test_pair_caps_bench.py keeps the ABBA gate case as a listed miss.
+The wiring alone of ncc_pair_demo, from Magic's extracted netlist at tt, is 4.71 fF on ga against 4.47 fF on gb (5.3 %) and 4.27 fF on da against 4.29 fF on db. An ABBA pair of two units a side puts device A at both ends of the row, and that gate difference stays. Common-centroid pairs of a multiple of four units a side (ABBA BAAB) and interdigitated pairs keep the wiring of both nets within 0.5 %. tests/test_pair_caps_bench.py keeps the ABBA gate case as a listed miss.
 
 ## Folders
 
@@ -257,10 +260,10 @@ The wiring alone of ncc_pair_demo, from Magic's extracted netlist at tt, is 4.48
 |---|---|
 | southtile/tech | SKY130 layers, rules, resistor and MiM sizes read from the kit, and the unit resistance and capacitance from its models |
 | southtile/primitives | the primitives |
-| southtile/cells | cells composed from primitives, the demo cells and the gallery |
+| southtile/cells | cells composed from primitives, the floorplan of bands beside a routing channel, the demo cells, the gallery and the OTA |
 | southtile/checks | the placement pattern check, the paired-net wiring check and the guard-ring check |
 | southtile/design | Butterworth poles, element values, the cascade model, the cascade study and the lcapy check |
-| southtile/bench | the probe that breaks a cell's loops for its benches |
+| southtile/bench | the probe that breaks a cell's loops and brings out its inner nets for its benches, and the hand estimate of a net's wiring capacitance |
 | benches | ngspice decks |
 | signoff | sign-off configuration, the locked limits and the open items |
 | tests | unit tests, with their own inputs in tests/cases and the fault patches in tests/faults |
