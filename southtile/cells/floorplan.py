@@ -136,11 +136,10 @@ def place(bands, channel, ports):
     for band in bands:
         # place the blocks, the last at the right edge
         x = right - sum(block.box.width for block in band) - BLOCK_GAP * (len(band) - 1)
-        drops = [block for block in band if block.drops]
         sided = [block for block in band if block.sides]
         if sided and len(band) > 1:
             raise ValueError(f"{sided[0].name} runs its tracks out to the right, so it stands alone in its band")
-        levels = sum(len(block.drops) for block in drops)
+        levels = sum(len(block.drops) for block in band)
         bottom = y + (levels * PITCH + CLEARANCE if levels else 0)
         placed = []
         for block in band:

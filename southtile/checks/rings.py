@@ -208,9 +208,7 @@ def check_gds(path, name):
 def has_mos(cell):
     """True if the cell's primitive, or a primitive of one of its instances, describes fingers."""
     instances = getattr(cell, "instances", None)
-    if checkable(cell):
-        return True
-    return callable(instances) and any(callable(getattr(item.primitive, "islands", None)) for item in instances())
+    return checkable(cell) or (callable(instances) and any(checkable(item) for item in instances()))
 
 
 def main(argv, cells=None):
