@@ -203,3 +203,76 @@ def test_deck_refers_to_unit_model(monkeypatch):
     deck = resistance.unit_deck("sky130_fd_pr__res_xhigh_po_1p41", 1660, "tt", "typical", 27)
     assert "Xunit a 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=1.66" in deck
     assert "set num_threads=1" in deck
+
+
+# model card's temperature coefficient
+
+CARD_TEXT = """* part of a model file
+.subckt  sky130_fd_pr__res_xhigh_po r0 r1 sub mult=1
+rbody t1 t2 resbody r = {1}
+.model resbody r tc1 = {-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2 = 2.7e-6 tnom = 25
+.model reshead r tc1 = -4.3e-4 tc2 = -1.3e-5 tnom = 25
+.ends sky130_fd_pr__res_xhigh_po
+"""
+
+
+def test_card_read_from_kit():
+    cards = resistance.parse_card(sky130._read(resistance.card_models_file()))
+    assert cards == {"body": (-1.47e-3, -5e-7, 2.7e-6, 25.0), "head": (-4.3e-4, 0.0, -1.3e-5, 25.0)}
+
+
+def test_card_read_with_either_sign():
+    assert resistance.parse_coefficient("{-1.47e-3+5e-7*sw_sky130_fd_pr__res_xhigh_po_rs}", "x") == (-1.47e-3, 5e-7)
+    assert resistance.parse_coefficient("{-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs}", "x") == (-1.47e-3, -5e-7)
+    assert resistance.parse_coefficient("-4.3e-4", "x") == (-4.3e-4, 0.0)
+
+
+@pytest.mark.parametrize("text, match", [
+    ("* nothing\n", "has no subcircuit"),
+    (CARD_TEXT.replace(".model reshead", "* .model reshead"), "no card reshead"),
+    (CARD_TEXT.replace("tnom = 25\n.model reshead", "\n.model reshead"), "no card resbody"),
+    (CARD_TEXT.replace("{-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs}", "{-1.47e-3*2}"),
+     "neither a number nor"),
+])
+def test_garbled_card(text, match):
+    with pytest.raises(resistance.CardError, match=match):
+        resistance.parse_card(text)
+
+
+def test_card_factor_against_hand():
+    # 1 + (-1.47e-3 - 5e-7 x 2000) x -65 + 2.7e-6 x 65^2
+    body = (-1.47e-3, -5e-7, 2.7e-6, 25.0)
+    assert resistance.temperature_factor(body, 2000, -40) == pytest.approx(1.1719575, rel=1e-9)
+    assert resistance.temperature_factor(body, 2000, 25) == 1.0
+
+
+def test_card_value_at_tnom_is_the_served_one():
+    served = unit_resistance(1.41, 1.66, "tt", "typical", 25)
+    assert resistance.card_resistance(1.41, 1.66, "tt", "typical", 25) == pytest.approx(served, rel=1e-6)
+
+
+@pytest.mark.parametrize("process, passives, temp, sheet", [
+    ("ss", "high", -40, 2300), ("ff", "low", 85, 1700), ("tt", "typical", -40, 2000),
+])
+def test_card_value_against_hand(process, passives, temp, sheet):
+    served = unit_resistance(1.41, 1.66, process, passives, 25)
+    card = resistance.card_resistance(1.41, 1.66, process, passives, temp)
+
+    # the body is about 95 % of the unit, so the unit moves by nearly the body's factor
+    body = resistance.temperature_factor((-1.47e-3, -5e-7, 2.7e-6, 25.0), sheet, temp)
+    print(f"{process} at {temp} C: card {card:.1f} ohm, {served:.1f} ohm served at 25 C, body factor {body:.4f}",
+          flush=True)
+    assert card / served == pytest.approx(body, rel=0.01)
+    assert abs(card / served - 1) > 0.1
+
+
+@pytest.mark.parametrize("name, value", [("sheet", "x"), ("heads", "nan"), ("resistance", "-3")])
+def test_garbled_card_run(name, value):
+    text = "resistance = 2868.3\nsheet = 2300\nheads = 153.2\n"
+    with pytest.raises(SimulationError, match=name):
+        resistance.parse_card_run(re.sub(rf"^{name} = \S+", f"{name} = {value}", text, flags=re.M))
+
+
+def test_card_run_with_a_value_missing():
+    with pytest.raises(SimulationError, match="printed heads 0 times"):
+        resistance.parse_card_run("resistance = 2868.3\nsheet = 2300\n")
