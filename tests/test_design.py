@@ -1,13 +1,16 @@
 """Butterworth design code"""
 
+import dataclasses
 import math
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from southtile.design import butterworth, elements
 from southtile.design.cascade import ModelError, Ota, Section, figures, section_quality
-from southtile.design.elements import Bank, OtaSpread, calibrate, check_spare, design, size_bank
+from southtile.design.elements import (Bank, Need, OtaSpread, SummingLoad, calibrate, check_spare, design,
+                                       drawn_bank, size_bank)
 
 UNIT_OHMS = 2500.6
 QUALITY_ROUNDING = 0.02
@@ -89,6 +92,29 @@ def test_quality_rise_against_hand(quality):
     assert frequency / 6.6e6 - 1 == pytest.approx(-1.5 * ratio, rel=0.05)
 
 
+@pytest.mark.parametrize("load", [0.5, 1.0])
+def test_quality_rise_with_summing_load_against_hand(load):
+    resistance = 20e3
+    capacitance = 1 / (2 * math.pi * 6.6e6 * resistance)
+    quality = 1.618034
+    section = Section("tow_thomas", resistance, quality * resistance, capacitance, 0.0, load * capacitance)
+    ratio = 0.01
+    found = section_quality(section, Ota(6.6e6 / ratio, 120))[0]
+
+    # each integrator's phase lag grows from w0/wt to (1 + Cs/C) w0/wt, which dominates the rise at high Q
+    hand = (2 * quality * (1 + load) + 0.5) * ratio
+    print(f"Cs = {load:g} C: Q rises {(found / quality - 1) * 100:.2f} %, {hand * 100:.2f} % by hand", flush=True)
+    assert found / quality - 1 == pytest.approx(hand, rel=0.05)
+
+
+def test_summing_load_leaves_ideal_otas_alone():
+    resistance = 20e3
+    capacitance = 1 / (2 * math.pi * 6.6e6 * resistance)
+    bare = Section("tow_thomas", resistance, 1.618034 * resistance, capacitance)
+    loaded = Section("tow_thomas", resistance, 1.618034 * resistance, capacitance, 0.0, capacitance)
+    assert section_quality(loaded, Ota())[0] == pytest.approx(section_quality(bare, Ota())[0], rel=1e-12)
+
+
 def test_three_hundred_megahertz_less_rise_than_seventy():
     resistance = 20e3
     capacitance = 1 / (2 * math.pi * 6.6e6 * resistance)
@@ -101,10 +127,13 @@ def test_three_hundred_megahertz_less_rise_than_seventy():
 # predistortion and rounding
 
 def test_predistortion_hits_the_butterworth_q(filter_design):
-    centre = filter_design.ota.centre_ota()
-    for section, damping in zip(filter_design.sections("predistorted"), filter_design.dampings):
+    nominal = filter_design.nominal
+    assert nominal.ota == filter_design.ota.centre_ota() and nominal.rc_factor == 1.0
+    assert nominal.summing == pytest.approx(filter_design.load.at(filter_design.nominal_code), rel=1e-4)
+    for section, damping in zip(filter_design.trimmed_sections("predistorted", nominal), filter_design.dampings):
         if section.topology == "tow_thomas":
-            assert section_quality(section, centre)[0] == pytest.approx(damping.quality, rel=1e-6)
+            assert section.summing == nominal.summing
+            assert section_quality(section, nominal.ota)[0] == pytest.approx(damping.quality, rel=1e-6)
             assert damping.predistorted_units < damping.ideal_units
 
 
@@ -119,8 +148,6 @@ def test_s2_rounded_q_within_two_percent(filter_design):
     assert abs(damping.centre_error) <= QUALITY_ROUNDING
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the predistorted S3 damping is 10.768 units, and neither "
-                                       "10.5 (-2.86 %) nor 11 (+2.49 %) half units lands within 2 % of its Q")
 def test_s3_rounded_q_within_two_percent(filter_design):
     damping = damping_of(filter_design, "S3")
     print(f"S3: {damping.units} units, Q error {damping.centre_error * 100:+.2f} %", flush=True)
@@ -130,29 +157,56 @@ def test_s3_rounded_q_within_two_percent(filter_design):
 @pytest.mark.parametrize("name", ["S2", "S3"])
 def test_rounded_q_within_ten_percent_over_the_spread(filter_design, name):
     damping = damping_of(filter_design, name)
-    section = next(section for section, item in zip(filter_design.sections("rounded"), filter_design.dampings)
-                   if item.name == name)
-    errors = [section_quality(section, ota)[0] / damping.quality - 1 for ota in filter_design.ota.corners()]
-    print(f"{name}: Q error {min(errors) * 100:+.2f} to {max(errors) * 100:+.2f} % over the spread", flush=True)
+    index = [item.name for item in filter_design.dampings].index(name)
+    errors = []
+    for need in filter_design.needs:
+        section = filter_design.trimmed_sections("rounded", need)[index]
+        errors.append(section_quality(section, need.ota)[0] / damping.quality - 1)
+    print(f"{name}: Q error {min(errors) * 100:+.2f} to {max(errors) * 100:+.2f} % over the spread and the RC range",
+          flush=True)
+    assert len(errors) == 12
     assert max(abs(error) for error in errors) <= QUALITY_SPREAD
     assert (damping.least_error, damping.greatest_error) == pytest.approx((min(errors), max(errors)))
 
 
+def test_q_errors_at_both_rc_extremes_and_both_ends_of_the_spread(filter_design):
+    spread = filter_design.ota
+    low_rc, high_rc = filter_design.rc_range
+    for damping in filter_design.dampings[1:]:
+        points = {(item.ota.unity_gain, item.ota.gain_db, item.rc_factor) for item in damping.errors}
+        for ota in spread.corners():
+            for rc_factor in (low_rc, high_rc):
+                assert (ota.unity_gain, ota.gain_db, rc_factor) in points
+
+
+def test_load_raises_the_q_at_the_slow_end(filter_design):
+    # without the load the same damping holds a lower Q at the slowest corner
+    need = next(item for item in filter_design.needs if item.ota.unity_gain == filter_design.ota.slowest)
+    loaded = filter_design.trimmed_sections("rounded", need)[2]
+    bare = dataclasses.replace(loaded, summing=0.0)
+    assert section_quality(loaded, need.ota)[0] > section_quality(bare, need.ota)[0]
+
+
 def test_rounding_keeps_the_smaller_worst_error(filter_design):
     damping = damping_of(filter_design, "S3")
-
-    # 11 units lands nearer the Q at the centre but reaches +11 % at the slow corner with 48 dB
-    eleven = elements.quality_errors("tow_thomas", filter_design, 11.0, damping.quality, filter_design.ota.corners())
-    half = elements.quality_errors("tow_thomas", filter_design, 10.5, damping.quality, filter_design.ota.corners())
-    assert max(map(abs, eleven)) > QUALITY_SPREAD > max(map(abs, half))
+    below = elements.quality_errors("tow_thomas", filter_design, 10.0, damping.quality, filter_design.needs)
+    above = elements.quality_errors("tow_thomas", filter_design, 10.5, damping.quality, filter_design.needs)
+    worst_below = max(abs(item.error) for item in below)
+    worst_above = max(abs(item.error) for item in above)
+    print(f"S3 worst Q error: {worst_below * 100:.2f} % at 10 units, {worst_above * 100:.2f} % at 10.5", flush=True)
+    assert worst_above < worst_below
     assert damping.units == 10.5
 
 
 def test_rounding_picks_either_neighbour(filter_design):
-    # S2 keeps the half unit above its predistorted damping and S3 the one below
+    # S2 and S3 keep the half unit above their predistorted damping here, and S3 the one below it for the
+    # slower, wider spread that the architecture first assumed
     s2, s3 = damping_of(filter_design, "S2"), damping_of(filter_design, "S3")
     assert s2.units > s2.predistorted_units and s2.units - s2.predistorted_units < 0.5
-    assert s3.units < s3.predistorted_units and s3.predistorted_units - s3.units < 0.5
+    assert s3.units > s3.predistorted_units and s3.units - s3.predistorted_units < 0.5
+    print("designing for an OTA of 70 MHz, 1.7, 43 dB and 5 dB", flush=True)
+    slower = damping_of(design(ota=OtaSpread(70e6, 1.7, 43.0, 5.0), unit_ohms=UNIT_OHMS), "S3")
+    assert slower.units < slower.predistorted_units and slower.predistorted_units - slower.units < 0.5
 
 
 # trim bank
@@ -184,14 +238,17 @@ def test_ideal_code_against_hand(filter_design):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_bank_takes_the_least_and_greatest_need_in_both_orders(monkeypatch, reverse):
-    needs = {(70e6, 43.0): (0.62, 1.40), (70e6, 48.0): (0.60, 1.41), (119e6, 43.0): (0.63, 1.45),
-             (119e6, 48.0): (0.61, 1.43)}
+    spread = OtaSpread()
+    slow, fast = spread.slowest, spread.fastest
+    low_gain, high_gain = spread.gain_db, spread.gain_db + spread.gain_spread_db
+    needs = {(slow, low_gain): (0.62, 1.40), (slow, high_gain): (0.60, 1.41), (fast, low_gain): (0.63, 1.45),
+             (fast, high_gain): (0.61, 1.43), (spread.centre, low_gain): (0.62, 1.42)}
     if reverse:
         needs = {key: (1.2 - low, 2.05 - high) for key, (low, high) in needs.items()}
 
-    def fake(sections, ota, resistance_factor, frequency):
+    def fake(sections, ota, resistance_factor, frequency, summing=None):
         low, high = needs[(ota.unity_gain, ota.gain_db)]
-        return low if resistance_factor > 1 else high
+        return low if resistance_factor > 1 else (high if resistance_factor < 1 else (low + high) / 2)
 
     monkeypatch.setattr(elements, "needed_capacitance", fake)
     built = design(unit_ohms=UNIT_OHMS)
@@ -207,12 +264,42 @@ def test_nominal_code_near_the_middle(filter_design):
     assert 8 <= code <= 14
 
 
-def test_check_spare_just_past_each_end():
-    check_spare(1.0, 30.0, 31)
+def needs_at(bank, codes):
+    """Needs that land at each code with nominal units."""
+    return [Need(Ota(), 1.0, bank.fixed + code * bank.unit, 0.0) for code in codes]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_check_spare_just_past_each_end(reverse):
+    bank = Bank(0.5, 0.04, 5, 1.5, 29.5)
+
+    # with units 15 % off, code 1 lies at 1.15 nominal codes and code 30 at 25.5
+    order = (lambda codes: codes[::-1]) if reverse else (lambda codes: codes)
+    check_spare(needs_at(bank, order([1.15, 12.0, 25.5])), bank, 0.15)
+    with pytest.raises(ModelError, match="needs code 0.999, less than 1 code inside 0"):
+        check_spare(needs_at(bank, order([1.149, 12.0, 25.5])), bank, 0.15)
+    with pytest.raises(ModelError, match="needs code 30.001, less than 1 code inside 31"):
+        check_spare(needs_at(bank, order([1.15, 12.0, 25.501])), bank, 0.15)
+
+
+def test_design_needs_cover_both_rc_extremes(filter_design):
+    low_rc, high_rc = filter_design.rc_range
+    assert {need.rc_factor for need in filter_design.needs} == {low_rc, 1.0, high_rc}
+    least = min(need.capacitance for need in filter_design.needs)
+    greatest = max(need.capacitance for need in filter_design.needs)
+    assert next(need for need in filter_design.needs if need.capacitance == least).rc_factor == high_rc
+    assert next(need for need in filter_design.needs if need.capacitance == greatest).rc_factor == low_rc
+
+
+def test_size_bank_meets_any_needs_so_the_drawn_bank_is_checked(filter_design):
+    # size_bank puts the ends at codes 1.5 and 29.5 whatever it is given, so only the drawn bank can miss
+    for least, greatest in ((0.3, 0.9), (0.6, 1.4), (1.1, 2.5)):
+        fixed, unit = size_bank(least, greatest)
+        assert (least - fixed) / (unit * 1.15) == pytest.approx(1.5)
+    bank = filter_design.bank
+    units = bank.fixed * filter_design.capacitance / (bank.unit * filter_design.capacitance)
     with pytest.raises(ModelError, match="less than 1 code inside 0"):
-        check_spare(0.999, 30.0, 31)
-    with pytest.raises(ModelError, match="less than 1 code inside 31"):
-        check_spare(1.0, 30.001, 31)
+        drawn_bank(filter_design, round(units) + 1, bank.unit * filter_design.capacitance)
 
 
 def test_size_bank_puts_the_ends_at_the_margin():
@@ -313,6 +400,37 @@ def test_bad_unit_resistance(unit_ohms):
         design(unit_ohms=unit_ohms)
 
 
+def test_load_between_and_beyond_its_points():
+    load = SummingLoad(150e-15, ((0, 100e-15), (11, 250e-15), (31, 480e-15)))
+    assert load.at(0) == pytest.approx(250e-15)
+    assert load.at(5.5) == pytest.approx(150e-15 + 175e-15)
+    assert load.at(21) == pytest.approx(150e-15 + 365e-15)
+    assert load.at(-2) == pytest.approx(250e-15)
+    assert load.at(40) == pytest.approx(630e-15)
+
+
+@pytest.mark.parametrize("ota_input, top, rule", [
+    (-1e-15, ((0, 1e-13),), "load"), (math.nan, ((0, 1e-13),), "finite"), ("1e-13", ((0, 1e-13),), "number"),
+    (1e-13, (), "load"), (1e-13, ((0, -1e-15),), "load"), (1e-13, ((11, 2e-13), (0, 1e-13)), "order"),
+    (1e-13, ((0, 1e-13), (0, 2e-13)), "order"), (1e-13, ((0, 1e-13, 5),), "load"), (1e-13, ((0, math.inf),), "finite"),
+    (1e-13, "garbled", "load"),
+])
+def test_bad_load(ota_input, top, rule):
+    with pytest.raises(ValueError, match=f"rule '{rule}'"):
+        SummingLoad(ota_input, top)
+
+
+@pytest.mark.parametrize("summing, rule", [(-1e-15, "summing"), (math.nan, "finite"), ("0", "number")])
+def test_bad_summing_load_in_a_section(summing, rule):
+    with pytest.raises(ValueError, match=f"rule '{rule}'"):
+        Section("tow_thomas", 20e3, 20e3, 1e-12, 0.0, summing)
+
+
+def test_load_given_as_something_else():
+    with pytest.raises(ValueError, match="rule 'load'"):
+        design(unit_ohms=UNIT_OHMS, load=0.4e-12)
+
+
 def test_unknown_damping_kind(filter_design):
     with pytest.raises(ValueError, match="rule 'which'"):
         filter_design.sections("whole")
@@ -327,3 +445,16 @@ def test_unit_from_the_kit_model():
     built = design()
     assert built.unit_ohms == pytest.approx(unit_resistance(1.41, 1.66), rel=1e-9)
     assert built.resistance == pytest.approx(20.005e3, rel=1e-3)
+
+
+# fast evaluation
+
+@pytest.mark.parametrize("ota", [Ota(), Ota(95e6, 46.7)])
+def test_evaluated_gain_matches_the_polynomials(ota):
+    from southtile.design.cascade import transfer
+
+    section = Section("tow_thomas", 20e3, 26e3, 1.2e-12, 16e-12, 0.4e-12)
+    variable = 2j * math.pi * np.array([1e5, 6.6e6, 3e7]) / 1e9
+    numerator, denominator = transfer(section, ota)
+    fast_numerator, fast_denominator = transfer(section, ota, variable=variable)
+    assert np.allclose(fast_numerator / fast_denominator, numerator(variable) / denominator(variable), rtol=1e-12)

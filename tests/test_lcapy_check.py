@@ -14,11 +14,21 @@ RESISTANCE = 20e3
 CAPACITANCE = 1 / (2 * math.pi * 6.6e6 * RESISTANCE)
 
 
-def test_whole_check_passes_with_the_s3_rounding_as_its_only_miss():
+def test_whole_check_passes_without_a_miss():
     print("running the lcapy check", flush=True)
     failures, misses = lcapy_check.run(UNIT_OHMS)
     assert failures == []
-    assert len(misses) == 1 and misses[0].startswith("S3 rounded")
+    assert misses == []
+
+
+def test_check_fails_when_the_macromodel_q_is_off(monkeypatch):
+    from southtile.design import macromodel
+
+    original = macromodel.section_quality
+    monkeypatch.setattr(macromodel, "section_quality",
+                        lambda *arguments: (1.03 * original(*arguments)[0], original(*arguments)[1]))
+    failures, _ = lcapy_check.run(UNIT_OHMS)
+    assert len(failures) == 1 and "ngspice macromodel" in failures[0]
 
 
 def test_lossy_integrator_pole_against_hand():

@@ -114,8 +114,9 @@ def test_grid_covers_the_spread(monkeypatch):
     found = study.points(filter_design, 40e6)
     assert len(found) == 3 * 2 * 3 * 3
     assert min(item[0] for item in seen) == pytest.approx(40e6)
-    assert max(item[0] for item in seen) == pytest.approx(68e6)
-    assert {item[1] for item in seen} == {43.0, 48.0}
+    spread = study.OtaSpread()
+    assert max(item[0] for item in seen) == pytest.approx(40e6 * spread.spread)
+    assert {item[1] for item in seen} == {spread.gain_db, spread.gain_db + spread.gain_spread_db}
     assert {item[2] for item in seen} == {0.643, 1.0, 1.497}
     assert {item[3] for item in seen} == {0.85, 1.0, 1.15}
 

@@ -48,13 +48,13 @@ class Ota:
     def ideal(self):
         return self.unity_gain is None
 
-    def inverse_gain(self):
-        """1/A(s) as a polynomial in s (rad/ns), which is (s + wp) / (A0 wp) for a one-pole OTA."""
+    def inverse_gain(self, variable):
+        """1/A(s) at s = variable (rad/ns), which is (s + wp) / (A0 wp) for a one-pole OTA."""
         if self.ideal:
-            return Polynomial([0.0])
+            return 0.0 * variable
         gain = 10 ** (self.gain_db / 20)
         pole = 2 * math.pi * self.unity_gain / gain / PER_NANOSECOND
-        return Polynomial([pole, 1.0]) / (gain * pole)
+        return (variable + pole) / (gain * pole)
 
 
 @dataclass(frozen=True)
@@ -64,7 +64,8 @@ class Section:
     A lossy integrator has its input resistor of `resistance`, its feedback resistor of `damping` and its
     capacitor. A Tow-Thomas biquad has three resistors of `resistance` (input, second integrator, loop),
     its damping resistor and two capacitors of `capacitance`, and a coupling capacitor in series with
-    its input resistor unless `coupling` is 0.
+    its input resistor unless `coupling` is 0. Each summing node carries `summing` to ground, the trim
+    bank's top-plate load and the OTA's input.
     """
 
     topology: str
@@ -72,6 +73,7 @@ class Section:
     damping: float
     capacitance: float
     coupling: float = 0.0
+    summing: float = 0.0
 
     def __post_init__(self):
         if not isinstance(self.topology, str) or self.topology not in TOPOLOGIES:
@@ -85,6 +87,10 @@ class Section:
                              "number of 0 F or more, 0 for none")
         if self.topology == "lossy_integrator" and coupling != 0:
             raise ValueError(f"coupling = {coupling!r}: rule 'coupling': the lossy integrator is DC coupled")
+        summing = checked_real("summing", self.summing, "F")
+        if not (summing >= 0):
+            raise ValueError(f"summing = {summing!r}: rule 'summing': the summing-node load is a finite number "
+                             "of 0 F or more")
 
     @property
     def centre(self):
@@ -96,39 +102,45 @@ def checked_factor(name, value):
     return checked_positive(name, value, "times nominal")
 
 
-def transfer(section, ota, resistance_factor=1.0, capacitance_factor=1.0):
+def transfer(section, ota, resistance_factor=1.0, capacitance_factor=1.0, variable=None):
     """Numerator and denominator of the differential gain, polynomials in s (rad/ns).
+
+    Given an array of values of s as variable, it returns the two at each value instead, from the same
+    expressions, which is many times faster than building the polynomials.
 
     Each OTA is a voltage amplifier of gain A(s) whose inverting input is the summing node, and the
     crossing of the loop wires is an inversion. resistance_factor scales every resistor, and
-    capacitance_factor scales the integrating capacitors but not the coupling capacitor.
+    capacitance_factor scales the integrating capacitors but neither the coupling capacitor nor the
+    summing-node load. The load draws s Cs v from each summing node, where v is -vo / A.
     """
     factor_r = checked_factor("resistance_factor", resistance_factor)
     factor_c = checked_factor("capacitance_factor", capacitance_factor)
-    inverse = ota.inverse_gain()
+    s = Polynomial([0.0, 1.0]) if variable is None else variable
+    inverse = ota.inverse_gain(s)
     conductance = KILOHM / (section.resistance * factor_r)
     damping = KILOHM / (section.damping * factor_r)
-    integrating = Polynomial([0.0, section.capacitance * factor_c / PICOFARAD])
+    integrating = section.capacitance * factor_c / PICOFARAD * s
+    load = section.summing / PICOFARAD * s * inverse
     gain_error = 1 + inverse
 
     # lossy integrator
     if section.topology == "lossy_integrator":
-        denominator = (integrating + damping) * gain_error + conductance * inverse
-        return Polynomial([conductance]), denominator
+        denominator = (integrating + damping) * gain_error + conductance * inverse + load
+        return conductance + 0.0 * s, denominator
 
     # input branch, with its coupling capacitor when there is one
     if section.coupling:
         coupling = section.coupling / PICOFARAD
-        branch_numerator = Polynomial([0.0, coupling])
-        branch_denominator = Polynomial([1.0, coupling / conductance])
+        branch_numerator = coupling * s
+        branch_denominator = 1.0 + coupling / conductance * s
     else:
-        branch_numerator = Polynomial([conductance])
-        branch_denominator = Polynomial([1.0])
+        branch_numerator = conductance + 0.0 * s
+        branch_denominator = 1.0 + 0.0 * s
 
     # damped and lossless integrators, closed by the crossed loop resistor
     damped = (integrating + damping) * gain_error * branch_denominator \
-        + (branch_numerator + conductance * branch_denominator) * inverse
-    lossless = integrating * gain_error + conductance * inverse
+        + (branch_numerator + conductance * branch_denominator) * inverse + load * branch_denominator
+    lossless = integrating * gain_error + conductance * inverse + load
     denominator = damped * lossless + conductance * conductance * branch_denominator
     return conductance * branch_numerator, denominator
 
@@ -161,17 +173,13 @@ def sweep_frequencies():
     return np.geomspace(SWEEP_START, SWEEP_STOP, int(round(decades * POINTS_PER_DECADE)) + 1)
 
 
-def transfers(sections, ota, resistance_factor=1.0, capacitance_factor=1.0):
-    if len(sections) == 0:
-        raise ValueError("sections = []: rule 'sections': a cascade has one section or more")
-    return [transfer(section, ota, resistance_factor, capacitance_factor) for section in sections]
-
-
-def evaluate(functions, frequencies):
+def gain_of(sections, ota, resistance_factor, capacitance_factor, frequencies):
+    """The cascade's gain in dB at an array of frequencies in Hz."""
     variable = 2j * math.pi * np.asarray(frequencies, dtype=float) / PER_NANOSECOND
     response = np.ones_like(variable)
-    for numerator, denominator in functions:
-        response = response * numerator(variable) / denominator(variable)
+    for section in sections:
+        numerator, denominator = transfer(section, ota, resistance_factor, capacitance_factor, variable)
+        response = response * numerator / denominator
     return 20 * np.log10(np.abs(response))
 
 
@@ -187,8 +195,9 @@ class Figures:
 
 def figures(sections, ota, resistance_factor=1.0, capacitance_factor=1.0):
     """The figures of the cascade."""
-    functions = transfers(sections, ota, resistance_factor, capacitance_factor)
-    return figures_of(lambda frequencies: evaluate(functions, frequencies))
+    if len(sections) == 0:
+        raise ValueError("sections = []: rule 'sections': a cascade has one section or more")
+    return figures_of(lambda frequencies: gain_of(sections, ota, resistance_factor, capacitance_factor, frequencies))
 
 
 def figures_of(gain):

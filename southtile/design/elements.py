@@ -5,6 +5,8 @@ import math
 import numbers
 from dataclasses import dataclass
 
+import numpy as np
+
 from southtile.design import butterworth
 from southtile.design.butterworth import checked_positive, checked_real
 from southtile.design.cascade import TOPOLOGIES, ModelError, Ota, Section, figures, section_quality
@@ -22,20 +24,39 @@ UNIT_SPREAD = 0.15
 CODE_MARGIN = 1.5
 SPARE_CODES = 1
 SEARCH_STEPS = 60
+SETTLE_STEPS = 12
+SETTLE_TOLERANCE = 1e-5
+FREQUENCY_TOLERANCE = 1e-10
+
+# Top-plate load of the drawn trim bank on each summing node at codes 0, 11 and 31, top_code0, top_nominal
+# and top_code31 of signoff sim signoff/if_filter.toml cap_code --corner tt on the extracted gallery_cap_bank
+TOP_LOAD = ((0, 108.36e-15), (11, 248.95e-15), (31, 481.50e-15))
+
+# The OTA's input, c_inp of signoff sim signoff/if_filter.toml ota_balance --corner tt on the extracted OTA
+OTA_INPUT = 153.42e-15
+
+# The OTA's own unity-gain frequency and loaded gain over the corners, rows ota_ft and ota_gain of
+# signoff run signoff/if_filter.toml on the extracted OTA: 95.0 MHz and 46.74 dB at ff_hot, 145.8 MHz
+# and 51.95 dB at ss_cold
+OTA_SLOWEST = 95.0e6
+OTA_SPREAD = 1.535
+OTA_GAIN = 46.7
+OTA_GAIN_SPREAD = 5.2
 
 
 @dataclass(frozen=True)
 class OtaSpread:
     """The OTA's unity-gain frequency at its slowest corner (Hz), fastest over slowest, and its DC gain.
 
-    gain_db is the lowest loaded DC gain, which the predistortion takes, and gain_spread_db how far the
-    highest lies above it.
+    The unity-gain frequency is the OTA's own, since the summing-node load is a part of the model. gain_db
+    is the lowest loaded DC gain, which the predistortion takes, and gain_spread_db how far the highest
+    lies above it.
     """
 
-    slowest: float = 70e6
-    spread: float = 1.7
-    gain_db: float = 43.0
-    gain_spread_db: float = 5.0
+    slowest: float = OTA_SLOWEST
+    spread: float = OTA_SPREAD
+    gain_db: float = OTA_GAIN
+    gain_spread_db: float = OTA_GAIN_SPREAD
 
     def __post_init__(self):
         checked_positive("slowest", self.slowest, "Hz")
@@ -68,8 +89,56 @@ class OtaSpread:
 
 
 @dataclass(frozen=True)
+class SummingLoad:
+    """The capacitance to ground on each summing node, the OTA's input and the trim bank's top-plate load.
+
+    top holds (code, farads) points of the top-plate load in rising order of code. The load is linear
+    between two points and flat beyond the first and the last.
+    """
+
+    ota_input: float = OTA_INPUT
+    top: tuple = TOP_LOAD
+
+    def __post_init__(self):
+        ota_input = checked_real("ota_input", self.ota_input, "F")
+        if not (ota_input >= 0):
+            raise ValueError(f"ota_input = {ota_input!r}: rule 'load': the OTA's input is 0 F or more")
+        if not isinstance(self.top, (tuple, list)) or len(self.top) == 0:
+            raise ValueError(f"top = {self.top!r}: rule 'load': the top-plate load is one (code, farads) point "
+                             "or more")
+        codes = []
+        for point in self.top:
+            if not isinstance(point, (tuple, list)) or len(point) != 2:
+                raise ValueError(f"top = {self.top!r}: rule 'load': each point is a (code, farads) pair")
+            codes.append(checked_real("code", point[0], "codes"))
+            if not (checked_real("top", point[1], "F") >= 0):
+                raise ValueError(f"top = {self.top!r}: rule 'load': the top-plate load is 0 F or more")
+        if any(later <= earlier for earlier, later in zip(codes, codes[1:])):
+            raise ValueError(f"top = {self.top!r}: rule 'order': the points run in rising order of code")
+
+    def at(self, code):
+        """The load in farads at a code, which may lie between whole codes."""
+        code = checked_real("code", code, "codes")
+        codes = [point[0] for point in self.top]
+        farads = [point[1] for point in self.top]
+        return self.ota_input + float(np.interp(code, codes, farads))
+
+
+NO_LOAD = SummingLoad(0.0, ((0, 0.0),))
+
+
+@dataclass(frozen=True)
+class QualityError:
+    """A section's Q over its Butterworth Q, less one, trimmed with one OTA at one RC factor."""
+
+    ota: Ota
+    rc_factor: float
+    error: float
+
+
+@dataclass(frozen=True)
 class Damping:
-    """The damping string of one section, in units of R / 8."""
+    """The damping string of one section, in units of R / 8, and its Q errors at the trimmed points."""
 
     name: str
     quality: float
@@ -77,8 +146,31 @@ class Damping:
     predistorted_units: float
     units: float
     centre_error: float
-    least_error: float
-    greatest_error: float
+    errors: tuple = ()
+
+    @property
+    def least_error(self):
+        return min((item.error for item in self.errors), default=0.0)
+
+    @property
+    def greatest_error(self):
+        return max((item.error for item in self.errors), default=0.0)
+
+
+@dataclass(frozen=True)
+class Need:
+    """The integrating capacitance over C that puts f3db at the design frequency with one OTA at one RC
+    factor, and the summing-node load in farads at the code where it lands."""
+
+    ota: Ota
+    rc_factor: float
+    capacitance: float
+    summing: float
+
+    def label(self):
+        if self.ota.ideal:
+            return f"RC {self.rc_factor:g} with ideal OTAs"
+        return f"RC {self.rc_factor:g} with an OTA of {self.ota.unity_gain / 1e6:.1f} MHz and {self.ota.gain_db:g} dB"
 
 
 @dataclass(frozen=True)
@@ -102,6 +194,10 @@ class Bank:
         checked_positive("unit_factor", unit_factor, "times nominal")
         return self.fixed + code * self.unit * unit_factor
 
+    def code_of(self, capacitance):
+        """The code, between whole codes, at which nominal units reach a capacitance over C."""
+        return (capacitance - self.fixed) / self.unit
+
 
 @dataclass(frozen=True)
 class Design:
@@ -119,21 +215,39 @@ class Design:
     ota: OtaSpread
     rc_range: tuple
     unit_spread: float
+    load: SummingLoad = NO_LOAD
+    needs: tuple = ()
+    nominal: Need | None = None
 
-    def sections(self, which="rounded"):
+    def sections(self, which="rounded", code=None):
         """The sections with the damping of the Butterworth Q ("ideal"), the exact "predistorted" one or the
-        one built from half units ("rounded")."""
+        one built from half units ("rounded"), with the summing-node load at `code`, or none."""
         field = {"ideal": "ideal_units", "predistorted": "predistorted_units", "rounded": "units"}
         if which not in field:
             raise ValueError(f"which = {which!r}: rule 'which': the damping is one of {', '.join(field)}")
-        return [section_of(topology, self, getattr(damping, field[which]))
+        summing = 0.0 if code is None else self.load.at(code)
+        return [section_of(topology, self, getattr(damping, field[which]), summing)
                 for topology, damping in zip(self.topologies, self.dampings)]
 
+    def trimmed_sections(self, which, need):
+        """The sections at a trimmed point: R scaled by its RC factor, C by its need, and its load."""
+        field = {"ideal": "ideal_units", "predistorted": "predistorted_units", "rounded": "units"}
+        if which not in field:
+            raise ValueError(f"which = {which!r}: rule 'which': the damping is one of {', '.join(field)}")
+        return [trimmed_section(topology, self, getattr(damping, field[which]), need)
+                for topology, damping in zip(self.topologies, self.dampings)]
 
-def section_of(topology, design, units):
-    unit = design.resistance / UNITS_PER_RESISTOR
+    @property
+    def nominal_code(self):
+        """The code, between whole codes, that the centre of the OTA's spread needs at nominal RC."""
+        return self.bank.code_of(self.nominal.capacitance)
+
+
+def section_of(topology, design, units, summing=0.0, rc_factor=1.0, capacitance_factor=1.0):
+    unit = design.resistance / UNITS_PER_RESISTOR * rc_factor
     coupling = design.coupling if topology == "tow_thomas" else 0.0
-    return Section(topology, design.resistance, units * unit, design.capacitance, coupling)
+    return Section(topology, design.resistance * rc_factor, units * unit, design.capacitance * capacitance_factor,
+                   coupling, summing)
 
 
 def checked_topologies(topologies, qualities):
@@ -153,65 +267,99 @@ def quality_of(section, ota):
     return section_quality(section, ota)[0]
 
 
-def predistort(topology, design, quality, ota):
-    """The damping in units of R / 8 that gives the section the Butterworth Q with this OTA."""
+def trimmed_section(topology, design, units, need):
+    """The section at a trimmed point: R scaled by the RC factor, C by the need, and the load there."""
+    return section_of(topology, design, units, need.summing, need.rc_factor, need.capacitance)
+
+
+def predistort(topology, design, quality, need):
+    """The damping in units of R / 8 that gives the section the Butterworth Q at a trimmed point."""
     ideal = quality * UNITS_PER_RESISTOR
     low, high = 0.25 * ideal, 2.0 * ideal
-    if not (quality_of(section_of(topology, design, low), ota) < quality
-            < quality_of(section_of(topology, design, high), ota)):
+    if not (quality_of(trimmed_section(topology, design, low, need), need.ota) < quality
+            < quality_of(trimmed_section(topology, design, high, need), need.ota)):
         raise ModelError(f"no damping from {low:.3f} to {high:.3f} units gives a Q of {quality:.4f}")
     for _ in range(SEARCH_STEPS):
         middle = (low + high) / 2
-        if quality_of(section_of(topology, design, middle), ota) < quality:
+        if quality_of(trimmed_section(topology, design, middle, need), need.ota) < quality:
             low = middle
         else:
             high = middle
     return (low + high) / 2
 
 
-def quality_errors(topology, design, units, quality, otas):
-    return [quality_of(section_of(topology, design, units), ota) / quality - 1 for ota in otas]
+def quality_errors(topology, design, units, quality, needs):
+    """The Q errors of a section at each trimmed point."""
+    return [QualityError(need.ota, need.rc_factor,
+                         quality_of(trimmed_section(topology, design, units, need), need.ota) / quality - 1)
+            for need in needs]
 
 
-def round_damping(name, topology, design, quality, spread):
-    """Round the predistorted damping to half units, keeping the smaller worst Q error over the spread."""
+def round_damping(name, topology, design, quality, centre, needs):
+    """Round the damping predistorted at the centre point to half units, keeping the smaller worst Q error
+    over the trimmed points."""
     if topology == "lossy_integrator":
         units = float(UNITS_PER_RESISTOR)
-        return Damping(name, quality, units, units, units, 0.0, 0.0, 0.0)
-    exact = predistort(topology, design, quality, spread.centre_ota())
+        return Damping(name, quality, units, units, units, 0.0)
+    exact = predistort(topology, design, quality, centre)
     below = max(HALF_UNIT, math.floor(exact / HALF_UNIT) * HALF_UNIT)
     above = max(HALF_UNIT, math.ceil(exact / HALF_UNIT) * HALF_UNIT)
     choices = []
     for units in sorted({below, above}):
-        errors = quality_errors(topology, design, units, quality, spread.corners())
-        centre = quality_errors(topology, design, units, quality, [spread.centre_ota()])[0]
-        choices.append((max(abs(error) for error in errors), abs(centre), units, centre, errors))
-    _, _, units, centre, errors = min(choices)
-    return Damping(name, quality, quality * UNITS_PER_RESISTOR, exact, units, centre, min(errors), max(errors))
+        errors = quality_errors(topology, design, units, quality, needs)
+        error = quality_errors(topology, design, units, quality, [centre])[0].error
+        choices.append((max(abs(item.error) for item in errors), abs(error), units, error, tuple(errors)))
+    _, _, units, error, errors = min(choices)
+    return Damping(name, quality, quality * UNITS_PER_RESISTOR, exact, units, error, errors)
 
 
-def needed_capacitance(sections, ota, resistance_factor, frequency):
-    """The integrating capacitance over C that puts f3db at the design frequency."""
+def needed_capacitance(sections, ota, resistance_factor, frequency, summing=None):
+    """The integrating capacitance over C that puts f3db at the design frequency.
+
+    summing gives the summing-node load in farads at a capacitance over C, or None to keep the sections'.
+    """
     low, high = 0.5 / resistance_factor, 2.0 / resistance_factor
 
     def f3db(factor):
-        return figures(sections, ota, resistance_factor, factor).f3db
+        loaded = sections if summing is None else [dataclasses.replace(section, summing=summing(factor))
+                                                   for section in sections]
+        return figures(loaded, ota, resistance_factor, factor).f3db
 
-    if not (f3db(high) < frequency < f3db(low)):
+    # find the root of log(f3db / frequency) over log(factor) by regula falsi, with the Illinois step
+    def excess(logarithm):
+        return math.log(f3db(math.exp(logarithm)) / frequency)
+
+    lower, upper = math.log(low), math.log(high)
+    lower_excess, upper_excess = excess(lower), excess(upper)
+    if not (upper_excess < 0 < lower_excess):
         raise ModelError(f"no capacitance from {low:.3f} to {high:.3f} C puts f3db at {frequency / 1e6:g} MHz "
                          f"at an RC factor of {resistance_factor}")
+    side = 0
     for _ in range(SEARCH_STEPS):
-        middle = math.sqrt(low * high)
-        if f3db(middle) > frequency:
-            low = middle
+        middle = upper - upper_excess * (upper - lower) / (upper_excess - lower_excess)
+        middle_excess = excess(middle)
+        if abs(middle_excess) < FREQUENCY_TOLERANCE:
+            return math.exp(middle)
+        if middle_excess > 0:
+            lower, lower_excess = middle, middle_excess
+            if side == -1:
+                upper_excess /= 2
+            side = -1
         else:
-            high = middle
-    return math.sqrt(low * high)
+            upper, upper_excess = middle, middle_excess
+            if side == 1:
+                lower_excess /= 2
+            side = 1
+    raise ModelError(f"the capacitance for f3db at {frequency / 1e6:g} MHz did not settle within {SEARCH_STEPS} steps")
 
 
 def size_bank(least, greatest, bits=BITS, unit_spread=UNIT_SPREAD, margin=CODE_MARGIN):
     """Fixed part and unit over C that put the least needed capacitance at code `margin` with units
-    unit_spread too large, and the greatest at `margin` codes below the top with units unit_spread too small."""
+    unit_spread too large, and the greatest at `margin` codes below the top with units unit_spread too small.
+
+    Every bank it returns meets the needs it was given by construction, so the spare check belongs to
+    the drawn bank (drawn_bank).
+    """
     top = 2 ** butterworth.checked_count("bits", bits) - 1
     checked_positive("least", least, "C")
     checked_positive("greatest", greatest, "C")
@@ -230,21 +378,35 @@ def size_bank(least, greatest, bits=BITS, unit_spread=UNIT_SPREAD, margin=CODE_M
     return fixed, unit
 
 
-def check_spare(lowest, highest, top, spare=SPARE_CODES):
-    """Fail unless both needed codes lie at least `spare` whole codes inside 0 to top."""
-    if not (lowest >= spare):
-        raise ModelError(f"the highest RC needs code {lowest:.2f}, less than {spare} code inside 0")
-    if not (highest <= top - spare):
-        raise ModelError(f"the lowest RC needs code {highest:.2f}, less than {spare} code inside {top}")
+def check_spare(needs, bank, unit_spread, spare=SPARE_CODES):
+    """Fail unless every need lies at least `spare` whole codes inside 0 to the top code, with units
+    unit_spread too large at the low end and unit_spread too small at the high end."""
+    for need in needs:
+        lowest = (need.capacitance - bank.fixed) / (bank.unit * (1 + unit_spread))
+        highest = (need.capacitance - bank.fixed) / (bank.unit * (1 - unit_spread))
+        if not (lowest >= spare):
+            raise ModelError(f"{need.label()} needs code {lowest:.3f}, less than {spare} code inside 0")
+        if not (highest <= bank.top - spare):
+            raise ModelError(f"{need.label()} needs code {highest:.3f}, less than {spare} code inside {bank.top}")
+
+
+def settled(bank, previous, dampings, previous_dampings):
+    if previous is None:
+        return False
+    same_units = [item.units for item in dampings] == [item.units for item in previous_dampings]
+    return same_units and abs(bank.fixed - previous.fixed) <= SETTLE_TOLERANCE * bank.fixed \
+        and abs(bank.unit - previous.unit) <= SETTLE_TOLERANCE * bank.unit
 
 
 def design(frequency=FREQUENCY, order=ORDER, ota=OtaSpread(), unit_ohms=None,
            topologies=("lossy_integrator", "tow_thomas", "tow_thomas"), coupling=COUPLING,
-           bits=BITS, rc_range=RC_RANGE, unit_spread=UNIT_SPREAD):
+           bits=BITS, rc_range=RC_RANGE, unit_spread=UNIT_SPREAD, load=SummingLoad()):
     """Element values of the cascade from the design frequency, the OTA's spread and the kit's unit.
 
     unit_ohms is the resistance of one 1.41 by 1.66 um res_xhigh_po unit, heads included, from an ngspice
-    operating point of the kit model at tt when it is not given.
+    operating point of the kit model at tt when it is not given. load is the capacitance on each summing
+    node, which follows the code. The dampings, the needs and the bank depend on one another through
+    the load, so they are found again from the last bank until the bank settles.
     """
     frequency = checked_positive("frequency", frequency, "Hz")
     order = butterworth.checked_order(order)
@@ -252,6 +414,8 @@ def design(frequency=FREQUENCY, order=ORDER, ota=OtaSpread(), unit_ohms=None,
     topologies = checked_topologies(topologies, qualities)
     if not isinstance(ota, OtaSpread):
         raise ValueError(f"ota = {ota!r}: rule 'ota': the OTA is given as an OtaSpread")
+    if not isinstance(load, SummingLoad):
+        raise ValueError(f"load = {load!r}: rule 'load': the summing-node load is given as a SummingLoad")
     low_rc, high_rc = (checked_positive("rc_range", value, "times nominal") for value in rc_range)
     if not (low_rc < 1 < high_rc):
         raise ValueError(f"rc_range = {rc_range!r}: rule 'range': the RC range runs from below 1 to above 1")
@@ -260,51 +424,75 @@ def design(frequency=FREQUENCY, order=ORDER, ota=OtaSpread(), unit_ohms=None,
         unit_ohms = unit_resistance(UNIT_WIDTH, UNIT_LENGTH)
     unit_ohms = checked_positive("unit_ohms", unit_ohms, "ohm")
     coupling = checked_positive("coupling", coupling, "F")
+    top = 2 ** butterworth.checked_count("bits", bits) - 1
 
     # integrator R and C
     resistance = UNITS_PER_RESISTOR * unit_ohms
     capacitance = 1 / (2 * math.pi * frequency * resistance)
     draft = Design(frequency, order, unit_ohms, resistance, capacitance, coupling, topologies, (), None, ota,
-                   (low_rc, high_rc), unit_spread)
+                   (low_rc, high_rc), unit_spread, load)
 
-    # damping of each section
-    dampings = tuple(round_damping(f"S{index}", topology, draft, quality, ota)
-                     for index, (topology, quality) in enumerate(zip(topologies, qualities), start=1))
-    sections = dataclasses.replace(draft, dampings=dampings).sections("rounded")
+    # trimmed points: the centre at nominal RC, and each end of the spread at each RC factor
+    points = [(ota.centre_ota(), 1.0)] + [(corner, rc) for corner in ota.corners() for rc in (low_rc, 1.0, high_rc)]
 
-    # bank from the capacitance that each RC extreme needs
-    least = min(needed_capacitance(sections, corner, high_rc, frequency) for corner in ota.corners())
-    greatest = max(needed_capacitance(sections, corner, low_rc, frequency) for corner in ota.corners())
-    fixed, unit = size_bank(least, greatest, bits, unit_spread)
-    lowest = (least - fixed) / (unit * (1 + unit_spread))
-    highest = (greatest - fixed) / (unit * (1 - unit_spread))
-    bank = Bank(fixed, unit, bits, lowest, highest)
-    check_spare(lowest, highest, bank.top)
-    return dataclasses.replace(draft, dampings=dampings, bank=bank)
+    # start from C at each point and the load at the middle code
+    needs = [Need(corner, rc, 1 / rc, load.at(top / 2)) for corner, rc in points]
+    bank = dampings = None
+    for _ in range(SETTLE_STEPS):
+        previous, previous_dampings = bank, dampings
+
+        # damping of each section
+        dampings = tuple(round_damping(f"S{index}", topology, draft, quality, needs[0], needs[1:])
+                         for index, (topology, quality) in enumerate(zip(topologies, qualities), start=1))
+        sections = dataclasses.replace(draft, dampings=dampings).sections("rounded")
+
+        # capacitance at each point, with the load at the code of the last bank
+        def summing(factor, bank=bank):
+            return load.at(top / 2 if bank is None else bank.code_of(factor))
+
+        found = [needed_capacitance(sections, corner, rc, frequency, summing) for corner, rc in points]
+        needs = [Need(corner, rc, value, summing(value)) for (corner, rc), value in zip(points, found)]
+
+        # bank from the least and the greatest need
+        least = min(need.capacitance for need in needs if need.rc_factor == high_rc)
+        greatest = max(need.capacitance for need in needs if need.rc_factor == low_rc)
+        fixed, unit = size_bank(least, greatest, bits, unit_spread)
+        bank = Bank(fixed, unit, bits, (least - fixed) / (unit * (1 + unit_spread)),
+                    (greatest - fixed) / (unit * (1 - unit_spread)))
+        if settled(bank, previous, dampings, previous_dampings):
+            break
+    else:
+        raise ModelError(f"the bank and the dampings did not settle within {SETTLE_STEPS} steps")
+
+    # take the predistortion and the Q errors at the needs that the bank was sized from
+    final = tuple(round_damping(f"S{index}", topology, draft, quality, needs[0], needs[1:])
+                  for index, (topology, quality) in enumerate(zip(topologies, qualities), start=1))
+    if [item.units for item in final] != [item.units for item in dampings]:
+        raise ModelError("the dampings moved after the bank settled")
+    return dataclasses.replace(draft, dampings=final, bank=bank, needs=tuple(needs[1:]), nominal=needs[0])
 
 
 def drawn_bank(design, fixed_units, unit_farads, wiring=0.0):
-    """The bank drawn from whole units of unit_farads, with the codes that each RC extreme then needs.
+    """The bank drawn from whole units of unit_farads, with the codes that the RC extremes then need.
 
-    wiring is the capacitance in farads that the layout adds at code 0. The
-    needed capacitances are the ones that design() sized the bank for, so a
-    fixed part rounded to whole units moves both needed codes, and
-    check_spare fails if either leaves less than one code to spare.
+    wiring is the capacitance in farads that the layout adds at code 0. Each
+    need at an RC extreme, which design() sized its own bank for, must lie one
+    code inside the drawn bank with units unit_spread off, or check_spare fails.
     """
-    bank = design.bank
     count = butterworth.checked_count("fixed_units", fixed_units)
     unit = checked_positive("unit_farads", unit_farads, "F") / design.capacitance
     wiring = checked_real("wiring", wiring, "F")
     if not (wiring >= 0):
         raise ValueError(f"wiring = {wiring!r}: rule 'wiring': the wiring is 0 F or more")
+    if not design.needs:
+        raise ValueError("design holds no needs: rule 'design': the bank is drawn from a design that design() made")
     spread = design.unit_spread
-    least = bank.fixed + bank.lowest_code * bank.unit * (1 + spread)
-    greatest = bank.fixed + bank.highest_code * bank.unit * (1 - spread)
     fixed = count * unit + wiring / design.capacitance
-    lowest = (least - fixed) / (unit * (1 + spread))
-    highest = (greatest - fixed) / (unit * (1 - spread))
-    drawn = Bank(fixed, unit, bank.bits, lowest, highest)
-    check_spare(lowest, highest, drawn.top)
+    least = min(need.capacitance for need in design.needs)
+    greatest = max(need.capacitance for need in design.needs)
+    drawn = Bank(fixed, unit, design.bank.bits, (least - fixed) / (unit * (1 + spread)),
+                 (greatest - fixed) / (unit * (1 - spread)))
+    check_spare(design.needs, drawn, spread)
     return drawn
 
 
@@ -317,12 +505,13 @@ class Trim:
 def calibrate(design, ota, resistance_factor=1.0, unit_factor=1.0, which="rounded"):
     """The code whose f3db lies nearest the design frequency, and the figures at that code.
 
-    Code 0 or the top code is returned with its figures when the range runs out.
+    Code 0 or the top code is returned with its figures when the range runs out. Each code carries the
+    summing-node load of its own.
     """
-    sections = design.sections(which)
     best = None
     for code in range(design.bank.top + 1):
-        found = figures(sections, ota, resistance_factor, design.bank.capacitance_factor(code, unit_factor))
+        found = figures(design.sections(which, code), ota, resistance_factor,
+                        design.bank.capacitance_factor(code, unit_factor))
         distance = abs(found.f3db - design.frequency)
         if best is None or distance < best[0]:
             best = (distance, Trim(code, found))
@@ -340,11 +529,20 @@ def report(design):
              f"OTA: {design.ota.slowest / 1e6:g} to {design.ota.fastest / 1e6:.1f} MHz, centre "
              f"{design.ota.centre / 1e6:.2f} MHz, {design.ota.gain_db:g} to "
              f"{design.ota.gain_db + design.ota.gain_spread_db:g} dB"]
+    load = design.load
+    lines.append(f"summing-node load: OTA input {load.ota_input * 1e15:.1f} fF and top plate "
+                 + ", ".join(f"{farads * 1e15:.1f} fF at code {code:g}" for code, farads in load.top)
+                 + f", {design.sections('rounded', design.nominal_code)[0].summing * 1e15:.1f} fF at the "
+                 f"nominal code {design.nominal_code:.2f}")
     for damping in design.dampings:
         lines.append(f"{damping.name}: Q {damping.quality:.4f}, damping {damping.ideal_units:.3f} units ideal, "
                      f"{damping.predistorted_units:.3f} predistorted, {damping.units:g} built, Q error "
                      f"{damping.centre_error * 100:+.2f} % at the centre, {damping.least_error * 100:+.2f} to "
-                     f"{damping.greatest_error * 100:+.2f} % over the spread")
+                     f"{damping.greatest_error * 100:+.2f} % over the spread and the RC range")
+        for rc_factor in sorted({item.rc_factor for item in damping.errors}):
+            lines.append(f"  {damping.name} Q error at RC {rc_factor:g}: " + ", ".join(
+                f"{item.ota.unity_gain / 1e6:.1f} MHz {item.ota.gain_db:g} dB {item.error * 100:+.2f} %"
+                for item in damping.errors if item.rc_factor == rc_factor))
     lines += [f"bank: fixed {bank.fixed:.4f} C = {bank.fixed * design.capacitance * 1e12:.4f} pF, unit "
               f"{bank.unit:.5f} C = {bank.unit * design.capacitance * 1e15:.2f} fF, {bank.bits} bits",
               f"bank: RC {design.rc_range[1]} needs code {bank.lowest_code:.2f}, RC {design.rc_range[0]} needs "

@@ -16,6 +16,10 @@ FIGURE_TOLERANCE = 1e-4
 F3DB_TOLERANCE = 0.01
 QUALITY_TOLERANCE = 0.02
 
+# S3 with the slowest OTA that the review took and the bank's load at code 31 with the OTA's input
+LOADED_OTA = Ota(70e6, 48.0)
+LOADED_SUMMING = 0.43e-12
+
 
 class CheckError(RuntimeError):
     pass
@@ -44,6 +48,13 @@ def ota_lines(name, positive_in, negative_in, positive_out, negative_out, ota):
     return lines
 
 
+def summing_lines(section, nodes):
+    """The summing-node load, a capacitor to ground on each summing node, when there is one."""
+    if not section.summing:
+        return []
+    return [f"Cs{node} {node} 0 {section.summing!r}" for node in nodes]
+
+
 def netlist(section, ota):
     """The section drawn on both sides, from inp and inn to outp and outn."""
     r, rq, c = repr(section.resistance), repr(section.damping), repr(section.capacitance)
@@ -52,6 +63,7 @@ def netlist(section, ota):
                  f"Rfp sn outp {rq}", f"Rfn sp outn {rq}",
                  f"Cfp sn outp {c}", f"Cfn sp outn {c}"]
         lines += ota_lines("A", "sp", "sn", "outp", "outn", ota)
+        lines += summing_lines(section, ("sp", "sn"))
         return "\n".join(lines)
     lines = []
     if section.coupling:
@@ -66,6 +78,7 @@ def netlist(section, ota):
               f"R3p outn an {r}", f"R3n outp ap {r}"]
     lines += ota_lines("A", "ap", "an", "mp", "mn", ota)
     lines += ota_lines("B", "bp", "bn", "outp", "outn", ota)
+    lines += summing_lines(section, ("ap", "an", "bp", "bn"))
     return "\n".join(lines)
 
 
@@ -170,11 +183,14 @@ def run(unit_ohms=None):
     judge(abs(coupled / filter_design.frequency - 1) < F3DB_TOLERANCE,
           f"f3db {coupled / 1e6:.4f} MHz with the coupling capacitors, within {F3DB_TOLERANCE * 100:g} %")
 
-    # one-pole OTAs at the centre of the spread
+    # one-pole OTAs at the centre of the spread, trimmed at nominal RC with the load there
     centre = filter_design.ota.centre_ota()
-    print(f"one-pole OTAs at {centre.unity_gain / 1e6:.2f} MHz and {centre.gain_db:g} dB", flush=True)
+    print(f"one-pole OTAs at {centre.unity_gain / 1e6:.2f} MHz and {centre.gain_db:g} dB, trimmed at code "
+          f"{filter_design.nominal_code:.2f} with {filter_design.nominal.summing * 1e15:.1f} fF on each summing node",
+          flush=True)
     for which in ("predistorted", "rounded"):
-        for section, damping in zip(filter_design.sections(which), filter_design.dampings):
+        for section, damping in zip(filter_design.trimmed_sections(which, filter_design.nominal),
+                                    filter_design.dampings):
             if section.topology != "tow_thomas":
                 continue
             expression, symbol = transfer(section, centre)
@@ -191,9 +207,9 @@ def run(unit_ohms=None):
     # one trimmed point
     trim = calibrate(filter_design, centre)
     factor = filter_design.bank.capacitance_factor(trim.code)
-    sections = [scaled(section, 1.0, factor) for section in filter_design.sections("rounded")]
+    sections = [scaled(section, 1.0, factor) for section in filter_design.sections("rounded", trim.code)]
     found = figures_of(lcapy_gain(sections, centre))
-    model = figures(filter_design.sections("rounded"), centre, 1.0, factor)
+    model = figures(filter_design.sections("rounded", trim.code), centre, 1.0, factor)
     print(f"trimmed at code {trim.code} with the centre OTA", flush=True)
     judge(abs(found.f3db / model.f3db - 1) < FIGURE_TOLERANCE,
           f"f3db {found.f3db / 1e6:.4f} MHz from lcapy, {model.f3db / 1e6:.4f} MHz from the design code")
@@ -201,6 +217,26 @@ def run(unit_ohms=None):
         ours, theirs = getattr(model, name), getattr(found, name)
         judge(abs(ours - theirs) < FIGURE_TOLERANCE, f"{name} {theirs:.4f} dB from lcapy, {ours:.4f} dB from the "
                                                      "design code")
+
+    # S3 with a slow OTA and the load, against lcapy and an ngspice macromodel
+    from southtile.design import macromodel
+
+    print(f"S3 with one-pole OTAs of {LOADED_OTA.unity_gain / 1e6:g} MHz and {LOADED_OTA.gain_db:g} dB and "
+          f"{LOADED_SUMMING * 1e12:g} pF on each summing node", flush=True)
+    damping = filter_design.dampings[-1]
+    loaded = dataclasses.replace(filter_design.sections("rounded")[-1], summing=LOADED_SUMMING)
+    bare = dataclasses.replace(loaded, summing=0.0)
+    expression, symbol = transfer(loaded, LOADED_OTA)
+    distance = matched(transfer_poles(expression, symbol), cascade.poles(loaded, LOADED_OTA))
+    judge(distance < POLE_TOLERANCE, f"{damping.name} loaded: the design code's poles match lcapy's within "
+                                     f"{distance:.1e}")
+    ours = cascade.section_quality(loaded, LOADED_OTA)[0]
+    theirs = macromodel.section_quality(loaded, LOADED_OTA)[0]
+    without = cascade.section_quality(bare, LOADED_OTA)[0]
+    print(f"  {damping.name} Q error {(ours / damping.quality - 1) * 100:+.2f} % with the load, "
+          f"{(without / damping.quality - 1) * 100:+.2f} % without it", flush=True)
+    judge(abs(theirs / ours - 1) < QUALITY_TOLERANCE,
+          f"{damping.name} loaded: Q {ours:.4f} from the design code, {theirs:.4f} from the ngspice macromodel")
     return failures, misses
 
 

@@ -15,22 +15,29 @@ LIMITS = Path("signoff/if_filter.limits.toml")
 ROWS = ("f3db", "atten_13m2", "droop_4m7")
 SCALES = {"f3db": 1e6, "atten_13m2": 1.0, "droop_4m7": 1.0}
 MARGIN = 0.2
-SCAN = tuple(range(70, 29, -1))
+LOWEST = 30
 
 
 class StudyError(RuntimeError):
     pass
 
 
+def read_table(path, error=None, what="limits file"):
+    """A TOML file as a table, or an error (StudyError unless given) that says what is wrong with it."""
+    error = StudyError if error is None else error
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise error(f"{path}: the {what} is missing") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as found:
+        raise error(f"{path}: not a TOML table ({found})") from None
+
+
 def read_limits(path=LIMITS):
     """The min and max of each binding ac row of the locked table, f3db in Hz and the rest in dB."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise StudyError(f"{path}: the limits file is missing") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise StudyError(f"{path}: not a TOML table ({error})") from None
+    table = read_table(path)
     rows = {row.get("name"): row for row in table.get("spec", []) if isinstance(row, dict)}
     limits = {}
     for name in ROWS:
@@ -148,13 +155,22 @@ def main(arguments=None):
     parser.add_argument("--unit-ohms", type=float, default=None,
                         help="resistance of one unit (default: an ngspice operating point of the kit model at tt)")
     parser.add_argument("--slowest", type=float, nargs="*", default=None,
-                        help="slowest-corner unity-gain frequencies to study in MHz (default 70 down to 30)")
+                        help="slowest-corner unity-gain frequencies to study in MHz (default from the design's "
+                             f"slowest down to {LOWEST} in steps of 1)")
+    parser.add_argument("--ota", type=float, nargs=4, default=None,
+                        metavar=("SLOWEST", "SPREAD", "GAIN", "GAIN_SPREAD"),
+                        help="design for this OTA spread, in MHz, times and dB (default the measured one)")
     options = parser.parse_args(arguments)
 
     try:
         limits = read_limits(options.limits)
-        print("designing the filter for the default OTA spread", flush=True)
-        filter_design = design(ota=OtaSpread(), unit_ohms=options.unit_ohms)
+        if options.ota is None:
+            spread = OtaSpread()
+        else:
+            slowest, ratio, gain, gain_spread = options.ota
+            spread = OtaSpread(slowest * 1e6, ratio, gain, gain_spread)
+        print(f"designing the filter for an OTA of {spread.slowest / 1e6:g} MHz at its slowest corner", flush=True)
+        filter_design = design(ota=spread, unit_ohms=options.unit_ohms)
         for line in report(filter_design):
             print(f"  {line}")
         ideal = figures(filter_design.sections("ideal"), Ota())
@@ -163,7 +179,8 @@ def main(arguments=None):
               f"{ideal.atten_13m2:.2f} dB, droop_4m7 {ideal.droop_4m7:.3f} dB")
         print("limits with 20 % margin: " + ", ".join(
             f"{name} {shown(name, low)} to {shown(name, high)}" for name, (low, high) in moved.items()))
-        scan = SCAN if options.slowest is None else tuple(options.slowest)
+        top = math.floor(spread.slowest / 1e6)
+        scan = tuple(range(top, LOWEST - 1, -1)) if options.slowest is None else tuple(options.slowest)
         print("slowest  f3db low   f3db high  atten   droop   codes  margin", flush=True)
         results = []
         for slowest in scan:

@@ -1,0 +1,3 @@
+[[corner]]
+process = "tt"
+temp = 27

@@ -1,0 +1,4 @@
+[[corner]]
+name = "tt"
+process = "tt"
+temp = "hot"

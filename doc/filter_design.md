@@ -1,20 +1,21 @@
 # Filter design code
 
-The design code in southtile/design turns the 6.6 MHz -3 dB frequency into the element values of the fifth-order Butterworth cascade: S1, a lossy integrator, then S2 and S3, two fully differential Tow-Thomas biquads behind 16 pF coupling capacitors. You give it the OTA's unity-gain spread and DC gain, and it returns every R and C, the damping strings in half units of R/8 and the trim bank's fixed part and unit. An lcapy model of the same circuit checks it.
+The design code in southtile/design turns the 6.6 MHz -3 dB frequency into the element values of the fifth-order Butterworth cascade: S1, a lossy integrator, then S2 and S3, two fully differential Tow-Thomas biquads behind 16 pF coupling capacitors. You give it the OTA's unity-gain spread and DC gain and the load on each OTA's summing node, and it returns every R and C, the damping strings in half units of R/8 and the trim bank's fixed part and unit. An lcapy model of the same circuit and an ngspice run of one section check it.
 
 ## Using it
 
 ```python
 from southtile.design.elements import OtaSpread, design, report
 
-filter_design = design(ota=OtaSpread(slowest=70e6, spread=1.7, gain_db=43))
+filter_design = design(ota=OtaSpread(slowest=95e6, spread=1.535, gain_db=46.7, gain_spread_db=5.2))
 print("\n".join(report(filter_design)))
 ```
 
 | Command | What it does |
 |---|---|
-| `make check-design` | Designs the filter with the unit from the kit model, prints the element values and compares the design code's poles, Q and figures with lcapy. Part of `make test` |
-| `make study` | The cascade study below, about 2.5 minutes on one core |
+| `make check-design` | Designs the filter with the unit from the kit model, prints the element values and compares the design code's poles, Q and figures with lcapy, and S3's Q with a load with an ngspice macromodel. Part of `make test` |
+| `make study` | The cascade study below, about 2 minutes on one core |
+| `python -m southtile.design.needs` | Prints the bank's rows of each corner and the string's rows at ss_cold and ff_hot, which signoff/if_filter.toml holds |
 
 `design()` takes these inputs.
 
@@ -22,25 +23,30 @@ print("\n".join(report(filter_design)))
 |---|---|---|
 | frequency | 6.6 MHz | -3 dB frequency |
 | order | 5 | Butterworth order |
-| ota | OtaSpread(70 MHz, 1.7, 43 dB, 5 dB) | unity-gain frequency at the slowest corner, fastest over slowest, lowest loaded DC gain, and how far the highest lies above it |
+| ota | OtaSpread(95 MHz, 1.535, 46.7 dB, 5.2 dB) | the OTA's own unity-gain frequency at its slowest corner, fastest over slowest, lowest loaded DC gain, and how far the highest lies above it |
 | unit_ohms | from the kit model | one 1.41 by 1.66 um res_xhigh_po unit, heads included, from `unit_resistance` at tt |
 | topologies | lossy_integrator, tow_thomas, tow_thomas | one per section, by rising Q |
 | coupling | 16 pF | coupling capacitor ahead of each biquad |
 | bits | 5 | trim bits |
 | rc_range | 0.643 to 1.497 | RC product over nominal at the two ends of process and temperature |
 | unit_spread | 15 % | extra spread of the small bank units from the MiM edge term |
+| load | SummingLoad(153.4 fF, top plate 108.4, 249.0 and 481.5 fF at codes 0, 11 and 31) | capacitance to ground on each summing node, the OTA's input and the trim bank's top-plate load, linear between the codes |
 
-The OTA figures are the architecture's stand-in figures until the OTA benches measure them.
+The OTA figures are the extracted OTA's rows ota_ft and ota_gain from `signoff run signoff/if_filter.toml`: 95.0 MHz and 46.74 dB at ff_hot, 145.8 MHz and 51.95 dB at ss_cold. ota_ft is the OTA's own gain in its network, so the loop crossing that ota_loop_fu measures (70.3 MHz at ff_hot) is lower by the feedback factor that the load takes. The OTA's input is c_inp of `signoff sim signoff/if_filter.toml ota_balance --corner tt` on the extracted OTA, and the top-plate load is top_code0, top_nominal and top_code31 of `signoff sim signoff/if_filter.toml cap_code --corner tt` on the extracted bank. ota_balance holds the first-stage outputs at AC ground, so its input capacitance leaves out the Miller multiplication of the pair's gate-drain capacitance, which the OTA's own gain carries.
 
 ## How it works
 
-Each OTA is a voltage amplifier of gain A(s) = A0 wp / (s + wp), with A0 wp the unity-gain frequency, or an ideal one. The model writes each section's gain as a ratio of polynomials from the nodal equations of its half circuit, in which the crossing of the loop wires is an inversion. The Q of a section is that of its two poles nearest the ideal pole frequency 1/(2 pi R C).
+Each OTA is a voltage amplifier of gain A(s) = A0 wp / (s + wp), with A0 wp the unity-gain frequency, or an ideal one. The model writes each section's gain as a ratio of polynomials from the nodal equations of its half circuit, in which the crossing of the loop wires is an inversion. Each summing node carries its load to ground, which draws s Cs v, where v is the output over -A. With an ideal OTA the load has no effect. The Q of a section is that of its two poles nearest the ideal pole frequency 1/(2 pi R C).
 
 1. R is 8 units and C is 1 / (2 pi f R).
-2. The damping of S2 and S3 is predistorted by bisection until an OTA at the geometric centre of the spread, with the lowest DC gain, gives each section its Butterworth Q.
-3. Each damping is rounded to the half unit below or above, whichever has the smaller worst Q error at the four ends of the spread (slowest and fastest, lowest and highest gain).
-4. At each end of the spread and each end of the RC range, the integrating capacitance that puts f3db at 6.6 MHz is found by bisection. The fixed part and the unit are set so that the least need lands at code 1.5 with units 15 % too large, and the greatest at code 29.5 with units 15 % too small. A need less than one code inside 0 or 31 fails.
-5. The calibration, as the ac bench will run it, takes the code whose f3db lies nearest 6.6 MHz.
+2. The trimmed points are the centre of the OTA's spread at nominal RC, and each end of the spread (slowest and fastest, lowest and highest gain) at RC 0.643, 1 and 1.497. At each point the section has R scaled by the RC factor, the integrating capacitance that the trim needs there and the load at the code where that capacitance lands.
+3. The damping of S2 and S3 is predistorted by bisection until the section has its Butterworth Q at the centre point.
+4. Each damping is rounded to the half unit below or above, whichever has the smaller worst Q error over the other twelve points.
+5. At each point, the integrating capacitance that puts f3db at 6.6 MHz is found by regula falsi. The fixed part and the unit are set so that the least need lands at code 1.5 with units 15 % too large, and the greatest at code 29.5 with units 15 % too small.
+6. Steps 2 to 5 repeat from the last bank, since the load follows the code and the code follows the bank, until the bank moves by less than 1e-5 and the dampings stay. It settles in five rounds.
+7. The calibration, as the ac bench will run it, takes the code whose f3db lies nearest 6.6 MHz, with the load of each code.
+
+Step 5 meets its needs for any input, so no check there can fail. The spare check belongs to the bank as drawn: `drawn_bank(design, fixed_units, unit, wiring)` fails unless every need lies one whole code inside the drawn bank with units 15 % off.
 
 The figures follow the ac bench's rows. The peak is the highest gain from 0.1 to 13.2 MHz, f3db is the first frequency above the peak where the gain falls 3 dB below it, atten_13m2 is the gain at 4.7 MHz less that at 13.2 MHz and droop_4m7 is the peak less the gain at 4.7 MHz.
 
@@ -55,36 +61,64 @@ These come from `make check-design`, with the unit from the kit model at tt.
 | C | 1.2054 pF |
 | Coupling capacitor | 16 pF |
 | S1 feedback resistor | 8 units |
-| Bank fixed part | 0.5156 C, 0.6216 pF |
-| Bank unit | 0.03580 C, 43.16 fF |
+| Bank fixed part | 0.5475 C, 0.6600 pF |
+| Bank unit | 0.03600 C, 43.39 fF |
+| Nominal code, centre of the spread at nominal RC | 10.36, with 394.2 fF on each summing node |
 
-| Section | Butterworth Q | Damping for that Q with ideal OTAs | Predistorted | Built | Q error at the centre | Q error over the spread |
+| Section | Butterworth Q | Damping for that Q with ideal OTAs | Predistorted | Built | Q error at the centre | Q error over the spread and the RC range |
 |---|---|---|---|---|---|---|
-| S2 | 0.6180 | 4.944 units | 4.459 units | 4.5 units | +0.95 % | -1.69 to +5.17 % |
-| S3 | 1.6180 | 12.944 units | 10.768 units | 10.5 units | -2.86 % | -7.32 to +5.04 % |
+| S2 | 0.6180 | 4.944 units | 4.473 units | 4.5 units | +0.66 % | -1.49 to +4.01 % |
+| S3 | 1.6180 | 12.944 units | 10.452 units | 10.5 units | +0.56 % | -4.05 to +8.15 % |
 
-S3 misses the 2 % rounding. Its predistorted damping of 10.768 units lies near the middle of two half units, and 11 units, at +2.49 % from the centre Q, reaches +11.2 % at the slowest corner with 48 dB. The design keeps 10.5 units, which holds 10 % over the spread. tests/test_design.py keeps the 2 % case as a listed miss.
+The Q error of the built sections at both ends of the RC range and of the OTA's spread, trimmed with the load at each code:
 
-The centre OTA needs code 10 at nominal RC, and the two ends of the RC range need codes 2 to 30 over the spread.
+| Section | RC | 95.0 MHz, 46.7 dB | 95.0 MHz, 51.9 dB | 145.8 MHz, 46.7 dB | 145.8 MHz, 51.9 dB |
+|---|---|---|---|---|---|
+| S2 | 0.643 | +3.53 % | +4.01 % | -1.48 % | -1.06 % |
+| S2 | 1.497 | +3.49 % | +3.96 % | -1.48 % | -1.08 % |
+| S3 | 0.643 | +6.25 % | +7.62 % | -4.05 % | -2.96 % |
+| S3 | 1.497 | +6.77 % | +8.15 % | -3.66 % | -2.57 % |
 
-## Checks against lcapy
+Both sections round within 2 % of the Butterworth Q at the centre and hold 10 % over the spread and the RC range. The two RC ends differ little, because the trimmed capacitance and the load grow together with the code. For the architecture's first OTA spread (70 MHz, 1.7, 43 dB and 5 dB) the same code predistorts S3 to 9.924 units and builds 9.5 units, which reach -11.6 % at the fastest corner, and 10 units reach +13.4 % at the slowest. That spread is too wide for half units once the load is in the model.
 
-`make check-design` draws each section on both sides in lcapy, with each OTA as two voltage sources of half the differential gain, and compares.
+## Needs at the corners
+
+The bank rows of signoff/if_filter.toml take their limits from the capacitance that the filter needs at each corner. `python -m southtile.design.needs` designs the filter, takes the unit's resistance at each corner from `card_resistance`, and finds the least and the greatest integrating capacitance that puts f3db at 6.6 MHz over the four ends of the OTA's spread. Row cap_reach_low_CORNER holds code 1 of side p at or below the least need, and cap_reach_high_CORNER holds code 30 at or above the greatest. The bank is measured at the corner's own passives, so its MiM spread is in the figure and not in the need. tests/test_needs.py compares the rows in the configuration with the command's output.
+
+`card_resistance(width, length, process, passives, temp)` in southtile/tech/resistance.py gives a unit's resistance with its model card's temperature coefficients applied. The combined library that signoff loads draws the body as a behavioural resistor, and ngspice drops the tc1 and tc2 of its card (row P10 of doc/design_review.rst). The function reads the coefficients of the cards resbody and reshead from the kit's model file, takes the heads at tnom and the sheet resistance from an ngspice run, and applies the coefficients itself.
+
+| Corner | Unit served by ngspice (ohm) | Unit by its card (ohm) | RC factor of R | Least need (pF) | Code 1 of the bank (pF) | Greatest need (pF) | Code 30 of the bank (pF) |
+|---|---|---|---|---|---|---|---|
+| tt | 2500.6 | 2488.9 | 0.9953 | 1.1055 | 0.7076 | 1.1235 | 1.9654 |
+| ss | 2861.3 | 2460.3 | 0.9839 | 1.1185 | 0.8132 | 1.1367 | 2.2734 |
+| ff | 2125.8 | 2451.8 | 0.9805 | 1.1223 | 0.6117 | 1.1407 | 1.6861 |
+| ss_cold | 2868.3 | 3362.4 | 1.3446 | 0.8180 | 0.8133 | 0.8303 | 2.2734 |
+| ff_hot | 2120.4 | 1860.1 | 0.7439 | 1.4813 | 0.6116 | 1.5077 | 1.6861 |
+
+The bank's figures are from `signoff sim signoff/if_filter.toml cap_code` on the extracted bank. At ss_cold code 1 lies 4.7 fF, a tenth of a code, below the least need, and at ff_hot code 30 lies 178 fF, 4.8 codes, above the greatest. The design code spreads the switched units by 15 % but keeps the fixed part at the RC factor alone, while the fixed part is made of the same small units, which the kit's edge term moves by 15 % at high passives. The bank therefore sits about one unit high at the low end. The fault extra_fixed_unit draws one fixed unit more and is caught by cap_reach_low_ss_cold at 0.8797 pF.
+
+The string rows string_r8_card_ss_cold and string_r8_card_ff_hot hold the 8-unit string within 2 % of its card's value at those corners, 26.90 and 14.88 kohm. ngspice serves 22.96 and 16.98 kohm, so both rows fail and stand in signoff/pending with a 'tool:' reason. No route within the kit's model files puts the coefficient into the corners. A corner's params and a .param of sw_sky130_fd_pr__res_xhigh_po_rs after the library leave the unit unchanged. corner_factor reaches the sheet resistance, but it scales every resistor, capacitor and transistor parameter of the corner with it. The libs.ref model of res_xhigh_po carries its coefficients on the instance (tc1 of -1.47e-3 only, not the card's -2.62e-3 at ss), but ngspice ignores it as a second definition of the subcircuit and it reads parameters that the combined library does not set. The project's corners ss_cold and ff_hot therefore trim like ss and ff, and the bank rows at those corners take the card's value all the same.
+
+## Checks against lcapy and ngspice
+
+`make check-design` draws each section on both sides in lcapy, with each OTA as two voltage sources of half the differential gain and the load as a capacitor to ground on each summing node, and compares.
 
 | Check | Tolerance |
 |---|---|
 | Ideal OTAs, Butterworth damping. Each section holds its Butterworth pole, and the design code's poles match lcapy's | 1e-6 |
 | Ideal OTAs without coupling capacitors. f3db against (10^0.3 - 1)^(1/10) x 6.6 MHz, which is 6.5969 MHz | 1e-4 |
 | Ideal OTAs with coupling capacitors. f3db against 6.6 MHz (it is 6.631 MHz, because the high-pass lowers the peak) | 1 % |
-| One-pole OTAs at the centre. Predistorted and built sections, poles against the design code | 1e-6 |
-| One-pole OTAs at the centre. Q of the predistorted sections | 2 % |
-| One-pole OTAs at the centre, trimmed. f3db, atten_13m2, droop_4m7 and gain_4m7 from lcapy against the design code | 1e-4 |
+| One-pole OTAs at the centre, trimmed at the nominal code with its load. Predistorted and built sections, poles against the design code | 1e-6 |
+| One-pole OTAs at the centre, trimmed. Q of the predistorted and of the built sections | 2 % |
+| One-pole OTAs at the centre, trimmed at code 10. f3db, atten_13m2, droop_4m7 and gain_4m7 from lcapy against the design code | 1e-4 |
+| S3 built, one-pole OTAs of 70 MHz and 48 dB, 0.43 pF on each summing node. Poles against lcapy | 1e-6 |
+| The same S3. Q from the design code against Q from an ngspice ac run of the section with the same one-pole macromodel | 2 % |
 
-The Q of the built S3 is printed as a listed miss and does not fail the check. tests/test_design.py also compares the rise of Q with OTAs 100 times faster than the pole with the first-order hand figure (2 Q + 1/2) w0/wt.
+The macromodel deck is written by southtile/design/macromodel.py from the same netlist as lcapy's, and belongs to the design check alone. ngspice sweeps it from 0.1 MHz to 1 GHz, and a least-squares fit of a rational function of the model's degrees to the gain gives the poles, from which the Q of the dominant pair follows. The run gives 1.8511 where the design code gives 1.8511, a Q error of +14.41 % from 1.618 with the load and +5.04 % without it. tests/test_macromodel.py shows that the same run with the load doubled lies outside the 2 %. tests/test_design.py compares the rise of Q with OTAs 100 times faster than the pole with the first-order hand figure (2 Q + 1/2) w0/wt, and with a load Cs with (2 Q (1 + Cs/C) + 1/2) w0/wt for S3.
 
 ## Cascade study
 
-The study holds the design above fixed and asks how slow the OTA may be. For each slowest-corner unity-gain frequency from 70 MHz down to 30 MHz in steps of 1 MHz, it trims the cascade at 54 points (the slowest, centre and fastest unity-gain frequency, 43 and 48 dB, RC 0.643, 1 and 1.497, units 15 % small, nominal and 15 % large) and prints the worst f3db, atten_13m2 and droop_4m7 and the codes used.
+The study holds the design above fixed and asks how slow the OTA may be. For each slowest-corner unity-gain frequency from the design's own down to 30 MHz in steps of 1 MHz, it trims the cascade at 54 points (the slowest, centre and fastest unity-gain frequency at the design's spread, the lowest and highest gain, RC 0.643, 1 and 1.497, units 15 % small, nominal and 15 % large), each code with its load, and prints the worst f3db, atten_13m2 and droop_4m7 and the codes used. `--ota SLOWEST SPREAD GAIN GAIN_SPREAD` designs for another spread.
 
 A row keeps 20 % margin when its worst figure stays inside its limit moved 20 % of the way towards the ideal figure (ideal OTAs, Butterworth damping). Droop's lower limit stays at 0 dB, because a droop of 0 only means that the passband peaks at 4.7 MHz. The limits come from signoff/if_filter.limits.toml.
 
@@ -94,24 +128,28 @@ A row keeps 20 % margin when its worst figure stays inside its limit moved 20 % 
 | atten_13m2 | 25 dB or more | 29.88 dB | 25.98 dB or more |
 | droop_4m7 | 0 to 1 dB | 0.078 dB | 0 to 0.816 dB |
 
-These are rows of the output of `make study`.
+These are rows of the output of `make study`, which designs for the measured OTA.
 
 | Slowest unity-gain frequency | Worst f3db | Worst atten_13m2 | Worst droop_4m7 | Codes | 20 % margin |
 |---|---|---|---|---|---|
-| 70 MHz | 6.396 to 6.748 MHz | 28.59 dB | 0.257 dB | 2 to 30 | kept |
-| 50 MHz | 6.452 to 6.790 MHz | 29.93 dB | 0.161 dB | 1 to 29 | kept |
-| 46 MHz | 6.411 to 6.791 MHz | 30.57 dB | 0.228 dB | 0 to 28 | kept |
-| 40 MHz | 6.408 to 6.795 MHz | 30.56 dB | 0.399 dB | 0 to 28 | kept |
-| 34 MHz | 6.283 to 6.752 MHz | 31.93 dB | 0.685 dB | 0 to 26 | kept |
-| 33 MHz | 6.227 to 6.730 MHz | 31.94 dB | 0.838 dB | 0 to 26 | lost on droop_4m7 |
-| 30 MHz | 6.042 to 6.723 MHz | 32.54 dB | 1.033 dB | 0 to 25 | lost on droop_4m7 |
+| 95 MHz | 6.392 to 6.710 MHz | 28.88 dB | 0.226 dB | 2 to 30 | kept |
+| 70 MHz | 6.422 to 6.803 MHz | 30.40 dB | 0.107 dB | 1 to 29 | kept |
+| 55 MHz | 6.417 to 6.788 MHz | 31.08 dB | 0.362 dB | 1 to 28 | kept |
+| 46 MHz | 6.455 to 6.724 MHz | 32.25 dB | 0.758 dB | 0 to 28 | kept |
+| 45 MHz | 6.432 to 6.742 MHz | 32.30 dB | 0.815 dB | 0 to 27 | kept |
+| 44 MHz | 6.408 to 6.742 MHz | 32.55 dB | 0.877 dB | 0 to 27 | lost on droop_4m7 |
+| 40 MHz | 6.334 to 6.687 MHz | 33.25 dB | 1.239 dB | 0 to 27 | lost on droop_4m7 |
 
-Every row keeps 20 % margin down to 34 MHz at the slowest corner. Below that the Q of S3 rises at the slowest corner and droop_4m7 is the first row to go. The trim reaches code 0 from 46 MHz down, and f3db then falls with the OTA, but it stays inside its margin down to 30 MHz. The review model found about 40 MHz, failing at 36 MHz where the trim ran out, which lies 6 MHz from this figure.
+Every row keeps 20 % margin down to 45 MHz at the slowest corner, half of the OTA's 95.0 MHz at ff_hot. Below that the Q of S3 rises at the slowest corner and droop_4m7 is the first row to go. The trim reaches code 0 from 54 MHz down.
 
-At 70 MHz the trimmed f3db lies from -3.1 % to +2.2 % of 6.6 MHz, wider than the 2.5 % that the architecture aims at. With units 15 % large, one step at the bottom of the bank is 7.4 % of the capacitance.
+`python -m southtile.design.study --ota 70 1.7 43 5` designs for the architecture's first spread with the load, and keeps every row down to 37 MHz (droop_4m7 0.802 dB), losing droop_4m7 at 36 MHz. Before the load was in the model the same spread kept its rows down to 34 MHz. The review's model gave about 42 to 45 MHz for that spread with a top-plate load of 95 to 428 fF and 0.12 pF of input pair. This model also predistorts and rounds the damping with the load.
+
+At 95 MHz the trimmed f3db lies from -3.2 % to +1.7 % of 6.6 MHz, wider than the 2.5 % that the architecture aims at. With units 15 % large, one step at the bottom of the bank is 7.6 % of the capacitance.
 
 ## What the model leaves out
 
-- The OTA's input capacitance, output resistance and second pole. The OTA benches measure the unity-gain frequency and gain in each section's own network.
+- The OTA's output resistance and second pole. The OTA benches measure the unity-gain frequency and gain in each section's own network.
+- The spread of the load over the passive corners. The load is the extracted bank's at tt, 106.6 to 110.2 fF at code 0 and 474.9 to 482.6 fF at code 31 over the five corners.
+- The coupling of each top plate to the other side's bottom plate, which the load counts as a capacitance to ground.
 - Mismatch between resistors and between capacitors. One RC factor moves every R C product together, the coupling capacitors' with it.
-- The temperature coefficient that ngspice drops from res_xhigh_po (row P10 of doc/design_review.rst). The RC range is the architecture's, which holds the simulated one.
+- The fixed part's share of the MiM edge term, which moves the drawn bank at ss_cold (Needs at the corners).
