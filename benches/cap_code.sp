@@ -29,11 +29,12 @@ let fmeas = 1e6
 let nominal = 11
 let side_p = vector(32)
 let side_n = vector(32)
-let top_nominal = 0
+let total_p = vector(32)
 
 * Take each side's capacitance from the current through its bottom source over the top voltage.
 * The total at the top also holds the switches' channel and junctions to the trim pins and vss,
-* which sit at a virtual ground in the integrator and do not set its RC.
+* which sit at a virtual ground in the integrator and do not set its RC. That rest is the
+* top-plate load, which the OTA's summing node carries.
 let code = 0
 while code < 32
   alterparam code = $&code
@@ -44,10 +45,7 @@ while code < 32
   alter idrive_n acmag = 0
   ac lin 1 $&fmeas $&fmeas
   let side_p[code] = 1e12 * imag(i(vbottom_p) / v(top_p)) / (2 * pi * fmeas)
-  * total at the top, the load on the OTA input
-  if code = nominal
-    let top_nominal = 1e12 * imag(1 / v(top_p)) / (2 * pi * fmeas)
-  end
+  let total_p[code] = 1e12 * imag(1 / v(top_p)) / (2 * pi * fmeas)
 
   * side n
   alter idrive_p acmag = 0
@@ -60,15 +58,19 @@ end
 * figures in pF, fF and %
 setplot const
 let c_code0 = side_p[0]
+let c_code1 = side_p[1]
 let c_nominal = side_p[nominal]
+let c_code30 = side_p[30]
 let c_code31 = side_p[31]
-let c_top_nominal = top_nominal
-let range_ratio = c_code31 / c_code0
+let top_load = 1e3 * (total_p - side_p)
+let top_code0 = top_load[0]
+let top_nominal = top_load[nominal]
+let top_code31 = top_load[31]
 let rise_p = side_p[1, 31] - side_p[0, 30]
 let rise_n = side_n[1, 31] - side_n[0, 30]
 let least_step = 1e3 * min(vecmin(rise_p), vecmin(rise_n))
 let largest_step = 100 * max(vecmax(rise_p / side_p[0, 30]), vecmax(rise_n / side_n[0, 30]))
 let side_mismatch = 100 * (side_n[nominal] / side_p[nominal] - 1)
-print c_code0 c_nominal c_code31 c_top_nominal range_ratio least_step largest_step side_mismatch
+print c_code0 c_code1 c_nominal c_code30 c_code31 top_code0 top_nominal top_code31 least_step largest_step side_mismatch
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table tracks each finding of the design review of the filter architecture (rows 1 to 9) and of its second and third rounds (rows 10 to 21), with the fix that the project made and the test or run that covers it. A row whose fix is not built yet says so and names its row in signoff/pending.
+This table tracks each finding of the design review of the filter architecture (rows 1 to 9), of its second and third rounds (rows 10 to 21) and of its fourth round on the design code and the trim bank (rows 22, 23 and 26), with the fix that the project made and the test or run that covers it. A row whose fix is not built yet says so and names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ This table tracks each finding of the design review of the filter architecture (
      - Code 16 gives 1.115 C, and code 31 at the fast hot crossing has no margin
      - medium
      - Fixed part 0.60 C, C at code 13, corners ss_cold and ff_hot in signoff/if_filter.toml
-     - Corners ss_cold and ff_hot are in signoff/if_filter.toml, and the bank gallery_cap_bank is built with the design code's values (row 20). The cap_code bench prints its capacitance over all 32 codes after extraction at every corner, with rows cap_code0, cap_nominal, cap_code31, cap_range, cap_monotonic, cap_step and cap_side_match (README, Trim bank). The nominal code of the bank as drawn is 11 at tt. trim_code at each corner comes with the ac bench. Pending row unbuilt:cell:if_filter
+     - Corners ss_cold and ff_hot are in signoff/if_filter.toml, and the bank gallery_cap_bank is built with the design code's values (row 20). The cap_code bench prints its capacitance over all 32 codes after extraction at every corner, with rows cap_code0, cap_nominal, cap_code31, cap_reach_low and cap_reach_high of each corner, cap_monotonic, cap_step and cap_side_match (README, Trim bank). The design code's trimmed model picks code 10 at tt for the bank as drawn. trim_code at each corner comes with the ac bench. Pending row unbuilt:cell:if_filter
    * - 5
      - Primitive parameter checks accept NaN, off-grid sizes and booleans
      - w = NaN passes ``w < 0.42``, w = 0.4213 is drawn as 421 nm, True passes as a finger count
@@ -127,19 +127,37 @@ This table tracks each finding of the design review of the filter architecture (
      - S2 needs 4.60 units and S3 11.35 units of R/8, and five units give S2 a Q error of +6.4 to +12.1 %
      - medium
      - Half units (two in parallel) at the end of a string, rounding judged against the predistorted Q within 2 %
-     - ResistorString joins units in parallel groups (tests/test_resistor.py), so a half unit is a group of two. The design code rounds each predistorted damping to the half unit with the smaller worst Q error over the spread. For 70 MHz, a spread of 1.7 and 43 dB it predistorts to 4.459 and 10.768 units, not 4.60 and 11.35, and builds 4.5 (+0.95 %) and 10.5 (-2.86 %). Both hold 10 % over the spread (tests/test_design.py). The S3 rounding misses 2 % and stays a listed miss, since 11 units (+2.49 %) reach +11.2 % at the slowest corner
+     - ResistorString joins units in parallel groups (tests/test_resistor.py), so a half unit is a group of two. The design code rounds each predistorted damping to the half unit with the smaller worst Q error over the spread and the RC range. For the measured OTA (95.0 to 145.8 MHz, 46.7 to 51.9 dB) and the summing-node load of row 22 it predistorts to 4.473 and 10.452 units and builds 4.5 (+0.66 %) and 10.5 (+0.56 %), both within 2 % and within 10 % over the spread (tests/test_design.py). Before the load, for 70 MHz, a spread of 1.7 and 43 dB, the S3 rounding missed 2 % (10.5 units, -2.86 %) and stood as a listed miss
    * - 20
      - The trim range is off centre once real OTAs are included
      - The nominal code falls to 10 or 11, and ss_cold needs code -0.15 to +0.34 with a fixed part of 0.60 C
      - medium
      - Fixed part and unit set by the design code from the trimmed cascade model, both extremes at least one code inside
-     - The design code sets the fixed part to 0.5156 C and the unit to 0.0358 C, so that both RC extremes need code 1.5 and 29.5 with units 15 % off. tests/test_design.py, test_codes_to_spare_at_each_rc_extreme, calibrates at both extremes over the spread and finds codes 2 to 30. The bank is drawn with units of 4.495 um (43.15 fF at tt) and 13 fixed units, since the wiring adds about one unit at code 0. From the cap_code bench at tt after extraction (code 0 0.6092 pF, unit 42.97 fF), ``drawn_bank`` finds that the RC extremes need codes 1.76 and 29.97, one code to spare at each end (tests/test_cap_code.py, test_bench_bank_keeps_a_code_to_spare_at_each_rc_extreme). Fourteen units would leave code 0.8 at the high RC end, and twelve code 30.9 at the low end (tests/test_drawn_bank.py). trim_code at ss_cold and ff_hot comes with the ac bench. Pending row unbuilt:cell:if_filter
+     - The design code sets the fixed part and the unit so that the least need lands at code 1.5 with units 15 % too large and the greatest at 29.5 with units 15 % too small, 0.5475 C and 0.0360 C with the load of row 22. tests/test_design.py, test_codes_to_spare_at_each_rc_extreme, calibrates at both extremes over the spread and the unit spread. The bank is drawn with units of 4.51 um (43.43 fF at tt) and 14 fixed units, since the wiring adds about one unit at code 0. From the cap_code bench at tt after extraction, ``drawn_bank`` finds that the needs lie one code inside the bank with units 15 % off (tests/test_cap_code.py, test_bench_bank_keeps_a_code_to_spare_at_each_rc_extreme). Thirteen units would leave code 30.02 at the low RC end, and fifteen code 0.66 at the high end (tests/test_drawn_bank.py). The bank rows of each corner are row 26's. trim_code at ss_cold and ff_hot comes with the ac bench. Pending row unbuilt:cell:if_filter
    * - 21
      - The unity-gain target is higher than the rows need
      - Every row keeps 20 % margin down to about 40 MHz at the slowest corner, while 112 MHz cost the stand-in 255 to 300 uA
      - medium
      - 70 MHz or more at the slowest corner and 200 uA aimed per OTA, the current spent on start-up paths and CMFB loop gain
-     - The cascade study in doc/filter_design.md (``make study``) keeps every row with 20 % margin down to 34 MHz at the slowest corner. The OTA draws 280.2 uA at tt, 296.2 uA at most, and after extraction its loop crosses at 70.3 MHz at ff_hot, its slowest corner. Its own unity-gain frequency spreads from 95.0 to 145.8 MHz, 1.53 to 1, inside the design code's OTA spread of 1.7. The filter rows are not built. Pending row unbuilt:cell:if_filter
+     - The cascade study in doc/filter_design.md (``make study``), with the summing-node load of row 22, keeps every row with 20 % margin down to 45 MHz of the OTA's own unity-gain frequency at the slowest corner. The OTA draws 280.2 uA at tt, 296.2 uA at most, and after extraction its own unity-gain frequency spreads from 95.0 MHz at ff_hot to 145.8 MHz, while its loop crosses at 70.3 MHz at ff_hot. The filter rows are not built. Pending row unbuilt:cell:if_filter
+   * - 22
+     - The bank's load on the virtual ground is missing from the design model
+     - The extracted bank puts 95, 227 and 428 fF on each top plate at codes 0, 11 and 31 (tt). With it and 0.12 pF of input pair, S3's Q error with a 70 MHz, 48 dB OTA is +17.6 to +18.3 % where the model gives +8.4 to +9.6 %, and the OTA floor with 20 % margin rises from 34 MHz to about 42 to 45 MHz
+     - high
+     - Summing-node capacitance that follows the code in the cascade model, predistortion and rounding with it, Q checked at the RC extremes
+     - Each section's summing nodes carry the OTA's input, 153.4 fF from ota_balance, and the bank's top-plate load, 108.4, 249.0 and 481.5 fF at codes 0, 11 and 31 from the new cap_code figures top_code0, top_nominal and top_code31 at tt. The design code predistorts and rounds S2 and S3 at trimmed points with the load of each code, and reports the Q error at both RC extremes and both ends of the OTA's spread: -1.49 to +4.01 % for S2 and -4.05 to +8.15 % for S3 with the measured OTA spread (doc/filter_design.md). ``make check-design`` compares S3 with a 70 MHz, 48 dB OTA and 0.43 pF on each summing node with an ngspice ac run of its macromodel, Q 1.8511 from both, +14.41 % from 1.618 with the load and +5.04 % without (tests/test_macromodel.py, tests/test_design.py). ``make study`` keeps every row with 20 % margin down to 45 MHz for the measured spread and 37 MHz for the first spread of 70 MHz and 1.7
+   * - 23
+     - ss_cold and ff_hot do not reach the ends of the trim range
+     - The combined models drop res_xhigh_po's temperature coefficient, so one unit is 2868 Ohm at ss and both -40 C and 85 C. ss_cold trims to codes 4 to 5 like ss, ff_hot to 19 to 21 like ff, and codes 22 to 31 never run in CI
+     - medium
+     - The project's corners carry the model card's sheet resistance at their temperature, through a route within the kit's model files, or a 'tool:' row naming the codes CI exercises
+     - No route within the kit's model files was found (doc/filter_design.md, Needs at the corners). Rows string_r8_card_ss_cold and string_r8_card_ff_hot hold the 8-unit string within 2 % of its card's value, 26.90 and 14.88 kohm, and fail at 22.96 and 16.98 kohm. They stand in signoff/pending with a 'tool:' reason. ``card_resistance`` applies the card's coefficients (tests/test_resistance.py), and the bank rows cap_reach_low and cap_reach_high at ss_cold and ff_hot take their needs from it. By the design code's model of the drawn bank, the served corners trim to codes 4 at ss and ss_cold and 19 to 20 at ff and ff_hot, where the card's values would need codes 1 and 24 to 25
+   * - 26
+     - Checks that cannot fail
+     - ``size_bank`` puts the needs at exactly codes 1.5 and 29.5 for any input, so the spare check in ``design()`` never fires. One test divides the deck's own figures by themselves. cap_range measures 3.16 to 3.21 against 2.448. One fixed unit too many would pass every cap row
+     - medium
+     - Spare check on the drawn bank only, limits taken from each corner's needs, and the extra fixed unit kept as a planted case
+     - ``design()`` no longer checks its own bank, and ``drawn_bank`` checks every need against the bank as drawn (tests/test_design.py, test_check_spare_just_past_each_end in both orders and test_size_bank_meets_any_needs_so_the_drawn_bank_is_checked, tests/test_drawn_bank.py). The self-dividing test is now a comparison of codes 1 and 30 with a hand figure of units and wiring (tests/test_cap_code.py). cap_range gave way to cap_reach_low and cap_reach_high at each corner, from ``python -m southtile.design.needs`` (tests/test_needs.py). The fault extra_fixed_unit draws a fifteenth fixed unit and is caught by cap_reach_low_ss_cold, 0.8797 pF against 0.818 pF, where the bank as drawn gives 0.8133 pF
 
 Primitive review
 ----------------
@@ -204,7 +222,7 @@ These faults were found by running the landed primitives before the OTA composes
      - ngspice moves res_xhigh_po by less than 1 % over temperature
      - One unit at tt is 2497.1 Ohm at -40 C and 2490.8 Ohm at 85 C, where the model's body tc1 of about -2470 ppm/K gives about 31 %. The body resistor is an expression of its own voltage, and ngspice leaves out the model's tc1 and tc2 for such a resistor, as a plain resistor with the same model card shows
      - None in the library. Every simulated corner spreads R only by the kit's 15 % sheet and 12.5 % head variation, while the architecture's RC range of 0.65 to 1.51 assumes the temperature coefficient. The design code and the trim bank must cover the architecture's range, which holds the simulated one
-     - tests/test_resistance.py keeps the case, and fails once the kit or ngspice applies the coefficient
+     - tests/test_resistance.py keeps the case, and fails once the kit or ngspice applies the coefficient. ``card_resistance`` applies the card's coefficients for the bank's rows, and rows string_r8_card_ss_cold and string_r8_card_ff_hot stand open with a 'tool:' reason (row 23)
    * - P11
      - ngspice lands on false solutions with res_xhigh_po in the OTA
      - At ngspice's default relative tolerance an operating point of mismatch sample 28 at ff put an input at -2e9 V, and a 100 us ramp of the S1 start-up case drove the node between a Miller capacitor and its nulling resistor to 620 kV, where the res_xhigh_po body, an expression of its own voltage, turns negative. ngspice reported no error in either

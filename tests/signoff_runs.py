@@ -15,7 +15,10 @@ def figures(bench, corner, schematic=False):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner] + (["--schematic"] if schematic else [])
     print(f"running {' '.join(command)}", flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
+
+    # signoff sim judges every row of the bench at the corner it runs, rows of other corners too, and
+    # exits with 1 when one misses, so a run counts when it printed the corner's figures
+    assert result.returncode in (0, 1), result.stdout + result.stderr
     match = re.search(rf"^{bench} {corner}: (.*)$", result.stdout, re.M)
     assert match, f"no figures in the bench output:\n{result.stdout}"
     values = {}

@@ -34,15 +34,15 @@ def test_gallery_bank_takes_the_design_values(filter_design, bank):
 
 
 def test_drawn_unit_and_fixed_part(bank):
-    assert bank.side == 4.495
-    assert unit_capacitance(bank.side, bank.side) == pytest.approx(43.152e-15, rel=1e-4)
-    assert bank.fixed_units == 13
+    assert bank.side == 4.51
+    assert unit_capacitance(bank.side, bank.side) == pytest.approx(43.431e-15, rel=1e-4)
+    assert bank.fixed_units == 14
 
 
-def test_whole_units_without_wiring(filter_design, bank):
-    drawn = drawn_bank(filter_design, 14, unit_capacitance(bank.side, bank.side))
-    assert drawn.lowest_code == pytest.approx(1.85, abs=0.01)
-    assert drawn.highest_code == pytest.approx(29.98, abs=0.01)
+def test_whole_units_without_wiring_leave_no_spare(filter_design, bank):
+    # the wiring stands in for most of a unit at code 0, so the bank without it falls short at the top
+    with pytest.raises(ModelError, match="RC 0.643 with an OTA of .* needs code 30.0.., less than 1 code inside 31"):
+        drawn_bank(filter_design, 14, unit_capacitance(bank.side, bank.side))
 
 
 def test_drawn_bank_keeps_a_code_to_spare(filter_design, bank):
@@ -50,17 +50,17 @@ def test_drawn_bank_keeps_a_code_to_spare(filter_design, bank):
     print(f"drawn bank needs codes {drawn.lowest_code:.2f} to {drawn.highest_code:.2f}", flush=True)
     assert 1 <= drawn.lowest_code < 2
     assert 29 < drawn.highest_code <= 30
-    assert drawn.fixed * filter_design.capacitance == pytest.approx(13 * 43.152e-15 + BANK_WIRING, rel=1e-4)
+    assert drawn.fixed * filter_design.capacitance == pytest.approx(14 * 43.431e-15 + BANK_WIRING, rel=1e-4)
 
 
 def test_drawn_bank_nominal_code(filter_design, bank):
     built = dataclasses.replace(filter_design, bank=drawn_of(filter_design, bank))
-    assert calibrate(built, filter_design.ota.centre_ota()).code == 11
+    assert calibrate(built, filter_design.ota.centre_ota()).code == 10
 
 
 @pytest.mark.parametrize("units, message", [
-    (12, "the lowest RC needs code 30.9"),
-    (14, "the highest RC needs code 0.8"),
+    (13, "RC 0.643 with an OTA of 95.0 MHz and 51.9 dB needs code 30.02"),
+    (15, "RC 1.497 with an OTA of 95.0 MHz and 46.7 dB needs code 0.66"),
 ])
 def test_one_unit_either_way_leaves_no_spare(filter_design, bank, units, message):
     with pytest.raises(ModelError, match=message):

@@ -388,9 +388,9 @@ def test_bank_large_fixed_refused():
 
 def test_gallery_bank_units():
     bank = gallery_cell("gallery_cap_bank")
-    assert bank.side == 4.495
-    assert bank.fixed_units == 13
-    assert bank.array().groups == (13, 1, 2, 4, 8, 16) * 2
+    assert bank.side == 4.51
+    assert bank.fixed_units == 14
+    assert bank.array().groups == (14, 1, 2, 4, 8, 16) * 2
 
 
 def test_gallery_bank_spice_units():
@@ -399,7 +399,7 @@ def test_gallery_bank_spice_units():
     print(f"gallery_cap_bank units by plates: {dict(units)}", flush=True)
     expected = {}
     for side in ("_p", "_n"):
-        expected[(f"top{side}", f"bottom{side}")] = 13
+        expected[(f"top{side}", f"bottom{side}")] = 14
         for bit in range(5):
             expected[(f"switched{side}{bit}", f"bottom{side}")] = 2 ** bit
     dummies = units.pop(("vss", "vss"))
@@ -421,7 +421,7 @@ def test_gallery_bank_spice_switches():
 
 def test_gallery_bank_side_on_gds():
     layout, top = read_gds(BUILD / "gds" / "gallery_cap_bank.gds")
-    assert {(unit.bbox().width(), unit.bbox().height()) for unit in capm_units(layout, top)} == {(4495, 4495)}
+    assert {(unit.bbox().width(), unit.bbox().height()) for unit in capm_units(layout, top)} == {(4510, 4510)}
 
 
 def test_one_sided_bank_ports(tmp_path):

@@ -21,9 +21,9 @@ def p_pair(name, pair):
     return RingedRow(name, pair, P_PAIR_NETS, "ntap", "vdd", ("da", "db", "ga", "gb", "s", "vdd"))
 
 
-# Capacitance that the bank's wiring adds at code 0, c_code0 less the 13 units at tt
+# Capacitance that the bank's wiring adds at code 0, c_code0 less the 14 units at tt
 # from signoff sim signoff/if_filter.toml cap_code --corner tt on the extracted bank
-BANK_WIRING = 51.5e-15
+BANK_WIRING = 50.1e-15
 
 GALLERY = (
     n_pair("gallery_pair_cc_smallest", DiffPair(NFET, w=0.42, l=0.35, fingers=4, pattern="common_centroid")),
@@ -50,6 +50,6 @@ GALLERY = (
     ArrayCell("gallery_mim_4_4", MimArray(2.0, 2.0, groups=(4, 4)),
               (("top1", "top_a"), ("bottom1", "bottom_a"), ("top2", "top_b"), ("bottom2", "bottom_b"),
                ("dummy", "vss"))),
-    CapBank("gallery_cap_bank", fixed=6.2157e-13, unit=4.3155e-14, wiring=BANK_WIRING),
+    CapBank("gallery_cap_bank", fixed=6.5997e-13, unit=4.3394e-14, wiring=BANK_WIRING),
     CouplingCap("gallery_coupling_16p", capacitance=16e-12, units=9),
 )

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` creates a virtual environment in .venv with the package and its test dependencies on first use, reuses it after, and writes the GDS, SPICE and LEF views of every cell into build/. `make test` does the same set-up, then runs the unit tests, the design check against lcapy, the pattern, wiring and guard-ring checks and `signoff run signoff/if_filter.toml` on the views just built.
+`make` creates a virtual environment in .venv with the package and its test dependencies on first use, reuses it after, and writes the GDS, SPICE and LEF views of every cell into build/. `make test` does the same set-up, then runs the unit tests, the design check against lcapy and ngspice, the pattern, wiring and guard-ring checks and `signoff run signoff/if_filter.toml` on the views just built.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
 
@@ -19,7 +19,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 |---|---|
 | `make` | Sets up .venv when it is missing, then writes the views of every cell into build/ and prints how long it took |
 | `make test` | Unit tests, the design check, pattern, wiring and guard-ring checks, then the sign-off run |
-| `make check-design` | Prints the filter's element values and compares the design code with an lcapy model |
+| `make check-design` | Prints the filter's element values and compares the design code with an lcapy model and S3's Q with an ngspice macromodel |
 | `make study` | Trims the cascade with one-pole OTAs over the OTA's spread and prints the slowest OTA that keeps every row with 20 % margin |
 | `make check-patterns` | Compares the fingers drawn in every built cell with its primitive's pattern |
 | `make check-wiring` | Compares the drawn wiring of the two nets of each pair in every built cell |
@@ -118,7 +118,7 @@ Each unit is a capm square on its own met3 bottom plate. The plate reaches 0.425
 
 | Unit | Model, typical (fF) | Model, high (fF) | Model, low (fF) | Hand figure (fF) |
 |---|---|---|---|---|
-| 4.495 by 4.495 um, trim bank | 43.15 | 50.10 | 36.85 | 43.83 |
+| 4.51 by 4.51 um, trim bank | 43.43 | 50.42 | 37.09 | 44.11 |
 | 29.665 by 29.665 um, coupling capacitor | 1777.9 | 1995.0 | 1572.2 | 1782.6 |
 
 ```python
@@ -165,7 +165,7 @@ The gallery in southtile/cells/gallery.py holds each primitive at its edge sizes
 
 Thirteen units have no whole-unit centre, so the tap of gallery_string_13_tap sits between units 6 and 7 and the bench prints the fraction of the string between it and b (7/13). The string cells are extracted with wire resistance (parasitics = "rc").
 
-The MiM cells are extracted with capacitance only (parasitics = "c"). Magic extracts gallery_mim_4_4 in 1.0 s, gallery_cap_bank in 1.4 s and gallery_coupling_16p in 1.1 s (`signoff extract signoff/if_filter.toml CELL` on 2 cores of this machine).
+The MiM cells are extracted with capacitance only (parasitics = "c"). Magic extracts gallery_mim_4_4 in 0.9 s, gallery_cap_bank in 1.0 s and gallery_coupling_16p in 0.8 s (`signoff extract signoff/if_filter.toml CELL` on 2 cores of this machine).
 
 A lone ring holds no device, and signoff's LVS refuses a schematic without one, so the two ring cells stand open in signoff/pending with a 'tool:' reason. tests/test_ring_cell.py checks them in its place.
 
@@ -186,25 +186,27 @@ A one-sided bank (`sides=1`) has the ports top, bottom, vss and trim0 to trim4.
 
 Each side holds a fixed part wired straight from bottom to top, and bit k of 2**k units whose top plates join a switched net. Bit k's switch has 2**k units of two fingers of 1.0/0.35 um, one for each capacitor unit, so every bit switches with the same time constant. The switch sits on the virtual-ground side, where its source is at the common mode and its gate sees the whole supply.
 
-`CapBank(name, fixed, unit, bits, sides, wiring)` takes the fixed part and the unit in farads. The unit is drawn as the square MiM unit nearest it, and the fixed part as the whole number of those units nearest `fixed - wiring`, where wiring is what the layout adds at code 0. The gallery bank takes the design code's fixed part of 0.6216 pF and unit of 43.155 fF, and a wiring of 51.5 fF from the cap_code bench at tt, which gives 13 fixed units of 4.495 um. `drawn_bank(design, fixed_units, unit, wiring)` in southtile/design/elements.py gives the codes that the two RC extremes then need.
+`CapBank(name, fixed, unit, bits, sides, wiring)` takes the fixed part and the unit in farads. The unit is drawn as the square MiM unit nearest it, and the fixed part as the whole number of those units nearest `fixed - wiring`, where wiring is what the layout adds at code 0. The gallery bank takes the design code's fixed part of 0.6600 pF and unit of 43.394 fF, and a wiring of 50.1 fF from the cap_code bench at tt, which gives 14 fixed units of 4.51 um. `drawn_bank(design, fixed_units, unit, wiring)` in southtile/design/elements.py gives the codes that the RC extremes then need, and fails unless each lies one code inside the bank.
 
-The bench cap_code drives 1 A at 1 MHz into each side's top plate in turn, at every code, and takes the capacitance from the current through the bottom plate's source over the top voltage. The switches' own capacitance to vss and to the trim pins sits at the virtual ground and does not set the integrator's RC, so it is left out, and the deck prints it apart as c_top_nominal. The nominal code is 11, the code that the design code's trimmed cascade model picks at tt for the bank as drawn.
+The bench cap_code drives 1 A at 1 MHz into each side's top plate in turn, at every code, and takes the capacitance from the current through the bottom plate's source over the top voltage. The rest of the capacitance at the top, the switches' channel and junctions to the trim pins and vss and the wiring of the switched nets, sits on the OTA's summing node and does not set the integrator's RC. The deck prints it apart as the top-plate load at codes 0, 11 and 31, and the design code takes those three figures at tt as the load on each summing node. The nominal code is 11, the code at which the architecture gives the top-plate load. The tt need falls near code 10 of the extracted bank, and the design code's trimmed cascade model gives 10.36 for the bank it sizes.
 
 | Row | Figure | Limit | Over the five corners |
 |---|---|---|---|
-| cap_code0 | side p at code 0 | 0.474 to 0.751 pF | 0.5265 (ff) to 0.7002 (ss) |
-| cap_nominal | side p at code 11 | 0.875 to 1.302 pF | 0.9656 (ff) to 1.2868 (ss) |
-| cap_code31 | side p at code 31 | 1.605 to 2.304 pF | 1.6641 (ff) to 2.2471 (ss) |
-| cap_range | code 31 over code 0 | 2.448 or more | 3.160 (ff) to 3.209 (ss) |
-| cap_monotonic | smallest rise from one code to the next, both sides | 18.4 fF or more | 22.4 (ff) to 35.1 (ss) |
-| cap_step | largest rise over the capacitance at the lower code | 10 % or less | 8.71 % (ss) to 8.97 % (ff) |
-| cap_side_match | side n over side p less one at code 11 | -2 % to 2 % | 0.86 % (ss) to 1.08 % (ff) |
+| cap_code0 | side p at code 0 | 0.514 to 0.806 pF | 0.5686 (ff) to 0.7567 (ss) |
+| cap_nominal | side p at code 11 | 0.918 to 1.361 pF | 1.0043 (ff) to 1.3399 (ss) |
+| cap_code31 | side p at code 31 | 1.653 to 2.369 pF | 1.7163 (ff) to 2.3157 (ss) |
+| cap_reach_low_CORNER | side p at code 1, at most the least need of the corner | 0.8180 pF at ss_cold to 1.4813 pF at ff_hot | 0.6116 (ff_hot) to 0.8133 (ss_cold) |
+| cap_reach_high_CORNER | side p at code 30, at least the greatest need of the corner | 0.8303 pF at ss_cold to 1.5077 pF at ff_hot | 1.6861 (ff_hot) to 2.2734 (ss_cold) |
+| cap_top_load_code0, _nominal, _code31 | top-plate load at codes 0, 11 and 31 (stretch) | none | 106.6 to 110.2, 246.6 to 248.9 and 474.9 to 482.5 fF |
+| cap_monotonic | smallest rise from one code to the next, both sides | 18.5 fF or more | 25.7 (ff) to 38.2 (ss) |
+| cap_step | largest rise over the capacitance at the lower code | 10 % or less | 8.11 % (ss) to 8.36 % (ff) |
+| cap_side_match | side n over side p less one at code 11 | -2 % to 2 % | 0.15 % (ff) to 0.16 % (ss) |
 
-The figures are from `signoff run signoff/if_filter.toml` on the extracted bank (build/signoff/if_filter/spec/values.csv). The MiM model has no temperature term, so ss_cold repeats ss and ff_hot repeats ff. The reasons for the limits are written above the rows in signoff/if_filter.toml.
+The figures are from `signoff run signoff/if_filter.toml` on the extracted bank (build/signoff/if_filter/spec/values.csv). Each cap_reach row holds one corner, with the need that `python -m southtile.design.needs` prints for it (doc/filter_design.md, Needs at the corners). The MiM model has no temperature term, so ss_cold repeats ss and ff_hot repeats ff. The reasons for the limits are written above the rows in signoff/if_filter.toml.
 
-The wiring between the units adds 43 to 83 fF to a side. A switched net's coupling to the bottom plates joins its bit when the bit is on, and its coupling to the top leaks past the switch when it is off, so one step of the code ranges from 0.61 to 1.28 units at ff. The bank stays monotonic at every corner. The first steps are larger than one unit over 13, up to 9.0 %, so a trimmed f3db lies within 4.5 % of 6.6 MHz at the lowest codes, not within the 2.5 % that the architecture aims at. tests/test_cap_code.py keeps this as a listed miss. With the extracted bank at tt (unit 42.97 fF, code 0 0.6092 pF), the RC extremes need codes 1.76 and 29.97, so one code is left to spare at each end (test_bench_bank_keeps_a_code_to_spare_at_each_rc_extreme).
+The wiring between the units adds about 50 fF to a side at tt. A switched net's coupling to the bottom plates joins its bit when the bit is on, and its coupling to the top leaks past the switch when it is off, so the least step is 25.7 fF at ff, 0.69 of a unit. The bank stays monotonic at every corner. The first steps are larger than one unit over the fixed part and the wiring, up to 8.4 %, so a trimmed f3db lies within 4.2 % of 6.6 MHz at the lowest codes, not within the 2.5 % that the architecture aims at. tests/test_cap_code.py keeps this as a listed miss. With the extracted bank at tt (unit 43.33 fF, code 0 0.6581 pF), the RC extremes need codes 1.54 and 29.59, so one code is left to spare at each end (test_bench_bank_keeps_a_code_to_spare_at_each_rc_extreme).
 
-tests/test_cap_code.py compares the code 11 figure at tt, 1.1185 pF, with a hand figure of 24 units from Magic's area and edge capacitance (43.83 fF each) and the 51.5 fF of wiring, 1.1033 pF, within 6 %.
+tests/test_cap_code.py compares the figures at tt with a hand figure from Magic's area and edge capacitance (44.11 fF a unit) and the 50.1 fF of wiring, within 6 %. Code 11 gives 1.1641 pF against 1.1528 pF for 25 units, code 1 gives 0.7076 pF against 0.7117 pF and code 30 gives 1.9654 pF against 1.9908 pF.
 
 ## Guard-ring check
 
@@ -237,7 +239,7 @@ signoff/if_filter.toml holds ngspice's relative tolerance at 1e-4 for every run,
 
 ## Design code
 
-southtile/design computes the Butterworth poles, the Q of each section and every R and C of the cascade from the 6.6 MHz -3 dB frequency, with the unit resistance from the kit model. It predistorts the damping strings for the OTA's spread, rounds them to half units and sizes the trim bank from a trimmed model of the cascade with one-pole OTAs. doc/filter_design.md gives its inputs, the element values, the checks against lcapy and the cascade study.
+southtile/design computes the Butterworth poles, the Q of each section and every R and C of the cascade from the 6.6 MHz -3 dB frequency, with the unit resistance from the kit model. It predistorts the damping strings for the OTA's spread with the load on each summing node, rounds them to half units and sizes the trim bank from a trimmed model of the cascade with one-pole OTAs. doc/filter_design.md gives its inputs, the element values, the needs at each corner, the checks against lcapy and ngspice and the cascade study.
 
 ## Rows of the project's own
 
@@ -262,7 +264,7 @@ The wiring alone of ncc_pair_demo, from Magic's extracted netlist at tt, is 4.71
 | southtile/primitives | the primitives |
 | southtile/cells | cells composed from primitives, the floorplan of bands beside a routing channel, the demo cells, the gallery and the OTA |
 | southtile/checks | the placement pattern check, the paired-net wiring check and the guard-ring check |
-| southtile/design | Butterworth poles, element values, the cascade model, the cascade study and the lcapy check |
+| southtile/design | Butterworth poles, element values, the cascade model, the cascade study, the needs at each corner, the lcapy check and the ngspice macromodel |
 | southtile/bench | the probe that breaks a cell's loops and brings out its inner nets for its benches, and the hand estimate of a net's wiring capacitance |
 | benches | ngspice decks |
 | signoff | sign-off configuration, the locked limits and the open items |
