@@ -6,6 +6,7 @@ import reprlib
 import pytest
 
 from southtile.cells.capacitors import SWITCH, CapBank, CouplingCap
+from southtile.cells.gallery import SIX_BIT_UNIT
 from southtile.primitives import params
 from southtile.primitives.guard_ring import GuardRing
 from southtile.primitives.mim import MimArray
@@ -218,9 +219,9 @@ def test_mim_dummy_rings_past_bound_fail(past):
 def test_bank_bits_at_bound_build(tmp_path):
     most = params.BANK_BITS.most
     print(f"building a trim bank of {most} bits", flush=True)
-    cell = bank(bits=most)
+    cell = bank(bits=most, unit=SIX_BIT_UNIT)
     assert cell.ports[-1] == f"trim{most - 1}"
-    assert len(cell.array().groups) == params.MIM_GROUPS.most
+    assert sum(len(side) for side in cell.array().sides) == params.MIM_GROUPS.most
     text = build_cell(cell, tmp_path)
     fingers = [line for line in text.splitlines() if line.startswith("XM") and f" g{most - 1} " in line]
     assert len(fingers) == 2 * 2 * 2 ** (most - 1)

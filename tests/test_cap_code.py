@@ -10,7 +10,7 @@ from southtile.design.butterworth import checked_count, checked_positive
 from southtile.design.elements import design, drawn_bank
 from southtile.tech.capacitance import hand_capacitance, unit_capacitance
 
-UNIT_SIDE = 4.51
+UNIT_SIDE = 4.495
 FIXED_UNITS = 14
 NOMINAL_UNITS = FIXED_UNITS + 11
 TRIM_STEP_AIM = 5.0
@@ -33,8 +33,8 @@ def hand_bank(units, side=UNIT_SIDE, wiring=0.0):
 # hand figure
 
 def test_hand_unit():
-    # 2.0 fF/um2 x 4.51^2 + 0.19 fF/um x 4 x 4.51
-    assert hand_bank(1) == pytest.approx(0.0441078, rel=1e-9)
+    # 2.0 fF/um2 x 4.495^2 + 0.19 fF/um x 4 x 4.495
+    assert hand_bank(1) == pytest.approx(0.04382625, rel=1e-9)
 
 
 def test_hand_unit_against_model():

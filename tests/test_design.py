@@ -189,24 +189,20 @@ def test_load_raises_the_q_at_the_slow_end(filter_design):
 
 def test_rounding_keeps_the_smaller_worst_error(filter_design):
     damping = damping_of(filter_design, "S3")
-    below = elements.quality_errors("tow_thomas", filter_design, 10.0, damping.quality, filter_design.needs)
-    above = elements.quality_errors("tow_thomas", filter_design, 10.5, damping.quality, filter_design.needs)
+    below = elements.quality_errors("tow_thomas", filter_design, 10.5, damping.quality, filter_design.needs)
+    above = elements.quality_errors("tow_thomas", filter_design, 11.0, damping.quality, filter_design.needs)
     worst_below = max(abs(item.error) for item in below)
     worst_above = max(abs(item.error) for item in above)
-    print(f"S3 worst Q error: {worst_below * 100:.2f} % at 10 units, {worst_above * 100:.2f} % at 10.5", flush=True)
-    assert worst_above < worst_below
+    print(f"S3 worst Q error: {worst_below * 100:.2f} % at 10.5 units, {worst_above * 100:.2f} % at 11", flush=True)
+    assert worst_below < worst_above
     assert damping.units == 10.5
 
 
 def test_rounding_picks_either_neighbour(filter_design):
-    # S2 and S3 keep the half unit above their predistorted damping here, and S3 the one below it for the
-    # slower, wider spread that the architecture first assumed
+    # S2 keeps the half unit above its predistorted damping here and S3 the one below it
     s2, s3 = damping_of(filter_design, "S2"), damping_of(filter_design, "S3")
     assert s2.units > s2.predistorted_units and s2.units - s2.predistorted_units < 0.5
-    assert s3.units > s3.predistorted_units and s3.units - s3.predistorted_units < 0.5
-    print("designing for an OTA of 70 MHz, 1.7, 43 dB and 5 dB", flush=True)
-    slower = damping_of(design(ota=OtaSpread(70e6, 1.7, 43.0, 5.0), unit_ohms=UNIT_OHMS), "S3")
-    assert slower.units < slower.predistorted_units and slower.predistorted_units - slower.units < 0.5
+    assert s3.units < s3.predistorted_units and s3.predistorted_units - s3.units < 0.5
 
 
 # trim bank

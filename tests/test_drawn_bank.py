@@ -34,8 +34,8 @@ def test_gallery_bank_takes_the_design_values(filter_design, bank):
 
 
 def test_drawn_unit_and_fixed_part(bank):
-    assert bank.side == 4.51
-    assert unit_capacitance(bank.side, bank.side) == pytest.approx(43.431e-15, rel=1e-4)
+    assert bank.side == 4.495
+    assert unit_capacitance(bank.side, bank.side) == pytest.approx(43.152e-15, rel=1e-4)
     assert bank.fixed_units == 14
 
 
@@ -50,7 +50,7 @@ def test_drawn_bank_keeps_a_code_to_spare(filter_design, bank):
     print(f"drawn bank needs codes {drawn.lowest_code:.2f} to {drawn.highest_code:.2f}", flush=True)
     assert 1 <= drawn.lowest_code < 2
     assert 29 < drawn.highest_code <= 30
-    assert drawn.fixed * filter_design.capacitance == pytest.approx(14 * 43.431e-15 + BANK_WIRING, rel=1e-4)
+    assert drawn.fixed * filter_design.capacitance == pytest.approx(14 * 43.152e-15 + BANK_WIRING, rel=1e-4)
 
 
 def test_drawn_bank_nominal_code(filter_design, bank):
@@ -59,8 +59,8 @@ def test_drawn_bank_nominal_code(filter_design, bank):
 
 
 @pytest.mark.parametrize("units, message", [
-    (13, "RC 0.643 with an OTA of 95.0 MHz and 51.9 dB needs code 30.02"),
-    (15, "RC 1.497 with an OTA of 95.0 MHz and 46.7 dB needs code 0.66"),
+    (13, "RC 0.643 with an OTA of 145.8 MHz and 46.7 dB needs code 30.226"),
+    (15, "RC 1.497 with an OTA of 95.0 MHz and 46.7 dB needs code 0.481"),
 ])
 def test_one_unit_either_way_leaves_no_spare(filter_design, bank, units, message):
     with pytest.raises(ModelError, match=message):

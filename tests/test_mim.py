@@ -23,7 +23,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 SWITCH_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
-ARRAY_CELLS = ("gallery_mim_4_4", "gallery_cap_bank", "gallery_coupling_16p")
+ARRAY_CELLS = ("gallery_mim_4_4", "gallery_coupling_16p")
 BANK = {"name": "bank", "fixed": 6.2157e-13, "unit": 4.3155e-14}
 
 GROUP_SETS = [(4, 4), (2, 6), (6, 2), (14, 1, 2, 4, 8, 16) * 2, (3, 5), (5, 3), (1, 1), (9, 9), (1, 1, 1), (3, 3, 3),
@@ -199,20 +199,76 @@ def test_centre_capacity():
     assert [centre_capacity(3, 3), centre_capacity(3, 2), centre_capacity(2, 3), centre_capacity(2, 2)] == [1, 2, 2, 4]
 
 
+def unit_cells(rows, columns):
+    return columns, rows
+
+
 def test_spare_cells_make_odd_groups_fit():
     # 1 by 3 and 3 by 1 centre two units, so the third odd group needs the spare cell of 2 by 2
-    assert choose_grid((1, 1, 1), 1.0) == (2, 2)
+    assert choose_grid((1, 1, 1), unit_cells) == (2, 2)
     placement = place((1, 1, 1), 2, 2)
     assert sorted(placement.values(), key=str) == [0, 1, 2, None]
 
 
 def test_spare_cells_fill_even_grid():
-    rows, columns = choose_grid((3, 3, 3), 1.0)
+    rows, columns = choose_grid((3, 3, 3), unit_cells)
     spare = rows * columns - 9
     print(f"(3, 3, 3) on {rows} by {columns} with {spare} spare", flush=True)
     assert rows % 2 == columns % 2 == 0
     assert spare % 2 == 1
     assert 3 + spare % 2 <= centre_capacity(rows, columns)
+
+
+def capm_shape(primitive):
+    """Height over width of the drawn units' extent."""
+    box = primitive.layout().drawing.bbox(("capm",))
+    return box.height / box.width
+
+
+@pytest.mark.parametrize("groups", [(43, 43), (47, 47), (30, 64), (64, 30), (5, 90), (90, 5), (4, 4), (9, 9),
+                                    (13, 1, 2, 4, 8, 16) * 2], ids=str)
+def test_array_near_square(groups):
+    primitive = MimArray(4.51, 4.51, groups)
+    rows, columns = primitive.grid()
+    shape = capm_shape(primitive)
+    print(f"{groups}: {rows} by {columns}, height over width {shape:.2f}", flush=True)
+    assert 1 / 2 <= shape <= 2
+
+
+@pytest.mark.parametrize("groups", [(43, 43), (47, 47)], ids=str)
+def test_prime_pairs_take_spare_cells(groups):
+    # 86 and 94 units have no near-square grid without spare cells, which are drawn as dummies
+    primitive = MimArray(4.51, 4.51, groups)
+    rows, columns = primitive.grid()
+    assert rows * columns > sum(groups)
+    assert None in primitive.placement().values()
+    assert primitive.has_dummy_units()
+
+
+@pytest.mark.parametrize("groups", [(43, 43), (30, 64), (64, 30), (13, 1, 2, 4, 8, 16) * 2], ids=str)
+def test_near_square_keeps_centroid(groups):
+    primitive = MimArray(4.51, 4.51, groups)
+    rows, columns = primitive.grid()
+    placement = primitive.placement()
+    for group, count in enumerate(groups):
+        cells = [cell for cell, found in placement.items() if found == group]
+        assert len(cells) == count
+        if count % 2 == 0:
+            assert sum(r for r, _ in cells) / count == pytest.approx((rows - 1) / 2)
+            assert sum(c for _, c in cells) / count == pytest.approx((columns - 1) / 2)
+
+
+def test_grid_beyond_shape_refused():
+    # a grid whose every shape is past 2:1 fails under its rule
+    with pytest.raises(ValueError, match=re.escape("groups = (1, 1): rule 'shape': ")):
+        choose_grid((1, 1), lambda rows, columns: (columns * 10, rows))
+
+
+def test_grid_shape_limit_both_ways():
+    # 2 by 1 and 1 by 2 cells: only the grid within the limit is taken, whichever way the cells lean
+    tall = choose_grid((2, 2), lambda rows, columns: (columns, rows * 3))
+    wide = choose_grid((2, 2), lambda rows, columns: (columns * 3, rows))
+    assert tall[1] > tall[0] and wide[0] > wide[1]
 
 
 # SPICE view
@@ -388,9 +444,9 @@ def test_bank_large_fixed_refused():
 
 def test_gallery_bank_units():
     bank = gallery_cell("gallery_cap_bank")
-    assert bank.side == 4.51
+    assert bank.side == 4.495
     assert bank.fixed_units == 14
-    assert bank.array().groups == (14, 1, 2, 4, 8, 16) * 2
+    assert bank.array().sides == ((14, 1, 2, 4, 8, 16),) * 2
 
 
 def test_gallery_bank_spice_units():
@@ -402,7 +458,7 @@ def test_gallery_bank_spice_units():
         expected[(f"top{side}", f"bottom{side}")] = 14
         for bit in range(5):
             expected[(f"switched{side}{bit}", f"bottom{side}")] = 2 ** bit
-    dummies = units.pop(("vss", "vss"))
+    dummies = units.pop(("vss", "vss")) + units.pop(("bottom_p", "bottom_p")) + units.pop(("bottom_n", "bottom_n"))
     assert units == expected
     assert dummies + sum(expected.values()) == spice_unit_count("gallery_cap_bank")
 
@@ -421,7 +477,7 @@ def test_gallery_bank_spice_switches():
 
 def test_gallery_bank_side_on_gds():
     layout, top = read_gds(BUILD / "gds" / "gallery_cap_bank.gds")
-    assert {(unit.bbox().width(), unit.bbox().height()) for unit in capm_units(layout, top)} == {(4510, 4510)}
+    assert {(unit.bbox().width(), unit.bbox().height()) for unit in capm_units(layout, top)} == {(4495, 4495)}
 
 
 def test_one_sided_bank_ports(tmp_path):
@@ -433,8 +489,7 @@ def test_one_sided_bank_ports(tmp_path):
     assert subcircuits((tmp_path / "spice" / "bank_one.spice").read_text())["bank_one"][0] == list(ports)
     assert sorted(lef_pins((tmp_path / "lef" / "bank_one.lef").read_text())) == sorted(ports)
     layout, top = read_gds(tmp_path / "gds" / "bank_one.gds")
-    for metal in ("met3", "met4"):
-        assert units_joined(layout, top, metal) == 1
+    assert len(capm_units(layout, top)) == len(spice_units(bank.array().spice()))
 
 
 # coupling capacitor

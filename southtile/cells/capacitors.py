@@ -8,9 +8,10 @@ from southtile.cells.compose import Instance, RingedRow, composed_spice, mapped_
 from southtile.primitives import params
 from southtile.primitives.layout import Drawing
 from southtile.primitives.mim import CUTS, MimArray
+from southtile.primitives.plates import PLATES, PlateArray
 from southtile.primitives.mos import Switches
 from southtile.primitives.row import RULES
-from southtile.tech import capacitance
+from southtile.tech import capacitance, sky130
 
 SWITCH = "nfet_01v8_lvt"
 SIDES = {1: ("",), 2: ("_p", "_n")}
@@ -68,7 +69,13 @@ class CapBank:
         if not (total <= params.MIM_UNITS.most):
             raise ValueError(f"fixed = {self.fixed!r}: rule 'maximum': the bank needs {total} units, where an array "
                              f"holds {params.MIM_UNITS.most} or less, as {params.MIM_UNITS.reason}")
-        self.array()
+        try:
+            self.array()
+        except ValueError as error:
+            if "rule 'lanes'" not in str(error):
+                raise
+            raise ValueError(f"unit = {self.unit!r}: rule 'lanes': the unit's square side of {self.side} um holds too "
+                             f"few met4 lanes for {self.bits} bits ({error})") from None
         self.switches()
 
     @property
@@ -76,8 +83,8 @@ class CapBank:
         return SIDES[self.sides]
 
     def array(self):
-        groups = ((self.fixed_units,) + tuple(2 ** bit for bit in range(self.bits))) * self.sides
-        return MimArray(self.side, self.side, groups)
+        groups = (self.fixed_units,) + tuple(2 ** bit for bit in range(self.bits))
+        return PlateArray(self.side, (groups,) * self.sides, least_width=self.rings_width() / 1000)
 
     def switches(self):
         return Switches(SWITCH, self.switch_w, self.switch_l, self.bits, self.suffixes)
@@ -94,10 +101,10 @@ class CapBank:
         nets = {"dummy": "vss"}
         per_side = self.bits + 1
         for index, suffix in enumerate(self.suffixes):
+            nets[f"bottom{index + 1}"] = f"bottom{suffix}"
             for member in range(per_side):
                 group = index * per_side + member + 1
                 nets[f"top{group}"] = f"top{suffix}" if member == 0 else f"switched{suffix}{member - 1}"
-                nets[f"bottom{group}"] = f"bottom{suffix}"
         return nets
 
     def switch_nets(self):
@@ -130,13 +137,21 @@ class CapBank:
             Instance("array", self.array(), tuple(self.array_nets().items())),
             Instance("switches", self.switches(), tuple(self.switch_nets().items()))))
 
+    def rings_width(self):
+        """Width in nm of the switch rings side by side."""
+        widths = []
+        for suffix in self.suffixes:
+            _, _, hole, ring = self.ringed_switches(suffix).assemble()
+            widths.append(hole.grown(ring.width_nm).width)
+        return sum(widths) + RING_GAP * (len(widths) - 1)
+
     def layout(self):
-        """The array above the ringed switches of each side, each shared net joined on met2 beside its ring.
+        """The plates above the ringed switches of each side, each shared net joined beside its ring.
 
         The first side's ring sits at the left and the second's at the right.
         A ring's source and drain tracks run out over its outer side, the
         track nearest the row ending nearest the ring, and each turns up in
-        met2 to the array's bus of its net, so no two joins cross. The gate
+        met2 to the met3 bus of its net, so no two joins cross. The gate
         tracks of the two rings lie at one height and are bridged in met2.
         """
         array = self.array().layout(self.array_nets())
@@ -146,9 +161,12 @@ class CapBank:
         space = CUTS.metal_space
         overhang = RULES.via_enclosure_end - RULES.via_enclosure
         via, side = RULES.via, (RULES.track - RULES.via) // 2
+        via2, cover, in_met3 = PLATES.via2, PLATES.via2_in_met2, PLATES.via3_in_met3
         lowest_bus = min(bus.y0 for bus in array.buses.values())
         left = min(bus.x0 for bus in array.buses.values())
         right = max(bus.x1 for bus in array.buses.values())
+        vss_bus = array.buses["vss"]
+        wiring = array.drawing.bbox(("met2",))
         rings = []
         for index, suffix in enumerate(self.suffixes):
             ringed, tracks, hole, ring = self.ringed_switches(suffix).assemble()
@@ -170,25 +188,31 @@ class CapBank:
                 track = tracks[net][0].moved(dx, dy)
                 bus = array.buses[net]
                 if direction < 0:
-                    x0 = outer.x0 - space - (order + 1) * pitch + (pitch - RULES.track)
+                    x0 = min(outer.x0, wiring.x0) - space - (order + 1) * pitch + (pitch - RULES.track)
                     drawing.rect("met2", x0, track.y0, track.x0 + RULES.track, track.y1)
-                    drawing.rect("met1", x0 - overhang, bus.y0, bus.x1, bus.y1)
                 else:
-                    x0 = outer.x1 + space + order * pitch
+                    x0 = max(outer.x1, wiring.x1) + space + order * pitch
                     drawing.rect("met2", track.x1 - RULES.track, track.y0, x0 + RULES.track, track.y1)
-                    drawing.rect("met1", bus.x0, bus.y0, x0 + RULES.track + overhang, bus.y1)
-                drawing.rect("met2", x0, track.y0, x0 + RULES.track, bus.y1 + overhang)
-                drawing.rect("via", x0 + side, bus.y0 + side, x0 + side + via, bus.y0 + side + via)
 
-            # a vss track of the array down onto the ring
-            inside = [track for track in array.tracks["vss"]
-                      if outer.x0 + space <= track.x0 and track.x1 <= outer.x1 - space]
-            if not inside:
-                raise ValueError(f"no vss track of the array of {self.name} lies over the ring of side {suffix}")
-            track = inside[len(inside) // 2]
-            drawing.rect("met2", track.x0, outer.y1 - ring.width_nm, track.x1, track.y0 + overhang)
+                # riser and via2 onto the bus
+                cut_x = x0 + (RULES.track - via2) // 2
+                cut_y = bus.y0 + (bus.height - via2) // 2
+                drawing.rect("met2", x0, track.y0, x0 + RULES.track, cut_y)
+                drawing.rect("met2", cut_x - cover, cut_y - cover, cut_x + via2 + cover, cut_y + via2 + cover)
+                drawing.rect("via2", cut_x, cut_y, cut_x + via2, cut_y + via2)
+                if direction < 0:
+                    drawing.rect("met3", cut_x - in_met3, bus.y0, bus.x1, bus.y1)
+                else:
+                    drawing.rect("met3", bus.x0, bus.y0, cut_x + via2 + in_met3, bus.y1)
+
+            # the vss bus down onto the ring
+            x = sky130.snap((outer.x0 + outer.x1) // 2)
+            drawing.rect("met1", min(vss_bus.x0, x - overhang), vss_bus.y0, max(vss_bus.x1, x + RULES.track + overhang),
+                         vss_bus.y1)
+            drawing.rect("met2", x, outer.y1 - ring.width_nm, x + RULES.track, vss_bus.y1 + overhang)
+            drawing.rect("via", x + side, vss_bus.y0 + side, x + side + via, vss_bus.y0 + side + via)
             tap_y = outer.y1 - ring.width_nm + (ring.width_nm - via) // 2
-            drawing.rect("via", track.x0 + side, tap_y, track.x0 + side + via, tap_y + via)
+            drawing.rect("via", x + side, tap_y, x + side + via, tap_y + via)
             if index == 0:
                 first_tracks = {net: [box.moved(dx, dy) for box in found] for net, found in tracks.items()}
             else:
@@ -203,7 +227,8 @@ class CapBank:
 
         # pins of the ports, labels of the switched nets
         drawing.labels += [pin for pin in drawing.pins if pin[0] not in self.ports]
-        drawing.pins = [pin for pin in drawing.pins if pin[0] in self.ports]
+        drawing.pins = sorted((pin for pin in drawing.pins if pin[0] in self.ports),
+                              key=lambda pin: self.ports.index(pin[0]))
         return drawing.moved_to_origin()
 
     def write(self, folder):

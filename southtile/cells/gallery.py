@@ -5,7 +5,9 @@ from southtile.cells.compose import ArrayCell, RingCell, RingedRow, RingedString
 from southtile.primitives.guard_ring import GuardRing
 from southtile.primitives.mim import MimArray
 from southtile.primitives.mos import CurrentMirror, DiffPair, Dummies, Mosfet, Switches
+from southtile.primitives.plates import PlateArray
 from southtile.primitives.resistor import ResistorString
+from southtile.tech.capacitance import unit_capacitance
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
@@ -23,7 +25,13 @@ def p_pair(name, pair):
 
 # Capacitance that the bank's wiring adds at code 0, c_code0 less the 14 units at tt
 # from signoff sim signoff/if_filter.toml cap_code --corner tt on the extracted bank
-BANK_WIRING = 50.1e-15
+BANK_WIRING = 60.3e-15
+
+# The least and greatest units that a bank draws: 2 um with one bit, and 4.89 um, the least
+# that holds the eight met4 lanes of a side of six bits
+SMALLEST_UNIT = unit_capacitance(2.0, 2.0)
+SIX_BIT_UNIT = unit_capacitance(4.89, 4.89)
+LARGEST_UNIT = unit_capacitance(30.0, 30.0)
 
 GALLERY = (
     n_pair("gallery_pair_cc_smallest", DiffPair(NFET, w=0.42, l=0.35, fingers=4, pattern="common_centroid")),
@@ -50,6 +58,12 @@ GALLERY = (
     ArrayCell("gallery_mim_4_4", MimArray(2.0, 2.0, groups=(4, 4)),
               (("top1", "top_a"), ("bottom1", "bottom_a"), ("top2", "top_b"), ("bottom2", "bottom_b"),
                ("dummy", "vss"))),
-    CapBank("gallery_cap_bank", fixed=6.5997e-13, unit=4.3394e-14, wiring=BANK_WIRING),
+    ArrayCell("gallery_plates_3", PlateArray(3.0, ((3, 1), (3, 1))),
+              (("top1", "top_p"), ("top2", "bit_p"), ("bottom1", "bottom_p"), ("top3", "top_n"), ("top4", "bit_n"),
+               ("bottom2", "bottom_n"), ("dummy", "vss"))),
+    CapBank("gallery_cap_bank", fixed=6.5700e-13, unit=4.3147e-14, wiring=BANK_WIRING),
+    CapBank("gallery_bank_1_bit_2um", fixed=3 * SMALLEST_UNIT, unit=SMALLEST_UNIT, bits=1, sides=1),
+    CapBank("gallery_bank_6_bits_4p89um", fixed=3 * SIX_BIT_UNIT, unit=SIX_BIT_UNIT, bits=6),
+    CapBank("gallery_bank_2_bits_30um", fixed=2 * LARGEST_UNIT, unit=LARGEST_UNIT, bits=2, sides=2),
     CouplingCap("gallery_coupling_16p", capacitance=16e-12, units=9),
 )

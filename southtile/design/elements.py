@@ -30,7 +30,7 @@ FREQUENCY_TOLERANCE = 1e-10
 
 # Top-plate load of the drawn trim bank on each summing node at codes 0, 11 and 31, top_code0, top_nominal
 # and top_code31 of signoff sim signoff/if_filter.toml cap_code --corner tt on the extracted gallery_cap_bank
-TOP_LOAD = ((0, 108.36e-15), (11, 248.95e-15), (31, 481.50e-15))
+TOP_LOAD = ((0, 56.56e-15), (11, 133.90e-15), (31, 272.73e-15))
 
 # The OTA's input, c_inp of signoff sim signoff/if_filter.toml ota_balance --corner tt on the extracted OTA
 OTA_INPUT = 153.42e-15

@@ -4,6 +4,7 @@ import math
 import numbers
 import reprlib
 from dataclasses import dataclass, field
+from functools import cached_property
 
 from southtile.primitives import params
 from southtile.primitives.layout import Box, Drawing, lef_text, write_gds
@@ -18,6 +19,9 @@ NOBODY = -2
 # Wires of different nets run side by side the length of a column, so they sit
 # three spacings apart to keep their coupling small
 WIRE_SPACES = 3
+
+# Greatest height over width, or width over height, of a drawn array
+SHAPE_LIMIT = 2.0
 
 
 @dataclass(frozen=True)
@@ -54,25 +58,36 @@ def centre_capacity(rows, columns):
     return {2: 1, 1: 2, 0: 4}[rows % 2 + columns % 2]
 
 
-def choose_grid(counts, aspect):
-    """Rows and columns for the units, fewest spare cells first, then nearest the aspect.
-
-    aspect is the height of a cell over its width, so the array comes out near square.
-    """
+def grids(counts):
+    """Each grid of rows and columns whose central cells take the odd units, as (rows, columns, spare)."""
     total = sum(counts)
     odd = sum(count % 2 for count in counts)
-    best = None
+    found = []
     for rows in range(1, total + 1):
         for columns in (math.ceil(total / rows), math.ceil(total / rows) + 1):
             spare = rows * columns - total
-            if odd + spare % 2 > centre_capacity(rows, columns):
-                continue
-            shape = abs(math.log(rows * aspect / columns))
-            key = (spare, shape, rows)
-            if best is None or key < best[0]:
-                best = (key, rows, columns)
-    if best is None:
+            if odd + spare % 2 <= centre_capacity(rows, columns):
+                found.append((rows, columns, spare))
+    if not found:
         raise ValueError(f"groups = {reprlib.repr(counts)}: rule 'centroid': no grid places these counts")
+    return found
+
+
+def choose_grid(counts, size):
+    """Rows and columns for the units: fewest spare cells within the shape limit, then nearest square.
+
+    size(rows, columns) gives the drawn width and height of a grid, so the shape is the array's in um.
+    """
+    best = None
+    for rows, columns, spare in grids(counts):
+        width, height = size(rows, columns)
+        shape = abs(math.log(height / width))
+        key = (shape > math.log(SHAPE_LIMIT), spare, shape, rows)
+        if best is None or key < best[0]:
+            best = (key, rows, columns)
+    if best[0][0]:
+        raise ValueError(f"groups = {reprlib.repr(counts)}: rule 'shape': no grid holds these counts within "
+                         f"{SHAPE_LIMIT:g}:1")
     return best[1], best[2]
 
 
@@ -197,8 +212,20 @@ class MimArray:
         return self.dummies > 0 or None in self.placement().values()
 
     def grid(self):
-        pitch_x, pitch_y = self.pitch_estimate()
-        return choose_grid(self.groups, pitch_y / pitch_x)
+        return self.chosen_grid
+
+    @cached_property
+    def chosen_grid(self):
+        return choose_grid(self.groups, self.drawn_size)
+
+    def drawn_size(self, rows, columns):
+        """Width and height in nm of the units of a grid, with the ring, as the layout draws them."""
+        cells = self.cells_of(rows, columns)
+        ring = 2 * self.dummies
+        tracks = max(len({net for (_, column), group in cells.items() if column == number
+                          for net in self.unit_nets(group)}) for number in range(columns + ring))
+        pitch_x, pitch_y = self.pitch(tracks)
+        return ((columns + ring - 1) * pitch_x + self.width_nm, (rows + ring - 1) * pitch_y + self.length_nm)
 
     def placement(self):
         rows, columns = self.grid()
@@ -206,9 +233,11 @@ class MimArray:
 
     def cells(self):
         """Each cell of the array with its ring, as (row, column): group index or None for a dummy."""
-        rows, columns = self.grid()
+        return self.cells_of(*self.grid())
+
+    def cells_of(self, rows, columns):
         ring = self.dummies
-        assigned = self.placement()
+        assigned = place(self.groups, rows, columns)
         return {(r, c): assigned.get((r - ring, c - ring)) if ring <= r < rows + ring and ring <= c < columns + ring
                 else None
                 for r in range(rows + 2 * ring) for c in range(columns + 2 * ring)}
@@ -245,9 +274,6 @@ class MimArray:
         """The x of the first track in the channel right of a unit."""
         landing = self.pad_box().x1 + CUTS.via2_enclosure + RULES.via + 2 * RULES.via_enclosure_end
         return landing + CUTS.metal_space
-
-    def pitch_estimate(self):
-        return self.pitch(2 * len(self.groups) + 1)
 
     def pitch(self, tracks):
         """Column and row pitch of units with a channel of tracks."""

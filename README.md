@@ -110,7 +110,7 @@ The figures come from `unit_resistance` at each corner. The hand figure is 4.8 %
 | groups | unit count of each capacitor | a tuple of two or more counts of 1 or more, 14 groups and 256 units at most |
 | dummies | rings of dummy units around the array | 0 or 1 (default 1) |
 
-The array is near square, with as few spare cells as the groups allow. A group of even count takes its cells in pairs mirrored through the centre, so its centroid is the array's centre. A group of odd count puts its extra unit on one of the central cells, so no more than four groups may have an odd count, and its centroid lies within half a pitch of the centre in each direction. The pairs are dealt from the centre outwards, each to the group furthest behind its share, and spare cells take the outermost pairs as dummy units.
+The array's units span between 1:2 and 2:1 in um, with as few spare cells as the groups allow within that, then as near square as they allow. The shape is taken from the pitch that the layout draws for each grid. A group of even count takes its cells in pairs mirrored through the centre, so its centroid is the array's centre. A group of odd count puts its extra unit on one of the central cells, so no more than four groups may have an odd count, and its centroid lies within half a pitch of the centre in each direction. The pairs are dealt from the centre outwards, each to the group furthest behind its share, and spare cells take the outermost pairs as dummy units.
 
 Each unit is a capm square on its own met3 bottom plate. The plate reaches 0.425 um below the capm, where a via2 takes it down to met2. A column of via3 along the capm's right edge joins the top plate to met4, and a met4 strap takes it to a met3 pad 1.34 um right of the capm, where a via2 takes it down to met2. Met3 and met4 join nothing between units. Each net runs on a met2 track in the channel right of each column, met1 stubs join each unit's landings to its tracks, and every track ends on a met1 bus of its net below the array, which holds the port's pin. The clearance of 1.34 um between a capm and any met3 that does not surround it is Magic's capm.11 rule.
 
@@ -118,8 +118,23 @@ Each unit is a capm square on its own met3 bottom plate. The plate reaches 0.425
 
 | Unit | Model, typical (fF) | Model, high (fF) | Model, low (fF) | Hand figure (fF) |
 |---|---|---|---|---|
-| 4.51 by 4.51 um, trim bank | 43.43 | 50.42 | 37.09 | 44.11 |
+| 4.495 by 4.495 um, trim bank | 43.15 | 50.10 | 36.85 | 43.83 |
 | 29.665 by 29.665 um, coupling capacitor | 1777.9 | 1995.0 | 1572.2 | 1782.6 |
+
+### Shared plates
+
+`PlateArray` in southtile/primitives/plates.py draws cap_mim_m3_1 units in columns, each column on one met3 bottom plate, for the trim bank. `sides` gives one or two tuples of unit counts, one tuple for each bottom plate net. Group g, numbered from 1 over both sides, has the port topg, side s has bottoms, and the outer ring of dummy units has dummy.
+
+| Parameter | Meaning | Allowed |
+|---|---|---|
+| width | capm side of one square unit in um | 2 to 30 um, and wide enough for the lanes below |
+| sides | unit counts of the groups of each side | one or two tuples, 14 groups and 256 units at most, four odd counts a side at most |
+| dummies | ring of dummy units | 0 or 1 (default 1) |
+| least_width | width in um that the array should reach, such as the switch rings under a bank | 0 or more (default 0) |
+
+Every column holds one side. The columns of a side come in pairs mirrored through the centre, so two sides alternate in pairs from the edges inwards (p n n p p n n p ...), and each side's groups are placed common-centroid on that side's columns as in `MimArray`. The units of a column sit 0.84 um apart (capm.2a) on one plate, and neighbouring plates lie 1.2 um apart, so the capm keeps Magic's 1.34 um from any other met3. The grid takes the fewest spare cells within 1:2 to 2:1, then the smallest box at least least_width wide.
+
+Each unit's top plate goes up by a column of via3 to the met4 lane of its group, which runs over the column's units and down to a met3 bus of its group below the array. A side's groups and its dummies need one lane each over a unit, at a pitch of 0.63 um, so a unit of side w holds (w - 0.48) / 0.63 + 1 lanes, and a side of six bits needs 4.89 um. A smaller unit is refused under rule 'lanes'. The lanes run over their own side's bottom plate, so their capacitance goes to the bottom plate and not to the substrate. Spare cells and the end units of each column are dummies whose top plate is tied to their own plate by a via3 in the gap below them, and the outer columns are dummies on their own plate, on the port dummy. Each plate drops by via2 to a met1 bus of its net below the top-plate buses.
 
 ```python
 from southtile.primitives.mos import DiffPair
@@ -160,7 +175,11 @@ The gallery in southtile/cells/gallery.py holds each primitive at its edge sizes
 | gallery_string_smallest | one unit of 0.35 by 0.51 um | a b vss |
 | gallery_switches_2 | nfet trim switches of two bits, 0.42/0.35 um fingers, one unit of two fingers for bit 0 and two for bit 1 | s d0 d1 g0 g1 vss |
 | gallery_mim_4_4 | MimArray of two groups of four 2 by 2 um units, with a ring of dummy units | top_a bottom_a top_b bottom_b vss |
+| gallery_plates_3 | PlateArray of two sides, each of a group of three and a group of one 3 by 3 um unit | top_p bit_p bottom_p top_n bit_n bottom_n vss |
 | gallery_cap_bank | the filter's switched integrator capacitor, both sides in one array (see Trim bank) | top_p bottom_p top_n bottom_n vss trim0 ... trim4 |
+| gallery_bank_1_bit_2um | one-sided bank of one bit on the smallest unit, 2 um | top bottom vss trim0 |
+| gallery_bank_6_bits_4p89um | two-sided bank of six bits on the smallest unit that holds its lanes, 4.89 um | top_p bottom_p top_n bottom_n vss trim0 ... trim5 |
+| gallery_bank_2_bits_30um | two-sided bank of two bits on the largest unit, 30 um | top_p bottom_p top_n bottom_n vss trim0 trim1 |
 | gallery_coupling_16p | 16 pF a side as 9 units of 29.665 um, no dummies | a_p b_p a_n b_n |
 
 Thirteen units have no whole-unit centre, so the tap of gallery_string_13_tap sits between units 6 and 7 and the bench prints the fraction of the string between it and b (7/13). The string cells are extracted with wire resistance (parasitics = "rc").
@@ -173,7 +192,7 @@ The committed SPICE and LEF views in views/ are generated. After a change to a c
 
 ## Trim bank
 
-`CapBank` in southtile/cells/capacitors.py is the switched integrator capacitor of the filter. Both sides of a differential integrator share one common-centroid MimArray, and each side's units are switched by a row of nfet_01v8_lvt devices in a p-tap ring of its own.
+`CapBank` in southtile/cells/capacitors.py is the switched integrator capacitor of the filter. Both sides of a differential integrator share one common-centroid PlateArray, each side on the bottom plates of its own columns, and each side's units are switched by a row of nfet_01v8_lvt devices in a p-tap ring of its own. The two rings sit side by side under the array, and the array takes at least their width where its shape allows.
 
 | Port | Meaning |
 |---|---|
@@ -184,7 +203,7 @@ The committed SPICE and LEF views in views/ are generated. After a change to a c
 
 A one-sided bank (`sides=1`) has the ports top, bottom, vss and trim0 to trim4.
 
-Each side holds a fixed part wired straight from bottom to top, and bit k of 2**k units whose top plates join a switched net. Bit k's switch has 2**k units of two fingers of 1.0/0.35 um, one for each capacitor unit, so every bit switches with the same time constant. The switch sits on the virtual-ground side, where its source is at the common mode and its gate sees the whole supply.
+Each side holds a fixed part wired straight from bottom to top, and bit k of 2**k units whose top plates join a switched net on a met4 lane and a met3 bus. Each ring's source and drain tracks rise in met2 beside it to the met3 bus of their net. Bit k's switch has 2**k units of two fingers of 1.0/0.35 um, one for each capacitor unit, so every bit switches with the same time constant. The switch sits on the virtual-ground side, where its source is at the common mode and its gate sees the whole supply.
 
 `CapBank(name, fixed, unit, bits, sides, wiring)` takes the fixed part and the unit in farads. The unit is drawn as the square MiM unit nearest it, and the fixed part as the whole number of those units nearest `fixed - wiring`, where wiring is what the layout adds at code 0. The gallery bank takes the design code's fixed part of 0.6600 pF and unit of 43.394 fF, and a wiring of 50.1 fF from the cap_code bench at tt, which gives 14 fixed units of 4.51 um. `drawn_bank(design, fixed_units, unit, wiring)` in southtile/design/elements.py gives the codes that the RC extremes then need, and fails unless each lies one code inside the bank.
 

@@ -30,7 +30,7 @@ print("\n".join(report(filter_design)))
 | bits | 5 | trim bits |
 | rc_range | 0.643 to 1.497 | RC product over nominal at the two ends of process and temperature |
 | unit_spread | 15 % | extra spread of the small bank units from the MiM edge term |
-| load | SummingLoad(153.4 fF, top plate 108.4, 249.0 and 481.5 fF at codes 0, 11 and 31) | capacitance to ground on each summing node, the OTA's input and the trim bank's top-plate load, linear between the codes |
+| load | SummingLoad(153.4 fF, top plate 56.6, 133.9 and 272.7 fF at codes 0, 11 and 31) | capacitance to ground on each summing node, the OTA's input and the trim bank's top-plate load, linear between the codes |
 
 The OTA figures are the extracted OTA's rows ota_ft and ota_gain from `signoff run signoff/if_filter.toml`: 95.0 MHz and 46.74 dB at ff_hot, 145.8 MHz and 51.95 dB at ss_cold. ota_ft is the OTA's own gain in its network, so the loop crossing that ota_loop_fu measures (70.3 MHz at ff_hot) is lower by the feedback factor that the load takes. The OTA's input is c_inp of `signoff sim signoff/if_filter.toml ota_balance --corner tt` on the extracted OTA, and the top-plate load is top_code0, top_nominal and top_code31 of `signoff sim signoff/if_filter.toml cap_code --corner tt` on the extracted bank. ota_balance holds the first-stage outputs at AC ground, so its input capacitance leaves out the Miller multiplication of the pair's gate-drain capacitance, which the OTA's own gain carries.
 
@@ -61,25 +61,25 @@ These come from `make check-design`, with the unit from the kit model at tt.
 | C | 1.2054 pF |
 | Coupling capacitor | 16 pF |
 | S1 feedback resistor | 8 units |
-| Bank fixed part | 0.5475 C, 0.6600 pF |
-| Bank unit | 0.03600 C, 43.39 fF |
-| Nominal code, centre of the spread at nominal RC | 10.36, with 394.2 fF on each summing node |
+| Bank fixed part | 0.5450 C, 0.6570 pF |
+| Bank unit | 0.03579 C, 43.15 fF |
+| Nominal code, centre of the spread at nominal RC | 10.34, with 282.7 fF on each summing node |
 
 | Section | Butterworth Q | Damping for that Q with ideal OTAs | Predistorted | Built | Q error at the centre | Q error over the spread and the RC range |
 |---|---|---|---|---|---|---|
-| S2 | 0.6180 | 4.944 units | 4.473 units | 4.5 units | +0.66 % | -1.49 to +4.01 % |
-| S3 | 1.6180 | 12.944 units | 10.452 units | 10.5 units | +0.56 % | -4.05 to +8.15 % |
+| S2 | 0.6180 | 4.944 units | 4.482 units | 4.5 units | +0.43 % | -1.65 to +3.67 % |
+| S3 | 1.6180 | 12.944 units | 10.575 units | 10.5 units | -0.84 % | -5.14 to +6.50 % |
 
 The Q error of the built sections at both ends of the RC range and of the OTA's spread, trimmed with the load at each code:
 
 | Section | RC | 95.0 MHz, 46.7 dB | 95.0 MHz, 51.9 dB | 145.8 MHz, 46.7 dB | 145.8 MHz, 51.9 dB |
 |---|---|---|---|---|---|
-| S2 | 0.643 | +3.53 % | +4.01 % | -1.48 % | -1.06 % |
-| S2 | 1.497 | +3.49 % | +3.96 % | -1.48 % | -1.08 % |
-| S3 | 0.643 | +6.25 % | +7.62 % | -4.05 % | -2.96 % |
-| S3 | 1.497 | +6.77 % | +8.15 % | -3.66 % | -2.57 % |
+| S2 | 0.643 | +3.18 % | +3.65 % | -1.65 % | -1.24 % |
+| S2 | 1.497 | +3.21 % | +3.67 % | -1.61 % | -1.21 % |
+| S3 | 0.643 | +4.30 % | +5.61 % | -5.14 % | -4.08 % |
+| S3 | 1.497 | +5.18 % | +6.50 % | -4.54 % | -3.48 % |
 
-Both sections round within 2 % of the Butterworth Q at the centre and hold 10 % over the spread and the RC range. The two RC ends differ little, because the trimmed capacitance and the load grow together with the code. For the architecture's first OTA spread (70 MHz, 1.7, 43 dB and 5 dB) the same code predistorts S3 to 9.924 units and builds 9.5 units, which reach -11.6 % at the fastest corner, and 10 units reach +13.4 % at the slowest. That spread is too wide for half units once the load is in the model.
+Both sections round within 2 % of the Butterworth Q at the centre and hold 10 % over the spread and the RC range. The two RC ends differ little, because the trimmed capacitance and the load grow together with the code. For the architecture's first OTA spread (70 MHz, 1.7, 43 dB and 5 dB) the same code predistorts S3 to 10.112 units and builds 10 units, which reach -7.63 to +10.28 %. That spread is just too wide for half units once the load is in the model.
 
 ## Needs at the corners
 
@@ -132,19 +132,19 @@ These are rows of the output of `make study`, which designs for the measured OTA
 
 | Slowest unity-gain frequency | Worst f3db | Worst atten_13m2 | Worst droop_4m7 | Codes | 20 % margin |
 |---|---|---|---|---|---|
-| 95 MHz | 6.392 to 6.710 MHz | 28.88 dB | 0.226 dB | 2 to 30 | kept |
-| 70 MHz | 6.422 to 6.803 MHz | 30.40 dB | 0.107 dB | 1 to 29 | kept |
-| 55 MHz | 6.417 to 6.788 MHz | 31.08 dB | 0.362 dB | 1 to 28 | kept |
-| 46 MHz | 6.455 to 6.724 MHz | 32.25 dB | 0.758 dB | 0 to 28 | kept |
-| 45 MHz | 6.432 to 6.742 MHz | 32.30 dB | 0.815 dB | 0 to 27 | kept |
-| 44 MHz | 6.408 to 6.742 MHz | 32.55 dB | 0.877 dB | 0 to 27 | lost on droop_4m7 |
-| 40 MHz | 6.334 to 6.687 MHz | 33.25 dB | 1.239 dB | 0 to 27 | lost on droop_4m7 |
+| 95 MHz | 6.392 to 6.720 MHz | 28.68 dB | 0.255 dB | 2 to 30 | kept |
+| 70 MHz | 6.421 to 6.805 MHz | 30.17 dB | 0.089 dB | 1 to 29 | kept |
+| 55 MHz | 6.427 to 6.791 MHz | 30.83 dB | 0.279 dB | 1 to 28 | kept |
+| 46 MHz | 6.460 to 6.729 MHz | 31.93 dB | 0.536 dB | 0 to 28 | kept |
+| 42 MHz | 6.436 to 6.767 MHz | 32.76 dB | 0.724 dB | 0 to 27 | kept |
+| 41 MHz | 6.396 to 6.734 MHz | 33.04 dB | 0.824 dB | 0 to 27 | lost on droop_4m7 |
+| 40 MHz | 6.355 to 6.702 MHz | 33.34 dB | 0.971 dB | 0 to 27 | lost on droop_4m7 |
 
-Every row keeps 20 % margin down to 45 MHz at the slowest corner, half of the OTA's 95.0 MHz at ff_hot. Below that the Q of S3 rises at the slowest corner and droop_4m7 is the first row to go. The trim reaches code 0 from 54 MHz down.
+Every row keeps 20 % margin down to 42 MHz at the slowest corner, 44 % of the OTA's 95.0 MHz at ff_hot. Below that the Q of S3 rises at the slowest corner and droop_4m7 is the first row to go. The trim reaches code 0 from 53 MHz down.
 
-`python -m southtile.design.study --ota 70 1.7 43 5` designs for the architecture's first spread with the load, and keeps every row down to 37 MHz (droop_4m7 0.802 dB), losing droop_4m7 at 36 MHz. Before the load was in the model the same spread kept its rows down to 34 MHz. The review's model gave about 42 to 45 MHz for that spread with a top-plate load of 95 to 428 fF and 0.12 pF of input pair. This model also predistorts and rounds the damping with the load.
+`python -m southtile.design.study --ota 70 1.7 43 5` designs for the architecture's first spread with the load, and keeps every row down to 38 MHz (droop_4m7 0.662 dB), losing droop_4m7 at 37 MHz. Before the load was in the model the same spread kept its rows down to 34 MHz. The review's model gave about 42 to 45 MHz for that spread with a top-plate load of 95 to 428 fF and 0.12 pF of input pair. This model also predistorts and rounds the damping with the load.
 
-At 95 MHz the trimmed f3db lies from -3.2 % to +1.7 % of 6.6 MHz, wider than the 2.5 % that the architecture aims at. With units 15 % large, one step at the bottom of the bank is 7.6 % of the capacitance.
+At 95 MHz the trimmed f3db lies from -3.2 % to +1.8 % of 6.6 MHz, wider than the 2.5 % that the architecture aims at. With units 15 % large, one step at the bottom of the bank is 7.6 % of the capacitance.
 
 ## What the model leaves out
 
