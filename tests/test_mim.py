@@ -453,10 +453,11 @@ def test_coupling_spice():
     assert units == {("a_p", "b_p"): 9, ("a_n", "b_n"): 9}
 
 
-def test_coupling_side_past_kit_fails():
-    # 16 pF in 8 units asks for a side of 31.475 um
-    with pytest.raises(ValueError, match=message("units", 8, "kit")):
-        CouplingCap("coupling", 16e-12, 8)
+@pytest.mark.parametrize("value, units, unit", [(16e-12, 8, "2000 fF"), (4e-15, 1, "4 fF"), (1e-9, 128, "7813 fF")])
+def test_coupling_side_past_kit_names_the_capacitance(value, units, unit):
+    # 16 pF in 8 units asks for a side of 31.47 um, and 4 fF for one under 2 um
+    with pytest.raises(ValueError, match=message("capacitance", value, "kit") + f"{units} units give {unit} each"):
+        CouplingCap("coupling", value, units)
 
 
 @pytest.mark.parametrize("name, value, rule", [

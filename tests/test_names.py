@@ -1,7 +1,16 @@
 """Cell name tests"""
 
+import dataclasses
+import re
+
 import pytest
 
+from southtile.cells.capacitors import CapBank, CouplingCap
+from southtile.cells.compose import ArrayCell, RingCell, RingedRow, RingedString
+from southtile.cells.demo import NCC_PAIR
+from southtile.cells.gallery import GALLERY
+from southtile.cells.ota import Ota
+from southtile.primitives import params
 from southtile.primitives.guard_ring import GuardRing
 from southtile.primitives.mos import CurrentMirror, DiffPair, Dummies, Mosfet
 from southtile.primitives.resistor import ResistorString
@@ -66,3 +75,67 @@ def test_string_fields_change_the_name(field, value):
 
 def test_string_taps_one_and_two_differ_from_tap_twelve():
     assert ResistorString(1.41, 1.66, units=13, taps=(1, 2)).name != ResistorString(1.41, 1.66, units=13, taps=(12,)).name
+
+
+# cell names
+
+def gallery(name):
+    return next(cell for cell in GALLERY if cell.name == name)
+
+
+# each cell class, a cell of it and the longest name it takes, less what it adds to name its parts
+CELLS = [
+    (RingedRow, NCC_PAIR, 32),
+    (RingedString, gallery("gallery_string_20k"), 32),
+    (ArrayCell, gallery("gallery_mim_4_4"), 32),
+    (RingCell, gallery("gallery_ring_ptap_smallest"), 32),
+    (CapBank, gallery("gallery_cap_bank"), 32 - len("_switches_p")),
+    (CouplingCap, gallery("gallery_coupling_16p"), 32),
+    (Ota, Ota(), 32 - len("_cmfb_reference_load")),
+]
+
+
+def renamed(cell, name):
+    return dataclasses.replace(cell, name=name)
+
+
+def cell_cases(values):
+    for kind, cell, most in CELLS:
+        for value in values(most):
+            yield pytest.param(cell, value, id=f"{kind.__name__}-{value!r}"[:60])
+
+
+@pytest.mark.parametrize("cell, name", list(cell_cases(lambda most: ["cell", "Bank_2_p", "a" * most])))
+def test_cell_takes_a_plain_name(cell, name):
+    assert renamed(cell, name).name == name
+
+
+BAD_NAMES = ["a b", "bank.p", "2bank", "_bank", "", "bank-p", "bank\n", 42, None, b"bank", ("bank",)]
+
+
+@pytest.mark.parametrize("cell, name", list(cell_cases(lambda most: BAD_NAMES + ["a" * (most + 1), "a" * 1000])))
+def test_cell_refuses_a_name(cell, name):
+    with pytest.raises(ValueError, match=re.escape(f"name = {name!r}: rule 'name': ")):
+        renamed(cell, name)
+
+
+def test_cell_names_share_one_bound():
+    assert params.CELL_NAME.most == 32
+    assert max(len(cell.name) for cell in GALLERY) <= params.CELL_NAME.most
+
+
+@pytest.mark.parametrize("name", ["ota", "a" * 12])
+def test_ota_blocks_take_the_longest_name(name):
+    # every block of the OTA carries the OTA's name and its label
+    print(f"drawing the OTA as {name}", flush=True)
+    assert Ota(name).layout().bbox()
+
+
+def test_bank_switch_rings_take_the_longest_name():
+    bank = renamed(gallery("gallery_cap_bank"), "b" * 21)
+    assert [len(bank.ringed_switches(suffix).name) for suffix in bank.suffixes] == [32, 32]
+
+
+def test_name_rule_gives_its_reason():
+    with pytest.raises(ValueError, match="32 characters at most, 21 here, as the cell adds up to 11"):
+        renamed(gallery("gallery_cap_bank"), "b" * 22)

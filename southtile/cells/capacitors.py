@@ -44,6 +44,8 @@ class CapBank:
     fixed_units: int = field(init=False, repr=False, compare=False)
 
     def __post_init__(self):
+        # leave room for the switch rings' names, which ringed_switches gives as the name and _switches_p
+        params.cell_name(self.name, room=len("_switches_p"))
         fixed = capacitance.checked_farads("fixed", self.fixed)
         unit = capacitance.checked_farads("unit", self.unit)
         params.count("bits", self.bits, 1, params.BANK_BITS)
@@ -224,17 +226,20 @@ class CouplingCap:
     units: int
 
     def __post_init__(self):
+        params.cell_name(self.name)
         capacitance.checked_farads("capacitance", self.capacitance)
         params.count("units", self.units, 1, params.COUPLING_UNITS)
         self.array()
 
     @property
     def side(self):
+        """The unit's square side in um, or a ValueError naming the capacitance where the kit has no such side."""
+        unit = self.capacitance / self.units
         try:
-            return capacitance.square_side(self.capacitance / self.units)
+            return capacitance.square_side(unit)
         except ValueError as error:
-            raise ValueError(f"units = {self.units!r}: rule 'kit': a unit of {self.capacitance / self.units:.3g} F "
-                             f"has a square side outside the kit's range ({error})") from None
+            raise ValueError(f"capacitance = {self.capacitance!r}: rule 'kit': {self.units} units give "
+                             f"{unit * 1e15:.4g} fF each, which the kit cannot draw ({error})") from None
 
     def array(self):
         return MimArray(self.side, self.side, (self.units, self.units), dummies=0)

@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass
 
+from southtile.primitives import params
 from southtile.primitives.guard_ring import GuardRing
 from southtile.primitives.layout import Box, Drawing, lef_text, write_gds
 from southtile.primitives.row import RULES
@@ -27,6 +28,9 @@ class RingedRow:
     ring_kind: str
     ring_net: str
     ports: tuple
+
+    def __post_init__(self):
+        params.cell_name(self.name)
 
     def net_map(self):
         return dict(self.nets)
@@ -92,6 +96,9 @@ class RingedString:
     nets: tuple
     ring_net: str
 
+    def __post_init__(self):
+        params.cell_name(self.name)
+
     def net_map(self):
         return dict(self.nets) | {"body": self.ring_net}
 
@@ -149,6 +156,9 @@ class ArrayCell:
     primitive: object
     nets: tuple
 
+    def __post_init__(self):
+        params.cell_name(self.name)
+
     def net_map(self):
         return dict(self.nets)
 
@@ -173,6 +183,9 @@ class RingCell:
     name: str
     ring: GuardRing
     net: str
+
+    def __post_init__(self):
+        params.cell_name(self.name)
 
     @property
     def primitive(self):

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 from southtile.cells.compose import Instance, RingedRow, RingedString, composed_spice, mapped_ports, write_views
 from southtile.cells.floorplan import array_block, place, row_block, string_block
+from southtile.primitives import params
 from southtile.primitives.mim import MimArray
 from southtile.primitives.mos import CurrentMirror, DiffPair, Mosfet
 from southtile.primitives.resistor import ResistorString
@@ -74,6 +75,10 @@ class Ota:
     """
 
     name: str = "ota"
+
+    def __post_init__(self):
+        # leave room for the blocks' names, the name and each instance's label
+        params.cell_name(self.name, room=max(len(f"_{instance.label}") for instance in self.instances()))
 
     @property
     def ports(self):

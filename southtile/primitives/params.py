@@ -1,6 +1,7 @@
 """Parameter checks"""
 
 import numbers
+import re
 from dataclasses import dataclass
 
 from southtile.tech import sky130
@@ -32,6 +33,10 @@ COUPLING_UNITS = Bound(MIM_UNITS.most // 2, "both sides of a coupling capacitor 
 MIM_GROUPS = Bound(14, "14 groups hold both halves of a trim bank of six bits")
 MIM_DUMMY_RINGS = Bound(1, "one ring of dummy units gives every active unit the same neighbours")
 BANK_BITS = Bound(6, "six bits switch 63 units a side, which with the fixed part fill the MiM array")
+CELL_NAME = Bound(32, "the GDSII format holds a structure name of 32 characters at most")
+
+# Cell names
+NAME_PATTERN = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 def modelled(device, w, l, w_nm, l_nm):
@@ -59,6 +64,18 @@ def count(name, value, minimum, bound):
         raise ValueError(f"{name} = {value!r}: rule 'maximum': {name} must be {bound.most} or less, "
                          f"as {bound.reason}")
     return int(value)
+
+
+def cell_name(value, room=0):
+    """Check a cell's name, keeping room characters free for the names of the parts it derives from it."""
+    most = CELL_NAME.most - room
+    spare = f", {most} here, as the cell adds up to {room} to name its parts" if room else ""
+    if not isinstance(value, str) or not NAME_PATTERN.fullmatch(value) or not (len(value) <= most):
+        raise ValueError(f"name = {value!r}: rule 'name': a cell's name is a letter, then letters, digits and "
+                         f"underscores, {CELL_NAME.most} characters at most{spare}, because SPICE and LEF end a "
+                         "name at a space, ngspice reads a dot as a level of hierarchy, a Verilog name begins with "
+                         f"a letter or underscore, and {CELL_NAME.reason}")
+    return value
 
 
 def device(value):
