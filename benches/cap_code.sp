@@ -1,16 +1,17 @@
-* gallery_cap_bank capacitance of each side over the 32 trim codes
+* gallery_cap_bank capacitance of each side and of both sides together over the 32 trim codes
 
 .param code = 0
 .param vcm = {vdd / 2}
 
 * bottom plates at the common mode, one source a side to take the current through the bank
-Vbottom_p bottom_p 0 {vcm}
-Vbottom_n bottom_n 0 {vcm}
+Vbottom_p bottom_p 0 dc {vcm} ac 0
+Vbottom_n bottom_n 0 dc {vcm} ac 0
 
-* top plates biased through a large resistor, each driven with 1 A in its own run
-Vbias bias 0 {vcm}
-Rbias_p top_p bias 100e6
-Rbias_n top_n bias 100e6
+* top plates biased through a large resistor each, and each driven with 1 A in its own run
+Vbias_p bias_p 0 {vcm}
+Vbias_n bias_n 0 {vcm}
+Rbias_p top_p bias_p 100e6
+Rbias_n top_n bias_n 100e6
 Idrive_p 0 top_p dc 0 ac 1
 Idrive_n 0 top_n dc 0 ac 0
 
@@ -26,32 +27,68 @@ Xdut top_p bottom_p top_n bottom_n 0 trim0 trim1 trim2 trim3 trim4 gallery_cap_b
 .control
 set num_threads=1
 let fmeas = 1e6
+let omega = 2 * pi * fmeas
 let nominal = 11
+let hold = 1e-3
+let bias = 100e6
 let side_p = vector(32)
 let side_n = vector(32)
 let total_p = vector(32)
+let held_p = vector(32)
+let held_n = vector(32)
+let cross = vector(32)
 
 * Take each side's capacitance from the current through its bottom source over the top voltage.
 * The total at the top also holds the switches' channel and junctions to the trim pins and vss,
 * which sit at a virtual ground in the integrator and do not set its RC. That rest is the
 * top-plate load, which the OTA's summing node carries.
+*
+* The differential runs hold both tops at AC ground through 1 mohm to their bias sources and
+* drive bottom_p at +1/2 V and bottom_n at -1/2 V. The current out of each top into its bias
+* source then holds the coupling from the other side's bottom, with the sign of side p: a side's
+* differential capacitance is its top current over its own bottom's drive, so bottom_n to top_p
+* lowers side p. The bank's differential capacitance is the top currents in antiphase,
+* i(vbias_p) - i(vbias_n), over the 1 V differential drive, the mean of the two sides.
 let code = 0
 while code < 32
   alterparam code = $&code
   reset
 
   * side p
+  alter rbias_p = $&bias
+  alter rbias_n = $&bias
+  alter vbottom_p acmag = 0
+  alter vbottom_n acmag = 0
   alter idrive_p acmag = 1
   alter idrive_n acmag = 0
   ac lin 1 $&fmeas $&fmeas
-  let side_p[code] = 1e12 * imag(i(vbottom_p) / v(top_p)) / (2 * pi * fmeas)
-  let total_p[code] = 1e12 * imag(1 / v(top_p)) / (2 * pi * fmeas)
+  let side_p[code] = 1e12 * imag(i(vbottom_p) / v(top_p)) / omega
+  let total_p[code] = 1e12 * imag(1 / v(top_p)) / omega
 
   * side n
   alter idrive_p acmag = 0
   alter idrive_n acmag = 1
   ac lin 1 $&fmeas $&fmeas
-  let side_n[code] = 1e12 * imag(i(vbottom_n) / v(top_n)) / (2 * pi * fmeas)
+  let side_n[code] = 1e12 * imag(i(vbottom_n) / v(top_n)) / omega
+
+  * both sides, bottoms in antiphase and tops held
+  alter idrive_n acmag = 0
+  alter rbias_p = $&hold
+  alter rbias_n = $&hold
+  alter vbottom_p acmag = 0.5
+  alter vbottom_p acphase = 0
+  alter vbottom_n acmag = 0.5
+  alter vbottom_n acphase = 180
+  ac lin 1 $&fmeas $&fmeas
+  let held_p[code] = 1e12 * imag(i(vbias_p)) / (0.5 * omega)
+  let held_n[code] = -1e12 * imag(i(vbias_n)) / (0.5 * omega)
+
+  * coupling from bottom_n alone to top_p
+  alter vbottom_p acmag = 0
+  alter vbottom_n acmag = 1
+  alter vbottom_n acphase = 0
+  ac lin 1 $&fmeas $&fmeas
+  let cross[code] = 1e15 * imag(i(vbias_p)) / omega
   let code = code + 1
 end
 
@@ -66,11 +103,21 @@ let top_load = 1e3 * (total_p - side_p)
 let top_code0 = top_load[0]
 let top_nominal = top_load[nominal]
 let top_code31 = top_load[31]
-let rise_p = side_p[1, 31] - side_p[0, 30]
-let rise_n = side_n[1, 31] - side_n[0, 30]
+let differential = (held_p + held_n) / 2
+let diff_code0 = differential[0]
+let diff_nominal = differential[nominal]
+let diff_code31 = differential[31]
+let cross_least = vecmin(cross)
+let cross_most = vecmax(cross)
+
+* Judge the steps on each side's differential capacitance, so that a bit lost on one side
+* is not halved by the mean
+let rise_p = held_p[1, 31] - held_p[0, 30]
+let rise_n = held_n[1, 31] - held_n[0, 30]
 let least_step = 1e3 * min(vecmin(rise_p), vecmin(rise_n))
-let largest_step = 100 * max(vecmax(rise_p / side_p[0, 30]), vecmax(rise_n / side_n[0, 30]))
-let side_mismatch = 100 * (side_n[nominal] / side_p[nominal] - 1)
-print c_code0 c_code1 c_nominal c_code30 c_code31 top_code0 top_nominal top_code31 least_step largest_step side_mismatch
+let largest_step = 100 * max(vecmax(rise_p / held_p[0, 30]), vecmax(rise_n / held_n[0, 30]))
+let side_mismatch = 100 * (held_n[nominal] / held_p[nominal] - 1)
+print c_code0 c_code1 c_nominal c_code30 c_code31 top_code0 top_nominal top_code31
+print diff_code0 diff_nominal diff_code31 cross_least cross_most least_step largest_step side_mismatch
 .endc
 .end

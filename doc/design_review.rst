@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table tracks each finding of the design review of the filter architecture (rows 1 to 9), of its second and third rounds (rows 10 to 21) and of its fourth round on the design code and the trim bank (rows 22, 23 and 26), with the fix that the project made and the test or run that covers it. A row whose fix is not built yet says so and names its row in signoff/pending.
+This table tracks each finding of the design review of the filter architecture (rows 1 to 9), of its second and third rounds (rows 10 to 21) and of its fourth round on the design code and the trim bank (rows 22, 23, 25 and 26), with the fix that the project made and the test or run that covers it. A row whose fix is not built yet says so and names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,12 @@ This table tracks each finding of the design review of the filter architecture (
      - medium
      - The project's corners carry the model card's sheet resistance at their temperature, through a route within the kit's model files, or a 'tool:' row naming the codes CI exercises
      - No route within the kit's model files was found (doc/filter_design.md, Needs at the corners). Rows string_r8_card_ss_cold and string_r8_card_ff_hot hold the 8-unit string within 2 % of its card's value, 26.90 and 14.88 kohm, and fail at 22.96 and 16.98 kohm. They stand in signoff/pending with a 'tool:' reason. ``card_resistance`` applies the card's coefficients (tests/test_resistance.py), and the bank rows cap_reach_low and cap_reach_high at ss_cold and ff_hot take their needs from it. By the design code's model of the drawn bank, the served corners trim to codes 4 at ss and ss_cold and 19 to 20 at ff and ff_hot, where the card's values would need codes 1 and 24 to 25
+   * - 25
+     - cap_code does not see the coupling between the two sides
+     - bottom_n to top_p is 15 to 21 fF, 1 to 3 % of a side, at ff_hot, and the differential steps range from 27 to 49 fF for a 36.9 fF unit
+     - low
+     - A differential figure in cap_code, bottoms in antiphase and tops at AC ground, with the steps and the side match judged on it
+     - cap_code drives bottom_p at +1/2 V and bottom_n at -1/2 V with both tops held, and takes each side's differential capacitance from its top current. cap_monotonic and cap_step take the least and largest step of either side, and cap_side_match side n over side p at code 11 (README, Trim bank). On the extracted bank the coupling from bottom_n to top_p is 20.5 fF at code 0 and up to 50.5 to 52.5 fF over the codes (cap_cross_coupling), and the differential figure at code 11 lies 4.5 % under side p's own at tt. The least step is 26.8 fF (ff) to 39.3 fF (ss), the largest 7.68 to 7.86 % and the side match 0.08 to 0.14 %. tests/test_cap_code.py compares the differential figure at code 11 at tt with the hand figure of 25 units and the wiring, and runs the deck on stand-in banks for the sign of the coupling, either side weaker or stronger and a missing side
    * - 26
      - Checks that cannot fail
      - ``size_bank`` puts the needs at exactly codes 1.5 and 29.5 for any input, so the spare check in ``design()`` never fires. One test divides the deck's own figures by themselves. cap_range measures 3.16 to 3.21 against 2.448. One fixed unit too many would pass every cap row

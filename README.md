@@ -192,6 +192,17 @@ Each side holds a fixed part wired straight from bottom to top, and bit k of 2**
 
 The bench cap_code drives 1 A at 1 MHz into each side's top plate in turn, at every code, and takes the capacitance from the current through the bottom plate's source over the top voltage. The rest of the capacitance at the top, the switches' channel and junctions to the trim pins and vss and the wiring of the switched nets, sits on the OTA's summing node and does not set the integrator's RC. The deck prints it apart as the top-plate load at codes 0, 11 and 31, and the design code takes those three figures at tt as the load on each summing node. The nominal code is 11, the code at which the architecture gives the top-plate load. The tt need falls near code 10 of the extracted bank, and the design code's trimmed cascade model gives 10.36 for the bank it sizes.
 
+A differential signal also couples each bottom plate to the other side's top. The deck therefore drives bottom_p at +1/2 V and bottom_n at -1/2 V with both tops held at AC ground, at every code, and takes the currents out of the tops.
+
+| Figure | Meaning |
+|---|---|
+| side p's differential capacitance | top_p's current over bottom_p's drive of 1/2 V, so the coupling from bottom_n lowers it |
+| side n's differential capacitance | top_n's current over bottom_n's drive, with side p's sign |
+| diff_code0, diff_nominal, diff_code31 | the bank's differential capacitance, the top currents in antiphase over the 1 V differential drive, which is the mean of the two sides |
+| cross_least, cross_most | coupling from bottom_n alone to top_p, least and greatest over the codes |
+
+The steps and the side match are judged on each side's differential capacitance. The mean of the sides would halve a bit lost on one side, so the least step is the least over both sides.
+
 | Row | Figure | Limit | Over the five corners |
 |---|---|---|---|
 | cap_code0 | side p at code 0 | 0.514 to 0.806 pF | 0.5686 (ff) to 0.7567 (ss) |
@@ -200,15 +211,17 @@ The bench cap_code drives 1 A at 1 MHz into each side's top plate in turn, at ev
 | cap_reach_low_CORNER | side p at code 1, at most the least need of the corner | 0.8180 pF at ss_cold to 1.4813 pF at ff_hot | 0.6116 (ff_hot) to 0.8133 (ss_cold) |
 | cap_reach_high_CORNER | side p at code 30, at least the greatest need of the corner | 0.8303 pF at ss_cold to 1.5077 pF at ff_hot | 1.6861 (ff_hot) to 2.2734 (ss_cold) |
 | cap_top_load_code0, _nominal, _code31 | top-plate load at codes 0, 11 and 31 (stretch) | none | 106.6 to 110.2, 246.6 to 248.9 and 474.9 to 482.5 fF |
-| cap_monotonic | smallest rise from one code to the next, both sides | 18.5 fF or more | 25.7 (ff) to 38.2 (ss) |
-| cap_step | largest rise over the capacitance at the lower code | 10 % or less | 8.11 % (ss) to 8.36 % (ff) |
-| cap_side_match | side n over side p less one at code 11 | -2 % to 2 % | 0.15 % (ff) to 0.16 % (ss) |
+| cap_differential_nominal | differential capacitance at code 11 (stretch) | none | 0.9522 (ff_hot) to 1.2874 (ss_cold) |
+| cap_cross_coupling | greatest coupling from bottom_n to top_p over the codes (stretch) | none | 50.52 (ff_hot) to 52.45 fF (ss_cold) |
+| cap_monotonic | smallest rise of a side's differential capacitance from one code to the next, both sides | 18.5 fF or more | 26.80 (ff) to 39.27 (ss) |
+| cap_step | largest rise of a side's differential capacitance over its value at the lower code, both sides | 10 % or less | 7.68 % (ss_cold) to 7.86 % (ff_hot) |
+| cap_side_match | side n's differential capacitance over side p's less one at code 11 | -2 % to 2 % | 0.08 % (ff) to 0.14 % (ss) |
 
 The figures are from `signoff run signoff/if_filter.toml` on the extracted bank (build/signoff/if_filter/spec/values.csv). Each cap_reach row holds one corner, with the need that `python -m southtile.design.needs` prints for it (doc/filter_design.md, Needs at the corners). The MiM model has no temperature term, so ss_cold repeats ss and ff_hot repeats ff. The reasons for the limits are written above the rows in signoff/if_filter.toml.
 
-The wiring between the units adds about 50 fF to a side at tt. A switched net's coupling to the bottom plates joins its bit when the bit is on, and its coupling to the top leaks past the switch when it is off, so the least step is 25.7 fF at ff, 0.69 of a unit. The bank stays monotonic at every corner. The first steps are larger than one unit over the fixed part and the wiring, up to 8.4 %, so a trimmed f3db lies within 4.2 % of 6.6 MHz at the lowest codes, not within the 2.5 % that the architecture aims at. tests/test_cap_code.py keeps this as a listed miss. With the extracted bank at tt (unit 43.33 fF, code 0 0.6581 pF), the RC extremes need codes 1.54 and 29.59, so one code is left to spare at each end (test_bench_bank_keeps_a_code_to_spare_at_each_rc_extreme).
+The wiring between the units adds about 50 fF to a side at tt. The coupling from bottom_n to top_p is 20.5 fF at code 0 and grows with the switched nets to 52.5 fF, so the differential capacitance at code 11 lies 4.5 % under side p's own at tt. A switched net's coupling to the bottom plates joins its bit when the bit is on, and its coupling to the top leaks past the switch when it is off, so the least step is 26.8 fF at ff, 0.72 of a unit. The bank stays monotonic at every corner. The first steps are larger than one unit over the fixed part and the wiring, up to 7.9 %, so a trimmed f3db lies within 3.9 % of 6.6 MHz at the lowest codes, not within the 2.5 % that the architecture aims at. tests/test_cap_code.py keeps this as a listed miss. With the extracted bank at tt (unit 43.33 fF, code 0 0.6581 pF), the RC extremes need codes 1.54 and 29.59, so one code is left to spare at each end (test_bench_bank_keeps_a_code_to_spare_at_each_rc_extreme).
 
-tests/test_cap_code.py compares the figures at tt with a hand figure from Magic's area and edge capacitance (44.11 fF a unit) and the 50.1 fF of wiring, within 6 %. Code 11 gives 1.1641 pF against 1.1528 pF for 25 units, code 1 gives 0.7076 pF against 0.7117 pF and code 30 gives 1.9654 pF against 1.9908 pF.
+tests/test_cap_code.py compares the figures at tt with a hand figure from Magic's area and edge capacitance (44.11 fF a unit) and the 50.1 fF of wiring, within 6 %. Code 11 gives 1.1641 pF against 1.1528 pF for 25 units, code 1 gives 0.7076 pF against 0.7117 pF and code 30 gives 1.9654 pF against 1.9908 pF. The differential capacitance at code 11 gives 1.1116 pF against the same 1.1528 pF, 3.6 % under it by the coupling, and must lie from 6 % under to 2 % over it, since the coupling only lowers it. A coupling that adds would put it 5.3 % over, and a factor of 2 far outside. The same file runs the deck on stand-in banks of ideal capacitors, which check the sign of the coupling, the least and largest step with the weaker or stronger side on either side, the sign of the side match and a missing side, which ngspice refuses with an error.
 
 ## Guard-ring check
 
