@@ -165,9 +165,15 @@ The gallery in southtile/cells/gallery.py holds each primitive at its edge sizes
 | gallery_cap_bank | the filter's switched integrator capacitor, both sides in one array (see Trim bank) | top_p bottom_p top_n bottom_n vss trim0 ... trim4 |
 | gallery_coupling_16p | 16 pF a side as 9 units of 29.665 um, no dummies | a_p b_p a_n b_n |
 
-Thirteen units have no whole-unit centre, so the tap of gallery_string_13_tap sits between units 6 and 7 and the bench prints the fraction of the string between it and b (7/13). The string cells are extracted with wire resistance (parasitics = "rc").
+Thirteen units have no whole-unit centre, so the tap of gallery_string_13_tap sits between units 6 and 7 and the bench prints the fraction of the string between it and b (7/13). The string and MiM cells are extracted with wire resistance (parasitics = "rc"). In Magic's netlists of the MiM cells every device terminal lies within 350 Ohm of its port, the vss terminals of gallery_cap_bank's switches being the furthest, and no cap row moves by more than 0.003 % from the extraction with capacitance only. Single pieces of up to 2 GOhm in vss and 10 MOhm in trim4 lie in parallel with paths of a few hundred Ohm.
 
-The MiM cells are extracted with capacitance only (parasitics = "c"). Magic extracts gallery_mim_4_4 in 0.9 s, gallery_cap_bank in 1.0 s and gallery_coupling_16p in 0.8 s (`signoff extract signoff/if_filter.toml CELL` on 2 cores of this machine).
+| Cell | Extraction with "c" | Extraction with "rc" |
+|---|---|---|
+| gallery_mim_4_4 | 0.7 s | 1.1 s |
+| gallery_cap_bank | 1.0 s | 1.9 s |
+| gallery_coupling_16p | 0.7 s | 1.2 s |
+
+The times are for `signoff extract signoff/if_filter.toml CELL` on 2 cores of this machine.
 
 A lone ring holds no device, and signoff's LVS refuses a schematic without one, so the two ring cells stand open in signoff/pending with a 'tool:' reason. tests/test_ring_cell.py checks them in its place.
 
