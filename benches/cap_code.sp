@@ -7,7 +7,7 @@
 Vbottom_p bottom_p 0 dc {vcm} ac 0
 Vbottom_n bottom_n 0 dc {vcm} ac 0
 
-* top plates biased through a large resistor each, and each driven with 1 A in its own run
+* top plates biased through a large resistor each, top_p driven with 1 A in the single-ended run
 Vbias_p bias_p 0 {vcm}
 Vbias_n bias_n 0 {vcm}
 Rbias_p top_p bias_p 100e6
@@ -32,10 +32,9 @@ let nominal = 11
 let hold = 1e-3
 let bias = 100e6
 let side_p = vector(32)
-let side_n = vector(32)
 let total_p = vector(32)
-let held_p = vector(32)
-let held_n = vector(32)
+let differential_p = vector(32)
+let differential_n = vector(32)
 let cross = vector(32)
 
 * Take each side's capacitance from the current through its bottom source over the top voltage.
@@ -43,12 +42,12 @@ let cross = vector(32)
 * which sit at a virtual ground in the integrator and do not set its RC. That rest is the
 * top-plate load, which the OTA's summing node carries.
 *
-* The differential runs hold both tops at AC ground through 1 mohm to their bias sources and
-* drive bottom_p at +1/2 V and bottom_n at -1/2 V. The current out of each top into its bias
-* source then holds the coupling from the other side's bottom, with the sign of side p: a side's
-* differential capacitance is its top current over its own bottom's drive, so bottom_n to top_p
-* lowers side p. The bank's differential capacitance is the top currents in antiphase,
-* i(vbias_p) - i(vbias_n), over the 1 V differential drive, the mean of the two sides.
+* The differential run holds both tops at AC ground through 1 mohm to their bias sources and
+* drives bottom_p at +1/2 V and bottom_n at -1/2 V. A side's differential capacitance is the current
+* out of its top into its bias source over its own bottom's drive, with side p's sign, so the
+* coupling from the other side's bottom lowers it. The bank's differential capacitance is the top
+* currents in antiphase, i(vbias_p) - i(vbias_n), over the 1 V differential drive, which is the mean
+* of the two sides. The side match is side n's over side p's, less one, at the nominal code.
 let code = 0
 while code < 32
   alterparam code = $&code
@@ -65,14 +64,8 @@ while code < 32
   let side_p[code] = 1e12 * imag(i(vbottom_p) / v(top_p)) / omega
   let total_p[code] = 1e12 * imag(1 / v(top_p)) / omega
 
-  * side n
-  alter idrive_p acmag = 0
-  alter idrive_n acmag = 1
-  ac lin 1 $&fmeas $&fmeas
-  let side_n[code] = 1e12 * imag(i(vbottom_n) / v(top_n)) / omega
-
   * both sides, bottoms in antiphase and tops held
-  alter idrive_n acmag = 0
+  alter idrive_p acmag = 0
   alter rbias_p = $&hold
   alter rbias_n = $&hold
   alter vbottom_p acmag = 0.5
@@ -80,8 +73,8 @@ while code < 32
   alter vbottom_n acmag = 0.5
   alter vbottom_n acphase = 180
   ac lin 1 $&fmeas $&fmeas
-  let held_p[code] = 1e12 * imag(i(vbias_p)) / (0.5 * omega)
-  let held_n[code] = -1e12 * imag(i(vbias_n)) / (0.5 * omega)
+  let differential_p[code] = 1e12 * imag(i(vbias_p)) / (0.5 * omega)
+  let differential_n[code] = -1e12 * imag(i(vbias_n)) / (0.5 * omega)
 
   * coupling from bottom_n alone to top_p
   alter vbottom_p acmag = 0
@@ -103,7 +96,7 @@ let top_load = 1e3 * (total_p - side_p)
 let top_code0 = top_load[0]
 let top_nominal = top_load[nominal]
 let top_code31 = top_load[31]
-let differential = (held_p + held_n) / 2
+let differential = (differential_p + differential_n) / 2
 let diff_code0 = differential[0]
 let diff_nominal = differential[nominal]
 let diff_code31 = differential[31]
@@ -112,11 +105,11 @@ let cross_most = vecmax(cross)
 
 * Judge the steps on each side's differential capacitance, so that a bit lost on one side
 * is not halved by the mean
-let rise_p = held_p[1, 31] - held_p[0, 30]
-let rise_n = held_n[1, 31] - held_n[0, 30]
+let rise_p = differential_p[1, 31] - differential_p[0, 30]
+let rise_n = differential_n[1, 31] - differential_n[0, 30]
 let least_step = 1e3 * min(vecmin(rise_p), vecmin(rise_n))
-let largest_step = 100 * max(vecmax(rise_p / held_p[0, 30]), vecmax(rise_n / held_n[0, 30]))
-let side_mismatch = 100 * (held_n[nominal] / held_p[nominal] - 1)
+let largest_step = 100 * max(vecmax(rise_p / differential_p[0, 30]), vecmax(rise_n / differential_n[0, 30]))
+let side_mismatch = 100 * (differential_n[nominal] / differential_p[nominal] - 1)
 print c_code0 c_code1 c_nominal c_code30 c_code31 top_code0 top_nominal top_code31
 print diff_code0 diff_nominal diff_code31 cross_least cross_most least_step largest_step side_mismatch
 .endc
