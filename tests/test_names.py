@@ -84,14 +84,15 @@ def gallery(name):
 
 
 # each cell class, a cell of it and the longest name it takes, less what it adds to name its parts
+MOST = 240
 CELLS = [
-    (RingedRow, NCC_PAIR, 32),
-    (RingedString, gallery("gallery_string_20k"), 32),
-    (ArrayCell, gallery("gallery_mim_4_4"), 32),
-    (RingCell, gallery("gallery_ring_ptap_smallest"), 32),
-    (CapBank, gallery("gallery_cap_bank"), 32 - len("_switches_p")),
-    (CouplingCap, gallery("gallery_coupling_16p"), 32),
-    (Ota, Ota(), 32 - len("_cmfb_reference_load")),
+    (RingedRow, NCC_PAIR, MOST),
+    (RingedString, gallery("gallery_string_20k"), MOST),
+    (ArrayCell, gallery("gallery_mim_4_4"), MOST),
+    (RingCell, gallery("gallery_ring_ptap_smallest"), MOST),
+    (CapBank, gallery("gallery_cap_bank"), MOST - len("_switches_p")),
+    (CouplingCap, gallery("gallery_coupling_16p"), MOST),
+    (Ota, Ota(), MOST - len("_cmfb_reference_load")),
 ]
 
 
@@ -102,7 +103,8 @@ def renamed(cell, name):
 def cell_cases(values):
     for kind, cell, most in CELLS:
         for value in values(most):
-            yield pytest.param(cell, value, id=f"{kind.__name__}-{value!r}"[:60])
+            label = f"{len(value)} characters" if isinstance(value, str) and len(value) > 20 else repr(value)
+            yield pytest.param(cell, value, id=f"{kind.__name__}-{label}")
 
 
 @pytest.mark.parametrize("cell, name", list(cell_cases(lambda most: ["cell", "Bank_2_p", "a" * most])))
@@ -113,18 +115,25 @@ def test_cell_takes_a_plain_name(cell, name):
 BAD_NAMES = ["a b", "bank.p", "2bank", "_bank", "", "bank-p", "bank\n", 42, None, b"bank", ("bank",)]
 
 
-@pytest.mark.parametrize("cell, name", list(cell_cases(lambda most: BAD_NAMES + ["a" * (most + 1), "a" * 1000])))
+@pytest.mark.parametrize("cell, name", list(cell_cases(lambda most: BAD_NAMES + ["a" * (most + 1), "a" * 10000])))
 def test_cell_refuses_a_name(cell, name):
     with pytest.raises(ValueError, match=re.escape(f"name = {name!r}: rule 'name': ")):
         renamed(cell, name)
 
 
 def test_cell_names_share_one_bound():
-    assert params.CELL_NAME.most == 32
+    assert params.CELL_NAME.most == MOST
     assert max(len(cell.name) for cell in GALLERY) <= params.CELL_NAME.most
 
 
-@pytest.mark.parametrize("name", ["ota", "a" * 12])
+def test_cell_takes_its_primitive_name():
+    # the longest primitive names, such as a MiM array's, run past 40 characters
+    bank = gallery("gallery_cap_bank")
+    print(f"{bank.array().name}: {len(bank.array().name)} characters", flush=True)
+    assert renamed(gallery("gallery_mim_4_4"), bank.array().name).name == bank.array().name
+
+
+@pytest.mark.parametrize("name", ["ota", "a" * (MOST - len("_cmfb_reference_load"))])
 def test_ota_blocks_take_the_longest_name(name):
     # every block of the OTA carries the OTA's name and its label
     print(f"drawing the OTA as {name}", flush=True)
@@ -132,10 +141,10 @@ def test_ota_blocks_take_the_longest_name(name):
 
 
 def test_bank_switch_rings_take_the_longest_name():
-    bank = renamed(gallery("gallery_cap_bank"), "b" * 21)
-    assert [len(bank.ringed_switches(suffix).name) for suffix in bank.suffixes] == [32, 32]
+    bank = renamed(gallery("gallery_cap_bank"), "b" * (MOST - len("_switches_p")))
+    assert [len(bank.ringed_switches(suffix).name) for suffix in bank.suffixes] == [MOST, MOST]
 
 
 def test_name_rule_gives_its_reason():
-    with pytest.raises(ValueError, match="32 characters at most, 21 here, as the cell adds up to 11"):
-        renamed(gallery("gallery_cap_bank"), "b" * 22)
+    with pytest.raises(ValueError, match="240 characters at most, 229 here, as the cell adds up to 11 .* 255 bytes"):
+        renamed(gallery("gallery_cap_bank"), "b" * 230)

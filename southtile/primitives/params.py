@@ -33,7 +33,8 @@ COUPLING_UNITS = Bound(MIM_UNITS.most // 2, "both sides of a coupling capacitor 
 MIM_GROUPS = Bound(14, "14 groups hold both halves of a trim bank of six bits")
 MIM_DUMMY_RINGS = Bound(1, "one ring of dummy units gives every active unit the same neighbours")
 BANK_BITS = Bound(6, "six bits switch 63 units a side, which with the fixed part fill the MiM array")
-CELL_NAME = Bound(32, "the GDSII format holds a structure name of 32 characters at most")
+CELL_NAME = Bound(240, "Magic and signoff write a cell to files of its name and a suffix such as .res.ext, "
+                       "and Linux holds a file name to 255 bytes")
 
 # Cell names
 NAME_PATTERN = re.compile(r"[A-Za-z][A-Za-z0-9_]*")

@@ -135,7 +135,7 @@ print(pair.spice())
 | ncc_pair_demo | nfet_01v8_lvt common-centroid pair, 4 fingers of 1.0/0.5 um per side, in a p-tap ring | da db ga gb s vss |
 | pmirror_demo | pfet_01v8_lvt 1:2 mirror, 1.0/0.5 um fingers, in an n-tap ring in nwell | ref out vdd |
 
-A cell's name is a letter, then letters, digits and underscores, 32 characters at most, and every cell class (RingedRow, RingedString, ArrayCell, RingCell, CapBank, CouplingCap and Ota) refuses another under the rule 'name'. SPICE and LEF end a name at a space, ngspice reads a dot as a level of hierarchy, a Verilog name begins with a letter or underscore, and the GDSII format holds 32 characters. A cell that names its parts after itself keeps room for them, so a CapBank takes 21 characters (its switch rings are NAME_switches_p and NAME_switches_n) and an Ota 12 (its blocks are NAME_LABEL, the longest NAME_cmfb_reference_load).
+A cell's name is a letter, then letters, digits and underscores, 240 characters at most, and every cell class (RingedRow, RingedString, ArrayCell, RingCell, CapBank, CouplingCap and Ota) refuses another under the rule 'name'. SPICE and LEF end a name at a space, ngspice reads a dot as a level of hierarchy and a Verilog name begins with a letter or underscore. Magic and signoff write a cell to files of its name and a suffix such as .res.ext, and Linux holds a file name to 255 bytes. A cell that names its parts after itself keeps room for them, so a CapBank takes 229 characters (its switch rings are NAME_switches_p and NAME_switches_n) and an Ota 220 (its blocks are NAME_LABEL, the longest NAME_cmfb_reference_load).
 
 The OTA in southtile/cells/ota.py is laid out from the primitives, each device group in a ring of its own, beside one routing channel (doc/ota_design.md, Layout). The pattern and wiring checks read one primitive a cell, so they leave it out, and the guard-ring check reads it whole.
 
