@@ -102,6 +102,7 @@ let diff_nominal = differential[nominal]
 let diff_code31 = differential[31]
 let cross_least = vecmin(cross)
 let cross_most = vecmax(cross)
+let cross_nominal = cross[nominal]
 
 * Judge the steps on each side's differential capacitance, so that a bit lost on one side
 * is not halved by the mean
@@ -111,6 +112,6 @@ let least_step = 1e3 * min(vecmin(rise_p), vecmin(rise_n))
 let largest_step = 100 * max(vecmax(rise_p / differential_p[0, 30]), vecmax(rise_n / differential_n[0, 30]))
 let side_mismatch = 100 * (differential_n[nominal] / differential_p[nominal] - 1)
 print c_code0 c_code1 c_nominal c_code30 c_code31 top_code0 top_nominal top_code31
-print diff_code0 diff_nominal diff_code31 cross_least cross_most least_step largest_step side_mismatch
+print diff_code0 diff_nominal diff_code31 cross_least cross_most cross_nominal least_step largest_step side_mismatch
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table tracks each finding of the design review of the filter architecture (rows 1 to 9), of its second and third rounds (rows 10 to 21) and of its fourth round on the design code and the trim bank (rows 22, 23, 25 and 26), with the fix that the project made and the test or run that covers it. A row whose fix is not built yet says so and names its row in signoff/pending.
+This table tracks each finding of the design review of the filter architecture (rows 1 to 9), of its second and third rounds (rows 10 to 21) and of its fourth round on the design code and the trim bank (rows 22 to 27), with the fix that the project made and the test or run that covers it. A row whose fix is not built yet says so and names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -145,25 +145,38 @@ This table tracks each finding of the design review of the filter architecture (
      - The extracted bank puts 95, 227 and 428 fF on each top plate at codes 0, 11 and 31 (tt). With it and 0.12 pF of input pair, S3's Q error with a 70 MHz, 48 dB OTA is +17.6 to +18.3 % where the model gives +8.4 to +9.6 %, and the OTA floor with 20 % margin rises from 34 MHz to about 42 to 45 MHz
      - high
      - Summing-node capacitance that follows the code in the cascade model, predistortion and rounding with it, Q checked at the RC extremes
-     - Each section's summing nodes carry the OTA's input, 153.4 fF from ota_balance, and the bank's top-plate load, 108.4, 249.0 and 481.5 fF at codes 0, 11 and 31 from the new cap_code figures top_code0, top_nominal and top_code31 at tt. The design code predistorts and rounds S2 and S3 at trimmed points with the load of each code, and reports the Q error at both RC extremes and both ends of the OTA's spread: -1.49 to +4.01 % for S2 and -4.05 to +8.15 % for S3 with the measured OTA spread (doc/filter_design.md). ``make check-design`` compares S3 with a 70 MHz, 48 dB OTA and 0.43 pF on each summing node with an ngspice ac run of its macromodel, Q 1.8511 from both, +14.41 % from 1.618 with the load and +5.04 % without (tests/test_macromodel.py, tests/test_design.py). ``make study`` keeps every row with 20 % margin down to 45 MHz for the measured spread and 37 MHz for the first spread of 70 MHz and 1.7
+     - Each section's summing nodes carry the OTA's input, 153.4 fF from ota_balance, and the bank's top-plate load, 56.6, 133.9 and 272.7 fF at codes 0, 11 and 31 from the cap_code figures top_code0, top_nominal and top_code31 at tt on the bank redrawn for row 24. The design code predistorts and rounds S2 and S3 at trimmed points with the load of each code, and reports the Q error at both RC extremes and both ends of the OTA's spread: -1.65 to +3.67 % for S2 and -5.14 to +6.50 % for S3 with the measured OTA spread (doc/filter_design.md). ``make check-design`` compares S3 with a 70 MHz, 48 dB OTA and 0.43 pF on each summing node with an ngspice ac run of its macromodel, Q 1.8511 from both, +14.41 % from 1.618 with the load and +5.04 % without (tests/test_macromodel.py, tests/test_design.py). ``make study`` keeps every row with 20 % margin down to 42 MHz for the measured spread and 38 MHz for the first spread of 70 MHz and 1.7
    * - 23
      - ss_cold and ff_hot do not reach the ends of the trim range
      - The combined models drop res_xhigh_po's temperature coefficient, so one unit is 2868 Ohm at ss and both -40 C and 85 C. ss_cold trims to codes 4 to 5 like ss, ff_hot to 19 to 21 like ff, and codes 22 to 31 never run in CI
      - medium
      - The project's corners carry the model card's sheet resistance at their temperature, through a route within the kit's model files, or a 'tool:' row naming the codes CI exercises
-     - No route within the kit's model files was found (doc/filter_design.md, Needs at the corners). Rows string_r8_card_ss_cold and string_r8_card_ff_hot hold the 8-unit string within 2 % of its card's value, 26.90 and 14.88 kohm, and fail at 22.96 and 16.98 kohm. They stand in signoff/pending with a 'tool:' reason. ``card_resistance`` applies the card's coefficients (tests/test_resistance.py), and the bank rows cap_reach_low and cap_reach_high at ss_cold and ff_hot take their needs from it. By the design code's model of the drawn bank, the served corners trim to codes 4 at ss and ss_cold and 19 to 20 at ff and ff_hot, where the card's values would need codes 1 and 24 to 25
+     - No route within the kit's model files was found (doc/filter_design.md, Needs at the corners). Rows string_r8_card_ss_cold and string_r8_card_ff_hot hold the 8-unit string within 2 % of its card's value, 26.90 and 14.88 kohm, and fail at 22.96 and 16.98 kohm. They stand in signoff/pending with a 'tool:' reason. ``card_resistance`` applies the card's coefficients (tests/test_resistance.py), and the bank rows cap_reach_low and cap_reach_high at ss_cold and ff_hot take their needs from it. By the design code's model of the bank drawn before row 24's redraw, the served corners trim to codes 4 at ss and ss_cold and 19 to 20 at ff and ff_hot, where the card's values would need codes 1 and 24 to 25
+   * - 24
+     - The bank is 11 % capacitor, and its wiring is most of the load of row 22
+     - 95.63 by 168.13 um for 1,778 um2 of working plate, and 240 of the 428 fF of top-plate load at code 31 is wiring
+     - medium
+     - Switched top nets away from the substrate, fewer channels, near-square arrays
+     - ``PlateArray`` puts each side's units on the met3 bottom plates of its own columns, and each group's top plates join on a met4 lane over its own plate, down to a met3 bus (README, Shared plates). The gallery bank is 6,763 um2 (row cap_bank_area, 8,039 um2 or less) and puts 265.9 to 274.7 fF on each top plate at code 31, of which the switches are 183 to 198 fF on the schematic (row cap_top_load_code31, 318 fF or less). The wiring part at code 31 is 80 fF at tt. Its top-plate load is 56.6 and 133.9 fF at codes 0 and 11 (stretch rows), and the design code takes the three figures again
    * - 25
      - cap_code does not see the coupling between the two sides
      - bottom_n to top_p is 15 to 21 fF, 1 to 3 % of a side, at ff_hot, and the differential steps range from 27 to 49 fF for a 36.9 fF unit
      - low
      - A differential figure in cap_code, bottoms in antiphase and tops at AC ground, with the steps and the side match judged on it
-     - cap_code drives bottom_p at +1/2 V and bottom_n at -1/2 V with both tops held, and takes each side's differential capacitance from its top current. cap_monotonic and cap_step take the least and largest step of either side, and cap_side_match side n over side p at code 11 (README, Trim bank). On the extracted bank the coupling from bottom_n to top_p is 20.5 fF at code 0 and up to 50.5 to 52.5 fF over the codes (cap_cross_coupling), and the differential figure at code 11 lies 4.5 % under side p's own at tt. The least step is 26.8 fF (ff) to 39.3 fF (ss), the largest 7.68 to 7.86 % and the side match 0.08 to 0.14 %. tests/test_cap_code.py compares the differential figure at code 11 at tt with the hand figure of 25 units and the wiring, and runs the deck on stand-in banks for the sign of the coupling, either side weaker or stronger and a missing side
+     - cap_code drives bottom_p at +1/2 V and bottom_n at -1/2 V with both tops held, and takes each side's differential capacitance from its top current. cap_monotonic and cap_step take the least and largest step of either side, and cap_side_match side n over side p at code 11 (README, Trim bank). On the bank before row 24's redraw the coupling from bottom_n to top_p reached 50.5 to 52.5 fF. On the redrawn bank it is 9.3 to 9.4 fF at most (cap_cross_coupling), the least step 21.4 fF (ff) to 34.2 fF (ss), the largest 8.83 to 9.56 % and the side match 0.13 to 0.15 %. tests/test_cap_code.py compares the differential figure at code 11 at tt with the hand figure of 25 units and the wiring, and with side p alone less the coupling from the single-ended runs, within 0.6 %, which a coupling of the wrong sign misses by 1.5 %. It runs the deck on stand-in banks for the sign of the coupling, either side weaker or stronger and a missing side
    * - 26
      - Checks that cannot fail
      - ``size_bank`` puts the needs at exactly codes 1.5 and 29.5 for any input, so the spare check in ``design()`` never fires. One test divides the deck's own figures by themselves. cap_range measures 3.16 to 3.21 against 2.448. One fixed unit too many would pass every cap row
      - medium
      - Spare check on the drawn bank only, limits taken from each corner's needs, and the extra fixed unit kept as a planted case
-     - ``design()`` no longer checks its own bank, and ``drawn_bank`` checks every need against the bank as drawn (tests/test_design.py, test_check_spare_just_past_each_end in both orders and test_size_bank_meets_any_needs_so_the_drawn_bank_is_checked, tests/test_drawn_bank.py). The self-dividing test is now a comparison of codes 1 and 30 with a hand figure of units and wiring (tests/test_cap_code.py). cap_range gave way to cap_reach_low and cap_reach_high at each corner, from ``python -m southtile.design.needs`` (tests/test_needs.py). The fault extra_fixed_unit draws a fifteenth fixed unit and is caught by cap_reach_low_ss_cold, 0.8797 pF against 0.818 pF, where the bank as drawn gives 0.8133 pF
+     - ``design()`` no longer checks its own bank, and ``drawn_bank`` checks every need against the bank as drawn (tests/test_design.py, test_check_spare_just_past_each_end in both orders and test_size_bank_meets_any_needs_so_the_drawn_bank_is_checked, tests/test_drawn_bank.py). The self-dividing test is now a comparison of codes 1 and 30 with a hand figure of units and wiring (tests/test_cap_code.py). cap_range gave way to cap_reach_low and cap_reach_high at each corner, from ``python -m southtile.design.needs`` (tests/test_needs.py). The fault extra_fixed_unit draws a fifteenth fixed unit and is caught by cap_code0 at ss and ss_cold, over 0.801 pF where the bank as drawn gives 0.7622 pF. On the redrawn bank cap_reach_low_ss_cold itself misses by 2.0 fF (0.8160 against 0.8140 pF), because the design code leaves the fixed part's edge spread out, and stands open in signoff/pending
+   * - 27
+     - The bank accepts what its layout cannot draw, and the array grid prefers no spare cells to a square shape
+     - Banks of 1 to 3 bits, 4 bits with units of 12 to 20 um and two-sided 6-bit banks fail in layout with "no vss track ... lies over the ring". 94 units come out as 2 by 47 and the gallery bank's 88 as 4 by 22
+     - medium
+     - Every accepted bank draws or is refused under a named rule, and the grid is kept between 1:2 and 2:1 with spare cells as dummies
+     - The redrawn bank takes vss from a met1 bus of the array, so no track has to lie over the ring. A unit too small for its side's met4 lanes is refused under rule 'lanes' with the least side. tests/test_plates.py draws every bits count from 1 to 6 with one and two sides at the smallest unit that holds the lanes and at 30 um, and refuses 5 nm less. gallery_bank_1_bit_2um, gallery_bank_6_bits_4p89um and gallery_bank_2_bits_30um pass DRC and LVS in ``signoff run``. ``MimArray`` and ``PlateArray`` take the fewest spare cells within 1:2 to 2:1 of the drawn units' extent. 86 and 94 units come out as 11 by 8 and 12 by 8 with spare dummies, the bank's array as 10 by 14 cells, and unequal counts in both orders keep their centroid (tests/test_mim.py, tests/test_plates.py)
+
 
 Primitive review
 ----------------

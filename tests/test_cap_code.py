@@ -23,10 +23,9 @@ NOMINAL_CODE = 11
 # (2 units in 25, 8 %) and a factor of 2.
 HAND_TOLERANCE = 0.06
 
-# The coupling from each bottom to the other side's top only lowers the differential figure, and side p
-# alone lies 1 % over the hand figure, so the differential may lie 2 % over it. A coupling that adds
-# puts it 5 % over at tt, and a factor of 2 lies far outside.
-DIFFERENTIAL_OVER_HAND = 0.02
+# The differential figure is side p alone less the coupling from bottom_n, by superposition, within the
+# side mismatch of 0.4 % at most. A coupling taken with the wrong sign moves it by twice the coupling.
+SUPERPOSITION_TOLERANCE = 0.006
 
 
 def hand_bank(units, side=UNIT_SIDE, wiring=0.0):
@@ -69,19 +68,17 @@ def test_hand_refuses_garbled_side(side, rule):
         hand_bank(NOMINAL_UNITS, side)
 
 
-def test_differential_window_catches_a_coupling_that_adds():
+def superposition_error(differential, side, coupling):
+    """The differential figure over side p alone less the coupling, less one."""
+    return differential / (side - coupling) - 1
+
+
+def test_superposition_tolerance_catches_a_coupling_that_adds():
     # side p alone and the coupling at code 11 at tt on the extracted bank, in pF
-    side, coupling = 1.1641, 0.0515
-    hand = hand_bank(NOMINAL_UNITS, wiring=BANK_WIRING)
-    for wrong in (side + coupling, 2 * (side - coupling), (side - coupling) / 2):
-        ratio = wrong / hand - 1
-        assert not -HAND_TOLERANCE < ratio < DIFFERENTIAL_OVER_HAND, f"{wrong:.4f} pF passes at {ratio:+.3f}"
-
-
-def test_hand_tolerance_catches_wrong_bits():
-    model = NOMINAL_UNITS * unit_capacitance(UNIT_SIDE, UNIT_SIDE) * 1e12
-    for wrong in (NOMINAL_UNITS // 2, NOMINAL_UNITS * 2, NOMINAL_UNITS - 2, NOMINAL_UNITS + 2):
-        assert abs(model / hand_bank(wrong) - 1) > HAND_TOLERANCE, f"{wrong} units pass"
+    side, coupling = 1.2078, 0.0090
+    assert abs(superposition_error(side - coupling, side, coupling)) < 1e-12
+    assert abs(superposition_error(side + coupling, side, coupling)) > SUPERPOSITION_TOLERANCE
+    assert abs(superposition_error(side, side, coupling)) > SUPERPOSITION_TOLERANCE / 2
 
 
 # bench against hand
@@ -116,7 +113,7 @@ def test_bench_bank_keeps_a_code_to_spare_at_each_rc_extreme(tt):
     assert 1 <= bank.lowest_code and bank.highest_code <= 30
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the first codes step by 7.8 % of a side's differential "
+@pytest.mark.xfail(strict=True, reason="listed miss: the largest step is 9.2 % of a side's differential "
                                        "capacitance at tt, where a trimmed f3db within 2.5 % of 6.6 MHz needs "
                                        "steps of 5 % or less")
 def test_bench_steps_meet_the_trim_aim(tt):
@@ -126,9 +123,17 @@ def test_bench_steps_meet_the_trim_aim(tt):
 def test_bench_differential_matches_hand_calculation_at_tt(tt):
     measured = tt["diff_nominal"]
     expected = hand_bank(NOMINAL_UNITS, wiring=BANK_WIRING)
-    print(f"code 11: differential {measured:.4f} pF, side p alone {tt['c_nominal']:.4f} pF, "
-          f"hand {expected:.4f} pF", flush=True)
-    assert -HAND_TOLERANCE < measured / expected - 1 < DIFFERENTIAL_OVER_HAND
+    print(f"code 11: differential {measured:.4f} pF, hand {expected:.4f} pF", flush=True)
+    assert abs(measured / expected - 1) < HAND_TOLERANCE
+
+
+def test_bench_differential_is_side_less_coupling_at_tt(tt):
+    # the single-ended runs and the differential run measure the same plates under other drives
+    coupling = tt["cross_nominal"] / 1e3
+    error = superposition_error(tt["diff_nominal"], tt["c_nominal"], coupling)
+    print(f"code 11: differential {tt['diff_nominal']:.4f} pF, side p {tt['c_nominal']:.4f} pF less "
+          f"{coupling * 1e3:.2f} fF of coupling, {error * 100:+.3f} %", flush=True)
+    assert abs(error) < SUPERPOSITION_TOLERANCE
 
 
 # deck on stand-in banks

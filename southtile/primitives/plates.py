@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from functools import cached_property
 
 from southtile.primitives import params
-from southtile.primitives.layout import Box, Drawing, lef_text, write_gds
+from southtile.primitives.layout import Drawing, lef_text, write_gds
 from southtile.primitives.mim import SHAPE_LIMIT, ArrayLayout, centre_capacity, place
 from southtile.primitives.row import GENERATOR, RULES
 from southtile.tech import capacitance, sizes, sky130

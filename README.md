@@ -184,13 +184,17 @@ The gallery in southtile/cells/gallery.py holds each primitive at its edge sizes
 | gallery_bank_2_bits_30um | two-sided bank of two bits on the largest unit, 30 um | top_p bottom_p top_n bottom_n vss trim0 trim1 |
 | gallery_coupling_16p | 16 pF a side as 9 units of 29.665 um, no dummies | a_p b_p a_n b_n |
 
-Thirteen units have no whole-unit centre, so the tap of gallery_string_13_tap sits between units 6 and 7 and the bench prints the fraction of the string between it and b (7/13). The string and MiM cells are extracted with wire resistance (parasitics = "rc"). In Magic's netlists of the MiM cells every device terminal lies within 350 Ohm of its port, the vss terminals of gallery_cap_bank's switches being the furthest, and no cap row moves by more than 0.003 % from the extraction with capacitance only. Single pieces of up to 2 GOhm in vss and 10 MOhm in trim4 lie in parallel with paths of a few hundred Ohm.
+Thirteen units have no whole-unit centre, so the tap of gallery_string_13_tap sits between units 6 and 7 and the bench prints the fraction of the string between it and b (7/13). The string and MiM cells are extracted with wire resistance (parasitics = "rc"). On the bank as it was drawn before the shared plates, every cap row lay within 0.003 % of the extraction with capacitance only.
 
-| Cell | Extraction with "c" | Extraction with "rc" |
-|---|---|---|
-| gallery_mim_4_4 | 0.7 s | 1.1 s |
-| gallery_cap_bank | 1.0 s | 1.9 s |
-| gallery_coupling_16p | 0.7 s | 1.2 s |
+| Cell | Extraction with "rc" |
+|---|---|
+| gallery_mim_4_4 | 1.8 s |
+| gallery_plates_3 | 1.6 s |
+| gallery_cap_bank | 2.6 s |
+| gallery_bank_1_bit_2um | 1.7 s |
+| gallery_bank_6_bits_4p89um | 4.3 s |
+| gallery_bank_2_bits_30um | 1.9 s |
+| gallery_coupling_16p | 1.6 s |
 
 The times are for `signoff extract signoff/if_filter.toml CELL` on 2 cores of this machine.
 
@@ -213,9 +217,9 @@ A one-sided bank (`sides=1`) has the ports top, bottom, vss and trim0 to trim4.
 
 Each side holds a fixed part wired straight from bottom to top, and bit k of 2**k units whose top plates join a switched net on a met4 lane and a met3 bus. Each ring's source and drain tracks rise in met2 beside it to the met3 bus of their net. Bit k's switch has 2**k units of two fingers of 1.0/0.35 um, one for each capacitor unit, so every bit switches with the same time constant. The switch sits on the virtual-ground side, where its source is at the common mode and its gate sees the whole supply.
 
-`CapBank(name, fixed, unit, bits, sides, wiring)` takes the fixed part and the unit in farads. The unit is drawn as the square MiM unit nearest it, and the fixed part as the whole number of those units nearest `fixed - wiring`, where wiring is what the layout adds at code 0. The gallery bank takes the design code's fixed part of 0.6600 pF and unit of 43.394 fF, and a wiring of 50.1 fF from the cap_code bench at tt, which gives 14 fixed units of 4.51 um. `drawn_bank(design, fixed_units, unit, wiring)` in southtile/design/elements.py gives the codes that the RC extremes then need, and fails unless each lies one code inside the bank.
+`CapBank(name, fixed, unit, bits, sides, wiring)` takes the fixed part and the unit in farads. The unit is drawn as the square MiM unit nearest it, and the fixed part as the whole number of those units nearest `fixed - wiring`, where wiring is what the layout adds at code 0. A unit too small for the met4 lanes of its side is refused under rule 'lanes' with the least side that would do. The gallery bank takes the design code's fixed part of 0.6570 pF and unit of 43.147 fF, and a wiring of 60.3 fF from the cap_code bench at tt, which gives 14 fixed units of 4.495 um. It is 92.685 by 72.965 um (6,763 um2), its array 14 columns of 10 rows with the ring. `drawn_bank(design, fixed_units, unit, wiring)` in southtile/design/elements.py gives the codes that the RC extremes then need, and fails unless each lies one code inside the bank.
 
-The bench cap_code drives 1 A at 1 MHz into each side's top plate in turn, at every code, and takes the capacitance from the current through the bottom plate's source over the top voltage. The rest of the capacitance at the top, the switches' channel and junctions to the trim pins and vss and the wiring of the switched nets, sits on the OTA's summing node and does not set the integrator's RC. The deck prints it apart as the top-plate load at codes 0, 11 and 31, and the design code takes those three figures at tt as the load on each summing node. The nominal code is 11, the code at which the architecture gives the top-plate load. The tt need falls near code 10 of the extracted bank, and the design code's trimmed cascade model gives 10.36 for the bank it sizes.
+The bench cap_code drives 1 A at 1 MHz into each side's top plate in turn, at every code, and takes the capacitance from the current through the bottom plate's source over the top voltage. The rest of the capacitance at the top, the switches' channel and junctions to the trim pins and vss and the wiring of the switched nets, sits on the OTA's summing node and does not set the integrator's RC. The deck prints it apart as the top-plate load at codes 0, 11 and 31, and the design code takes those three figures at tt as the load on each summing node. The nominal code is 11, the code at which the architecture gives the top-plate load. The tt need falls near code 10 of the extracted bank, and the design code's trimmed cascade model gives 10.34 for the bank it sizes.
 
 A differential signal also couples each bottom plate to the other side's top. The deck therefore drives bottom_p at +1/2 V and bottom_n at -1/2 V with both tops held at AC ground, at every code, and takes the currents out of the tops.
 
@@ -230,23 +234,27 @@ The steps and the side match are judged on each side's differential capacitance.
 
 | Row | Figure | Limit | Over the five corners |
 |---|---|---|---|
-| cap_code0 | side p at code 0 | 0.514 to 0.806 pF | 0.5686 (ff) to 0.7567 (ss) |
-| cap_nominal | side p at code 11 | 0.918 to 1.361 pF | 1.0043 (ff) to 1.3399 (ss) |
-| cap_code31 | side p at code 31 | 1.653 to 2.369 pF | 1.7163 (ff) to 2.3157 (ss) |
-| cap_reach_low_CORNER | side p at code 1, at most the least need of the corner | 0.8180 pF at ss_cold to 1.4813 pF at ff_hot | 0.6116 (ff_hot) to 0.8133 (ss_cold) |
-| cap_reach_high_CORNER | side p at code 30, at least the greatest need of the corner | 0.8303 pF at ss_cold to 1.5077 pF at ff_hot | 1.6861 (ff_hot) to 2.2734 (ss_cold) |
-| cap_top_load_code0, _nominal, _code31 | top-plate load at codes 0, 11 and 31 (stretch) | none | 106.6 to 110.2, 246.6 to 248.9 and 474.9 to 482.5 fF |
-| cap_differential_nominal | differential capacitance at code 11 (stretch) | none | 0.9522 (ff_hot) to 1.2874 (ss_cold) |
-| cap_cross_coupling | greatest coupling from bottom_n to top_p over the codes (stretch) | none | 50.52 (ff_hot) to 52.45 fF (ss_cold) |
-| cap_monotonic | smallest rise of a side's differential capacitance from one code to the next, both sides | 18.5 fF or more | 26.80 (ff) to 39.27 (ss) |
-| cap_step | largest rise of a side's differential capacitance over its value at the lower code, both sides | 10 % or less | 7.68 % (ss_cold) to 7.86 % (ff_hot) |
-| cap_side_match | side n's differential capacitance over side p's less one at code 11 | -2 % to 2 % | 0.08 % (ff) to 0.14 % (ss) |
+| cap_code0 | side p at code 0 | 0.511 to 0.801 pF | 0.5757 (ff) to 0.7622 (ss) |
+| cap_nominal | side p at code 11 | 0.912 to 1.403 pF | 1.0485 (ff) to 1.3832 (ss) |
+| cap_code31 | side p at code 31 | 1.642 to 2.405 pF | 1.7541 (ff) to 2.3504 (ss) |
+| cap_reach_low_CORNER | side p at code 1, at most the least need of the corner | 0.8140 pF at ss_cold to 1.4731 pF at ff_hot | 0.6162 (ff_hot) to 0.8160 (ss_cold, open) |
+| cap_reach_high_CORNER | side p at code 30, at least the greatest need of the corner | 0.8260 pF at ss_cold to 1.4995 pF at ff_hot | 1.7292 (ff_hot) to 2.3139 (ss_cold) |
+| cap_top_load_code0, _nominal | top-plate load at codes 0 and 11 (stretch) | none | 54.4 to 58.8 and 131.5 to 133.9 fF |
+| cap_top_load_code31 | top-plate load at code 31 | 318 fF or less | 265.9 (ss_cold) to 274.7 fF (ff) |
+| cap_bank_area | area of gallery_cap_bank | 8,039 um2 or less | 6,763 um2 |
+| cap_differential_nominal | differential capacitance at code 11 (stretch) | none | 1.0389 (ff_hot) to 1.3744 (ss_cold) |
+| cap_cross_coupling | greatest coupling from bottom_n to top_p over the codes (stretch) | none | 9.28 (ff_hot) to 9.40 fF (ss_cold) |
+| cap_monotonic | smallest rise of a side's differential capacitance from one code to the next, both sides | 18.5 fF or more | 21.40 (ff) to 34.20 (ss) |
+| cap_step | largest rise of a side's differential capacitance over its value at the lower code, both sides | 10 % or less | 8.83 % (ss_cold) to 9.56 % (ff_hot) |
+| cap_side_match | side n's differential capacitance over side p's less one at code 11 | -2 % to 2 % | 0.13 % (ss_cold) to 0.15 % (ff_hot) |
 
 The figures are from `signoff run signoff/if_filter.toml` on the extracted bank (build/signoff/if_filter/spec/values.csv). Each cap_reach row holds one corner, with the need that `python -m southtile.design.needs` prints for it (doc/filter_design.md, Needs at the corners). The MiM model has no temperature term, so ss_cold repeats ss and ff_hot repeats ff. The reasons for the limits are written above the rows in signoff/if_filter.toml.
 
-The wiring between the units adds about 50 fF to a side at tt. The coupling from bottom_n to top_p is 20.5 fF at code 0 and grows with the switched nets to 52.5 fF, so the differential capacitance at code 11 lies 4.5 % under side p's own at tt. A switched net's coupling to the bottom plates joins its bit when the bit is on, and its coupling to the top leaks past the switch when it is off, so the least step is 26.8 fF at ff, 0.72 of a unit. The bank stays monotonic at every corner. The first steps are larger than one unit over the fixed part and the wiring, up to 7.9 %, so a trimmed f3db lies within 3.9 % of 6.6 MHz at the lowest codes, not within the 2.5 % that the architecture aims at. tests/test_cap_code.py keeps this as a listed miss. With the extracted bank at tt (unit 43.33 fF, code 0 0.6581 pF), the RC extremes need codes 1.54 and 29.59, so one code is left to spare at each end (test_bench_bank_keeps_a_code_to_spare_at_each_rc_extreme).
+At ss_cold code 1 lies 2.0 fF over the least need, 0.05 of a code short of the spare code, so cap_reach_low_ss_cold stands open in signoff/pending. Code 0 still reaches the need. The design code keeps the fixed part's own units out of the MiM edge spread (doc/filter_design.md, What the model leaves out), and the 14 fixed units and the wiring sit 7.4 fF over the fixed part it asks for.
 
-tests/test_cap_code.py compares the figures at tt with a hand figure from Magic's area and edge capacitance (44.11 fF a unit) and the 50.1 fF of wiring, within 6 %. Code 11 gives 1.1641 pF against 1.1528 pF for 25 units, code 1 gives 0.7076 pF against 0.7117 pF and code 30 gives 1.9654 pF against 1.9908 pF. The differential capacitance at code 11 gives 1.1116 pF against the same 1.1528 pF, 3.6 % under it by the coupling, and must lie from 6 % under to 2 % over it, since the coupling only lowers it. A coupling that adds would put it 5.3 % over, and a factor of 2 far outside. The same file runs the deck on stand-in banks of ideal capacitors, which check the sign of the coupling, the least and largest step with the weaker or stronger side on either side, the sign of the side match and a missing side, which ngspice refuses with an error.
+On the schematic the switches alone put 183 to 198 fF on each top plate at code 31, so the wiring adds 72 to 77 fF there, against about 240 fF when the switched nets ran on met2 beside every column. Each lane runs over its own side's plate, so most of its capacitance goes to the bottom plate and adds to the integrating capacitance. The wiring adds 60 fF at code 0 and 129 fF at code 11 at tt, since an off bit's lane couples to the fixed part's plates. The coupling from bottom_n to top_p is 9.3 fF or less at every code. A switched net's coupling to the bottom plate joins its bit when the bit is on, and its coupling to the top leaks past the switch when it is off, so the least step is 21.4 fF at ff, 0.58 of a unit. The bank stays monotonic at every corner. The largest step is 9.2 % at tt, so a trimmed f3db lies within 4.6 % of 6.6 MHz at worst, not within the 2.5 % that the architecture aims at. tests/test_cap_code.py keeps this as a listed miss. With the extracted bank at tt (44.30 fF a code, code 0 0.6644 pF), the RC extremes need codes 1.32 and 28.54 in the design code's model (test_bench_bank_keeps_a_code_to_spare_at_each_rc_extreme).
+
+tests/test_cap_code.py compares the figures at tt with a hand figure from Magic's area and edge capacitance (43.83 fF a unit) and the 60.3 fF of wiring, within 6 %. Code 11 gives 1.2078 pF against 1.1560 pF for 25 units, code 1 gives 0.7113 pF against 0.7177 pF and code 30 gives 2.0073 pF against 1.9887 pF. The differential capacitance at code 11, 1.1985 pF, lies within 6 % of the same hand figure, and within 0.6 % of side p alone less the coupling at code 11 (9.35 fF), which the single-ended runs measure under another drive. A coupling of the wrong sign would miss that by 1.5 %. The same file runs the deck on stand-in banks of ideal capacitors, which check the sign of the coupling, the least and largest step with the weaker or stronger side on either side, the sign of the side match and a missing side, which ngspice refuses with an error.
 
 ## Guard-ring check
 

@@ -89,13 +89,13 @@ The bank rows of signoff/if_filter.toml take their limits from the capacitance t
 
 | Corner | Unit served by ngspice (ohm) | Unit by its card (ohm) | RC factor of R | Least need (pF) | Code 1 of the bank (pF) | Greatest need (pF) | Code 30 of the bank (pF) |
 |---|---|---|---|---|---|---|---|
-| tt | 2500.6 | 2488.9 | 0.9953 | 1.1055 | 0.7076 | 1.1235 | 1.9654 |
-| ss | 2861.3 | 2460.3 | 0.9839 | 1.1185 | 0.8132 | 1.1367 | 2.2734 |
-| ff | 2125.8 | 2451.8 | 0.9805 | 1.1223 | 0.6117 | 1.1407 | 1.6861 |
-| ss_cold | 2868.3 | 3362.4 | 1.3446 | 0.8180 | 0.8133 | 0.8303 | 2.2734 |
-| ff_hot | 2120.4 | 1860.1 | 0.7439 | 1.4813 | 0.6116 | 1.5077 | 1.6861 |
+| tt | 2500.6 | 2488.9 | 0.9953 | 1.0995 | 0.7113 | 1.1172 | 2.0073 |
+| ss | 2861.3 | 2460.3 | 0.9839 | 1.1123 | 0.8159 | 1.1303 | 2.3139 |
+| ff | 2125.8 | 2451.8 | 0.9805 | 1.1161 | 0.6163 | 1.1342 | 1.7292 |
+| ss_cold | 2868.3 | 3362.4 | 1.3446 | 0.8140 | 0.8160 | 0.8260 | 2.3139 |
+| ff_hot | 2120.4 | 1860.1 | 0.7439 | 1.4731 | 0.6162 | 1.4995 | 1.7292 |
 
-The bank's figures are from `signoff sim signoff/if_filter.toml cap_code` on the extracted bank. At ss_cold code 1 lies 4.7 fF, a tenth of a code, below the least need, and at ff_hot code 30 lies 178 fF, 4.8 codes, above the greatest. The design code spreads the switched units by 15 % but keeps the fixed part at the RC factor alone, while the fixed part is made of the same small units, which the kit's edge term moves by 15 % at high passives. The bank therefore sits about one unit high at the low end. The fault extra_fixed_unit draws one fixed unit more and is caught by cap_reach_low_ss_cold at 0.8797 pF.
+The bank's figures are from `signoff run signoff/if_filter.toml` on the extracted bank. At ss_cold code 1 lies 2.0 fF, a twentieth of a code, above the least need, so cap_reach_low_ss_cold stands open in signoff/pending, and at ff_hot code 30 lies 230 fF, 6 codes, above the greatest. The design code spreads the switched units by 15 % but keeps the fixed part at the RC factor alone, while the fixed part is made of the same small units, which the kit's edge term moves by 3.5 % more than large units at high passives. The bank therefore sits high at the low end, and the 14 fixed units and 60.3 fF of wiring add 7.4 fF more over the fixed part that the design code asks for. At the high end the 15 % counts the MiM corner a second time, since RC 0.643 already holds it, so the model leaves less room there than the drawn bank has. The fault extra_fixed_unit draws one fixed unit more and is caught by cap_code0 at ss and ss_cold, where code 0 then lies over 0.801 pF.
 
 The string rows string_r8_card_ss_cold and string_r8_card_ff_hot hold the 8-unit string within 2 % of its card's value at those corners, 26.90 and 14.88 kohm. ngspice serves 22.96 and 16.98 kohm, so both rows fail and stand in signoff/pending with a 'tool:' reason. No route within the kit's model files puts the coefficient into the corners. A corner's params and a .param of sw_sky130_fd_pr__res_xhigh_po_rs after the library leave the unit unchanged. corner_factor reaches the sheet resistance, but it scales every resistor, capacitor and transistor parameter of the corner with it. The libs.ref model of res_xhigh_po carries its coefficients on the instance (tc1 of -1.47e-3 only, not the card's -2.62e-3 at ss), but ngspice ignores it as a second definition of the subcircuit and it reads parameters that the combined library does not set. The project's corners ss_cold and ff_hot therefore trim like ss and ff, and the bank rows at those corners take the card's value all the same.
 
@@ -149,7 +149,7 @@ At 95 MHz the trimmed f3db lies from -3.2 % to +1.8 % of 6.6 MHz, wider than the
 ## What the model leaves out
 
 - The OTA's output resistance and second pole. The OTA benches measure the unity-gain frequency and gain in each section's own network.
-- The spread of the load over the passive corners. The load is the extracted bank's at tt, 106.6 to 110.2 fF at code 0 and 474.9 to 482.6 fF at code 31 over the five corners.
-- The coupling of each top plate to the other side's bottom plate, which the load counts as a capacitance to ground.
+- The spread of the load over the passive corners. The load is the extracted bank's at tt, 54.4 to 58.8 fF at code 0 and 265.9 to 274.7 fF at code 31 over the five corners.
+- The coupling of each top plate to the other side's bottom plate, 9.4 fF at most, which the load counts as a capacitance to ground.
 - Mismatch between resistors and between capacitors. One RC factor moves every R C product together, the coupling capacitors' with it.
-- The fixed part's share of the MiM edge term, which moves the drawn bank at ss_cold (Needs at the corners).
+- The fixed part's share of the MiM edge term, which moves the drawn bank at ss_cold, and the MiM corner that the unit spread counts twice at the high end (Needs at the corners).

@@ -132,7 +132,7 @@ The input devices are 38.4 um2 each, larger than the 26 um2 that the offset targ
 
 ## Benches
 
-Every bench but ota_balance puts the OTA in the network of S3's damped integrator, with the design code's elements: 20.005 kohm from the input through the 16 pF coupling capacitor, 20.005 kohm from the second integrator's output at vcm, 26.256 kohm and 1.2054 pF from the opposite output, 0.43 pF on each summing node for the trim bank at code 31, and 20.005 kohm and 0.5 pF on each output. Each resistor is one res_xhigh_po body of the string's resistance at tt. The trim bank as now drawn (14 fixed units of 4.51 um) puts 481.5 fF on its top plate at code 31 at tt, 51 fF more than the benches carry. At ff_hot, where the OTA is slowest, the trim lands near code 20 with the kit's models and near code 25 with the resistor's card value (doc/filter_design.md), where the bank puts 354 and 412 fF.
+Every bench but ota_balance puts the OTA in the network of S3's damped integrator, with the design code's elements: 20.005 kohm from the input through the 16 pF coupling capacitor, 20.005 kohm from the second integrator's output at vcm, 26.256 kohm and 1.2054 pF from the opposite output, 0.43 pF on each summing node for the trim bank at code 31, and 20.005 kohm and 0.5 pF on each output. Each resistor is one res_xhigh_po body of the string's resistance at tt. The trim bank as now drawn on shared plates (14 fixed units of 4.495 um) puts 272.7 fF on its top plate at code 31 at tt, 157 fF less than the benches carry. At ff_hot, where the OTA is slowest, the trim lands near code 20 with the kit's models and near code 25 with the resistor's card value (doc/filter_design.md), where the design code's load of the bank is 196 and 231 fF.
 
 ota_ac, ota_dc, ota_release, ota_startup_held and ota_balance are commands, `.venv/bin/python -m southtile.bench.probe DECK`. The probe flattens the netlist that signoff hands over, schematic or extracted, and writes two copies of it. In ota_probe the gates on sense and first_cm and the drains on outp, outn and tail move onto nets of their own, which the deck closes with a source. A drain moves only on a device whose other channel terminal is its body net, in whichever order the netlist lists the two, since Magic lists a device's source or drain first as it finds them. ota_nodes brings first_p, first_n, first_cm and sense out as ports.
 
