@@ -3,15 +3,16 @@
 import math
 import numbers
 from dataclasses import dataclass, field
+from functools import cached_property
 
 from southtile.cells.compose import Instance, RingedRow, composed_spice, mapped_ports, write_views
 from southtile.primitives import params
 from southtile.primitives.layout import Drawing
 from southtile.primitives.mim import CUTS, MimArray
-from southtile.primitives.plates import PLATES, PlateArray
+from southtile.primitives.plates import PLATES, PlateArray, lanes_held, least_side
 from southtile.primitives.mos import Switches
 from southtile.primitives.row import RULES
-from southtile.tech import capacitance, sky130
+from southtile.tech import capacitance, sizes, sky130
 
 SWITCH = "nfet_01v8_lvt"
 SIDES = {1: ("",), 2: ("_p", "_n")}
@@ -71,13 +72,13 @@ class CapBank:
         if not (total <= params.MIM_UNITS.most):
             raise ValueError(f"fixed = {self.fixed!r}: rule 'maximum': the bank needs {total} units, where an array "
                              f"holds {params.MIM_UNITS.most} or less, as {params.MIM_UNITS.reason}")
-        try:
-            self.array()
-        except ValueError as error:
-            if "rule 'lanes'" not in str(error):
-                raise
-            raise ValueError(f"unit = {self.unit!r}: rule 'lanes': the unit's square side of {self.side} um holds too "
-                             f"few met4 lanes for {self.bits} bits ({error})") from None
+        lanes = self.bits + 2
+        held = lanes_held(round(self.side * 1000))
+        if lanes > held:
+            raise ValueError(f"unit = {self.unit!r}: rule 'lanes': the unit's square side of {self.side} um holds "
+                             f"{held} met4 lanes, where {self.bits} bits need {lanes}, one for each bit, the fixed "
+                             f"part and the dummies, on a unit of {sizes.um(least_side(lanes))} um or more")
+        self.array()
         self.switches()
 
     @property
@@ -85,6 +86,10 @@ class CapBank:
         return SIDES[self.sides]
 
     def array(self):
+        return self.plates
+
+    @cached_property
+    def plates(self):
         groups = (self.fixed_units,) + tuple(2 ** bit for bit in range(self.bits))
         return PlateArray(self.side, (groups,) * self.sides, least_width=self.rings_width() / 1000)
 

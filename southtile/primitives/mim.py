@@ -58,6 +58,15 @@ def centre_capacity(rows, columns):
     return {2: 1, 1: 2, 0: 4}[rows % 2 + columns % 2]
 
 
+def units_spice(name, ports, width_nm, length_nm, nets):
+    """A subcircuit of one kit capacitor for each (top, bottom) pair of nets."""
+    size = f"w={sizes.um(width_nm)} l={sizes.um(length_nm)}"
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    lines += [f"XC{number} {top} {bottom} {capacitance.MODEL} {size}" for number, (top, bottom) in enumerate(nets)]
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
 def grids(counts):
     """Each grid of rows and columns whose central cells take the odd units, as (rows, columns, spare)."""
     total = sum(counts)
@@ -249,13 +258,8 @@ class MimArray:
 
     def spice(self):
         """The subcircuit, one kit capacitor for each unit, top plate first, dummies included."""
-        lines = [f".subckt {self.name} {' '.join(self.ports())}"]
-        size = f"w={sizes.um(self.width_nm)} l={sizes.um(self.length_nm)}"
-        for number, (_, group) in enumerate(sorted(self.cells().items())):
-            top, bottom = self.unit_nets(group)
-            lines.append(f"XC{number} {top} {bottom} {capacitance.MODEL} {size}")
-        lines.append(".ends")
-        return "\n".join(lines) + "\n"
+        nets = [self.unit_nets(group) for _, group in sorted(self.cells().items())]
+        return units_spice(self.name, self.ports(), self.width_nm, self.length_nm, nets)
 
     # geometry of one unit, from the corner of its capm
     def tab_depth(self):

@@ -8,7 +8,7 @@ from functools import cached_property
 
 from southtile.primitives import params
 from southtile.primitives.layout import Drawing, lef_text, write_gds
-from southtile.primitives.mim import SHAPE_LIMIT, ArrayLayout, centre_capacity, place
+from southtile.primitives.mim import SHAPE_LIMIT, ArrayLayout, centre_capacity, place, units_spice
 from southtile.primitives.row import GENERATOR, RULES
 from southtile.tech import capacitance, sizes, sky130
 from southtile.tech.sky130 import rule_nm
@@ -60,6 +60,11 @@ class PlateRules:
 
 
 PLATES = PlateRules()
+
+
+def least_side(lanes):
+    """The least unit side in nm that holds a number of met4 lanes."""
+    return 2 * PLATES.via3_inside + PLATES.via3 + (lanes - 1) * PLATES.lane_pitch
 
 
 def lanes_held(side_nm):
@@ -161,14 +166,19 @@ class PlateArray:
             if odd > 4:
                 raise ValueError(f"sides = {shown}: rule 'centroid': {odd} groups of a side have an odd count, "
                                  "where the central cells take the odd unit of four groups at most")
-        needed = max(len(counts) for counts in self.sides) + 1
+        needed = self.lanes
         held = lanes_held(self.width_nm)
         if needed > held:
-            least = 2 * PLATES.via3_inside + PLATES.via3 + (needed - 1) * PLATES.lane_pitch
+            least = least_side(needed)
             raise ValueError(f"width = {self.width!r}: rule 'lanes': a unit of {sizes.um(self.width_nm)} um holds "
                              f"{held} met4 lanes, where a side of these groups needs {needed}, one for each "
                              f"group and one for the dummies, on a unit of {sizes.um(least)} um or more")
         self.grid()
+
+    @property
+    def lanes(self):
+        """Met4 lanes over each unit, one for each group of the largest side and one for the dummies."""
+        return max(len(counts) for counts in self.sides) + 1
 
     @property
     def name(self):
@@ -239,25 +249,19 @@ class PlateArray:
 
     def spice(self):
         """The subcircuit, one kit capacitor for each unit, top plate first, dummies included."""
-        lines = [f".subckt {self.name} {' '.join(self.ports())}"]
-        size = f"w={sizes.um(self.width_nm)} l={sizes.um(self.width_nm)}"
-        for number, (_, cell) in enumerate(sorted(self.cells().items())):
-            top, bottom = self.unit_nets(cell)
-            lines.append(f"XC{number} {top} {bottom} {capacitance.MODEL} {size}")
-        lines.append(".ends")
-        return "\n".join(lines) + "\n"
+        nets = [self.unit_nets(cell) for _, cell in sorted(self.cells().items())]
+        return units_spice(self.name, self.ports(), self.width_nm, self.width_nm, nets)
 
     def lane_of(self, cell):
         """The lane index of a cell's via3 column: its group's place in its side, or the last lane."""
         kind, side, group = cell
         if kind == "unit":
             return group - self.first_group(side)
-        return max(len(counts) for counts in self.sides)
+        return self.lanes - 1
 
     def lane_x(self, column_x, lane):
         """The via3 column's left edge of a lane in a column whose plate starts at column_x."""
-        lanes = max(len(counts) for counts in self.sides) + 1
-        span = (lanes - 1) * PLATES.lane_pitch + PLATES.via3
+        span = (self.lanes - 1) * PLATES.lane_pitch + PLATES.via3
         start = PLATES.via3_inside + sky130.snap((self.width_nm - 2 * PLATES.via3_inside - span) // 2)
         return column_x + start + lane * PLATES.lane_pitch
 
