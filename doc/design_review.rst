@@ -18,7 +18,7 @@ This table tracks each finding of the design review of the filter architecture (
      - Halving the second capacitor of S3 moves the tt code from 12 to 23 or 24 and every row still passes but droop
      - high
      - The fault halves the whole first (damped) capacitor of S3, fixed part and units on both sides
-     - Not built yet: fault mim_halved comes with the filter netlist and its benches
+     - The fault mim_halved gives S3's damped integrator a bank of half the capacitance, fixed part and every unit on both sides (units narrowed to 4.26 by 2.295 um, as gallery_bank_half_units, which passes DRC and LVS). After the trim search the schematic gives atten_13m2 of 17.2 to 20.6 dB at tt, ss and ff against 25 dB, and the fault entry names spec:atten_13m2/schematic until the filter has a layout (doc/filter.md, Fault)
    * - 2
      - Five OTAs cannot reach 300 MHz in the current budget
      - The S3 output OTA needs 440 to 600 uA for 300 MHz
@@ -36,7 +36,7 @@ This table tracks each finding of the design review of the filter architecture (
      - Code 16 gives 1.115 C, and code 31 at the fast hot crossing has no margin
      - medium
      - Fixed part 0.60 C, C at code 13, corners ss_cold and ff_hot in signoff/if_filter.toml
-     - Corners ss_cold and ff_hot are in signoff/if_filter.toml, and the bank gallery_cap_bank is built with the design code's values (row 20). The cap_code bench prints its capacitance over all 32 codes after extraction at every corner, with rows cap_code0, cap_nominal, cap_code31, cap_reach_low and cap_reach_high of each corner, cap_monotonic, cap_step and cap_side_match (README, Trim bank). The design code's trimmed model picks code 10 at tt for the bank as drawn. trim_code at each corner comes with the ac bench. Pending row unbuilt:cell:if_filter
+     - Corners ss_cold and ff_hot are in signoff/if_filter.toml, and the bank gallery_cap_bank is built with the design code's values (row 20). The cap_code bench prints its capacitance over all 32 codes after extraction at every corner, with rows cap_code0, cap_nominal, cap_code31, cap_reach_low and cap_reach_high of each corner, cap_monotonic, cap_step and cap_side_match (README, Trim bank). The design code's trimmed model picks code 10 at tt for the bank as drawn. On the filter's schematic the ac bench trims to codes 12 at tt, 5 at ss and ss_cold and 22 at ff and ff_hot (stretch row trim_code, doc/filter.md), so CI exercises codes 5 to 22 and never the ends of the range (row 23). The extracted filter is not built. Pending row unbuilt:cell:if_filter
    * - 5
      - Primitive parameter checks accept NaN, off-grid sizes and booleans
      - w = NaN passes ``w < 0.42``, w = 0.4213 is drawn as 421 nm, True passes as a finger count
@@ -73,7 +73,7 @@ This table tracks each finding of the design review of the filter architecture (
      - From all nodes at 0 V the AC-coupled sections see only their own outputs at 0 V, the input pairs stay off, and the ac and dc benches still pass from a solved operating point
      - high
      - Every OTA carries a start-up path, and a startup bench ramps vdd from 0 V in 1 us and in 100 us
-     - Every OTA carries the path (doc/ota_design.md, Start-up path). ota_startup_s3, ota_startup_s1 and ota_startup_held hold cm_error, diff_error and settle at every corner, and the 100 us ramp at ss_cold and ff_hot (rows ota_startup_*). The fault dead_start removes the path from the description and the layout and is caught by ota_startup_held_cm on the extracted netlist at every corner (774.5 to 989.9 mV against 100 mV), where the OTA without it has a dead state. The filter's startup bench is not built. Pending row unbuilt:bench:startup
+     - Every OTA carries the path (doc/ota_design.md, Start-up path). ota_startup_s3, ota_startup_s1 and ota_startup_held hold cm_error, diff_error and settle at every corner, and the 100 us ramp at ss_cold and ff_hot (rows ota_startup_*). The fault dead_start removes the path from the description and the layout and is caught by ota_startup_held_cm on the extracted netlist at every corner (774.5 to 989.9 mV against 100 mV), where the OTA without it has a dead state. The filter's startup bench starts all five OTAs from 0 V with vdd ramped in 1 us, the input common mode early and late, and holds cm_error, diff_error and settle at every corner on the schematic (rows startup_* and startup_late_*, doc/filter.md). With vdd ramped in 100 us the runs take 50 to 90 minutes each, because every start-up path chatters from about 0.97 V up, so they run outside CI and have no row. Pending row unbuilt:bench:startup
    * - 11
      - A skewed inverter on the output common mode releases before the OTA can hold itself
      - The inverter trips at 0.39 to 0.51 V, where the input pair carries 10 to 15 % of its tail
@@ -85,7 +85,7 @@ This table tracks each finding of the design review of the filter architecture (
      - Outputs at 0 V and vdd give a common mode of vcm and an error of 0
      - medium
      - The differential output is held as well, and the ota_startup inputs get DC only through their own feedback resistors
-     - The ota_startup benches print diff_error beside cm_error, and ota_startup_s3's inputs reach DC only through the damping strings (rows ota_startup_*_diff). tests/test_ota_standins.py runs them on a dead stand-in. The filter's startup bench is not built. Pending row unbuilt:bench:startup
+     - The ota_startup benches print diff_error beside cm_error, and ota_startup_s3's inputs reach DC only through the damping strings (rows ota_startup_*_diff). tests/test_ota_standins.py runs them on a dead stand-in. The filter's startup bench prints the largest diff_error of its five OTAs beside cm_error, and tests/test_filter_standins.py shows it reading 1800 mV with a common-mode error under 1 mV from a stand-in whose outputs sit at opposite rails
    * - 13
      - The limiter misses 50 dB at ss
      - A fixed tail gives 52.8 dB at tt and 42.8 dB at ss
@@ -103,7 +103,7 @@ This table tracks each finding of the design review of the filter architecture (
      - 186 quantiser runs of 14 to 16 s each, and about 25 CPU minutes of filter startup runs
      - medium
      - 36 counted periods, the 100 uV case at the nominal corner only, the 100 us ramp at ss_cold and ff_hot only
-     - Not built yet: the closing note of each issue gives the ``signoff run`` time on 2 cores. Pending rows unbuilt:cell:quantiser and unbuilt:bench:startup
+     - The filter's benches on the schematic add about 20 minutes to ``signoff run`` on 2 cores and mim_halved about 7 (doc/filter.md, Run times). The 100 us ramp of the whole filter takes 50 to 90 minutes a run and stays out of CI. The quantiser is not built. Pending rows unbuilt:cell:quantiser and unbuilt:bench:startup
    * - 16
      - The comparator's NAND latch starts at its metastable point
      - q = qb = 0.846 V in the operating point at tt
@@ -115,13 +115,13 @@ This table tracks each finding of the design review of the filter architecture (
      - S1's virtual ground at vdd/4 leaves its input device 1 to 18 % of its half-tail
      - high
      - A start-up path in all five OTAs, and startup cases with the input common mode early and late
-     - ota_startup_s1 starts the OTA in the S1 network with its input common mode at 0 V until vdd is up, at every corner and with the 100 us ramp at ss_cold and ff_hot (0.83 us to settle at worst after extraction). The path chatters about every 0.11 us while the input is held. The filter's startup bench is not built. Pending row unbuilt:bench:startup
+     - ota_startup_s1 starts the OTA in the S1 network with its input common mode at 0 V until vdd is up, at every corner and with the 100 us ramp at ss_cold and ff_hot (0.83 us to settle at worst after extraction). The path chatters about every 0.11 us while the input is held. The filter's startup bench holds the input common mode at 0 V until vdd is up as its late case, at every corner on the schematic, where the filter settles 0.31 to 0.66 us after the ramp (rows startup_late_*)
    * - 18
      - A common-mode oscillation passes every row
      - A CM swinging from 0.65 to 1.14 V falls within 100 mV of vcm in 29 % of single startup samples
      - high
      - Startup figures taken as maxima over the last 5 us, settle time held as a row, and a cm_step bench for each section
-     - Row ota_cm_step holds the ripple 3 to 5 us after a 100 mV common-mode step to 1 mV, 0.012 mV at worst, and the startup figures are maxima over the last 5 us. tests/test_ota_standins.py shows that the bench reads 200 mV from a stand-in whose common mode rings. The filter's cm_step bench is not built. Pending rows if_filter:spec:cm_step* and unbuilt:bench:startup
+     - Row ota_cm_step holds the ripple 3 to 5 us after a 100 mV common-mode step to 1 mV, 0.012 mV at worst, and the startup figures are maxima over the last 5 us. tests/test_ota_standins.py shows that the bench reads 200 mV from a stand-in whose common mode rings. The filter's cm_step bench steps the input common mode of each section alone in its own network by 100 mV and holds the peak-to-peak common mode of every OTA from 3 to 5 us after the step to 1 mV (rows cm_step_s1, _s2 and _s3, 0.014 mV at worst on the schematic). tests/test_filter_standins.py shows that it reads 100 mV from a ring of 50 mV peak on any one OTA and nothing in the other sections. The sections have no layout yet. Pending rows if_filter:spec:cm_step_s1 to _s3
    * - 19
      - Predistorted damping cannot be built from whole units
      - S2 needs 4.60 units and S3 11.35 units of R/8, and five units give S2 a Q error of +6.4 to +12.1 %
@@ -252,3 +252,18 @@ These faults were found by running the landed primitives before the OTA composes
      - With the netlist signed off on the schematic, the extracted OTA crossed at 64.2 MHz at ff_hot against 79.6 MHz, with 50.2 degrees at ss_cold against 59.1. Taking every parasitic capacitor off the first-stage outputs brought back 75.2 MHz. Those nets carried 105 fF of wiring, 27 fF of it to each other, which counts twice for a differential signal
      - A shield track on each side of each net of a pair in every row and in the channel, the pairs nearest the blocks in the channel, and the OTA retuned against the extracted netlist: 55 uA tail, second stage 3.0/0.7 um, Miller capacitor 420 fF with 5.37 kohm, bypass 33 fF and detector 0.8 um
      - Rows ota_loop_fu and ota_loop_pm after extraction, 70.3 MHz and 55.3 degrees at worst, and tests/test_rows.py for the track order
+   * - P13
+     - The filter's bias mirrors gave each OTA more than its 10 uA
+     - With 1 um gates the pfet outputs sit about 0.6 V further from the supply than their reference, and the nfet turnaround the same, so each OTA got 12.3 uA at tt and 13.3 uA at ff, its tail and second stage followed, and the filter drew 1.77 mA at tt, up to 1.99 mA in 30 samples
+     - Both mirrors with 4 um gates, unit ratios of 2.0/4.0 and 4.0/4.0 um, which hold each output within 3 % of 10 uA over the five corners
+     - Row idd on the schematic, 1.38 to 1.59 mA over the corners and 1.68 mA at most in 30 samples at ff (doc/filter.md)
+   * - P14
+     - Cold operating points of the whole filter went astray
+     - From guesses at the outputs alone, 2 of 95 dc runs at ff with mismatch drove a res_xhigh_po body's voltage term to overflow, and one did not finish in 30 minutes. Inner guesses taken at tt sent ss_cold into gmin and source stepping, with an overflow in the ac bench
+     - benches/filter_nodesets.inc starts every OTA's outputs, summing nodes, start-up logic and inner analog nodes between their values at tt and at ss_cold, and the ac and dc benches include it
+     - Every dc run at tt, ss and ff with 30 samples each and every ac run at the five corners converges without gmin or source stepping on the schematic
+   * - P15
+     - The start-up paths chatter while a slow supply ramp passes through low voltage
+     - With vdd ramped in 100 us at ss_cold, the release nodes of all five OTAs swing rail to rail and the output common mode moves 0.33 V peak to peak from about 0.97 V of vdd on, and ngspice takes over 1,300 time points a microsecond there. A run takes 50 to 90 minutes
+     - None yet. The rows of the 100 us ramp have no place in CI, and its runs are recorded in doc/filter.md
+     - Pending row unbuilt:bench:startup

@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from southtile.cells.library import CELLS
+from southtile.cells.library import CELLS, NETLISTS
 
 
 def main(argv):
@@ -13,7 +13,10 @@ def main(argv):
     for cell in CELLS:
         print(f"writing {cell.name} into {folder}", flush=True)
         cell.write(folder)
-    print(f"wrote {len(CELLS)} cells in {time.monotonic() - start:.1f} s")
+    for cell in NETLISTS:
+        print(f"writing the netlist of {cell.name} into {folder}", flush=True)
+        cell.write(folder)
+    print(f"wrote {len(CELLS)} cells and {len(NETLISTS)} netlists in {time.monotonic() - start:.1f} s")
     return 0
 
 

@@ -18,7 +18,7 @@ def run_on(deck, standin, folder, vdd=1.8, temp=27, params=()):
     Returns ngspice's output and the figures it printed.
     """
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    title, _, body = (ROOT / "benches" / deck).read_text().partition("\n")
+    title, _, body = (ROOT / "benches" / deck).read_text().replace("$ROOT", str(ROOT)).partition("\n")
     header = (model_header("tt", "typical") + f".temp {temp}\n.param vdd={vdd}\n.option reltol=1e-4\n"
               + "".join(f".param {name}={value}\n" for name, value in params))
     path = Path(folder) / "run.sp"

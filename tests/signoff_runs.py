@@ -21,10 +21,12 @@ def figures(bench, corner, schematic=False):
     assert result.returncode in (0, 1), result.stdout + result.stderr
     match = re.search(rf"^{bench} {corner}: (.*)$", result.stdout, re.M)
     assert match, f"no figures in the bench output:\n{result.stdout}"
+    # a name printed more than once, as the steps of a search print theirs, comes as low..high
     values = {}
     for item in match.group(1).split(", "):
         name, _, number = item.partition("=")
-        values[name] = float(number)
+        low, dots, high = number.partition("..")
+        values[name] = (float(low), float(high)) if dots else float(number)
     return values
 
 

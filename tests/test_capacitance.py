@@ -188,3 +188,31 @@ def test_checked_side_refuses(value, rule):
 def test_checked_side_at_limits():
     assert capacitance.checked_side("width", 2.0, 2000, 30000) == 2000
     assert capacitance.checked_side("width", 30.0, 2000, 30000) == 30000
+
+
+# length of a unit of given width
+
+@pytest.mark.parametrize("width, length", [(4.26, 2.295), (4.26, 2.0), (4.26, 30.0), (10.0, 3.0)])
+def test_length_for_round_trip(width, length):
+    assert capacitance.length_for(capacitance.unit_capacitance(width, length), width) == pytest.approx(length)
+
+
+def test_length_for_half_the_filter_unit():
+    # 21.57 fF at 4.26 um wide, from 2.0 fF/um2 over the capm with 0.15 um added to each dimension
+    length = capacitance.length_for(4.3147e-14 / 2, 4.26)
+    print(f"length {length} um", flush=True)
+    assert length == pytest.approx(21.5735 / (2.0 * 4.41) - 0.15, abs=0.005)
+
+
+@pytest.mark.parametrize("length", [1.995, 30.005])
+def test_length_for_past_the_kit_fails(length):
+    model = mim_model()
+    farads = model.farads_per_um2 * (4.26 + model.growth_um) * (length + model.growth_um)
+    with pytest.raises(ValueError, match="rule 'kit'"):
+        capacitance.length_for(farads, 4.26)
+
+
+@pytest.mark.parametrize("value", [math.nan, 0, -1e-15, True, "2e-14", None])
+def test_length_for_refuses(value):
+    with pytest.raises(ValueError, match="rule 'positive'"):
+        capacitance.length_for(value, 4.26)

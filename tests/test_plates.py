@@ -203,11 +203,59 @@ def test_bank_smallest_unit_draws(bits, sides):
 
 @pytest.mark.parametrize("sides", [1, 2])
 @pytest.mark.parametrize("bits", range(2, 7))
-def test_bank_below_smallest_unit_refused(bits, sides):
-    side = least_side(bits + 2) - 0.005
-    unit = capacitance.unit_capacitance(side, side)
-    with pytest.raises(ValueError, match=message("unit", unit, "lanes")):
-        CapBank("bank", fixed=3 * unit, unit=unit, bits=bits, sides=sides)
+def test_bank_below_smallest_square_narrows_its_units(bits, sides):
+    square = least_side(bits + 2) - 0.005
+    unit = capacitance.unit_capacitance(square, square)
+    bank = CapBank("bank", fixed=3 * unit, unit=unit, bits=bits, sides=sides)
+    print(f"{bits} bits, {sides} sides: a unit of {unit * 1e15:.2f} fF drawn {bank.side} by {bank.length} um",
+          flush=True)
+
+    # the least width that holds the lanes, shortened to the unit's capacitance within a grid step
+    assert bank.side == pytest.approx(least_side(bits + 2))
+    assert bank.length < bank.side
+    step = capacitance.unit_capacitance(bank.side, bank.length + 0.005) - capacitance.unit_capacitance(bank.side,
+                                                                                                    bank.length)
+    assert abs(capacitance.unit_capacitance(bank.side, bank.length) - unit) <= step / 2 * 1.001
+
+    # every capm of the layout is a unit of that size
+    drawing = bank.layout()
+    boxes = {(box.width, box.height) for layer, box in drawing.shapes if layer == "capm"}
+    assert boxes == {(round(bank.side * 1000), round(bank.length * 1000))}
+
+
+@pytest.mark.parametrize("length, refused", [(2.0, False), (1.995, True)])
+def test_bank_too_short_for_the_kit_refused(length, refused):
+    # take the capacitance from the model's formula, since unit_capacitance refuses a side under 2 um
+    width = least_side(7)
+    model = capacitance.mim_model()
+    unit = model.farads_per_um2 * (width + model.growth_um) * (length + model.growth_um)
+    print(f"a unit of {unit * 1e15:.3f} fF, {length} um long at the least width of {width} um", flush=True)
+    if refused:
+        with pytest.raises(ValueError, match=message("unit", unit, "lanes") + ".*shorter than the kit allows"):
+            CapBank("bank", fixed=3 * unit, unit=unit)
+    else:
+        assert CapBank("bank", fixed=3 * unit, unit=unit).length == pytest.approx(2.0)
+
+
+def test_plate_array_units_of_their_own_length():
+    square = PlateArray(4.26, BANK_SIDES)
+    short = PlateArray(4.26, BANK_SIDES, length=2.295)
+    print(f"{square.name}, {short.name}", flush=True)
+
+    # the name and the SPICE view carry the length, and a square unit keeps its name
+    assert PlateArray(4.26, BANK_SIDES, length=4.26).name == square.name
+    assert "_l2p295_" in short.name and "_l" not in square.name.split("_s2_")[0][len("plates_w4p26"):]
+    assert set(re.findall(r"w=(\S+) l=(\S+)", short.spice())) == {("4.26", "2.295")}
+
+    # units sit one length and the capm space apart along a column
+    assert short.pitch()[1] == 2295 + PLATES.unit_space
+    assert short.pitch()[0] == square.pitch()[0]
+
+
+@pytest.mark.parametrize("length", [1.995, 30.005, math.nan, True])
+def test_plate_array_length_refused(length):
+    with pytest.raises(ValueError, match=r"length = "):
+        PlateArray(4.26, BANK_SIDES, length=length)
 
 
 @pytest.mark.parametrize("sides", [1, 2])

@@ -28,7 +28,9 @@ class CapBank:
     fixed and unit are capacitances in farads. The unit is drawn as the square
     cap_mim_m3_1 nearest it, and the fixed part as the whole number of those
     units nearest fixed less wiring, the capacitance that the bank's wiring
-    adds at code 0 after extraction. Each side's top plates face the virtual ground: the
+    adds at code 0 after extraction. A square too narrow for the met4 lanes of
+    its bits gives way to a unit of the least width that holds them, shortened
+    along its column to the unit's capacitance. Each side's top plates face the virtual ground: the
     fixed part's top plates join top directly, and bit k's 2**k units join it
     through an nfet_01v8_lvt switch whose gate is trimk. The bottom plates of
     a side join bottom, which the OTA output drives.
@@ -43,6 +45,7 @@ class CapBank:
     switch_w: float = 1.0
     switch_l: float = 0.35
     side: float = field(init=False, repr=False, compare=False)
+    length: float = field(init=False, repr=False, compare=False)
     fixed_units: int = field(init=False, repr=False, compare=False)
 
     def __post_init__(self):
@@ -54,11 +57,28 @@ class CapBank:
         if isinstance(self.sides, bool) or not isinstance(self.sides, numbers.Integral) or self.sides not in SIDES:
             raise ValueError(f"sides = {self.sides!r}: rule 'sides': a bank has 1 or 2 sides")
         try:
-            object.__setattr__(self, "side", capacitance.square_side(unit))
+            square = capacitance.square_side(unit)
         except ValueError as error:
             raise ValueError(f"unit = {self.unit!r}: rule 'kit': the unit's square side lies outside the kit's "
                              f"range ({error})") from None
-        drawn = capacitance.unit_capacitance(self.side, self.side)
+        object.__setattr__(self, "side", square)
+        object.__setattr__(self, "length", square)
+
+        # narrow the unit no further than its lanes allow
+        lanes = self.bits + 2
+        held = lanes_held(round(square * 1000))
+        if lanes > held:
+            least = float(sizes.um(least_side(lanes)))
+            try:
+                length = capacitance.length_for(unit, least)
+            except ValueError:
+                raise ValueError(f"unit = {self.unit!r}: rule 'lanes': the unit's square side of {square} um holds "
+                                 f"{held} met4 lanes, where {self.bits} bits need {lanes}, one for each bit, the "
+                                 f"fixed part and the dummies, on a unit of {least} um or more, and a unit that wide "
+                                 "would be shorter than the kit allows") from None
+            object.__setattr__(self, "side", least)
+            object.__setattr__(self, "length", length)
+        drawn = capacitance.unit_capacitance(self.side, self.length)
         wiring = self.wiring
         if isinstance(wiring, bool) or not isinstance(wiring, numbers.Real) or not math.isfinite(wiring) \
                 or not (0 <= wiring < fixed):
@@ -72,12 +92,6 @@ class CapBank:
         if not (total <= params.MIM_UNITS.most):
             raise ValueError(f"fixed = {self.fixed!r}: rule 'maximum': the bank needs {total} units, where an array "
                              f"holds {params.MIM_UNITS.most} or less, as {params.MIM_UNITS.reason}")
-        lanes = self.bits + 2
-        held = lanes_held(round(self.side * 1000))
-        if lanes > held:
-            raise ValueError(f"unit = {self.unit!r}: rule 'lanes': the unit's square side of {self.side} um holds "
-                             f"{held} met4 lanes, where {self.bits} bits need {lanes}, one for each bit, the fixed "
-                             f"part and the dummies, on a unit of {sizes.um(least_side(lanes))} um or more")
         self.array()
         self.switches()
 
@@ -91,7 +105,7 @@ class CapBank:
     @cached_property
     def plates(self):
         groups = (self.fixed_units,) + tuple(2 ** bit for bit in range(self.bits))
-        return PlateArray(self.side, (groups,) * self.sides, least_width=self.rings_width() / 1000)
+        return PlateArray(self.side, (groups,) * self.sides, least_width=self.rings_width() / 1000, length=self.length)
 
     def switches(self):
         return Switches(SWITCH, self.switch_w, self.switch_l, self.bits, self.suffixes)

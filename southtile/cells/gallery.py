@@ -23,6 +23,10 @@ def p_pair(name, pair):
     return RingedRow(name, pair, P_PAIR_NETS, "ntap", "vdd", ("da", "db", "ga", "gb", "s", "vdd"))
 
 
+# The filter's trim bank, the design code's fixed part and unit (make check-design)
+BANK_FIXED = 6.5700e-13
+BANK_UNIT = 4.3147e-14
+
 # Capacitance that the bank's wiring adds at code 0, c_code0 less the 14 units at tt
 # from signoff sim signoff/if_filter.toml cap_code --corner tt on the extracted bank
 BANK_WIRING = 60.3e-15
@@ -61,9 +65,11 @@ GALLERY = (
     ArrayCell("gallery_plates_3", PlateArray(3.0, ((3, 1), (3, 1))),
               (("top1", "top_p"), ("top2", "bit_p"), ("bottom1", "bottom_p"), ("top3", "top_n"), ("top4", "bit_n"),
                ("bottom2", "bottom_n"), ("dummy", "vss"))),
-    CapBank("gallery_cap_bank", fixed=6.5700e-13, unit=4.3147e-14, wiring=BANK_WIRING),
+    CapBank("gallery_cap_bank", fixed=BANK_FIXED, unit=BANK_UNIT, wiring=BANK_WIRING),
     CapBank("gallery_bank_1_bit_2um", fixed=3 * SMALLEST_UNIT, unit=SMALLEST_UNIT, bits=1, sides=1),
     CapBank("gallery_bank_6_bits_4p89um", fixed=3 * SIX_BIT_UNIT, unit=SIX_BIT_UNIT, bits=6),
     CapBank("gallery_bank_2_bits_30um", fixed=2 * LARGEST_UNIT, unit=LARGEST_UNIT, bits=2, sides=2),
+    # the filter's bank at half its capacitance, units narrowed to the least width of their lanes
+    CapBank("gallery_bank_half_units", fixed=BANK_FIXED / 2, unit=BANK_UNIT / 2, wiring=BANK_WIRING / 2),
     CouplingCap("gallery_coupling_16p", capacitance=16e-12, units=9),
 )

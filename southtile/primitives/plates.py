@@ -121,20 +121,25 @@ class PlateArray:
     runs over the column's units down to a met3 bus below the array. Spare
     cells and the ends of each column are dummy units whose top plate is tied
     to their own bottom plate. The outer columns are dummy units on the port
-    dummy.
+    dummy. A unit is width across its lanes and length along its column,
+    square unless length is given.
     """
 
     width: float
     sides: tuple
     dummies: int = 1
     least_width: float = 0.0
+    length: float | None = None
     kit: str = "sky130"
     width_nm: int = field(init=False, repr=False, compare=False)
+    length_nm: int = field(init=False, repr=False, compare=False)
 
     def __post_init__(self):
         sky130.check_kit(self.kit)
         cell = capacitance.mim_cell()
         object.__setattr__(self, "width_nm", capacitance.checked_side("width", self.width, cell.w_min, cell.w_max))
+        length = self.width if self.length is None else self.length
+        object.__setattr__(self, "length_nm", capacitance.checked_side("length", length, cell.l_min, cell.l_max))
         object.__setattr__(self, "dummies", params.count("dummies", self.dummies, 0, params.MIM_DUMMY_RINGS))
         least = self.least_width
         if isinstance(least, bool) or not isinstance(least, numbers.Real) or not (0 <= least < math.inf):
@@ -184,7 +189,8 @@ class PlateArray:
     def name(self):
         groups = "_".join("_".join(str(count) for count in counts) for counts in self.sides)
         rows, columns = self.grid()
-        return (f"plates_w{sizes.um(self.width_nm)}_s{len(self.sides)}_g{groups}_d{self.dummies}"
+        length = f"_l{sizes.um(self.length_nm)}" if self.length_nm != self.width_nm else ""
+        return (f"plates_w{sizes.um(self.width_nm)}{length}_s{len(self.sides)}_g{groups}_d{self.dummies}"
                 f"_r{rows}_c{columns}").replace(".", "p")
 
     def first_group(self, side):
@@ -201,7 +207,7 @@ class PlateArray:
     # pitches in nm
     def pitch(self):
         column = self.width_nm + 2 * PLATES.plate_margin + PLATES.plate_space
-        row = self.width_nm + PLATES.unit_space
+        row = self.length_nm + PLATES.unit_space
         return column, row
 
     def grid(self):
@@ -250,7 +256,7 @@ class PlateArray:
     def spice(self):
         """The subcircuit, one kit capacitor for each unit, top plate first, dummies included."""
         nets = [self.unit_nets(cell) for _, cell in sorted(self.cells().items())]
-        return units_spice(self.name, self.ports(), self.width_nm, self.width_nm, nets)
+        return units_spice(self.name, self.ports(), self.width_nm, self.length_nm, nets)
 
     def lane_of(self, cell):
         """The lane index of a cell's via3 column: its group's place in its side, or the last lane."""
@@ -268,9 +274,9 @@ class PlateArray:
     def via3_rows(self, y):
         """The via3 cuts of a column inside a unit at y, as their lower edges."""
         step = PLATES.via3 + PLATES.via3_space
-        count = (self.width_nm - 2 * PLATES.via3_inside + PLATES.via3_space) // step
+        count = (self.length_nm - 2 * PLATES.via3_inside + PLATES.via3_space) // step
         span = count * PLATES.via3 + (count - 1) * PLATES.via3_space
-        first = y + sky130.snap((self.width_nm - span) // 2)
+        first = y + sky130.snap((self.length_nm - span) // 2)
         return [first + index * step for index in range(count)]
 
     def layout(self, nets=None):
@@ -280,7 +286,7 @@ class PlateArray:
         rows = max(r for r, _ in cells) + 1
         columns = max(c for _, c in cells) + 1
         pitch_x, pitch_y = self.pitch()
-        side = self.width_nm
+        side, length = self.width_nm, self.length_nm
         via3 = PLATES.via3
         reach = PLATES.via3_in_met4
         drawing = Drawing()
@@ -290,9 +296,9 @@ class PlateArray:
         for column in range(columns):
             x = column * pitch_x
             drawing.rect("met3", x - PLATES.plate_margin, -tail, x + side + PLATES.plate_margin,
-                         (rows - 1) * pitch_y + side + PLATES.plate_margin)
+                         (rows - 1) * pitch_y + length + PLATES.plate_margin)
             for row in range(rows):
-                drawing.rect("capm", x, row * pitch_y, x + side, row * pitch_y + side)
+                drawing.rect("capm", x, row * pitch_y, x + side, row * pitch_y + length)
 
         # dummies tied to their plate through the gap below
         for (row, column), cell in sorted(cells.items()):

@@ -118,3 +118,19 @@ def square_side(capacitance, passives="typical"):
     side = round(best * sizes.GRID_UM, 3)
     checked_side("side", side, least, most)
     return side
+
+
+def length_for(capacitance, width, passives="typical"):
+    """The length in um on the grid that gives a unit of a width in um the capacitance nearest one in farads."""
+    capacitance = checked_farads("capacitance", capacitance)
+    cell = mim_cell()
+    checked_side("width", width, cell.w_min, cell.w_max)
+    model = mim_model(passives)
+    exact = capacitance / (model.farads_per_um2 * (width + model.growth_um)) - model.growth_um
+    steps = exact / sizes.GRID_UM
+    if not (cell.l_min <= steps * sky130.GRID_NM <= cell.l_max):
+        raise ValueError(f"capacitance = {capacitance!r}: rule 'kit': a unit of this capacitance {width} um wide is "
+                         f"{exact:.3f} um long, outside the kit's {sizes.um(cell.l_min)} to {sizes.um(cell.l_max)} um")
+    length = round(round(steps) * sizes.GRID_UM, 3)
+    checked_side("length", length, cell.l_min, cell.l_max)
+    return length

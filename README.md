@@ -1,6 +1,6 @@
 # south-tile
 
-south-tile is a Python library of typed layout primitives for the SKY130 kit. You describe a device group once, as a frozen dataclass, and the same description writes its SPICE subcircuit, its GDS cell (drawn with klayout.db) and its LEF macro. The library is meant for the fully differential fifth-order Butterworth second-IF filter of a low-IF GPS receiver. The filter is not built yet. Today the library holds the transistor primitives, the guard ring, the res_xhigh_po resistor string, the common-centroid cap_mim_m3_1 array with the switched trim bank and the coupling capacitor built on it, two demo cells, a gallery of each primitive at its edge sizes, the design code that computes the filter's element values, and the filter's OTA, laid out from the primitives and signed off after extraction with its benches.
+south-tile is a Python library of typed layout primitives for the SKY130 kit. You describe a device group once, as a frozen dataclass, and the same description writes its SPICE subcircuit, its GDS cell (drawn with klayout.db) and its LEF macro. The library is meant for the fully differential fifth-order Butterworth second-IF filter of a low-IF GPS receiver. The filter's netlist is built, S1, S2 and S3 and the top cell composed from the library's cells, and its benches hold it on the schematic at every corner. Its layout is not drawn yet. Today the library also holds the transistor primitives, the guard ring, the res_xhigh_po resistor string, the common-centroid cap_mim_m3_1 array with the switched trim bank and the coupling capacitor built on it, two demo cells, a gallery of each primitive at its edge sizes, the design code that computes the filter's element values, and the filter's OTA, laid out from the primitives and signed off after extraction with its benches.
 
 ## Getting started
 
@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` creates a virtual environment in .venv with the package and its test dependencies on first use, reuses it after, and writes the GDS, SPICE and LEF views of every cell into build/. `make test` does the same set-up, then runs the unit tests, the design check against lcapy and ngspice, the pattern, wiring and guard-ring checks and `signoff run signoff/if_filter.toml` on the views just built.
+`make` creates a virtual environment in .venv with the package and its test dependencies on first use, reuses it after, and writes the GDS, SPICE and LEF views of every cell into build/, and the SPICE views of the filter and its sections, which have no layout yet. `make test` does the same set-up, then runs the unit tests, the design check against lcapy and ngspice, the pattern, wiring and guard-ring checks and `signoff run signoff/if_filter.toml` on the views just built.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
 
@@ -127,14 +127,15 @@ Each unit is a capm square on its own met3 bottom plate. The plate reaches 0.425
 
 | Parameter | Meaning | Allowed |
 |---|---|---|
-| width | capm side of one square unit in um | 2 to 30 um, and wide enough for the lanes below |
+| width | capm side of one unit across its lanes in um | 2 to 30 um, and wide enough for the lanes below |
 | sides | unit counts of the groups of each side | one or two tuples, 14 groups and 256 units at most, four odd counts a side at most |
 | dummies | ring of dummy units | 0 or 1 (default 1) |
 | least_width | width in um that the array should reach, such as the switch rings under a bank | 0 or more (default 0) |
+| length | capm side of one unit along its column in um | 2 to 30 um, or None for a square unit (default) |
 
 Every column holds one side. The columns of a side come in pairs mirrored through the centre, so two sides alternate in pairs from the edges inwards (p n n p p n n p ...), and each side's groups are placed common-centroid on that side's columns as in `MimArray`. The units of a column sit 0.84 um apart (capm.2a) on one plate, and neighbouring plates lie 1.2 um apart, so the capm keeps Magic's 1.34 um from any other met3. The grid takes the fewest spare cells within 1:2 to 2:1, then the smallest box at least least_width wide.
 
-Each unit's top plate goes up by a column of via3 to the met4 lane of its group, which runs over the column's units and down to a met3 bus of its group below the array. A side's groups and its dummies need one lane each over a unit, at a pitch of 0.63 um, so a unit of side w holds (w - 0.48) / 0.63 + 1 lanes, and a side of six bits needs 4.89 um. A smaller unit is refused under rule 'lanes'. The lanes run over their own side's bottom plate, so their capacitance goes to the bottom plate and not to the substrate. Spare cells and the end units of each column are dummies whose top plate is tied to their own plate by a via3 in the gap below them, and the outer columns are dummies on their own plate, on the port dummy. Each plate drops by via2 to a met1 bus of its net below the top-plate buses.
+Each unit's top plate goes up by a column of via3 to the met4 lane of its group, which runs over the column's units and down to a met3 bus of its group below the array. A side's groups and its dummies need one lane each over a unit, at a pitch of 0.63 um, so a unit of side w holds (w - 0.48) / 0.63 + 1 lanes, and a side of six bits needs 4.89 um. A narrower unit is refused under rule 'lanes'. A unit of other length than width is named with its length, and its column of via3 cuts and its pitch along the column follow the length. The lanes run over their own side's bottom plate, so their capacitance goes to the bottom plate and not to the substrate. Spare cells and the end units of each column are dummies whose top plate is tied to their own plate by a via3 in the gap below them, and the outer columns are dummies on their own plate, on the port dummy. Each plate drops by via2 to a met1 bus of its net below the top-plate buses.
 
 ```python
 from southtile.primitives.mos import DiffPair
@@ -182,6 +183,7 @@ The gallery in southtile/cells/gallery.py holds each primitive at its edge sizes
 | gallery_bank_1_bit_2um | one-sided bank of one bit on the smallest unit, 2 um | top bottom vss trim0 |
 | gallery_bank_6_bits_4p89um | two-sided bank of six bits on the smallest unit that holds its lanes, 4.89 um | top_p bottom_p top_n bottom_n vss trim0 ... trim5 |
 | gallery_bank_2_bits_30um | two-sided bank of two bits on the largest unit, 30 um | top_p bottom_p top_n bottom_n vss trim0 trim1 |
+| gallery_bank_half_units | the filter's bank at half its capacitance, 14 fixed units and five bits of 4.26 by 2.295 um, narrowed to the least width of their lanes | top_p bottom_p top_n bottom_n vss trim0 ... trim4 |
 | gallery_coupling_16p | 16 pF a side as 9 units of 29.665 um, no dummies | a_p b_p a_n b_n |
 
 Thirteen units have no whole-unit centre, so the tap of gallery_string_13_tap sits between units 6 and 7 and the bench prints the fraction of the string between it and b (7/13). The string and MiM cells are extracted with wire resistance (parasitics = "rc"). On the bank as it was drawn before the shared plates, every cap row lay within 0.003 % of the extraction with capacitance only.
@@ -217,7 +219,7 @@ A one-sided bank (`sides=1`) has the ports top, bottom, vss and trim0 to trim4.
 
 Each side holds a fixed part wired straight from bottom to top, and bit k of 2**k units whose top plates join a switched net on a met4 lane and a met3 bus. Each ring's source and drain tracks rise in met2 beside it to the met3 bus of their net. Bit k's switch has 2**k units of two fingers of 1.0/0.35 um, one for each capacitor unit, so every bit switches with the same time constant. The switch sits on the virtual-ground side, where its source is at the common mode and its gate sees the whole supply.
 
-`CapBank(name, fixed, unit, bits, sides, wiring)` takes the fixed part and the unit in farads. The unit is drawn as the square MiM unit nearest it, and the fixed part as the whole number of those units nearest `fixed - wiring`, where wiring is what the layout adds at code 0. A unit too small for the met4 lanes of its side is refused under rule 'lanes' with the least side that would do. The gallery bank takes the design code's fixed part of 0.6570 pF and unit of 43.147 fF, and a wiring of 60.3 fF from the cap_code bench at tt, which gives 14 fixed units of 4.495 um. It is 92.685 by 72.965 um (6,763 um2), its array 14 columns of 10 rows with the ring. `drawn_bank(design, fixed_units, unit, wiring)` in southtile/design/elements.py gives the codes that the RC extremes then need, and fails unless each lies one code inside the bank.
+`CapBank(name, fixed, unit, bits, sides, wiring)` takes the fixed part and the unit in farads. The unit is drawn as the square MiM unit nearest it, and the fixed part as the whole number of those units nearest `fixed - wiring`, where wiring is what the layout adds at code 0. A square too narrow for the met4 lanes of its side gives way to a unit of the least width that holds them, shortened along its column to the unit's capacitance, and a unit whose length would then fall under the kit's 2 um is refused under rule 'lanes'. gallery_bank_half_units is the filter's bank at half its capacitance, units of 4.26 by 2.295 um (21.56 fF), which the fault mim_halved puts into S3. The gallery bank takes the design code's fixed part of 0.6570 pF and unit of 43.147 fF, and a wiring of 60.3 fF from the cap_code bench at tt, which gives 14 fixed units of 4.495 um. It is 92.685 by 72.965 um (6,763 um2), its array 14 columns of 10 rows with the ring. `drawn_bank(design, fixed_units, unit, wiring)` in southtile/design/elements.py gives the codes that the RC extremes then need, and fails unless each lies one code inside the bank.
 
 The bench cap_code drives 1 A at 1 MHz into each side's top plate in turn, at every code, and takes the capacitance from the current through the bottom plate's source over the top voltage. The rest of the capacitance at the top, the switches' channel and junctions to the trim pins and vss and the wiring of the switched nets, sits on the OTA's summing node and does not set the integrator's RC. The deck prints it apart as the top-plate load at codes 0, 11 and 31, and the design code takes those three figures at tt as the load on each summing node. The nominal code is 11, the code at which the architecture gives the top-plate load. The tt need falls near code 10 of the extracted bank, and the design code's trimmed cascade model gives 10.34 for the bank it sizes.
 
@@ -285,6 +287,25 @@ signoff/if_filter.toml holds ngspice's relative tolerance at 1e-4 for every run,
 
 `python -m southtile.bench.wiring_estimate GDS NET ...` estimates each net's wiring capacitance from its drawn poly, li, met1 and met2, with the kit's area, edge and side-by-side coefficients from Magic's technology file. tests/test_ota_balance.py compares it with the wiring that the balance bench finds on the OTA's inputs at tt.
 
+## Filter
+
+`Filter` in southtile/cells/filter.py composes the fifth-order Butterworth filter from the library's cells: S1, a lossy integrator (`LossySection`), then S2 and S3, two Tow-Thomas biquads (`Biquad`) with dampings of 4.5 and 10.5 units of R/8, each behind a 16 pF coupling capacitor, with the trim bank in every integrator, bias mirrors that give each OTA 10 uA from the reference on ibias, and a res_xhigh_po divider that holds vcm at vdd/2. The element values are the design code's. The sections and the filter write their SPICE views today, and their layout is the next step, so signoff holds their rows on the schematic (the items ROW/schematic) and lists each row's extracted item in signoff/pending.
+
+| Cell | Ports |
+|---|---|
+| if_filter_s1 | vdd vss inp inn outp outn vcm ibias trim0 ... trim4 |
+| if_filter_s2, if_filter_s3 | vdd vss inp inn outp outn vcm ibias_damped ibias_lossless trim0 ... trim4 |
+| if_filter | vdd vss inp inn outp outn ibias trim0 ... trim4 |
+
+| Bench | Rows |
+|---|---|
+| ac | f3db, atten_13m2, droop_4m7, and the stretch rows gain_4m7 and trim_code, at the code that the search inside one run finds nearest 6.6 MHz |
+| dc | idd, and vos over 30 mismatch samples at tt, ss and ff |
+| startup | startup_cm, _diff, _settle, and the same rows with the input common mode late, vdd ramped in 1 us |
+| cm_step | cm_step_s1, _s2 and _s3, each section alone in its own network |
+
+Every row holds on the schematic at every corner. The fault mim_halved gives S3's damped integrator a bank of half the capacitance, and row atten_13m2 catches it. doc/filter.md gives the cells, the benches, every figure with the run that made it, the 100 us ramp, which runs outside CI, and the run times.
+
 ## Design code
 
 southtile/design computes the Butterworth poles, the Q of each section and every R and C of the cascade from the 6.6 MHz -3 dB frequency, with the unit resistance from the kit model. It predistorts the damping strings for the OTA's spread with the load on each summing node, rounds them to half units and sizes the trim bank from a trimmed model of the cascade with one-pole OTAs. doc/filter_design.md gives its inputs, the element values, the needs at each corner, the checks against lcapy and ngspice and the cascade study.
@@ -310,7 +331,7 @@ The wiring alone of ncc_pair_demo, from Magic's extracted netlist at tt, is 4.71
 |---|---|
 | southtile/tech | SKY130 layers, rules, resistor and MiM sizes read from the kit, and the unit resistance and capacitance from its models |
 | southtile/primitives | the primitives |
-| southtile/cells | cells composed from primitives, the floorplan of bands beside a routing channel, the demo cells, the gallery and the OTA |
+| southtile/cells | cells composed from primitives, the floorplan of bands beside a routing channel, the demo cells, the gallery, the OTA and the filter |
 | southtile/checks | the placement pattern check, the paired-net wiring check and the guard-ring check |
 | southtile/design | Butterworth poles, element values, the cascade model, the cascade study, the needs at each corner, the lcapy check and the ngspice macromodel |
 | southtile/bench | the probe that breaks a cell's loops and brings out its inner nets for its benches, and the hand estimate of a net's wiring capacitance |
@@ -318,4 +339,4 @@ The wiring alone of ncc_pair_demo, from Magic's extracted netlist at tt, is 4.71
 | signoff | sign-off configuration, the locked limits and the open items |
 | tests | unit tests, with their own inputs in tests/cases and the fault patches in tests/faults |
 | views | committed SPICE and LEF views, generated |
-| doc | the design review table, the guide to the design code and the OTA's design note |
+| doc | the design review table, the guide to the design code, the OTA's design note and the filter's netlist and benches |
