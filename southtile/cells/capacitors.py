@@ -30,10 +30,11 @@ class CapBank:
     units nearest fixed less wiring, the capacitance that the bank's wiring
     adds at code 0 after extraction. A square too narrow for the met4 lanes of
     its bits gives way to a unit of the least width that holds them, shortened
-    along its column to the unit's capacitance. Each side's top plates face the virtual ground: the
-    fixed part's top plates join top directly, and bit k's 2**k units join it
-    through an nfet_01v8_lvt switch whose gate is trimk. The bottom plates of
-    a side join bottom, which the OTA output drives.
+    along its column to the unit's capacitance. Each side's top plates face
+    the virtual ground: the fixed part's top plates join top directly, and bit
+    k's 2**k units join it through an nfet_01v8_lvt switch whose gate is
+    trimk. The bottom plates of a side join bottom, which the OTA output
+    drives.
     """
 
     name: str
