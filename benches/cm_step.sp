@@ -8,6 +8,7 @@
 .param ccouple = 16p
 .param cload = 0.5p
 .param vcm = {vdd / 2}
+.csparam supply = {vdd}
 
 * The next section's input resistor is one res_xhigh_po body 1.41 um wide with the resistance
 * at tt of the 8-unit string, which simulates several times faster than the string
@@ -51,6 +52,8 @@ Cload_n s3_outn 0 {cload}
 .nodeset v(s1_outp)={vcm} v(s1_outn)={vcm} v(s2_outp)={vcm} v(s2_outn)={vcm} v(s3_outp)={vcm} v(s3_outn)={vcm}
 + v(xs2.mid_p)={vcm} v(xs2.mid_n)={vcm} v(xs3.mid_p)={vcm} v(xs3.mid_n)={vcm}
 
+.include $ROOT/benches/section_nodesets.inc
+
 .control
 set num_threads=1
 
@@ -63,6 +66,23 @@ let step_s1 = 0
 let step_s2 = 0
 let step_s3 = 0
 tran 10n 6u
+
+* An OTA output outside the supplies is a false solution, and one far from vcm at the end a dead or
+* stuck section, so stop the run with an error that names it
+let outside = 0
+let stuck = 0
+let last = length(time) - 1
+foreach node s1_outp s1_outn xs2.mid_p xs2.mid_n s2_outp s2_outn xs3.mid_p xs3.mid_n s3_outp s3_outn
+  let outside = outside + (vecmax(v($node)) gt supply + 0.1) + (vecmin(v($node)) lt -0.1)
+  let stuck = stuck + (abs(v($node)[last] - v(vcm)[last]) gt 0.2)
+end
+if outside > 0
+  let stop = the_outputs_left_the_supplies
+end
+if stuck > 0
+  let stop = an_ota_output_lies_far_from_vcm
+end
+
 let window = (time ge 4u) * (time le 6u)
 let after = time ge 1u
 let cm = 1e3 * ((v(s1_outp) + v(s1_outn)) / 2 - v(vcm))

@@ -17,6 +17,11 @@ Ibias vdd ibias 10u
 Xota vdd 0 inp inn outp outn vcm ibias first_p first_n first_cm sense ota_nodes
 Lfeed_p outn inp {choke}
 Lfeed_n outp inn {choke}
+
+* Start Newton near the live solution. Without these guesses the six copies' operating point at
+* ss_cold went through gmin and source stepping for four minutes and overflowed.
+.nodeset v(inp)={vcm} v(inn)={vcm} v(outp)={vcm} v(outn)={vcm} v(sense)={vcm}
++ v(first_p)={vdd - 0.78} v(first_n)={vdd - 0.78} v(first_cm)={vdd - 0.78}
 .ends
 
 * drive inp

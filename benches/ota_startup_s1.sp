@@ -14,6 +14,10 @@
 .param ccouple = 16p
 .csparam supply = {vdd}
 
+* Integrate by Gear's method. With the trapezoidal rule the 100 us ramp at ss_cold ran into a state with
+* the outputs outside the supplies.
+.option method=gear
+
 * Each network resistor is one res_xhigh_po body 1.41 um wide with the resistance at tt of
 * the filter's string (8 units of 20.005 kohm, and 10.5 units of 26.256 kohm for the S3
 * damping), which simulates several times faster than the string and moves with the corners

@@ -16,6 +16,10 @@
 .param cload = 0.5p
 .csparam supply = {vdd}
 
+* Integrate by Gear's method. With the trapezoidal rule the early case at ss_cold ran into a state with
+* S1's outputs at 2.28 V and vdd at 1.62 V, which a step of 10 ns or gmin of 1e-15 also avoided.
+.option method=gear
+
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 Ibias vdd ibias 10u
 Vlate late_cm 0 pwl(0 0 {ramp} 0 {ramp + 1u} {vdd / 2})

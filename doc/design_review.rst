@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table tracks each finding of the design review of the filter architecture (rows 1 to 9), of its second and third rounds (rows 10 to 21) and of its fourth round on the design code and the trim bank (rows 22 to 27), with the fix that the project made and the test or run that covers it. A row whose fix is not built yet says so and names its row in signoff/pending.
+This table tracks each finding of the design review of the filter architecture (rows 1 to 9), of its second and third rounds (rows 10 to 21) of its fourth round on the design code and the trim bank (rows 22 to 27) and of its fifth round on the OTA in the filter's networks (rows 28 to 30 and 32), with the fix that the project made and the test or run that covers it. A row whose fix is not built yet says so and names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +169,7 @@ This table tracks each finding of the design review of the filter architecture (
      - ``size_bank`` puts the needs at exactly codes 1.5 and 29.5 for any input, so the spare check in ``design()`` never fires. One test divides the deck's own figures by themselves. cap_range measures 3.16 to 3.21 against 2.448. One fixed unit too many would pass every cap row
      - medium
      - Spare check on the drawn bank only, limits taken from each corner's needs, and the extra fixed unit kept as a planted case
-     - ``design()`` no longer checks its own bank, and ``drawn_bank`` checks every need against the bank as drawn (tests/test_design.py, test_check_spare_just_past_each_end in both orders and test_size_bank_meets_any_needs_so_the_drawn_bank_is_checked, tests/test_drawn_bank.py). The self-dividing test is now a comparison of codes 1 and 30 with a hand figure of units and wiring (tests/test_cap_code.py). cap_range gave way to cap_reach_low and cap_reach_high at each corner, from ``python -m southtile.design.needs`` (tests/test_needs.py). The fault extra_fixed_unit draws a fifteenth fixed unit and is caught by cap_code0 at ss and ss_cold, over 0.801 pF where the bank as drawn gives 0.7622 pF. On the redrawn bank cap_reach_low_ss_cold itself misses by 2.0 fF (0.8160 against 0.8140 pF), because the design code leaves the fixed part's edge spread out, and stands open in signoff/pending
+     - ``design()`` no longer checks its own bank, and ``drawn_bank`` checks every need against the bank as drawn (tests/test_design.py, test_check_spare_just_past_each_end in both orders and test_size_bank_meets_any_needs_so_the_drawn_bank_is_checked, tests/test_drawn_bank.py). The self-dividing test is now a comparison of codes 1 and 30 with a hand figure of units and wiring (tests/test_cap_code.py). cap_range gave way to cap_reach_low and cap_reach_high at each corner, from ``python -m southtile.design.needs`` (tests/test_needs.py). The fault extra_fixed_unit draws a fifteenth fixed unit and is caught by cap_code0 at ss and ss_cold, over 0.801 pF where the bank as drawn gives 0.7622 pF. On the redrawn bank cap_reach_low_ss_cold itself misses by 2.0 fF (0.8160 against 0.8140 pF), and by 11.5 fF against 0.8045 pF once the design code took the retuned OTA's spread, because the design code leaves the fixed part's edge spread out, and stands open in signoff/pending
    * - 27
      - The bank accepts what its layout cannot draw, and the array grid prefers no spare cells to a square shape
      - Banks of 1 to 3 bits, 4 bits with units of 12 to 20 um and two-sided 6-bit banks fail in layout with "no vss track ... lies over the ring". 94 units come out as 2 by 47 and the gallery bank's 88 as 4 by 22
@@ -177,6 +177,30 @@ This table tracks each finding of the design review of the filter architecture (
      - Every accepted bank draws or is refused under a named rule, and the grid is kept between 1:2 and 2:1 with spare cells as dummies
      - The redrawn bank takes vss from a met1 bus of the array, so no track has to lie over the ring. A unit too small for its side's met4 lanes is refused under rule 'lanes' with the least side. tests/test_plates.py draws every bits count from 1 to 6 with one and two sides at the smallest unit that holds the lanes and at 30 um, and refuses 5 nm less. gallery_bank_1_bit_2um, gallery_bank_6_bits_4p89um and gallery_bank_2_bits_30um pass DRC and LVS in ``signoff run``. ``MimArray`` and ``PlateArray`` take the fewest spare cells within 1:2 to 2:1 of the drawn units' extent. 86 and 94 units come out as 11 by 8 and 12 by 8 with spare dummies, the bank's array as 10 by 14 cells, and unequal counts in both orders keep their centroid (tests/test_mim.py, tests/test_plates.py)
 
+   * - 28
+     - The phase margin holds only in the position it was measured in
+     - ota_ac in S3's damped integrator gave 55.3 to 64.5 degrees. As S1 the same OTA gave 51.3 degrees at ff, as a lossless integrator 52.0 to 54.9, and with the summing-node load of a light code S1 fell to 44.1 degrees at ss_cold
+     - medium
+     - One loop bench for each of the five networks the filter gives an OTA, with the design code's elements, the plates and wiring on each output, and the bank's top-plate load of code 5 and of code 31 on each summing node, each with its own rows. Compensation retuned (nulling resistor 4.02 kohm, second stage 2.7/0.7 um, bypass 41 fF) to balance the light positions at the fast corners against the heavy ones at the slow corners
+     - Rows ota_s1_*, ota_s2_damped_*, ota_s2_lossless_*, ota_s3_damped_* and ota_s3_lossless_* at seven corners after extraction (doc/ota_design.md, Positions). Five rows stay open with three recorded attempts each (signoff/pending): S1's loop phase margin at both loads, 51.4 degrees at worst, and S3's lossless integrator, 46.9 degrees and 64.9 MHz. The 41 fF bypass lifted the first-stage common-mode margins from 54.2 degrees to 62 degrees or more
+   * - 29
+     - The output common mode leaves 30 mV over mismatch
+     - 30 samples of ota_dc reached +38.2 mV at tt, +36.0 at ss and +40.2 at ff, about 11 mV of it systematic
+     - medium
+     - ota_cm_error judged over the samples. The sink reference, a single unit of 1.0/0.5 um, set most of the spread, so the sinks are 1.4/0.7 um. The second stage narrowed to 2.7 um puts its current near the 17 sink units' share at the CMFB pair's balance
+     - Row ota_cm_error_samples, 30 samples at tt, ss and ff, and ota_cm_error at seven corners
+   * - 30
+     - The OTA draws more than 300 uA in half of the ff samples
+     - 15 of 30 samples at ff over 300 uA, up to 314.6 uA
+     - medium
+     - ota_idd judged over the samples. The bias mirror's units are 4.0/1.0 um, which narrows the spread of the tail that every branch follows, and the second stage is 10 % narrower
+     - Row ota_idd_samples, 30 samples at tt, ss and ff
+   * - 32
+     - Two OTA rows miss at the crossings
+     - At ss, 1.62 V, 85 C with low passives the loop crossed at 69.2 MHz, and at ff, 1.98 V, -40 C with high passives the phase margin was 50.6 degrees
+     - medium
+     - Both crossings are corners of signoff/if_filter.toml, ss_low_rc and ff_high_rc, where every row of the configuration runs
+     - Every row at ss_low_rc and ff_high_rc in signoff run. The bank's reach rows and the string card rows take the two corners from python -m southtile.design.needs
 
 Primitive review
 ----------------
@@ -256,7 +280,7 @@ These faults were found by running the landed primitives before the OTA composes
      - The filter's bias mirrors gave each OTA more than its 10 uA
      - With 1 um gates the pfet outputs sit about 0.6 V further from the supply than their reference, and the nfet turnaround the same, so each OTA got 12.3 uA at tt and 13.3 uA at ff, its tail and second stage followed, and the filter drew 1.77 mA at tt, up to 1.99 mA in 30 samples
      - Both mirrors with 4 um gates, unit ratios of 2.0/4.0 and 4.0/4.0 um, which hold each output within 3 % of 10 uA over the five corners
-     - Row idd on the schematic, 1.38 to 1.59 mA over the corners and 1.68 mA at most in 30 samples at ff (doc/filter.md)
+     - Row idd on the schematic, 1.22 to 1.50 mA over the seven corners and 1.57 mA at most in 30 samples at ff with the retuned OTA (doc/filter.md)
    * - P14
      - Cold operating points of the whole filter went astray
      - From guesses at the outputs alone, 2 of 95 dc runs at ff with mismatch drove a res_xhigh_po body's voltage term to overflow, and one did not finish in 30 minutes. Inner guesses taken at tt sent ss_cold into gmin and source stepping, with an overflow in the ac bench
@@ -267,3 +291,8 @@ These faults were found by running the landed primitives before the OTA composes
      - With vdd ramped in 100 us at ss_cold, the release nodes of all five OTAs swing rail to rail and the output common mode moves 0.33 V peak to peak from about 0.97 V of vdd on, and ngspice takes over 1,300 time points a microsecond there. A run takes 50 to 90 minutes
      - None yet. The rows of the 100 us ramp have no place in CI, and its runs are recorded in doc/filter.md
      - Pending row unbuilt:bench:startup
+   * - P16
+     - The retuned OTA's networks reached false states that two benches passed
+     - With the retuned OTA, cm_step at ss_cold took S3's operating point by ngspice's transient fallback into a state with its outputs at -0.62 V, and read 0.00003 mV. The filter's startup bench at ss_cold (early case) and ota_startup_s1 with the 100 us ramp at ss_cold ran into states with outputs outside the supplies, and ota_balance at ss_cold went through gmin and source stepping for four minutes and overflowed
+     - cm_step stops with an error where an output leaves the supplies or ends more than 0.2 V from vcm, and starts every OTA near its live state (benches/section_nodesets.inc). startup and ota_startup_s1 integrate by Gear's method, which a 10 ns step or gmin of 1e-15 matched on the filter's case. ota_balance starts each copy near its operating point
+     - tests/test_filter_standins.py (a section stuck 0.25 V from vcm or 1.2 V over it fails, 0.15 V passes), and every row of cm_step, startup, ota_startup_s1 and ota_balance at every corner in signoff run

@@ -9,17 +9,19 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/if_filter.toml"
 
 
-def figures(bench, corner, schematic=False):
-    """Run one bench at one corner and return the figures it printed."""
+def figures(bench, corner, schematic=False, at=None):
+    """Run one bench at one corner, and at one value of each parameter in at, and return the figures it printed."""
     assert shutil.which("signoff"), "the signoff command is not on PATH"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner] + (["--schematic"] if schematic else [])
+    for name, value in (at or {}).items():
+        command += ["--at", f"{name}={value}"]
     print(f"running {' '.join(command)}", flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
 
     # signoff sim judges every row of the bench at the corner it runs, rows of other corners too, and
     # exits with 1 when one misses, so a run counts when it printed the corner's figures
     assert result.returncode in (0, 1), result.stdout + result.stderr
-    match = re.search(rf"^{bench} {corner}: (.*)$", result.stdout, re.M)
+    match = re.search(rf"^{bench} {corner}(?: \S+=\S+)*: (.*)$", result.stdout, re.M)
     assert match, f"no figures in the bench output:\n{result.stdout}"
     # a name printed more than once, as the steps of a search print theirs, comes as low..high
     values = {}

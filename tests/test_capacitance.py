@@ -67,7 +67,7 @@ def test_kit_model_read(passives, level, farads, growth):
 
 def test_model_read():
     model = parse_mim_model(case("model_good.spice"))
-    assert model == MimModel(pytest.approx(2.23e-15, rel=1e-9), pytest.approx(0.245, rel=1e-9))
+    assert model == MimModel(pytest.approx(2.23e-15, rel=1e-9, abs=0), pytest.approx(0.245, rel=1e-9))
 
 
 @pytest.mark.parametrize("name, match", [

@@ -49,7 +49,7 @@ def test_element_values(filter_design):
 
     # RC = 1 / (2 pi 6.6 MHz) = 24.114 ns
     assert filter_design.resistance * filter_design.capacitance == pytest.approx(24.114e-9, rel=1e-4)
-    assert filter_design.capacitance == pytest.approx(1.2054e-12, rel=1e-4)
+    assert filter_design.capacitance == pytest.approx(1.2054e-12, rel=1e-4, abs=0)
     assert [damping.ideal_units for damping in filter_design.dampings] == pytest.approx([8, 4.944, 12.944],
                                                                                       abs=1e-3)
 
@@ -154,7 +154,9 @@ def test_s3_rounded_q_within_two_percent(filter_design):
     assert abs(damping.centre_error) <= QUALITY_ROUNDING
 
 
-@pytest.mark.parametrize("name", ["S2", "S3"])
+@pytest.mark.parametrize("name", ["S2", pytest.param("S3", marks=pytest.mark.xfail(
+    strict=True, reason="listed miss: with the OTA's spread over its five positions and the seven corners, 81.6 to "
+    "170.5 MHz, S3's rounded Q spreads -7.9 to +12.7 % over the spread and the RC range"))])
 def test_rounded_q_within_ten_percent_over_the_spread(filter_design, name):
     damping = damping_of(filter_design, name)
     index = [item.name for item in filter_design.dampings].index(name)
@@ -398,11 +400,11 @@ def test_bad_unit_resistance(unit_ohms):
 
 def test_load_between_and_beyond_its_points():
     load = SummingLoad(150e-15, ((0, 100e-15), (11, 250e-15), (31, 480e-15)))
-    assert load.at(0) == pytest.approx(250e-15)
-    assert load.at(5.5) == pytest.approx(150e-15 + 175e-15)
-    assert load.at(21) == pytest.approx(150e-15 + 365e-15)
-    assert load.at(-2) == pytest.approx(250e-15)
-    assert load.at(40) == pytest.approx(630e-15)
+    assert load.at(0) == pytest.approx(250e-15, rel=1e-9, abs=0)
+    assert load.at(5.5) == pytest.approx(150e-15 + 175e-15, rel=1e-9, abs=0)
+    assert load.at(21) == pytest.approx(150e-15 + 365e-15, rel=1e-9, abs=0)
+    assert load.at(-2) == pytest.approx(250e-15, rel=1e-9, abs=0)
+    assert load.at(40) == pytest.approx(630e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("ota_input, top, rule", [

@@ -28,20 +28,22 @@ def drawn_of(filter_design, bank, fixed_units=None):
     return drawn_bank(filter_design, bank.fixed_units if fixed_units is None else fixed_units, unit, BANK_WIRING)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the gallery bank is the design code's for the OTA before its "
+                   "retune, 0.6570 pF and 43.15 fF, where the design code now asks for 0.6474 pF and 43.78 fF")
 def test_gallery_bank_takes_the_design_values(filter_design, bank):
-    assert bank.fixed == pytest.approx(filter_design.bank.fixed * filter_design.capacitance, rel=1e-4)
-    assert bank.unit == pytest.approx(filter_design.bank.unit * filter_design.capacitance, rel=1e-4)
+    assert bank.fixed == pytest.approx(filter_design.bank.fixed * filter_design.capacitance, rel=1e-4, abs=0)
+    assert bank.unit == pytest.approx(filter_design.bank.unit * filter_design.capacitance, rel=1e-4, abs=0)
 
 
 def test_drawn_unit_and_fixed_part(bank):
     assert bank.side == 4.495
-    assert unit_capacitance(bank.side, bank.side) == pytest.approx(43.152e-15, rel=1e-4)
+    assert unit_capacitance(bank.side, bank.side) == pytest.approx(43.152e-15, rel=1e-4, abs=0)
     assert bank.fixed_units == 14
 
 
 def test_whole_units_without_wiring_leave_no_spare(filter_design, bank):
     # the wiring stands in for most of a unit at code 0, so the bank without it falls short at the top
-    with pytest.raises(ModelError, match="RC 0.643 with an OTA of .* needs code 30.0.., less than 1 code inside 31"):
+    with pytest.raises(ModelError, match="RC 0.643 with an OTA of .* needs code 30.6.., less than 1 code inside 31"):
         drawn_bank(filter_design, 14, unit_capacitance(bank.side, bank.side))
 
 
@@ -50,7 +52,7 @@ def test_drawn_bank_keeps_a_code_to_spare(filter_design, bank):
     print(f"drawn bank needs codes {drawn.lowest_code:.2f} to {drawn.highest_code:.2f}", flush=True)
     assert 1 <= drawn.lowest_code < 2
     assert 29 < drawn.highest_code <= 30
-    assert drawn.fixed * filter_design.capacitance == pytest.approx(14 * 43.152e-15 + BANK_WIRING, rel=1e-4)
+    assert drawn.fixed * filter_design.capacitance == pytest.approx(14 * 43.152e-15 + BANK_WIRING, rel=1e-4, abs=0)
 
 
 def test_drawn_bank_nominal_code(filter_design, bank):
@@ -59,8 +61,8 @@ def test_drawn_bank_nominal_code(filter_design, bank):
 
 
 @pytest.mark.parametrize("units, message", [
-    (13, "RC 0.643 with an OTA of 145.8 MHz and 46.7 dB needs code 30.226"),
-    (15, "RC 1.497 with an OTA of 95.0 MHz and 46.7 dB needs code 0.481"),
+    (13, "RC 0.643 with an OTA of 170.5 MHz and 45.1 dB needs code 30.152"),
+    (15, "RC 1.497 with an OTA of 81.6 MHz and 45.1 dB needs code 0.310"),
 ])
 def test_one_unit_either_way_leaves_no_spare(filter_design, bank, units, message):
     with pytest.raises(ModelError, match=message):

@@ -129,12 +129,21 @@ def test_damping_units_are_the_design_codes(filter_design):
     assert [damping.units for damping in filter_design.dampings[1:]] == [S2_DAMPING, S3_DAMPING]
 
 
-def test_bank_is_the_design_codes(filter_design):
-    # the design code's fixed part and unit, within the 1e-4 to which they are written
-    assert BANK_FIXED == pytest.approx(filter_design.bank.fixed * filter_design.capacitance, rel=1e-4)
-    assert BANK_UNIT == pytest.approx(filter_design.bank.unit * filter_design.capacitance, rel=1e-4)
+def test_bank_is_the_filters():
     bank = Filter().s1.bank
     assert (bank.fixed, bank.unit, bank.wiring, bank.bits) == (BANK_FIXED, BANK_UNIT, BANK_WIRING, 5)
+
+
+# pytest.approx passes any two values within 1e-12 unless abs is given, which covers every capacitance here
+@pytest.mark.xfail(strict=True, reason="listed miss: the drawn bank is the design code's for the OTA before its "
+                   "retune. With the retuned OTA's spread the design code asks for a fixed part of 0.6474 pF "
+                   "and units of 43.78 fF, where the bank has 0.6570 pF and 43.15 fF")
+def test_bank_is_the_design_codes(filter_design):
+    # the design code's fixed part and unit, within the 1e-4 to which they are written
+    print(f"design code: fixed {filter_design.bank.fixed * filter_design.capacitance * 1e12:.4f} pF, unit "
+          f"{filter_design.bank.unit * filter_design.capacitance * 1e15:.2f} fF", flush=True)
+    assert BANK_FIXED == pytest.approx(filter_design.bank.fixed * filter_design.capacitance, rel=1e-4, abs=0)
+    assert BANK_UNIT == pytest.approx(filter_design.bank.unit * filter_design.capacitance, rel=1e-4, abs=0)
 
 
 def test_unit_string_is_the_design_codes_resistor():

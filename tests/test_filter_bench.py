@@ -11,7 +11,7 @@ from southtile.tech.capacitance import unit_capacitance
 
 # The OTA's input on the schematic, c_inp of signoff sim signoff/if_filter.toml ota_balance --corner tt
 # --schematic. The switches' load on the top plates comes from a cap_code run on the schematic.
-SCHEMATIC_INPUT = 122.46e-15
+SCHEMATIC_INPUT = 130.35e-15
 F3DB_TOLERANCE = 0.05
 
 
@@ -22,7 +22,7 @@ def bench():
 
 @pytest.fixture(scope="module")
 def ota():
-    found = figures("ota_ac", "tt", schematic=True)
+    found = figures("ota_ac_s3_damped", "tt", schematic=True, at={"code": 31})
     print(f"OTA at tt on the schematic: ft {found['ft']:.1f} MHz, gain {found['gain']:.2f} dB", flush=True)
     return Ota(found["ft"] * 1e6, found["gain"])
 

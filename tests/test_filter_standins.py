@@ -197,7 +197,7 @@ def test_startup_stops_on_outputs_outside_the_supplies(tmp_path):
 
 # cm_step bench
 
-RINGS = {"ring_s1": 0.0, "ring_s2": 0.0, "ring_s2_mid": 0.0, "ring_s3": 0.0, "ring_s3_mid": 0.0}
+RINGS = {"ring_s1": 0.0, "ring_s2": 0.0, "ring_s2_mid": 0.0, "ring_s3": 0.0, "ring_s3_mid": 0.0, "stuck_s3": 0.0}
 
 
 def cm_step(tmp_path, **changes):
@@ -224,3 +224,14 @@ def test_cm_step_catches_each_ringing_ota_in_its_own_section(tmp_path, ring, sec
         expected = 100 if other == section else 0
         assert figures[other] == pytest.approx(expected, abs=2)
         assert figures[f"step_{other}"] == pytest.approx(expected, abs=2)
+
+
+@pytest.mark.parametrize("stuck, error", [(0.25, "an_ota_output_lies_far_from_vcm"), (0.15, None),
+                                          (1.2, "the_outputs_left_the_supplies")])
+def test_cm_step_stops_on_a_section_stuck_away_from_vcm(tmp_path, stuck, error):
+    output, figures = cm_step(tmp_path, stuck_s3=stuck)
+    print(f"S3 {stuck * 1e3:.0f} mV above vcm", flush=True)
+    if error is None:
+        assert not failed(output), output[-2000:]
+    else:
+        assert re.search(rf"Error.*{error}", output, re.I), output[-600:]

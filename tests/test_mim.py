@@ -498,7 +498,7 @@ def test_coupling_units_make_16p():
     coupling = gallery_cell("gallery_coupling_16p")
     unit = unit_capacitance(coupling.side, coupling.side)
     print(f"gallery_coupling_16p: 9 units of {coupling.side} um, {unit * 1e15:.1f} fF each", flush=True)
-    assert unit == pytest.approx(16e-12 / 9, rel=0.01)
+    assert unit == pytest.approx(16e-12 / 9, rel=0.01, abs=0)
     assert coupling.side <= capacitance.mim_cell().w_max / 1000
 
 

@@ -22,7 +22,8 @@ LIMITS = ROOT / "signoff" / "if_filter.limits.toml"
 def test_reads_the_locked_and_the_own_corners():
     assert read_corners(LIMITS, CONFIG) == [
         Corner("tt", "tt", 27.0, "typical"), Corner("ss", "ss", 85.0, "high"), Corner("ff", "ff", -40.0, "low"),
-        Corner("ss_cold", "ss", -40.0, "high"), Corner("ff_hot", "ff", 85.0, "low")]
+        Corner("ss_cold", "ss", -40.0, "high"), Corner("ff_hot", "ff", 85.0, "low"),
+        Corner("ss_low_rc", "ss", 85.0, "low"), Corner("ff_high_rc", "ff", -40.0, "high")]
 
 
 @pytest.mark.parametrize("case, message", [
@@ -76,7 +77,7 @@ def test_rows_in_the_configuration_are_the_needs():
     assert run.returncode == 0, run.stderr
     printed = {row["name"]: row for row in tomllib.loads(run.stdout)["spec"]}
     config = {row["name"]: row for row in tomllib.loads(CONFIG.read_text())["spec"]}
-    assert len(printed) == 12
+    assert len(printed) == 18
     for name, row in printed.items():
         assert name in config, f"{name} is not in the configuration"
         for key in ("figure", "cell", "corners", "min", "max", "unit"):

@@ -9,20 +9,21 @@ from southtile.cells.ota import MILLER_CAPACITORS
 from southtile.tech.capacitance import unit_capacitance
 
 # Operating point of the OTA in the S3 network at tt, from ngspice (doc/ota_design.md)
-PAIR_GM = 0.4885e-3
-PAIR_RO = 171e3
-PAIR_CGG = 0.172e-12
-LOAD_RO = 299e3
-SECOND_GM = 0.730e-3
-SECOND_RO = 58e3
-SINK_RO = 75.7e3
+PAIR_GM = 0.4994e-3
+PAIR_RO = 167e3
+PAIR_CGG = 0.183e-12
+LOAD_RO = 297e3
+SECOND_GM = 0.665e-3
+SECOND_RO = 63.3e3
+SINK_RO = 62.1e3
 
-# The network: half of each common-mode string, the damping and the second integrator's resistor
+# The network: half of each common-mode string, the damping and the second integrator's resistor, and
+# the trim bank's top-plate load at code 31
 FIRST_CM_HALF = 8 * 125.2e3
 SENSE_HALF = 4 * 125.2e3
 LOAD = 1 / (1 / 26.26e3 + 1 / 20.0e3)
 CINT = 1.2054e-12
-CSUM = 0.43e-12
+CSUM = 272.73e-15
 
 
 def parallel(*values):
@@ -51,13 +52,13 @@ def hand_gain_db():
 def test_hand_figures():
     print(f"Cc {miller() * 1e15:.0f} fF, ft {hand_ft() / 1e6:.1f} MHz, loop {hand_loop_fu() / 1e6:.1f} MHz, "
           f"gain {hand_gain_db():.1f} dB")
-    assert hand_ft() == pytest.approx(185e6, rel=0.01)
-    assert hand_gain_db() == pytest.approx(49.3, abs=0.1)
+    assert hand_ft() == pytest.approx(189e6, rel=0.01)
+    assert hand_gain_db() == pytest.approx(48.4, abs=0.1)
 
 
 @pytest.fixture(scope="module")
 def bench():
-    return figures("ota_ac", "tt", schematic=True)
+    return figures("ota_ac_s3_damped", "tt", schematic=True, at={"code": 31})
 
 
 def test_ft_against_hand(bench):

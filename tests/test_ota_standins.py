@@ -5,6 +5,8 @@ import re
 import pytest
 from bench_decks import run_on
 
+from southtile.design.elements import TOP_LOAD, SummingLoad
+
 
 def failed(output):
     return re.search(r"^\s*Error", output, re.M | re.I) is not None
@@ -79,8 +81,30 @@ def test_dc_bench_runs_on_a_quiet_probe_copy(tmp_path):
     assert figures["cm_error"] == pytest.approx(0, abs=1e-6)
 
 
-@pytest.mark.parametrize("deck", ["ota_dc.sp", "ota_ac.sp"])
+POSITIONS = ["ota_ac_s1.sp", "ota_ac_s2_damped.sp", "ota_ac_s2_lossless.sp", "ota_ac_s3_damped.sp",
+             "ota_ac_s3_lossless.sp"]
+
+
+@pytest.mark.parametrize("deck", ["ota_dc.sp"] + POSITIONS)
 def test_benches_stop_on_an_operating_point_outside_the_supplies(tmp_path, deck):
-    output, figures = run_on(deck, "probe_railed.spice", tmp_path)
+    output, figures = run_on(deck, "probe_railed.spice", tmp_path, params=(("code", "31"),))
     print(output[-600:])
     assert re.search(r"Error.*the_operating_point_left_the_supplies", output, re.I)
+
+
+# summing-node load of the loop benches
+
+@pytest.mark.parametrize("code", [0, 5, 11, 20, 31])
+def test_loop_bench_load_is_the_design_codes(tmp_path, code):
+    output, figures = run_on("ota_ac_s1.sp", "probe_quiet.spice", tmp_path, params=(("code", str(code)),))
+    expected = SummingLoad(0.0, TOP_LOAD).at(code) * 1e15
+    print(f"code {code}: the bench puts {figures['top_load']:.2f} fF on each summing node, "
+          f"the design code {expected:.2f} fF")
+    assert figures["top_load"] == pytest.approx(expected, rel=1e-4)
+
+
+def test_loop_bench_without_a_code_fails(tmp_path):
+    output, figures = run_on("ota_ac_s1.sp", "probe_quiet.spice", tmp_path)
+    print(output[-400:])
+    assert failed(output)
+    assert "top_load" not in figures

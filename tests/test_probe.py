@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from southtile.bench.probe import (OTA_BREAKS, OTA_NODES, Break, NetlistError, broken, flatten, main, parse,
-                                   probe_copy, run_deck)
+from southtile.bench.probe import (OTA_BREAKS, OTA_NODES, Break, NetlistError, broken, deck_parts, flatten, main,
+                                   parse, probe_copy, run_deck)
 from southtile.cells.ota import Ota
 
 CASES = Path(__file__).parent / "cases" / "probe"
@@ -156,7 +156,7 @@ def test_ota_probe_keeps_every_device():
 
 def test_run_deck_needs_the_signoff_environment():
     with pytest.raises(NetlistError, match="SIGNOFF_HEADER is not set"):
-        run_deck(ROOT / "benches" / "ota_ac.sp", environment={})
+        run_deck(ROOT / "benches" / "ota_ac_s3_damped.sp", environment={})
 
 
 def test_main_usage():
@@ -164,8 +164,32 @@ def test_main_usage():
 
 
 def test_main_fails_outside_signoff():
-    result = subprocess.run([sys.executable, "-m", "southtile.bench.probe", "benches/ota_ac.sp"], cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", "southtile.bench.probe", "benches/ota_ac_s3_damped.sp"], cwd=ROOT,
                             capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
     print(result.stderr)
     assert result.returncode == 1
     assert "is not set" in result.stderr
+
+
+# deck text
+
+def test_deck_parts_put_the_root_into_includes(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include $ROOT/benches/ota_network.inc\n.end\n")
+    title, body = deck_parts(deck, "/project")
+    assert title == "* title"
+    assert ".include /project/benches/ota_network.inc" in body
+    assert "$ROOT" not in body
+
+
+def test_deck_parts_of_the_position_benches_name_the_shared_network():
+    for position in ("s1", "s2_damped", "s2_lossless", "s3_damped", "s3_lossless"):
+        title, body = deck_parts(ROOT / "benches" / f"ota_ac_{position}.sp", ROOT)
+        print(f"{position}: {title}")
+        assert f".include {ROOT}/benches/ota_network.inc" in body
+        assert ".param cload" in body
+
+
+def test_deck_parts_of_a_missing_deck_fail(tmp_path):
+    with pytest.raises(OSError):
+        deck_parts(tmp_path / "missing.sp", tmp_path)

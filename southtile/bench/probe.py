@@ -232,6 +232,12 @@ OTA_BREAKS = (
 )
 
 
+def deck_parts(deck_path, root):
+    """The title line and the rest of a deck, with $ROOT in its includes put as the project's root."""
+    title, _, body = Path(deck_path).read_text().replace("$ROOT", str(root)).partition("\n")
+    return title, body
+
+
 def run_deck(deck_path, environment=os.environ):
     """Write the run deck from the header, the cells, the probe copy and the deck, run ngspice, echo its output."""
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
@@ -239,8 +245,8 @@ def run_deck(deck_path, environment=os.environ):
             raise NetlistError(f"{key} is not set, so this runs only as a signoff command bench")
     folder = Path(environment["SIGNOFF_DIR"])
     cells = Path(environment["SIGNOFF_NETLIST"]).read_text()
-    deck = Path(deck_path).read_text()
-    title, _, body = deck.partition("\n")
+    # signoff starts a command bench in the project's root
+    title, body = deck_parts(deck_path, Path.cwd())
     print(f"building ota_probe and ota_nodes from {environment['SIGNOFF_NETLIST']}", file=sys.stderr, flush=True)
     probe = probe_copy(cells, "ota", OTA_BREAKS, "ota_probe")
     nodes = probe_copy(cells, "ota", (), "ota_nodes", OTA_NODES)

@@ -20,16 +20,23 @@ BIAS_RATIOS = (4, 22, 4, 1, 1)
 SENSE_UNIT = (0.35, 17.0)
 
 # Devices and values, shared by the netlist and the layout
-INPUT_PAIR = DiffPair(NFET, w=3.2, l=1.0, fingers=12, pattern="common_centroid")
+INPUT_PAIR = DiffPair(NFET, w=3.4, l=1.0, fingers=12, pattern="common_centroid")
 FIRST_LOAD = DiffPair(PFET, w=4.0, l=1.0, fingers=4, pattern="common_centroid")
 FIRST_CM_STRING = ResistorString(*SENSE_UNIT, units=16, taps=(8,))
-SECOND_PAIR = DiffPair(PFET, w=3.0, l=0.7, fingers=12, pattern="common_centroid")
-SINKS = CurrentMirror(NFET, w=1.0, l=0.5, ratios=(1, 17, 17))
-MILLER_RESISTOR = ResistorString(1.41, 3.6, units=1)
+SECOND_PAIR = DiffPair(PFET, w=2.7, l=0.7, fingers=12, pattern="common_centroid")
+
+# The sinks and the bias mirror take their current from one reference unit each, whose mismatch
+# moves the output common mode and every branch's current, so their units are 1 um2 and 4 um2
+SINKS = CurrentMirror(NFET, w=1.4, l=0.7, ratios=(1, 17, 17))
+
+# The nulling resistor moves with the passives, against the OTA's speed at the crossings. 4.0 kohm
+# balances the lightly loaded positions at the fast corners against the heavily loaded ones at the
+# slow corners, and neither end holds 55 degrees and 70 MHz in every position.
+MILLER_RESISTOR = ResistorString(1.41, 2.7, units=1)
 MILLER_CAPACITORS = MimArray(10.1, 10.1, (2, 2), dummies=0)
-BYPASS_CAPACITORS = MimArray(3.9, 3.9, (1, 1, 1, 1), dummies=0)
+BYPASS_CAPACITORS = MimArray(4.4, 4.4, (1, 1, 1, 1), dummies=0)
 SENSE_STRING = ResistorString(*SENSE_UNIT, units=8, taps=(4,))
-BIAS = CurrentMirror(NFET, w=1.0, l=1.0, ratios=BIAS_RATIOS)
+BIAS = CurrentMirror(NFET, w=4.0, l=1.0, ratios=BIAS_RATIOS)
 CMFB_PAIR = DiffPair(NFET, w=2.0, l=1.0, fingers=8, pattern="common_centroid")
 CMFB_MIRROR = CurrentMirror(PFET, w=2.0, l=1.0, ratios=(2, 2))
 CMFB_REFERENCE_LOAD = Mosfet(PFET, w=2.0, l=1.0, fingers=4)

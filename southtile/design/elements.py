@@ -33,15 +33,16 @@ FREQUENCY_TOLERANCE = 1e-10
 TOP_LOAD = ((0, 56.56e-15), (11, 133.90e-15), (31, 272.73e-15))
 
 # The OTA's input, c_inp of signoff sim signoff/if_filter.toml ota_balance --corner tt on the extracted OTA
-OTA_INPUT = 153.42e-15
+OTA_INPUT = 161.38e-15
 
-# The OTA's own unity-gain frequency and loaded gain over the corners, rows ota_ft and ota_gain of
-# signoff run signoff/if_filter.toml on the extracted OTA: 95.0 MHz and 46.74 dB at ff_hot, 145.8 MHz
-# and 51.95 dB at ss_cold
-OTA_SLOWEST = 95.0e6
-OTA_SPREAD = 1.535
-OTA_GAIN = 46.7
-OTA_GAIN_SPREAD = 5.2
+# The OTA's own unity-gain frequency and loaded gain over its five positions, both summing-node loads and
+# the seven corners, rows ota_*_ft and ota_*_gain_* of signoff run signoff/if_filter.toml on the extracted
+# OTA: 81.6 MHz in S3's lossless integrator at ss, 170.5 MHz in S2's damped integrator at ff_high_rc,
+# and 45.1 to 56.0 dB
+OTA_SLOWEST = 81.6e6
+OTA_SPREAD = 2.090
+OTA_GAIN = 45.1
+OTA_GAIN_SPREAD = 10.9
 
 
 @dataclass(frozen=True)

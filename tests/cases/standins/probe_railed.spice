@@ -13,4 +13,7 @@ Rgate sense__gate vss 1meg
 Rfirst first_cm vss 1meg
 Rfirst_gate first_cm__gate vss 1meg
 Rtail tail vss 1meg
+* inner nets of the first stage, which the loop benches seed
+Rfirst_p first_p vss 1meg
+Rfirst_n first_n vss 1meg
 .ends

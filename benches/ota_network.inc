@@ -1,19 +1,31 @@
-* ota loop gains, phase margins and loaded gain in the S3 damped integrator's network
+* ota loop bench, parts shared by every position
 
-* Element values of the design code: R is 8 units, the S3 damping 10.5 units, C the integrator
-* capacitor, csum the trim bank's top-plate load at code 31 and cload the output load
+* Element values of the design code: R is 8 units of 2500.6 ohm, the damping strings 4.5 and 10.5
+* units, C the integrating capacitor and ccouple the coupling capacitor ahead of each biquad. code
+* comes from the row and sets csum, and each position's deck sets cload, the capacitance on each output.
 .param cint = 1.2054p
-.param csum = 0.43p
-.param cload = 0.5p
 .param ccouple = 16p
+
+* Plates to ground on an output, from signoff extract of the gallery cells: the trim bank's bottom
+* plates (bottom_p of gallery_cap_bank, 39.0 fF) and the coupling capacitor's (b_p of
+* gallery_coupling_16p, 162.1 fF). The sections are not drawn yet, so 100 fF stands for their wiring.
+.param cbank_plates = 39f
+.param ccouple_plates = 162f
+.param cwiring = 100f
 .param vcm = {vdd / 2}
 .csparam supply = {vdd}
 
-* Each network resistor is one res_xhigh_po body 1.41 um wide with the resistance at tt of
-* the filter's string (8 units of 20.005 kohm, and 10.5 units of 26.256 kohm for the S3
-* damping), which simulates several times faster than the string and moves with the corners
+* Top-plate load of the drawn trim bank on each summing node, linear between codes 0, 11 and 31 as in
+* the design code (southtile.design.elements.TOP_LOAD). The OTA's own input is in its netlist.
+.param csum = {code <= 11 ? 56.56f + (133.90f - 56.56f) * code / 11 : 133.90f + (272.73f - 133.90f) * (code - 11) / 20}
+
+* Each network resistor is one res_xhigh_po body 1.41 um wide with the resistance at tt of the
+* filter's string, which simulates several times faster than the string and moves with the corners
 .subckt bench_r8 a b
 XR a b 0 sky130_fd_pr__res_xhigh_po_1p41 l=13.51
+.ends
+.subckt bench_r4p5 a b
+XR a b 0 sky130_fd_pr__res_xhigh_po_1p41 l=7.598
 .ends
 .subckt bench_r10p5 a b
 XR a b 0 sky130_fd_pr__res_xhigh_po_1p41 l=17.74
@@ -22,29 +34,13 @@ XR a b 0 sky130_fd_pr__res_xhigh_po_1p41 l=17.74
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
 Ibias vdd ibias 10u
-
-* input resistors through the coupling capacitors, from a drive at vcm
 Vdrive drive vcm 0
-Cin_p drive in_p {ccouple}
-Xin_p in_p sum_p bench_r8
-Cin_n drive in_n {ccouple}
-Xin_n in_n sum_n bench_r8
 
-* the second integrator's output, live at vcm
-Xnext_p vcm sum_p bench_r8
-Xnext_n vcm sum_n bench_r8
-
-* damping resistor and integrating capacitor from the opposite output
-Xdamp_p outn sum_p bench_r10p5
+* integrating capacitors from the opposite outputs, the bank's top-plate load and the output load
 Cint_p outn sum_p {cint}
-Xdamp_n outp sum_n bench_r10p5
 Cint_n outp sum_n {cint}
 Csum_p sum_p 0 {csum}
 Csum_n sum_n 0 {csum}
-
-* the second integrator's input resistor and the output load
-Xload_p outp vcm bench_r8
-Xload_n outn vcm bench_r8
 Cload_p outp 0 {cload}
 Cload_n outn 0 {cload}
 
@@ -67,6 +63,10 @@ Xdut vdd 0 inp inn outp outn vcm ibias sense sense__gate first_cm first_cm__gate
 * Start Newton near the live solution, since the resistors' voltage terms let it wander
 .nodeset v(outp)={vcm} v(outn)={vcm} v(sum_p)={vcm} v(sum_n)={vcm} v(inp)={vcm} v(inn)={vcm}
 
+* The first stage's outputs sit about 0.75 V under vdd. Without this guess the S2 damped network at ff
+* landed on a state with the outputs 2 V apart.
+.nodeset v(xdut.first_p)={vdd - 0.75} v(xdut.first_n)={vdd - 0.75} v(first_cm)={vdd - 0.75}
+
 .control
 set num_threads=1
 
@@ -82,9 +82,11 @@ let first_cm_gain = 0
 let first_cm_fu = 0
 let first_cm_pm = 0
 let cm_error = 0
+let top_load = 0
 
 op
 let cm_error = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcm))
+let top_load = 1e15 * @csum_p[capacitance]
 
 * A node far outside the supplies is a false solution, so stop the run with an error that names it
 let rails = 0
@@ -111,8 +113,10 @@ let ti = i(vloop_p) / (1 - i(vloop_p))
 let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_mag = mag(loop)
 let loop_phase = 180 / pi * cph(loop)
-meas ac loop_crossing when loop_mag = 1 fall = 1
-meas ac loop_phase_at find loop_phase when loop_mag = 1 fall = 1
+
+* The lossless integrator's loop gain rises from zero at DC, so the crossing is the last fall through 1
+meas ac loop_crossing when loop_mag = 1 fall = last
+meas ac loop_phase_at find loop_phase when loop_mag = 1 fall = last
 let loop_fu = loop_crossing / 1e6
 let loop_pm = 180 + loop_phase_at
 
@@ -160,6 +164,5 @@ let first_cm_fu = first_cm_crossing / 1e6
 let first_cm_pm = 180 + first_cm_phase_at
 
 setplot const
-print gain ft loop_fu loop_pm output_cm_gain output_cm_fu output_cm_pm first_cm_gain first_cm_fu first_cm_pm cm_error
+print gain ft loop_fu loop_pm output_cm_gain output_cm_fu output_cm_pm first_cm_gain first_cm_fu first_cm_pm cm_error top_load
 .endc
-.end

@@ -157,7 +157,7 @@ The OTA in southtile/cells/ota.py is laid out from the primitives, each device g
 
 | Cell | Contents | Ports |
 |---|---|---|
-| ota | fully differential two-stage OTA with two common-mode loops and a start-up path (see OTA), 108.585 by 194.635 um | vdd vss inp inn outp outn vcm ibias |
+| ota | fully differential two-stage OTA with two common-mode loops and a start-up path (see OTA), 108.585 by 197.835 um | vdd vss inp inn outp outn vcm ibias |
 
 The gallery in southtile/cells/gallery.py holds each primitive at its edge sizes, signed off on its own.
 
@@ -268,18 +268,18 @@ The fault missing_guard_ring in signoff/if_filter.toml applies tests/faults/miss
 
 `Ota` composes the filter's amplifier from the library's primitives: an nfet pair with pfet loads whose gates sit at the middle of a res_xhigh_po string across the first-stage outputs, a common-source pfet second stage with Miller capacitors and nulling resistors, output common-mode feedback through a sense string onto the second stage's nfet sinks, and a start-up path that pulls both inputs up while the pair carries too little of its tail. Its layout places each instance as a block in a ring of its own, in bands beside one routing channel. doc/ota_design.md gives the circuit, the layout, the hand calculation at tt and the figures of every OTA row over the corners, on the schematic and after extraction.
 
-Its benches put it in the network of S3's damped integrator, with the design code's resistors and capacitors, the trim bank's top-plate load and 0.5 pF on each output.
+Its loop benches put it in each of the five networks that the filter gives it, S1's lossy integrator and the damped and lossless integrators of S2 and S3, with the design code's resistors and capacitors, the plates and wiring on its outputs, and the trim bank's top-plate load at the row's code on each summing node. Its other benches put it in the network of S3's damped integrator.
 
 | Bench | Rows |
 |---|---|
-| ota_ac | ota_gain, ota_loop_fu, ota_loop_pm, ota_output_cm_pm, ota_first_cm_pm, ota_ft (stretch) |
-| ota_dc | ota_idd, ota_second_least, ota_second_most and their _samples rows, ota_cm_error, ota_offset, ota_compression |
+| ota_ac_s1, ota_ac_s2_damped, ota_ac_s2_lossless, ota_ac_s3_damped, ota_ac_s3_lossless | For each position, _gain, _loop_fu, _loop_pm, _output_cm_pm and _first_cm_pm at code 5 (_light) and code 31 (_code31), and _ft (stretch), as ota_s1_loop_pm_light |
+| ota_dc | ota_idd, ota_second_least, ota_second_most, ota_cm_error and their _samples rows, ota_offset, ota_compression |
 | ota_release | ota_release, ota_release_hysteresis |
 | ota_cm_step | ota_cm_step |
 | ota_startup_s3, ota_startup_s1, ota_startup_held | ota_startup_*_cm, ota_startup_*_diff, ota_startup_*_settle, and the slow rows at a 100 us ramp |
 | ota_balance | ota_input_balance, ota_first_balance, ota_output_balance, each pair's capacitance mismatch within 3 % |
 
-ota_ac, ota_dc, ota_release, ota_startup_held and ota_balance are commands, `.venv/bin/python -m southtile.bench.probe DECK`. The probe flattens the cell's netlist from signoff, schematic or extracted, and writes two copies. ota_probe moves the gates on sense and first_cm and the drains on outp, outn and tail onto nets of their own, where the deck breaks each loop with a voltage and a current injection or reads a current through a source. ota_nodes brings first_p, first_n, first_cm and sense out as ports. Every OTA row is met after extraction at every corner.
+The ota_ac benches, ota_dc, ota_release, ota_startup_held and ota_balance are commands, `.venv/bin/python -m southtile.bench.probe DECK`. The probe flattens the cell's netlist from signoff, schematic or extracted, and writes two copies. ota_probe moves the gates on sense and first_cm and the drains on outp, outn and tail onto nets of their own, where the deck breaks each loop with a voltage and a current injection or reads a current through a source. ota_nodes brings first_p, first_n, first_cm and sense out as ports. Seven loop rows of S1 and of S3's lossless integrator, and two first-stage common-mode rows, stay open in signoff/pending with three recorded attempts each. Every other OTA row is met after extraction at every corner.
 
 The fault dead_start applies tests/faults/dead_start.patch, which removes the start-up path from the description and the layout, and row ota_startup_held_cm catches it on the extracted netlist.
 

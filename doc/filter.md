@@ -58,35 +58,37 @@ The ac and dc benches include benches/filter_nodesets.inc, which starts Newton w
 | droop_4m7 | ac.droop_4m7 | 0 to 1 dB | every corner |
 | idd | dc.idd | 2 mA or less | every corner |
 | vos | dc.vos | within 20 mV, mean and 3 sigma of 30 samples | tt, ss, ff |
-| startup_cm, startup_late_cm | startup.cm_error | 100 mV or less | every corner |
-| startup_diff, startup_late_diff | startup.diff_error | 100 mV or less | every corner |
-| startup_settle, startup_late_settle | startup.settle | 20 us or less | every corner |
+| startup_cm, startup_late_cm | startup.cm_error | 100 mV or less | tt, ss, ff, ss_cold, ff_hot |
+| startup_diff, startup_late_diff | startup.diff_error | 100 mV or less | tt, ss, ff, ss_cold, ff_hot |
+| startup_settle, startup_late_settle | startup.settle | 20 us or less | tt, ss, ff, ss_cold, ff_hot |
 | cm_step_s1, cm_step_s2, cm_step_s3 | cm_step.s1, s2, s3 | 1 mV or less | every corner |
 
 gain_4m7 and trim_code are stretch rows.
 
-Every row holds on the schematic at every corner. The figures are from `signoff run signoff/if_filter.toml` on the schematic (build/signoff/if_filter/spec/values.csv), worst corner first where a row has one.
+Every row holds on the schematic at every corner where it runs, the two crossing corners ss_low_rc and ff_high_rc among them. The start-up rows run at the five corners of the RC range, and the whole filter's start-up at the crossings runs outside CI, since each run takes 90 to 100 s on one core and CI holds an hour on two cores. The figures are from `signoff run signoff/if_filter.toml -j 6` on the schematic with the retuned OTA (build/signoff/if_filter/spec/values.csv).
 
-| Row | tt | ss | ff | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| f3db (MHz) | 6.557 | 6.690 | 6.560 | 6.634 | 6.581 |
-| atten_13m2 (dB) | 29.42 | 29.60 | 28.61 | 29.01 | 29.14 |
-| droop_4m7 (dB) | 0.158 | 0.048 | 0.217 | 0.181 | 0.106 |
-| gain_4m7 (dB), stretch | -0.538 | -0.113 | -0.899 | -0.477 | -0.641 |
-| trim_code, stretch | 12 | 5 | 22 | 5 | 22 |
-| idd (mA) | 1.483 | 1.383 | 1.587 | 1.304 | 1.510 |
-| vos, mean -/+ 3 sigma (mV) | -10.06 to 6.55 | -10.28 to 6.66 | -9.90 to 6.46 | | |
-| startup_cm, startup_late_cm (mV) | 14.62 | 13.15 | 14.90 | 14.18 | 16.68 |
-| startup_diff, startup_late_diff (mV) | below 1e-7 | below 1e-7 | below 1e-7 | below 1e-7 | below 1e-7 |
-| startup_settle (us) | 0 | 0 | 0 | 0 | 0 |
-| startup_late_settle (us) | 0.378 | 0.514 | 0.311 | 0.659 | 0.459 |
-| cm_step_s1 (mV) | 0.0002 | 0.0002 | 0.0001 | 0.0002 | 0.0001 |
-| cm_step_s2 (mV) | 0.0036 | 0.0087 | 0.0012 | 0.0076 | 0.0015 |
-| cm_step_s3 (mV) | 0.0062 | 0.0139 | 0.0023 | 0.0130 | 0.0028 |
+| Row | tt | ss | ff | ss_cold | ff_hot | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|---|---|---|
+| f3db (MHz) | 6.598 | 6.762 | 6.583 | 6.703 | 6.613 | 6.605 | 6.735 |
+| atten_13m2 (dB) | 29.11 | 29.12 | 28.42 | 28.68 | 28.86 | 28.93 | 28.27 |
+| droop_4m7 (dB) | 0.128 | 0.022 | 0.200 | 0.124 | 0.086 | 0.085 | 0.153 |
+| gain_4m7 (dB), stretch | -0.490 | -0.024 | -0.880 | -0.384 | -0.608 | -0.562 | -0.458 |
+| trim_code, stretch | 12 | 5 | 22 | 5 | 22 | 22 | 5 |
+| idd (mA) | 1.402 | 1.310 | 1.503 | 1.219 | 1.433 | 1.311 | 1.501 |
+| vos, mean -/+ 3 sigma (mV) | -9.79 to 6.37 | -10.01 to 6.48 | -9.64 to 6.29 |  |  |  |  |
+| startup_cm (mV) | 2.55 | 0.55 | 3.71 | 3.86 | 4.09 |  |  |
+| startup_late_cm (mV) | 2.55 | 0.55 | 3.71 | 3.86 | 4.09 |  |  |
+| startup_diff (mV) | below 1e-7 | below 1e-7 | below 1e-7 | below 1e-7 | below 1e-7 |  |  |
+| startup_late_diff (mV) | below 1e-7 | below 1e-7 | below 1e-7 | below 1e-7 | below 1e-7 |  |  |
+| startup_settle (us) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |  |  |
+| startup_late_settle (us) | 0.348 | 0.486 | 0.280 | 0.592 | 0.414 |  |  |
+| cm_step_s1 (mV) | 0.0001 | 0.0002 | 0.0001 | 0.0002 | 0.0001 | 0.0001 | 0.0002 |
+| cm_step_s2 (mV) | 0.0034 | 0.0081 | 0.0011 | 0.0074 | 0.0014 | 0.0015 | 0.0061 |
+| cm_step_s3 (mV) | 0.0060 | 0.0129 | 0.0022 | 0.0126 | 0.0027 | 0.0029 | 0.0102 |
 
-idd ranges from 1.410 to 1.557 mA over the 30 samples at tt and up to 1.680 mA at ff (`signoff sim signoff/if_filter.toml dc --corner tt,ss,ff --schematic`). The early start-up case settles during the 1 us ramp, which counts as 0. The step reaches each section, whose common mode moves 6.9 to 7.7 mV peak to peak after it at tt and ss (step_s1 to step_s3 of `signoff sim signoff/if_filter.toml cm_step --corner tt,ss --schematic`), and is settled to a few uV by the window.
+idd ranges from 1.340 to 1.455 mA over the 30 samples at tt and up to 1.569 mA at ff (`signoff sim signoff/if_filter.toml dc --corner tt,ss,ff --schematic`). The early start-up case settles during the 1 us ramp, which counts as 0. The step reaches each section, whose common mode moves 7.2 to 8.2 mV peak to peak after it at tt and ss (step_s1 to step_s3 of the same run), and is settled to a few uV by the window. cm_step stops with an error where an OTA output leaves the supplies or ends more than 0.2 V from vcm, and starts each OTA near its live state from benches/section_nodesets.inc. Without them S3's operating point at ss_cold converged only by ngspice's transient fallback, into a state with its outputs at -0.62 V, and the row read 0.00003 mV.
 
-The trim search reaches codes 5 to 22 only, since the served models leave res_xhigh_po without its temperature coefficient (doc/filter_design.md, Needs at the corners), so ss_cold trims like ss and ff_hot like ff. Between neighbouring codes f3db moves by about 4 % at tt (6.822 MHz at code 11, 6.557 MHz at code 12, from the search of the tt run).
+The trim search reaches codes 5 to 22 only, since the served models leave res_xhigh_po without its temperature coefficient (doc/filter_design.md, Needs at the corners), so ss_cold and ff_high_rc trim like ss, and ff_hot and ss_low_rc like ff. Between neighbouring codes f3db moves by about 4 % at tt (6.866 MHz at code 11, 6.598 MHz at code 12, from the search of the tt run).
 
 ## Run times
 
@@ -125,11 +127,15 @@ The fault mim_halved applies tests/faults/mim_halved.patch, which gives S3's dam
 
 | Corner | f3db (MHz) | atten_13m2 (dB) | droop_4m7 (dB) | code |
 |---|---|---|---|---|
-| tt | 6.616 | 17.89 | 1.058 | 9 |
-| ss | 6.437 | 20.56 | 1.157 | 4 |
-| ff | 6.525 | 17.19 | 1.058 | 18 |
+| tt | 6.705 | 17.43 | 1.019 | 9 |
+| ss | 6.579 | 19.91 | 1.086 | 4 |
+| ff | 6.567 | 16.93 | 1.039 | 18 |
+| ss_cold | 6.694 | 17.68 | 1.074 | 3 |
+| ff_hot | 6.616 | 18.17 | 0.977 | 19 |
+| ss_low_rc | 6.627 | 18.25 | 0.967 | 19 |
+| ff_high_rc | 6.609 | 17.33 | 1.138 | 3 |
 
-The figures are from `signoff sim signoff/if_filter.toml ac --corner tt,ss,ff --schematic` in a copy with the patch applied. droop_4m7 misses as well. The filter has no layout, so the fault entry names the row's schematic item, spec:atten_13m2/schematic, and `signoff run` finds it caught.
+The figures are from the fault's run in `signoff run signoff/if_filter.toml -j 6` (build/signoff/if_filter/faults/mim_halved). droop_4m7 misses as well at all but ff_hot and ss_low_rc. The filter has no layout, so the fault entry names the row's schematic item, spec:atten_13m2/schematic, and `signoff run` finds it caught.
 
 ## Checks of the benches
 
@@ -137,6 +143,6 @@ The figures are from `signoff sim signoff/if_filter.toml ac --corner tt,ss,ff --
 |---|---|
 | tests/test_filter.py | Each section's strings, banks and OTAs against the design check's netlist of the same section: the resistance between each pair of nets in units of R/8 from the unit resistors of the view, each bank side's top and bottom, each OTA's inputs and output. The damping and bank values against the design code, the instances that the benches probe, the crossing at S1, one bias output for each OTA and no m= on a subcircuit of the project |
 | tests/test_filter_standins.py | The benches on stand-in cells: the ac search on a one-pole stand-in takes the nearer code with 6.6 MHz a quarter and three quarters of the way between two codes, near the bottom and the top of the range, prints the end code's figures when the range runs out, and its attenuation, droop and gain match the pole's. dc reads a known supply current and an offset of either sign, and stops just past 200 mV from vcm. startup takes the largest error whichever OTA carries it, catches outputs at opposite rails, a ringing OTA and outputs outside the supplies, and counts settling from the end of the ramp. cm_step reads a ring on each OTA in its own section and nothing in the others |
-| tests/test_filter_bench.py | The ac bench's f3db at tt on the schematic against lcapy's cascade with one-pole OTAs of the schematic OTA's own ft and gain (ota_ac at tt), at the bench's code, within 5 %. A bank off by a factor of 2 either way falls outside |
+| tests/test_filter_bench.py | The ac bench's f3db at tt on the schematic against lcapy's cascade with one-pole OTAs of the schematic OTA's own ft and gain (ota_ac_s3_damped at tt and code 31), at the bench's code, within 5 %. A bank off by a factor of 2 either way falls outside |
 
 At tt on the schematic the bench trims to code 12 and gives 6.5569 MHz, where lcapy gives 6.5083 MHz with one-pole OTAs of 146.4 MHz and 50.50 dB, the schematic's summing-node load and the schematic's bank at code 12, 0.75 % apart. With the bank halved or doubled lcapy gives 12.735 and 3.297 MHz (`make test`, tests/test_filter_bench.py).

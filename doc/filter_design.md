@@ -7,7 +7,7 @@ The design code in southtile/design turns the 6.6 MHz -3 dB frequency into the e
 ```python
 from southtile.design.elements import OtaSpread, design, report
 
-filter_design = design(ota=OtaSpread(slowest=95e6, spread=1.535, gain_db=46.7, gain_spread_db=5.2))
+filter_design = design(ota=OtaSpread(slowest=81.6e6, spread=2.090, gain_db=45.1, gain_spread_db=10.9))
 print("\n".join(report(filter_design)))
 ```
 
@@ -15,7 +15,7 @@ print("\n".join(report(filter_design)))
 |---|---|
 | `make check-design` | Designs the filter with the unit from the kit model, prints the element values and compares the design code's poles, Q and figures with lcapy, and S3's Q with a load with an ngspice macromodel. Part of `make test` |
 | `make study` | The cascade study below, about 2 minutes on one core |
-| `python -m southtile.design.needs` | Prints the bank's rows of each corner and the string's rows at ss_cold and ff_hot, which signoff/if_filter.toml holds |
+| `python -m southtile.design.needs` | Prints the bank's rows of each corner and the string's rows at ss_cold, ff_hot, ss_low_rc and ff_high_rc, which signoff/if_filter.toml holds |
 
 `design()` takes these inputs.
 
@@ -23,16 +23,16 @@ print("\n".join(report(filter_design)))
 |---|---|---|
 | frequency | 6.6 MHz | -3 dB frequency |
 | order | 5 | Butterworth order |
-| ota | OtaSpread(95 MHz, 1.535, 46.7 dB, 5.2 dB) | the OTA's own unity-gain frequency at its slowest corner, fastest over slowest, lowest loaded DC gain, and how far the highest lies above it |
+| ota | OtaSpread(81.6 MHz, 2.090, 45.1 dB, 10.9 dB) | the OTA's own unity-gain frequency at its slowest corner, fastest over slowest, lowest loaded DC gain, and how far the highest lies above it |
 | unit_ohms | from the kit model | one 1.41 by 1.66 um res_xhigh_po unit, heads included, from `unit_resistance` at tt |
 | topologies | lossy_integrator, tow_thomas, tow_thomas | one per section, by rising Q |
 | coupling | 16 pF | coupling capacitor ahead of each biquad |
 | bits | 5 | trim bits |
 | rc_range | 0.643 to 1.497 | RC product over nominal at the two ends of process and temperature |
 | unit_spread | 15 % | extra spread of the small bank units from the MiM edge term |
-| load | SummingLoad(153.4 fF, top plate 56.6, 133.9 and 272.7 fF at codes 0, 11 and 31) | capacitance to ground on each summing node, the OTA's input and the trim bank's top-plate load, linear between the codes |
+| load | SummingLoad(161.4 fF, top plate 56.6, 133.9 and 272.7 fF at codes 0, 11 and 31) | capacitance to ground on each summing node, the OTA's input and the trim bank's top-plate load, linear between the codes |
 
-The OTA figures are the extracted OTA's rows ota_ft and ota_gain from `signoff run signoff/if_filter.toml`: 95.0 MHz and 46.74 dB at ff_hot, 145.8 MHz and 51.95 dB at ss_cold. ota_ft is the OTA's own gain in its network, so the loop crossing that ota_loop_fu measures (70.3 MHz at ff_hot) is lower by the feedback factor that the load takes. The OTA's input is c_inp of `signoff sim signoff/if_filter.toml ota_balance --corner tt` on the extracted OTA, and the top-plate load is top_code0, top_nominal and top_code31 of `signoff sim signoff/if_filter.toml cap_code --corner tt` on the extracted bank. ota_balance holds the first-stage outputs at AC ground, so its input capacitance leaves out the Miller multiplication of the pair's gate-drain capacitance, which the OTA's own gain carries.
+The OTA figures are the extracted OTA's rows ota_*_ft and ota_*_gain_* from `signoff run signoff/if_filter.toml`, over its five positions, both summing-node loads and the seven corners: 81.6 MHz in S3's lossless integrator at ss and 170.5 MHz in S2's damped integrator at ff_high_rc, and 45.1 to 56.0 dB. ota_*_ft is the OTA's own gain in its network, so the loop crossing that ota_*_loop_fu measures is lower by the feedback factor that the load takes. The OTA's input is c_inp of `signoff sim signoff/if_filter.toml ota_balance --corner tt` on the extracted OTA, and the top-plate load is top_code0, top_nominal and top_code31 of `signoff sim signoff/if_filter.toml cap_code --corner tt` on the extracted bank. ota_balance holds the first-stage outputs at AC ground, so its input capacitance leaves out the Miller multiplication of the pair's gate-drain capacitance, which the OTA's own gain carries.
 
 ## How it works
 
@@ -61,25 +61,25 @@ These come from `make check-design`, with the unit from the kit model at tt.
 | C | 1.2054 pF |
 | Coupling capacitor | 16 pF |
 | S1 feedback resistor | 8 units |
-| Bank fixed part | 0.5450 C, 0.6570 pF |
-| Bank unit | 0.03579 C, 43.15 fF |
-| Nominal code, centre of the spread at nominal RC | 10.34, with 282.7 fF on each summing node |
+| Bank fixed part | 0.5371 C, 0.6474 pF |
+| Bank unit | 0.03632 C, 43.78 fF |
+| Nominal code, centre of the spread at nominal RC | 10.37, with 290.8 fF on each summing node |
 
 | Section | Butterworth Q | Damping for that Q with ideal OTAs | Predistorted | Built | Q error at the centre | Q error over the spread and the RC range |
 |---|---|---|---|---|---|---|
-| S2 | 0.6180 | 4.944 units | 4.482 units | 4.5 units | +0.43 % | -1.65 to +3.67 % |
-| S3 | 1.6180 | 12.944 units | 10.575 units | 10.5 units | -0.84 % | -5.14 to +6.50 % |
+| S2 | 0.6180 | 4.944 units | 4.490 units | 4.5 units | +0.23 % | -3.06 to +6.44 % |
+| S3 | 1.6180 | 12.944 units | 10.616 units | 10.5 units | -1.29 % | -7.93 to +12.71 % |
 
 The Q error of the built sections at both ends of the RC range and of the OTA's spread, trimmed with the load at each code:
 
-| Section | RC | 95.0 MHz, 46.7 dB | 95.0 MHz, 51.9 dB | 145.8 MHz, 46.7 dB | 145.8 MHz, 51.9 dB |
+| Section | RC | 81.6 MHz, 45.1 dB | 81.6 MHz, 56.0 dB | 170.5 MHz, 45.1 dB | 170.5 MHz, 56.0 dB |
 |---|---|---|---|---|---|
-| S2 | 0.643 | +3.18 % | +3.65 % | -1.65 % | -1.24 % |
-| S2 | 1.497 | +3.21 % | +3.67 % | -1.61 % | -1.21 % |
-| S3 | 0.643 | +4.30 % | +5.61 % | -5.14 % | -4.08 % |
-| S3 | 1.497 | +5.18 % | +6.50 % | -4.54 % | -3.48 % |
+| S2 | 0.643 | +5.42 % | +6.37 % | -3.06 % | -2.30 % |
+| S2 | 1.497 | +5.51 % | +6.44 % | -2.99 % | -2.25 % |
+| S3 | 0.643 | +8.62 % | +11.38 % | -7.93 % | -6.01 % |
+| S3 | 1.497 | +9.90 % | +12.71 % | -7.30 % | -5.39 % |
 
-Both sections round within 2 % of the Butterworth Q at the centre and hold 10 % over the spread and the RC range. The two RC ends differ little, because the trimmed capacitance and the load grow together with the code. For the architecture's first OTA spread (70 MHz, 1.7, 43 dB and 5 dB) the same code predistorts S3 to 10.112 units and builds 10 units, which reach -7.63 to +10.28 %. That spread is just too wide for half units once the load is in the model.
+Both sections round within 2 % of the Butterworth Q at the centre. S2 holds 10 % over the spread and the RC range, and S3 does not, +12.71 % at the slowest OTA with the highest gain, because the OTA's spread over its five positions and the seven corners is 2.09 to 1 (a listed miss in tests/test_design.py). The two RC ends differ little, because the trimmed capacitance and the load grow together with the code. For the architecture's first OTA spread (70 MHz, 1.7, 43 dB and 5 dB) the same code predistorts S3 to 10.112 units and builds 10 units, which reach -7.63 to +10.28 %. That spread is just too wide for half units once the load is in the model.
 
 ## Needs at the corners
 
@@ -89,15 +89,17 @@ The bank rows of signoff/if_filter.toml take their limits from the capacitance t
 
 | Corner | Unit served by ngspice (ohm) | Unit by its card (ohm) | RC factor of R | Least need (pF) | Code 1 of the bank (pF) | Greatest need (pF) | Code 30 of the bank (pF) |
 |---|---|---|---|---|---|---|---|
-| tt | 2500.6 | 2488.9 | 0.9953 | 1.0995 | 0.7113 | 1.1172 | 2.0073 |
-| ss | 2861.3 | 2460.3 | 0.9839 | 1.1123 | 0.8159 | 1.1303 | 2.3139 |
-| ff | 2125.8 | 2451.8 | 0.9805 | 1.1161 | 0.6163 | 1.1342 | 1.7292 |
-| ss_cold | 2868.3 | 3362.4 | 1.3446 | 0.8140 | 0.8160 | 0.8260 | 2.3139 |
-| ff_hot | 2120.4 | 1860.1 | 0.7439 | 1.4731 | 0.6162 | 1.4995 | 1.7292 |
+| tt | 2500.6 | 2488.9 | 0.9953 | 1.0862 | 0.7113 | 1.1200 | 2.0073 |
+| ss | 2861.3 | 2460.3 | 0.9839 | 1.0989 | 0.8159 | 1.1332 | 2.3139 |
+| ff | 2125.8 | 2451.8 | 0.9805 | 1.1027 | 0.6163 | 1.1371 | 1.7292 |
+| ss_cold | 2868.3 | 3362.4 | 1.3446 | 0.8045 | 0.8160 | 0.8274 | 2.3139 |
+| ff_hot | 2120.4 | 1860.1 | 0.7439 | 1.4547 | 0.6162 | 1.5044 | 1.7292 |
+| ss_low_rc | 2120.4 | 1860.1 | 0.7439 | 1.4547 | 0.6161 | 1.5044 | 1.7291 |
+| ff_high_rc | 2868.3 | 3362.4 | 1.3446 | 0.8045 | 0.8161 | 0.8274 | 2.3140 |
 
-The bank's figures are from `signoff run signoff/if_filter.toml` on the extracted bank. At ss_cold code 1 lies 2.0 fF, a twentieth of a code, above the least need, so cap_reach_low_ss_cold stands open in signoff/pending, and at ff_hot code 30 lies 230 fF, 6 codes, above the greatest. The design code spreads the switched units by 15 % but keeps the fixed part at the RC factor alone, while the fixed part is made of the same small units, which the kit's edge term moves by 3.5 % more than large units at high passives. The bank therefore sits high at the low end, and the 14 fixed units and 60.3 fF of wiring add 7.4 fF more over the fixed part that the design code asks for. At the high end the 15 % counts the MiM corner a second time, since RC 0.643 already holds it, so the model leaves less room there than the drawn bank has. The fault extra_fixed_unit draws one fixed unit more and is caught by cap_code0 at ss and ss_cold, where code 0 then lies over 0.801 pF.
+The needs are those of the design code with the retuned OTA's spread, and the bank's figures are from `signoff run signoff/if_filter.toml -j 6` on the extracted bank. The crossing corners share their passives and temperature with ss_cold and ff_hot, so their needs are the same. At ss_cold and ff_high_rc code 1 lies 11.5 fF, a quarter of a code, above the least need, so cap_reach_low_ss_cold and cap_reach_low_ff_high_rc stand open in signoff/pending, and at ff_hot and ss_low_rc code 30 lies 225 fF, 5 codes, above the greatest. The retuned OTA's wider spread moved the least need at ss_cold from 0.8140 to 0.8045 pF. The design code spreads the switched units by 15 % but keeps the fixed part at the RC factor alone, while the fixed part is made of the same small units, which the kit's edge term moves by 3.5 % more than large units at high passives. The bank therefore sits high at the low end, and the 14 fixed units and 60.3 fF of wiring add 7.4 fF more over the fixed part that the design code asks for. At the high end the 15 % counts the MiM corner a second time, since RC 0.643 already holds it, so the model leaves less room there than the drawn bank has. The fault extra_fixed_unit draws one fixed unit more and is caught by cap_code0 at ss and ss_cold, where code 0 then lies over 0.801 pF.
 
-The string rows string_r8_card_ss_cold and string_r8_card_ff_hot hold the 8-unit string within 2 % of its card's value at those corners, 26.90 and 14.88 kohm. ngspice serves 22.96 and 16.98 kohm, so both rows fail and stand in signoff/pending with a 'tool:' reason. No route within the kit's model files puts the coefficient into the corners. A corner's params and a .param of sw_sky130_fd_pr__res_xhigh_po_rs after the library leave the unit unchanged. corner_factor reaches the sheet resistance, but it scales every resistor, capacitor and transistor parameter of the corner with it. The libs.ref model of res_xhigh_po carries its coefficients on the instance (tc1 of -1.47e-3 only, not the card's -2.62e-3 at ss), but ngspice ignores it as a second definition of the subcircuit and it reads parameters that the combined library does not set. The project's corners ss_cold and ff_hot therefore trim like ss and ff, and the bank rows at those corners take the card's value all the same.
+The string rows string_r8_card_ss_cold and string_r8_card_ff_hot hold the 8-unit string within 2 % of its card's value at those corners, 26.90 and 14.88 kohm, and string_r8_card_ff_high_rc and string_r8_card_ss_low_rc the same at the crossings. ngspice serves 22.96 and 16.98 kohm, so all four rows fail and stand in signoff/pending with a 'tool:' reason. No route within the kit's model files puts the coefficient into the corners. A corner's params and a .param of sw_sky130_fd_pr__res_xhigh_po_rs after the library leave the unit unchanged. corner_factor reaches the sheet resistance, but it scales every resistor, capacitor and transistor parameter of the corner with it. The libs.ref model of res_xhigh_po carries its coefficients on the instance (tc1 of -1.47e-3 only, not the card's -2.62e-3 at ss), but ngspice ignores it as a second definition of the subcircuit and it reads parameters that the combined library does not set. The project's corners ss_cold and ff_hot therefore trim like ss and ff, and the bank rows at those corners take the card's value all the same.
 
 ## Checks against lcapy and ngspice
 
@@ -132,19 +134,19 @@ These are rows of the output of `make study`, which designs for the measured OTA
 
 | Slowest unity-gain frequency | Worst f3db | Worst atten_13m2 | Worst droop_4m7 | Codes | 20 % margin |
 |---|---|---|---|---|---|
-| 95 MHz | 6.392 to 6.720 MHz | 28.68 dB | 0.255 dB | 2 to 30 | kept |
-| 70 MHz | 6.421 to 6.805 MHz | 30.17 dB | 0.089 dB | 1 to 29 | kept |
-| 55 MHz | 6.427 to 6.791 MHz | 30.83 dB | 0.279 dB | 1 to 28 | kept |
-| 46 MHz | 6.460 to 6.729 MHz | 31.93 dB | 0.536 dB | 0 to 28 | kept |
-| 42 MHz | 6.436 to 6.767 MHz | 32.76 dB | 0.724 dB | 0 to 27 | kept |
-| 41 MHz | 6.396 to 6.734 MHz | 33.04 dB | 0.824 dB | 0 to 27 | lost on droop_4m7 |
-| 40 MHz | 6.355 to 6.702 MHz | 33.34 dB | 0.971 dB | 0 to 27 | lost on droop_4m7 |
+| 81 MHz | 6.389 to 6.726 MHz | 27.91 dB | 0.343 dB | 2 to 30 | kept |
+| 70 MHz | 6.450 to 6.773 MHz | 28.44 dB | 0.243 dB | 1 to 29 | kept |
+| 55 MHz | 6.425 to 6.804 MHz | 29.57 dB | 0.271 dB | 1 to 29 | kept |
+| 46 MHz | 6.453 to 6.767 MHz | 30.67 dB | 0.653 dB | 0 to 29 | kept |
+| 42 MHz | 6.423 to 6.734 MHz | 31.33 dB | 0.813 dB | 0 to 29 | kept |
+| 41 MHz | 6.414 to 6.708 MHz | 31.51 dB | 0.864 dB | 0 to 28 | lost on droop_4m7 |
+| 40 MHz | 6.403 to 6.680 MHz | 31.71 dB | 0.872 dB | 0 to 28 | lost on droop_4m7 |
 
-Every row keeps 20 % margin down to 42 MHz at the slowest corner, 44 % of the OTA's 95.0 MHz at ff_hot. Below that the Q of S3 rises at the slowest corner and droop_4m7 is the first row to go. The trim reaches code 0 from 53 MHz down.
+Every row keeps 20 % margin down to 42 MHz at the slowest corner, 51 % of the OTA's 81.6 MHz in S3's lossless integrator at ss. Below that the Q of S3 rises at the slowest corner and droop_4m7 is the first row to go. The trim reaches code 0 from 50 MHz down. The study takes the spread of 2.090 at every slowest frequency (`make study`, 76 s on one core).
 
-`python -m southtile.design.study --ota 70 1.7 43 5` designs for the architecture's first spread with the load, and keeps every row down to 38 MHz (droop_4m7 0.662 dB), losing droop_4m7 at 37 MHz. Before the load was in the model the same spread kept its rows down to 34 MHz. The review's model gave about 42 to 45 MHz for that spread with a top-plate load of 95 to 428 fF and 0.12 pF of input pair. This model also predistorts and rounds the damping with the load.
+`python -m southtile.design.study --ota 70 1.7 43 5` designs for the architecture's first spread with the load, and keeps every row down to 38 MHz (droop_4m7 0.672 dB), losing droop_4m7 at 37 MHz. Before the load was in the model the same spread kept its rows down to 34 MHz. The review's model gave about 42 to 45 MHz for that spread with a top-plate load of 95 to 428 fF and 0.12 pF of input pair. This model also predistorts and rounds the damping with the load.
 
-At 95 MHz the trimmed f3db lies from -3.2 % to +1.8 % of 6.6 MHz, wider than the 2.5 % that the architecture aims at. With units 15 % large, one step at the bottom of the bank is 7.6 % of the capacitance.
+At 81 MHz the trimmed f3db lies from -3.2 % to +1.9 % of 6.6 MHz, wider than the 2.5 % that the architecture aims at. With units 15 % large, one step at the bottom of the bank is 7.6 % of the capacitance.
 
 ## What the model leaves out
 
