@@ -234,25 +234,25 @@ A differential signal also couples each bottom plate to the other side's top. Th
 
 The steps and the side match are judged on each side's differential capacitance. The mean of the sides would halve a bit lost on one side, so the least step is the least over both sides.
 
-| Row | Figure | Limit | Over the five corners |
+| Row | Figure | Limit | Over the seven corners |
 |---|---|---|---|
-| cap_code0 | side p at code 0 | 0.511 to 0.801 pF | 0.5757 (ff) to 0.7622 (ss) |
-| cap_nominal | side p at code 11 | 0.912 to 1.403 pF | 1.0485 (ff) to 1.3832 (ss) |
-| cap_code31 | side p at code 31 | 1.642 to 2.405 pF | 1.7541 (ff) to 2.3504 (ss) |
-| cap_reach_low_CORNER | side p at code 1, at most the least need of the corner | 0.8140 pF at ss_cold to 1.4731 pF at ff_hot | 0.6162 (ff_hot) to 0.8160 (ss_cold, open) |
-| cap_reach_high_CORNER | side p at code 30, at least the greatest need of the corner | 0.8260 pF at ss_cold to 1.4995 pF at ff_hot | 1.7292 (ff_hot) to 2.3139 (ss_cold) |
-| cap_top_load_code0, _nominal | top-plate load at codes 0 and 11 (stretch) | none | 54.4 to 58.8 and 131.5 to 133.9 fF |
-| cap_top_load_code31 | top-plate load at code 31 | 318 fF or less | 265.9 (ss_cold) to 274.7 fF (ff) |
+| cap_code0 | side p at code 0 | 0.511 to 0.801 pF | 0.5755 (ss_low_rc) to 0.7623 (ff_high_rc) |
+| cap_nominal | side p at code 11 | 0.912 to 1.403 pF | 1.0482 (ss_low_rc) to 1.3834 (ff_high_rc) |
+| cap_code31 | side p at code 31 | 1.642 to 2.405 pF | 1.7541 (ss_low_rc) to 2.3505 (ff_high_rc) |
+| cap_reach_low_CORNER | side p at code 1, at most the least need of the corner | 0.8045 pF at ss_cold and ff_high_rc to 1.4547 pF at ff_hot and ss_low_rc | 0.6161 (ss_low_rc) to 0.8161 (ff_high_rc, open, and ss_cold, open) |
+| cap_reach_high_CORNER | side p at code 30, at least the greatest need of the corner | 0.8274 pF at ss_cold and ff_high_rc to 1.5044 pF at ff_hot and ss_low_rc | 1.7291 (ss_low_rc) to 2.3140 (ff_high_rc) |
+| cap_top_load_code0, _nominal | top-plate load at codes 0 and 11 (stretch) | none | 53.9 to 59.3 and 131.5 to 134.2 fF |
+| cap_top_load_code31 | top-plate load at code 31 | 318 fF or less | 265.9 (ss_cold) to 274.7 fF (ff_high_rc) |
 | cap_bank_area | area of gallery_cap_bank | 8,039 um2 or less | 6,763 um2 |
-| cap_differential_nominal | differential capacitance at code 11 (stretch) | none | 1.0389 (ff_hot) to 1.3744 (ss_cold) |
-| cap_cross_coupling | greatest coupling from bottom_n to top_p over the codes (stretch) | none | 9.28 (ff_hot) to 9.40 fF (ss_cold) |
+| cap_differential_nominal | differential capacitance at code 11 (stretch) | none | 1.0386 (ss_low_rc) to 1.3744 (ss_cold) |
+| cap_cross_coupling | greatest coupling from bottom_n to top_p over the codes (stretch) | none | 9.26 (ss_low_rc) to 9.42 fF (ff_high_rc) |
 | cap_monotonic | smallest rise of a side's differential capacitance from one code to the next, both sides | 18.5 fF or more | 21.40 (ff) to 34.20 (ss) |
 | cap_step | largest rise of a side's differential capacitance over its value at the lower code, both sides | 10 % or less | 8.83 % (ss_cold) to 9.56 % (ff_hot) |
-| cap_side_match | side n's differential capacitance over side p's less one at code 11 | -2 % to 2 % | 0.13 % (ss_cold) to 0.15 % (ff_hot) |
+| cap_side_match | side n's differential capacitance over side p's less one at code 11 | -2 % to 2 % | 0.13 % (ss_cold) to 0.15 % (ss_low_rc) |
 
-The figures are from `signoff run signoff/if_filter.toml` on the extracted bank (build/signoff/if_filter/spec/values.csv). Each cap_reach row holds one corner, with the need that `python -m southtile.design.needs` prints for it (doc/filter_design.md, Needs at the corners). The MiM model has no temperature term, so ss_cold repeats ss and ff_hot repeats ff. The reasons for the limits are written above the rows in signoff/if_filter.toml.
+The figures are from `signoff run signoff/if_filter.toml -j 6` on the extracted bank (build/signoff/if_filter/spec/values.csv). Each cap_reach row holds one corner, with the need that `python -m southtile.design.needs` prints for it (doc/filter_design.md, Needs at the corners). The MiM model has no temperature term, so ss_cold repeats ss and ff_hot repeats ff. The reasons for the limits are written above the rows in signoff/if_filter.toml.
 
-At ss_cold code 1 lies 2.0 fF over the least need, 0.05 of a code short of the spare code, so cap_reach_low_ss_cold stands open in signoff/pending. Code 0 still reaches the need. The design code keeps the fixed part's own units out of the MiM edge spread (doc/filter_design.md, What the model leaves out), and the 14 fixed units and the wiring sit 7.4 fF over the fixed part it asks for.
+At ss_cold and ff_high_rc code 1 lies 11.5 fF over the least need, 0.26 of a code short of the spare code, so cap_reach_low_ss_cold and cap_reach_low_ff_high_rc stand open in signoff/pending. Code 0 still reaches the need. The design code keeps the fixed part's own units out of the MiM edge spread (doc/filter_design.md, What the model leaves out), and the 14 fixed units and the wiring sit 17.0 fF over the fixed part it asks for with the retuned OTA.
 
 On the schematic the switches alone put 183 to 198 fF on each top plate at code 31, so the wiring adds 72 to 77 fF there, against about 240 fF when the switched nets ran on met2 beside every column. Each lane runs over its own side's plate, so most of its capacitance goes to the bottom plate and adds to the integrating capacitance. The wiring adds 60 fF at code 0 and 129 fF at code 11 at tt, since an off bit's lane couples to the fixed part's plates. The coupling from bottom_n to top_p is 9.3 fF or less at every code. A switched net's coupling to the bottom plate joins its bit when the bit is on, and its coupling to the top leaks past the switch when it is off, so the least step is 21.4 fF at ff, 0.58 of a unit. The bank stays monotonic at every corner. The largest step is 9.2 % at tt, so a trimmed f3db lies within 4.6 % of 6.6 MHz at worst, not within the 2.5 % that the architecture aims at. tests/test_cap_code.py keeps this as a listed miss. With the extracted bank at tt (44.30 fF a code, code 0 0.6644 pF), the RC extremes need codes 1.32 and 28.54 in the design code's model (test_bench_bank_keeps_a_code_to_spare_at_each_rc_extreme).
 
@@ -304,7 +304,7 @@ signoff/if_filter.toml holds ngspice's relative tolerance at 1e-4 for every run,
 | startup | startup_cm, _diff, _settle, and the same rows with the input common mode late, vdd ramped in 1 us |
 | cm_step | cm_step_s1, _s2 and _s3, each section alone in its own network |
 
-Every row holds on the schematic at every corner. The fault mim_halved gives S3's damped integrator a bank of half the capacitance, and row atten_13m2 catches it. doc/filter.md gives the cells, the benches, every figure with the run that made it, the 100 us ramp, which runs outside CI, and the run times.
+Every row holds on the schematic at every corner where it runs. The fault mim_halved gives S3's damped integrator a bank of half the capacitance, and row atten_13m2 catches it. doc/filter.md gives the cells, the benches, every figure with the run that made it, the 100 us ramp, which runs outside CI, and the run times.
 
 ## Design code
 
@@ -312,14 +312,14 @@ southtile/design computes the Butterworth poles, the Q of each section and every
 
 ## Rows of the project's own
 
-Each row holds at every corner on the extracted netlist, unless it names fewer corners. The figures are from `signoff run signoff/if_filter.toml --only spec -v` on the extracted netlists at the five corners (build/signoff/if_filter/spec/values.csv). The ratio of the strings departs from 13/8 only by their wiring, since both are made of one unit.
+Each row holds at every corner on the extracted netlist, unless it names fewer corners. The figures are from `signoff run signoff/if_filter.toml -j 6` on the extracted netlists at the seven corners (build/signoff/if_filter/spec/values.csv). The ratio of the strings departs from 13/8 only by their wiring, since both are made of one unit.
 
-| Row | Bench | Limit | Figures over the five corners |
+| Row | Bench | Limit | Figures over the seven corners |
 |---|---|---|---|
 | mirror_ratio | mirror, pmirror_demo output over reference current | 1.9 to 2.1 | 2.00 |
 | pair_gate_match | pair_caps, capacitance of ga over gb less one, ncc_pair_demo biased in saturation | -3 % to 3 % | 1.65 % to 1.94 % |
 | pair_drain_match | pair_caps, capacitance of da over db less one | -3 % to 3 % | -0.33 % to -0.32 % |
-| string_r8 | res_string, resistance of gallery_string_20k | 16.8 to 23.2 kOhm | 16.978 (ff_hot) to 22.961 (ss_cold) |
+| string_r8 | res_string, resistance of gallery_string_20k | 16.8 to 23.2 kOhm | 16.978 (ff_hot, ss_low_rc) to 22.961 (ss_cold, ff_high_rc) |
 | string_r8_nominal | res_string, the same at tt only | 19.9 to 20.1 kOhm | 20.020 |
 | string_ratio_13_8 | res_string, gallery_string_13_tap over gallery_string_20k | 1.616875 to 1.633125 (13/8 within 0.5 %) | 1.62501 |
 

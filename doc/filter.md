@@ -94,11 +94,12 @@ The trim search reaches codes 5 to 22 only, since the served models leave res_xh
 
 | Run | Time |
 |---|---|
-| ac, one corner | about 35 s on one core, 5 sweeps |
+| ac, one corner | 16 to 35 s on one core, 5 sweeps |
 | dc, one run | about 5 s on one core, most of it loading the kit |
-| startup, one run with the 1 us ramp | 90 to 100 s on one core |
+| startup, one run with the 1 us ramp | 90 to 150 s on one core, by Gear's method |
 | cm_step, one corner | about 35 s on one core |
-| `signoff run signoff/if_filter.toml` on 2 cores (taskset) | 38 min 3 s: spec 2140 s, faults 141 s |
+| `signoff run signoff/if_filter.toml -j 6` on this machine | 12 min 53 s: spec 638 s, faults 134 s |
+| `.ci/run` on a clean clone on 2 cores (taskset), `signoff run` inside it | 38 min 28 s in all: spec 1943 s, faults 130 s |
 
 Before the filter's benches `signoff run` took about 14 minutes on 2 cores. The architecture's budget of 30 minutes for the filter's run in CI is passed already on the schematic.
 
@@ -110,7 +111,7 @@ The architecture asks for the start-up bench with vdd ramped in 100 us at ss_col
 signoff sim signoff/if_filter.toml startup --corner ss_cold,ff_hot --schematic --at ramp=1e-4 --at late=0,1
 ```
 
-These runs were made with ngspice on the decks that signoff writes for `--at ramp=1e-4` and `--at late=1`, on the schematic, with the relative tolerance of 1e-4, one core each.
+These runs were made with ngspice on the decks that signoff writes for `--at ramp=1e-4` and `--at late=1`, on the schematic, with the relative tolerance of 1e-4, one core each, with the OTA before its retune for the five positions and with the trapezoidal rule. They have not been repeated on the retuned OTA.
 
 | Case | Corner | Result | Time |
 |---|---|---|---|

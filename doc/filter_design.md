@@ -97,7 +97,7 @@ The bank rows of signoff/if_filter.toml take their limits from the capacitance t
 | ss_low_rc | 2120.4 | 1860.1 | 0.7439 | 1.4547 | 0.6161 | 1.5044 | 1.7291 |
 | ff_high_rc | 2868.3 | 3362.4 | 1.3446 | 0.8045 | 0.8161 | 0.8274 | 2.3140 |
 
-The needs are those of the design code with the retuned OTA's spread, and the bank's figures are from `signoff run signoff/if_filter.toml -j 6` on the extracted bank. The crossing corners share their passives and temperature with ss_cold and ff_hot, so their needs are the same. At ss_cold and ff_high_rc code 1 lies 11.5 fF, a quarter of a code, above the least need, so cap_reach_low_ss_cold and cap_reach_low_ff_high_rc stand open in signoff/pending, and at ff_hot and ss_low_rc code 30 lies 225 fF, 5 codes, above the greatest. The retuned OTA's wider spread moved the least need at ss_cold from 0.8140 to 0.8045 pF. The design code spreads the switched units by 15 % but keeps the fixed part at the RC factor alone, while the fixed part is made of the same small units, which the kit's edge term moves by 3.5 % more than large units at high passives. The bank therefore sits high at the low end, and the 14 fixed units and 60.3 fF of wiring add 7.4 fF more over the fixed part that the design code asks for. At the high end the 15 % counts the MiM corner a second time, since RC 0.643 already holds it, so the model leaves less room there than the drawn bank has. The fault extra_fixed_unit draws one fixed unit more and is caught by cap_code0 at ss and ss_cold, where code 0 then lies over 0.801 pF.
+The needs are those of the design code with the retuned OTA's spread, and the bank's figures are from `signoff run signoff/if_filter.toml -j 6` on the extracted bank. The crossing corners share their passives and temperature with ss_cold and ff_hot, so their needs are the same. At ss_cold and ff_high_rc code 1 lies 11.5 fF, a quarter of a code, above the least need, so cap_reach_low_ss_cold and cap_reach_low_ff_high_rc stand open in signoff/pending, and at ff_hot and ss_low_rc code 30 lies 225 fF, 5 codes, above the greatest. The retuned OTA's wider spread moved the least need at ss_cold from 0.8140 to 0.8045 pF. The design code spreads the switched units by 15 % but keeps the fixed part at the RC factor alone, while the fixed part is made of the same small units, which the kit's edge term moves by 3.5 % more than large units at high passives. The bank therefore sits high at the low end, and the 14 fixed units and 60.3 fF of wiring add 17.0 fF more over the fixed part that the design code asks for with the retuned OTA. At the high end the 15 % counts the MiM corner a second time, since RC 0.643 already holds it, so the model leaves less room there than the drawn bank has. The fault extra_fixed_unit draws one fixed unit more and is caught by cap_code0 at ss and ss_cold, where code 0 then lies over 0.801 pF.
 
 The string rows string_r8_card_ss_cold and string_r8_card_ff_hot hold the 8-unit string within 2 % of its card's value at those corners, 26.90 and 14.88 kohm, and string_r8_card_ff_high_rc and string_r8_card_ss_low_rc the same at the crossings. ngspice serves 22.96 and 16.98 kohm, so all four rows fail and stand in signoff/pending with a 'tool:' reason. No route within the kit's model files puts the coefficient into the corners. A corner's params and a .param of sw_sky130_fd_pr__res_xhigh_po_rs after the library leave the unit unchanged. corner_factor reaches the sheet resistance, but it scales every resistor, capacitor and transistor parameter of the corner with it. The libs.ref model of res_xhigh_po carries its coefficients on the instance (tc1 of -1.47e-3 only, not the card's -2.62e-3 at ss), but ngspice ignores it as a second definition of the subcircuit and it reads parameters that the combined library does not set. The project's corners ss_cold and ff_hot therefore trim like ss and ff, and the bank rows at those corners take the card's value all the same.
 

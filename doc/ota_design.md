@@ -178,7 +178,7 @@ The least figure of each position over the seven corners after extraction, with 
 | S3, lossless | code 5 | 73.1 (ss) | 46.9 (ss_low_rc) | 48.1 (ff_hot) | 70.4 (ss_low_rc) | 70.1 (ss_low_rc) |
 | S3, lossless | code 31 | 64.9 (ss) | 47.2 (ss_low_rc) | 48.1 (ff_hot) | 68.9 (ss_low_rc) | 68.4 (ss_low_rc) |
 
-Five rows miss and stand in signoff/pending with three recorded attempts each (out_of_reach in signoff/if_filter.toml): the loop phase margin of S1 at both loads, 51.4 degrees at worst, and of S3's lossless integrator, 46.9 degrees, and its loop crossing at code 31, 64.9 MHz at ss. The nulling resistor is a res_xhigh_po body, so it is largest at the high passives, where the crossings put the OTA's fast transistors (ff_high_rc, ss_cold), and smallest at the low passives with its slow ones (ss_low_rc, ff_hot). A smaller resistor keeps the light positions stable at the fast corners, and a larger one lifts the heavy position's crossing at the slow corners. S3's lossless integrator drives the filter's 0.5 pF as well, which puts its second pole lowest of the five.
+Five rows miss and stand in signoff/pending with three recorded attempts each (out_of_reach in signoff/if_filter.toml): the loop phase margin of S1 at both loads, 51.4 degrees at worst, and of S3's lossless integrator, 46.9 degrees, and its loop crossing at code 31, 64.9 MHz at ss. The nulling resistor is a res_xhigh_po body, so it is largest at the high passives, which ff_high_rc and ss_cold pair with cold and fast transistors, and smallest at the low passives, which ss_low_rc and ff_hot pair with hot and slow ones. A smaller resistor keeps the light positions stable at the fast corners, and a larger one lifts the heavy position's crossing at the slow corners. S3's lossless integrator drives the filter's 0.5 pF as well, which puts its second pole lowest of the five.
 
 ## Figures over the corners
 
@@ -210,7 +210,7 @@ The figures after extraction, from `signoff run signoff/if_filter.toml -j 6` (bu
 
 The differential errors of the start-up cases are zero to within solver noise, and the S3 cases settle during the ramp.
 
-The crossing corners move the OTA's own unity-gain frequency over 81.6 to 170.5 MHz in its five positions, 2.09 to 1, against 1.53 to 1 over the five corners in S3's damped integrator alone. The second stage is 10 % narrower than before, 96.7 uA a side at tt, so the supply current holds 300 uA over the samples (292.0 uA at most, at ff), and the output common mode lies 0.3 to 3.6 mV above vcm with 17 sink units at the CMFB pair's balance.
+The crossing corners move the OTA's own unity-gain frequency over 81.6 to 170.5 MHz in its five positions, 2.09 to 1, against 1.53 to 1 over the five corners in S3's damped integrator alone. The second stage's 2.7 um fingers carry 96.7 uA a side at tt, so the supply current holds 300 uA over the samples (292.0 uA at most, at ff), and the output common mode lies 0.3 to 3.6 mV above vcm with 17 sink units at the CMFB pair's balance.
 
 ## Simulation
 
