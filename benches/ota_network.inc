@@ -1,12 +1,12 @@
 * ota loop bench, parts shared by every position
 
-* Element values of the design code: R is 8 units of 2500.6 ohm, the damping strings 4.5 and 10.5
+* The design code's element values. R is 8 units of 2500.6 ohm, the damping strings 4.5 and 10.5
 * units, C the integrating capacitor and ccouple the coupling capacitor ahead of each biquad. code
 * comes from the row and sets csum, and each position's deck sets cload, the capacitance on each output.
 .param cint = 1.2054p
 .param ccouple = 16p
 
-* Plates to ground on an output, from signoff extract of the gallery cells: the trim bank's bottom
+* Plates to ground on an output, from signoff extract of the gallery cells, are the trim bank's bottom
 * plates (bottom_p of gallery_cap_bank, 39.0 fF) and the coupling capacitor's (b_p of
 * gallery_coupling_16p, 162.1 fF). The sections are not drawn yet, so 100 fF stands for their wiring.
 .param cbank_plates = 39f
