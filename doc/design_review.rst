@@ -24,13 +24,13 @@ This table tracks each finding of the design review of the filter architecture (
      - The S3 output OTA needs 440 to 600 uA for 300 MHz
      - high
      - Predistorted damping resistors, 150 MHz at ss, 300 uA per OTA
-     - southtile/design predistorts the damping for the centre of the OTA's spread, and ``make check-design`` compares its one-pole model with lcapy (tests/test_design.py, tests/test_lcapy_check.py). The OTA (doc/ota_design.md) draws 250.2 to 296.2 uA and its loop in the S3 network crosses at 70.3 MHz (ff_hot) to 110.9 MHz with 55.3 degrees or more (rows ota_idd, ota_loop_fu, ota_loop_pm after extraction, each within 1.3 % or 0.31 degrees of its limit). The design-code test of Q from 0.67 to 1.67 times the design frequency is not built, nor are the filter rows. Pending row unbuilt:cell:if_filter
+     - southtile/design predistorts the damping for the centre of the OTA's spread, and ``make check-design`` compares its one-pole model with lcapy (tests/test_design.py, tests/test_lcapy_check.py). The OTA (doc/ota_design.md) draws 233.2 to 280.0 uA over the seven corners and 292.0 uA at most in 30 samples at ff (rows ota_idd, ota_idd_samples after extraction). Its loop crosses at 64.9 MHz at least (S3's lossless integrator at ss) with 46.9 degrees at least (the same, at ss_low_rc) over its five positions (rows ota_*_loop_fu_*, ota_*_loop_pm_*, row 28). The filter rows hold on the schematic (doc/filter.md), and the design-code test of Q from 0.67 to 1.67 times the design frequency is not built. Pending rows unbuilt:cell:if_filter and the five open loop rows
    * - 3
      - Nothing sets the first-stage common mode of the OTA
      - Second-stage current from 44 to 170 uA across corners
      - high
      - A common-mode loop for the first stage
-     - The first stage's loads take their gates from the middle of a res_xhigh_po string across its outputs, a common-mode loop of its own (ota_first_cm_pm, 59.0 degrees or more after extraction). ota_dc prints the second-stage current of each side, 92.4 to 112.5 uA over the five corners and 87.1 to 122.1 uA in 30 samples at tt, ss and ff, held at 60 to 130 uA by rows ota_second_least, ota_second_most and their _samples rows. The filter's five OTAs are not built. Pending row unbuilt:cell:if_filter
+     - The first stage's loads take their gates from the middle of a res_xhigh_po string across its outputs, a common-mode loop of its own (ota_*_first_cm_pm_*, 62.4 degrees or more after extraction in every position). ota_dc prints the second-stage current of each side, 84.1 to 104.1 uA over the seven corners and 83.6 to 110.3 uA in 30 samples at tt, ss and ff, held at 60 to 130 uA by rows ota_second_least, ota_second_most and their _samples rows. The filter's five OTAs are in its netlist, and its layout is not built. Pending row unbuilt:cell:if_filter
    * - 4
      - The trim bank misstates its nominal code and has no spare code
      - Code 16 gives 1.115 C, and code 31 at the fast hot crossing has no margin
@@ -285,7 +285,7 @@ These faults were found by running the landed primitives before the OTA composes
      - Cold operating points of the whole filter went astray
      - From guesses at the outputs alone, 2 of 95 dc runs at ff with mismatch drove a res_xhigh_po body's voltage term to overflow, and one did not finish in 30 minutes. Inner guesses taken at tt sent ss_cold into gmin and source stepping, with an overflow in the ac bench
      - benches/filter_nodesets.inc starts every OTA's outputs, summing nodes, start-up logic and inner analog nodes between their values at tt and at ss_cold, and the ac and dc benches include it
-     - Every dc run at tt, ss and ff with 30 samples each and every ac run at the five corners converges without gmin or source stepping on the schematic
+     - Every dc run at tt, ss and ff with 30 samples each and every ac run at the seven corners converges without gmin or source stepping on the schematic
    * - P15
      - The start-up paths chatter while a slow supply ramp passes through low voltage
      - With vdd ramped in 100 us at ss_cold, the release nodes of all five OTAs swing rail to rail and the output common mode moves 0.33 V peak to peak from about 0.97 V of vdd on, and ngspice takes over 1,300 time points a microsecond there. A run takes 50 to 90 minutes

@@ -151,7 +151,7 @@ At 81 MHz the trimmed f3db lies from -3.2 % to +1.9 % of 6.6 MHz, wider than the
 ## What the model leaves out
 
 - The OTA's output resistance and second pole. The OTA benches measure the unity-gain frequency and gain in each section's own network.
-- The spread of the load over the passive corners. The load is the extracted bank's at tt, 54.4 to 58.8 fF at code 0 and 265.9 to 274.7 fF at code 31 over the five corners.
+- The spread of the load over the passive corners. The load is the extracted bank's at tt, 53.9 to 59.3 fF at code 0 and 265.9 to 274.7 fF at code 31 over the seven corners.
 - The coupling of each top plate to the other side's bottom plate, 9.4 fF at most, which the load counts as a capacitance to ground.
 - Mismatch between resistors and between capacitors. One RC factor moves every R C product together, the coupling capacitors' with it.
 - The fixed part's share of the MiM edge term, which moves the drawn bank at ss_cold, and the MiM corner that the unit spread counts twice at the high end (Needs at the corners).
