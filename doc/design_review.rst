@@ -182,7 +182,7 @@ This table tracks each finding of the design review of the filter architecture (
      - ota_ac in S3's damped integrator gave 55.3 to 64.5 degrees. As S1 the same OTA gave 51.3 degrees at ff, as a lossless integrator 52.0 to 54.9, and with the summing-node load of a light code S1 fell to 44.1 degrees at ss_cold
      - medium
      - One loop bench for each of the five networks the filter gives an OTA, with the design code's elements, the plates and wiring on each output, and the bank's top-plate load of code 5 and of code 31 on each summing node, each with its own rows. Compensation retuned (nulling resistor 4.02 kohm, second stage 2.7/0.7 um, bypass 41 fF) to balance the light positions at the fast corners against the heavy ones at the slow corners
-     - Rows ota_s1_*, ota_s2_damped_*, ota_s2_lossless_*, ota_s3_damped_* and ota_s3_lossless_* at seven corners after extraction (doc/ota_design.md, Positions). Five rows stay open with three recorded attempts each (signoff/pending): S1's loop phase margin at both loads, 51.4 degrees at worst, and S3's lossless integrator, 46.9 degrees and 64.9 MHz. The 41 fF bypass lifted the first-stage common-mode margins from 54.2 degrees to 62 degrees or more
+     - Rows ota_s1_*, ota_s2_damped_*, ota_s2_lossless_*, ota_s3_damped_* and ota_s3_lossless_* at seven corners after extraction (doc/ota_design.md, Positions). Five rows stay open with three recorded attempts each (signoff/pending, doc/attempts): S1's loop phase margin at both loads, 51.4 degrees at worst, and S3's lossless integrator, 46.9 degrees and 64.9 MHz. The 41 fF bypass lifted the first-stage common-mode margins from 54.2 degrees to 62 degrees or more
    * - 29
      - The output common mode leaves 30 mV over mismatch
      - 30 samples of ota_dc reached +38.2 mV at tt, +36.0 at ss and +40.2 at ff, about 11 mV of it systematic

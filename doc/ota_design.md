@@ -178,7 +178,7 @@ The least figure of each position over the seven corners after extraction, with 
 | S3, lossless | code 5 | 73.1 (ss) | 46.9 (ss_low_rc) | 48.1 (ff_hot) | 70.4 (ss_low_rc) | 70.1 (ss_low_rc) |
 | S3, lossless | code 31 | 64.9 (ss) | 47.2 (ss_low_rc) | 48.1 (ff_hot) | 68.9 (ss_low_rc) | 68.4 (ss_low_rc) |
 
-Five rows miss and stand in signoff/pending with three recorded attempts each (out_of_reach in signoff/if_filter.toml): the loop phase margin of S1 at both loads, 51.4 degrees at worst, and of S3's lossless integrator, 46.9 degrees, and its loop crossing at code 31, 64.9 MHz at ss. The nulling resistor is a res_xhigh_po body, so it is largest at the high passives, which ff_high_rc and ss_cold pair with cold and fast transistors, and smallest at the low passives, which ss_low_rc and ff_hot pair with hot and slow ones. A smaller resistor keeps the light positions stable at the fast corners, and a larger one lifts the heavy position's crossing at the slow corners. S3's lossless integrator drives the filter's 0.5 pF as well, which puts its second pole lowest of the five.
+Five rows miss and stand in signoff/pending with three recorded attempts each, doc/attempts/ota_loop_1_triode_nulling.md, ota_loop_2_nulling_resistor.md and ota_loop_3_current_and_isolation.md, which their out_of_reach names: the loop phase margin of S1 at both loads, 51.4 degrees at worst, and of S3's lossless integrator, 46.9 degrees, and its loop crossing at code 31, 64.9 MHz at ss. The nulling resistor is a res_xhigh_po body, so it is largest at the high passives, which ff_high_rc and ss_cold pair with cold and fast transistors, and smallest at the low passives, which ss_low_rc and ff_hot pair with hot and slow ones. A smaller resistor keeps the light positions stable at the fast corners, and a larger one lifts the heavy position's crossing at the slow corners. S3's lossless integrator drives the filter's 0.5 pF as well, which puts its second pole lowest of the five.
 
 ## Figures over the corners
 
