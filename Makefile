@@ -27,8 +27,9 @@ unit: views
 signoff: views
 	$(SIGNOFF) run signoff/if_filter.toml
 
-# compare the design code's poles, Q and figures with an lcapy model
-check-design: $(VENV)/installed
+# compare the design code's poles, Q and figures with an lcapy model, and S3 with ngspice on the
+# extracted OTA and trim bank
+check-design: views
 	$(PYTHON) -m southtile.design.lcapy_check
 
 # trimmed cascade with one-pole OTAs over the OTA's spread

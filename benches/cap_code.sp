@@ -36,6 +36,7 @@ let total_p = vector(32)
 let differential_p = vector(32)
 let differential_n = vector(32)
 let cross = vector(32)
+let resistance_p = vector(32)
 
 * Take each side's capacitance from the current through its bottom source over the top voltage.
 * The total at the top also holds the switches' channel and junctions to the trim pins and vss,
@@ -62,6 +63,7 @@ while code < 32
   alter idrive_n acmag = 0
   ac lin 1 $&fmeas $&fmeas
   let side_p[code] = 1e12 * imag(i(vbottom_p) / v(top_p)) / omega
+  let resistance_p[code] = real(v(top_p) / i(vbottom_p))
   let total_p[code] = 1e12 * imag(1 / v(top_p)) / omega
 
   * both sides, bottoms in antiphase and tops held
@@ -104,6 +106,12 @@ let cross_least = vecmin(cross)
 let cross_most = vecmax(cross)
 let cross_nominal = cross[nominal]
 
+* The switches and the lanes behind them add a series resistance that grows with the switched units.
+* Seen from one unit it is the rise of side p's series resistance from code 0 to 31, scaled by the
+* square of the whole capacitance over the switched part, times the 31 units, in kohm.
+let switched = side_p[31] - side_p[0]
+let switch_unit = 1e-3 * (resistance_p[31] - resistance_p[0]) * (side_p[31] / switched)^2 * 31
+
 * Judge the steps on each side's differential capacitance, so that a bit lost on one side
 * is not halved by the mean
 let rise_p = differential_p[1, 31] - differential_p[0, 30]
@@ -113,5 +121,6 @@ let largest_step = 100 * max(vecmax(rise_p / differential_p[0, 30]), vecmax(rise
 let side_mismatch = 100 * (differential_n[nominal] / differential_p[nominal] - 1)
 print c_code0 c_code1 c_nominal c_code30 c_code31 top_code0 top_nominal top_code31
 print diff_code0 diff_nominal diff_code31 cross_least cross_most cross_nominal least_step largest_step side_mismatch
+print switch_unit
 .endc
 .end

@@ -7,9 +7,9 @@
 .param ccouple = 16p
 
 * Plates to ground on an output, from signoff extract of the gallery cells, are the trim bank's bottom
-* plates (bottom_p of gallery_cap_bank, 39.0 fF) and the coupling capacitor's (b_p of
+* plates (bottom_p of gallery_cap_bank, 35.8 fF) and the coupling capacitor's (b_p of
 * gallery_coupling_16p, 162.1 fF). The sections are not drawn yet, so 100 fF stands for their wiring.
-.param cbank_plates = 39f
+.param cbank_plates = 35.8f
 .param ccouple_plates = 162f
 .param cwiring = 100f
 .param vcm = {vdd / 2}
@@ -17,7 +17,7 @@
 
 * Top-plate load of the drawn trim bank on each summing node, linear between codes 0, 11 and 31 as in
 * the design code (southtile.design.elements.TOP_LOAD). The OTA's own input is in its netlist.
-.param csum = {code <= 11 ? 56.56f + (133.90f - 56.56f) * code / 11 : 133.90f + (272.73f - 133.90f) * (code - 11) / 20}
+.param csum = {code <= 11 ? 47.58f + (127.84f - 47.58f) * code / 11 : 127.84f + (270.04f - 127.84f) * (code - 11) / 20}
 
 * Each network resistor is one res_xhigh_po body 1.41 um wide with the resistance at tt of the
 * filter's string, which simulates several times faster than the string and moves with the corners
@@ -83,6 +83,9 @@ let first_cm_fu = 0
 let first_cm_pm = 0
 let cm_error = 0
 let top_load = 0
+let gbw = 0
+let delay = 0
+let c_in = 0
 
 op
 let cm_error = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcm))
@@ -127,6 +130,28 @@ let gain = db(open[0])
 meas ac unity when open_mag = 1 fall = 1
 let ft = unity / 1e6
 
+* One-pole model with an excess delay that meets the OTA's gain and phase at the design frequency
+* (southtile.design.cascade.Ota): gain-bandwidth gbw in MHz and delay in ns
+let design_frequency = 6.6e6
+let open_phase = 180 / pi * cph(open)
+meas ac open_at_design find open_mag at = 6.6e6
+meas ac phase_at_design find open_phase at = 6.6e6
+let dc_gain = open_mag[0]
+let pole = open_at_design * design_frequency / dc_gain
+let excess = -180 / pi * atan(design_frequency / pole) - phase_at_design
+let bandwidth = open_at_design * design_frequency * sqrt(1 + (pole / design_frequency)^2) / cos(pi / 180 * excess)
+let pole = bandwidth / dc_gain
+let excess = -180 / pi * atan(design_frequency / pole) - phase_at_design
+let gbw = open_at_design * design_frequency * sqrt(1 + (pole / design_frequency)^2) / cos(pi / 180 * excess) / 1e6
+let delay = 1e9 * tan(pi / 180 * excess) / (2 * pi * design_frequency)
+
+* The OTA's input capacitance in its loop at the design frequency, in fF, the Miller multiplication of
+* the input pair's gate-drain capacitance included. Vloop_p carries the current out of the OTA's input.
+let input_admittance = -ac1.vloop_p#branch / ac1.inp
+let input_capacitance = imag(input_admittance) / (2 * pi * frequency)
+meas ac input_at_design find input_capacitance at = 6.6e6
+let c_in = 1e15 * input_at_design
+
 * output common-mode loop at the gate of the sense device
 alter vsense acmag = 1
 ac dec 40 1e3 3e9
@@ -164,5 +189,5 @@ let first_cm_fu = first_cm_crossing / 1e6
 let first_cm_pm = 180 + first_cm_phase_at
 
 setplot const
-print gain ft loop_fu loop_pm output_cm_gain output_cm_fu output_cm_pm first_cm_gain first_cm_fu first_cm_pm cm_error top_load
+print gain ft gbw delay c_in loop_fu loop_pm output_cm_gain output_cm_fu output_cm_pm first_cm_gain first_cm_fu first_cm_pm cm_error top_load
 .endc

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table tracks each finding of the design review of the filter architecture (rows 1 to 9), of its second and third rounds (rows 10 to 21) of its fourth round on the design code and the trim bank (rows 22 to 27) and of its fifth round on the OTA in the filter's networks (rows 28 to 30 and 32), with the fix that the project made and the test or run that covers it. A row whose fix is not built yet says so and names its row in signoff/pending.
+This table tracks each finding of the design review of the filter architecture (rows 1 to 9), of its second and third rounds (rows 10 to 21) of its fourth round on the design code and the trim bank (rows 22 to 27) and of its fifth round on the OTA in the filter's networks (rows 28 to 30 and 32), and the project's own findings (rows P1 and on), with the fix that the project made and the test or run that covers it. A row whose fix is not built yet says so and names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -18,13 +18,13 @@ This table tracks each finding of the design review of the filter architecture (
      - Halving the second capacitor of S3 moves the tt code from 12 to 23 or 24 and every row still passes but droop
      - high
      - The fault halves the whole first (damped) capacitor of S3, fixed part and units on both sides
-     - The fault mim_halved gives S3's damped integrator a bank of half the capacitance, fixed part and every unit on both sides (units narrowed to 4.26 by 2.295 um, as gallery_bank_half_units, which passes DRC and LVS). After the trim search the schematic gives atten_13m2 of 17.2 to 20.6 dB at tt, ss and ff against 25 dB, and the fault entry names spec:atten_13m2/schematic until the filter has a layout (doc/filter.md, Fault)
+     - The fault mim_halved gives S3's damped integrator a bank of half the capacitance, fixed part and every unit on both sides (units narrowed to 4.26 by 2.51 um, as gallery_bank_half_units, which passes DRC and LVS). After the trim search the schematic gives atten_13m2 of 16.41 to 18.92 dB at the seven corners against 25 dB, and the fault entry names spec:atten_13m2/schematic until the filter has a layout (doc/filter.md, Fault)
    * - 2
      - Five OTAs cannot reach 300 MHz in the current budget
      - The S3 output OTA needs 440 to 600 uA for 300 MHz
      - high
      - Predistorted damping resistors, 150 MHz at ss, 300 uA per OTA
-     - southtile/design predistorts the damping for the centre of the OTA's spread, and ``make check-design`` compares its one-pole model with lcapy (tests/test_design.py, tests/test_lcapy_check.py). The OTA (doc/ota_design.md) draws 233.2 to 280.0 uA over the seven corners and 292.0 uA at most in 30 samples at ff (rows ota_idd, ota_idd_samples after extraction). Its loop crosses at 64.9 MHz at least (S3's lossless integrator at ss) with 46.9 degrees at least (the same, at ss_low_rc) over its five positions (rows ota_*_loop_fu_*, ota_*_loop_pm_*, row 28). The filter rows hold on the schematic (doc/filter.md), and the design-code test of Q from 0.67 to 1.67 times the design frequency is not built. Pending rows unbuilt:cell:if_filter and the five open loop rows
+     - southtile/design predistorts the damping for the centre of the OTA's spread, and ``make check-design`` compares its model of the OTA, a one-pole amplifier of the OTA's gain-bandwidth at 6.6 MHz with its excess delay, with lcapy, and S3 with the switches with ngspice on the extracted OTA and bank (tests/test_design.py, tests/test_lcapy_check.py, row P17). The OTA (doc/ota_design.md) draws 233.2 to 280.0 uA over the seven corners and 292.0 uA at most in 30 samples at ff (rows ota_idd, ota_idd_samples after extraction). Its loop crosses at 65.1 MHz at least (S3's lossless integrator at ss) with 46.9 degrees at least (the same, at ff_hot) over its five positions (rows ota_*_loop_fu_*, ota_*_loop_pm_*, row 28). The filter rows hold on the schematic (doc/filter.md), and the design-code test of Q from 0.67 to 1.67 times the design frequency is not built. Pending rows unbuilt:cell:if_filter and the five open loop rows
    * - 3
      - Nothing sets the first-stage common mode of the OTA
      - Second-stage current from 44 to 170 uA across corners
@@ -36,7 +36,7 @@ This table tracks each finding of the design review of the filter architecture (
      - Code 16 gives 1.115 C, and code 31 at the fast hot crossing has no margin
      - medium
      - Fixed part 0.60 C, C at code 13, corners ss_cold and ff_hot in signoff/if_filter.toml
-     - Corners ss_cold and ff_hot are in signoff/if_filter.toml, and the bank gallery_cap_bank is built with the design code's values (row 20). The cap_code bench prints its capacitance over all 32 codes after extraction at every corner, with rows cap_code0, cap_nominal, cap_code31, cap_reach_low and cap_reach_high of each corner, cap_monotonic, cap_step and cap_side_match (README, Trim bank). The design code's trimmed model picks code 10 at tt for the bank as drawn. On the filter's schematic the ac bench trims to codes 12 at tt, 5 at ss and ss_cold and 22 at ff and ff_hot (stretch row trim_code, doc/filter.md), so CI exercises codes 5 to 22 and never the ends of the range (row 23). The extracted filter is not built. Pending row unbuilt:cell:if_filter
+     - Corners ss_cold and ff_hot are in signoff/if_filter.toml, and the bank gallery_cap_bank is built with the design code's values (row 20). The cap_code bench prints its capacitance over all 32 codes after extraction at every corner, with rows cap_code0, cap_nominal, cap_code31, cap_reach_low and cap_reach_high of each corner, cap_monotonic, cap_step and cap_side_match (README, Trim bank). The design code's trimmed model picks code 11 at tt for the bank as drawn. On the filter's schematic the ac bench trims to codes 12 at tt, 6 at ss, ss_cold and ff_high_rc and 21 at ff, ff_hot and ss_low_rc (stretch row trim_code, doc/filter.md), so CI exercises codes 6 to 21 and never the ends of the range (row 23). The extracted filter is not built. Pending row unbuilt:cell:if_filter
    * - 5
      - Primitive parameter checks accept NaN, off-grid sizes and booleans
      - w = NaN passes ``w < 0.42``, w = 0.4213 is drawn as 421 nm, True passes as a finger count
@@ -145,7 +145,7 @@ This table tracks each finding of the design review of the filter architecture (
      - The extracted bank puts 95, 227 and 428 fF on each top plate at codes 0, 11 and 31 (tt). With it and 0.12 pF of input pair, S3's Q error with a 70 MHz, 48 dB OTA is +17.6 to +18.3 % where the model gives +8.4 to +9.6 %, and the OTA floor with 20 % margin rises from 34 MHz to about 42 to 45 MHz
      - high
      - Summing-node capacitance that follows the code in the cascade model, predistortion and rounding with it, Q checked at the RC extremes
-     - Each section's summing nodes carry the OTA's input, 153.4 fF from ota_balance, and the bank's top-plate load, 56.6, 133.9 and 272.7 fF at codes 0, 11 and 31 from the cap_code figures top_code0, top_nominal and top_code31 at tt on the bank redrawn for row 24. The design code predistorts and rounds S2 and S3 at trimmed points with the load of each code, and reports the Q error at both RC extremes and both ends of the OTA's spread: -1.65 to +3.67 % for S2 and -5.14 to +6.50 % for S3 with the measured OTA spread (doc/filter_design.md). ``make check-design`` compares S3 with a 70 MHz, 48 dB OTA and 0.43 pF on each summing node with an ngspice ac run of its macromodel, Q 1.8511 from both, +14.41 % from 1.618 with the load and +5.04 % without (tests/test_macromodel.py, tests/test_design.py). ``make study`` keeps every row with 20 % margin down to 42 MHz for the measured spread and 38 MHz for the first spread of 70 MHz and 1.7
+     - Each section's summing nodes carry the OTA's input, 161.4 fF from ota_balance, and the bank's top-plate load, 47.6, 127.8 and 270.0 fF at codes 0, 11 and 31 from the cap_code figures top_code0, top_nominal and top_code31 at tt on the bank redrawn for row P18. The design code predistorts and rounds S2 and S3 at trimmed points with the load and the switched part of each code, and reports the Q error at both RC extremes and both ends of the OTA's spread and delay: -4.29 to +3.08 % for S2 and -10.62 to +7.34 % for S3 with the measured OTA spread (doc/filter_design.md). ``make check-design`` compares S3 with a 70 MHz, 48 dB OTA and 0.43 pF on each summing node with an ngspice ac run of its macromodel, Q 1.8511 from both, +14.41 % from 1.618 with the load and +5.04 % without (tests/test_macromodel.py, tests/test_design.py). ``make study`` keeps every row with 20 % margin down to a gain-bandwidth of 56 MHz at the slowest corner for the measured spread and 46 MHz for the first spread of 70 MHz and 1.7, both with the measured delay
    * - 23
      - ss_cold and ff_hot do not reach the ends of the trim range
      - The combined models drop res_xhigh_po's temperature coefficient, so one unit is 2868 Ohm at ss and both -40 C and 85 C. ss_cold trims to codes 4 to 5 like ss, ff_hot to 19 to 21 like ff, and codes 22 to 31 never run in CI
@@ -296,3 +296,22 @@ These faults were found by running the landed primitives before the OTA composes
      - With the retuned OTA, cm_step at ss_cold took S3's operating point by ngspice's transient fallback into a state with its outputs at -0.62 V, and read 0.00003 mV. The filter's startup bench at ss_cold (early case) and ota_startup_s1 with the 100 us ramp at ss_cold ran into states with outputs outside the supplies, and ota_balance at ss_cold went through gmin and source stepping for four minutes and overflowed
      - cm_step stops with an error where an output leaves the supplies or ends more than 0.2 V from vcm, and starts every OTA near its live state (benches/section_nodesets.inc). startup and ota_startup_s1 integrate by Gear's method, which a 10 ns step or gmin of 1e-15 matched on the filter's case. ota_balance starts each copy near its operating point
      - tests/test_filter_standins.py (a section stuck 0.25 V from vcm or 1.2 V over it fails, 0.15 V passes), and every row of cm_step, startup, ota_startup_s1 and ota_balance at every corner in signoff run
+   * - P17
+     - The design model left out the trim switches and took the OTA's unity-gain frequency for its gain at 6.6 MHz
+     - The switches sit in series with their units, so the extracted bank leads by 0.37 to 0.96 degrees at 6.6 MHz and takes 2.1 to 2.6 % off S3's Q. At ss_low_rc the OTA's unity-gain frequency, 82 to 94 MHz in S3's positions, lies 28 to 38 % under its gain-bandwidth at 6.6 MHz, and the model put S3's Q 6.9 % over ngspice on the extracted OTA and bank
+     - high
+     - The design code models each OTA as a one-pole amplifier of its gain-bandwidth at 6.6 MHz with the excess delay that meets its phase there (gbw and delay of the ota_ac benches), its input capacitance in the loop at 6.6 MHz (c_in, 280.2 fF at tt, where ota_balance gave 161.4 fF without the Miller multiplication), and the switched part of each integrating capacitor behind the switch resistance of the extracted bank (switch_unit of cap_code, 4.89 kohm a unit at tt). It predistorts, rounds and sizes the bank with them. southtile/design/netlist.py writes the section netlist that lcapy and the macromodel share, so lcapy_check and macromodel import one way
+     - ``make check-design`` compares the poles of S3 with switches and a delayed OTA with lcapy (1e-6) and S3's Q with ngspice on the extracted OTA and bank at ss_low_rc, code 21, within 2 % (Q 1.5369 against 1.5518, doc/filter_design.md). tests/test_s3_check.py holds the switch time against a hand figure and the fall of Q against 2 Q w0 tau f
+   * - P18
+     - The bank's wiring bounds were eased when the bank was redrawn
+     - cap_nominal and cap_code31 allowed 150 fF over the units at high passives, and cap_nominal measured 1.3832 pF at ss_cold against 1.352 pF for 100 fF
+     - medium
+     - The bank is redrawn for the design code's fixed part and unit, 12 fixed units of 7.5 by 2.915 um. Each column spreads its lanes over the wider unit, the switches' drain tracks lie three least pitches apart, and the lanes cross each unit in the order bit 3, fixed part, bits 1, 0, 2 and 4, which a model of the lanes' coupling over all 720 orders picked for the least coupling at code 11. The upper limits allow 100 fF over the units at high passives at codes 11 and 31, and half a unit over the units and the wiring at code 0
+     - Rows cap_nominal (1.3514 pF at ff_high_rc against 1.3553 pF) and cap_code31 (2.4266 pF against 2.4468 pF) after extraction at seven corners. The fault extra_fixed_unit is caught by cap_code0 at ss, ss_cold and ff_high_rc (0.7667 pF against 0.739 pF)
+   * - P19
+     - The design code left the fixed part out of the MiM edge spread
+     - The fixed part is drawn from the same small units as the switched part, which the kit's edge term moves 3.7 % further than a large capacitor, so code 1 of the drawn bank lay 11.5 fF over the least need at ss_cold
+     - medium
+     - ``size_bank``, ``check_spare`` and ``drawn_bank`` spread the fixed part, wiring included, by 3.7 % at either end of the RC range, and the bank is drawn again from the fixed part that follows
+     - Rows cap_reach_low_ss_cold and cap_reach_low_ff_high_rc are met, code 1 43 fF under the least need (python -m southtile.design.needs, tests/test_needs.py). tests/test_design.py checks the edge spread against the kit's unit and a large capacitor, and check_spare just past each end in both orders
+

@@ -12,15 +12,16 @@ from southtile.design.butterworth import checked_count, checked_positive
 from southtile.design.elements import design, drawn_bank
 from southtile.tech.capacitance import hand_capacitance, unit_capacitance
 
-UNIT_SIDE = 4.495
-FIXED_UNITS = 14
+UNIT_WIDTH = 7.5
+UNIT_LENGTH = 2.915
+FIXED_UNITS = 12
 NOMINAL_UNITS = FIXED_UNITS + 11
 TRIM_STEP_AIM = 5.0
 NOMINAL_CODE = 11
 
-# The hand figure lies 1.6 % above the kit model, whose side growth stands in for Magic's edge term,
+# The hand figure lies 1.7 % above the kit model, whose side growth stands in for Magic's edge term,
 # and the wiring that extraction adds moves with the code. 6 % still catches bit 1 lost or doubled
-# (2 units in 25, 8 %) and a factor of 2.
+# (2 units in 23, 8.7 %) and a factor of 2.
 HAND_TOLERANCE = 0.06
 
 # The differential figure is side p alone less the coupling from bottom_n, by superposition, within the
@@ -28,25 +29,26 @@ HAND_TOLERANCE = 0.06
 SUPERPOSITION_TOLERANCE = 0.006
 
 
-def hand_bank(units, side=UNIT_SIDE, wiring=0.0):
-    """Capacitance in pF of `units` square MiM units of `side` um, from Magic's area and edge capacitance,
-    and `wiring` farads more."""
+def hand_bank(units, width=UNIT_WIDTH, length=UNIT_LENGTH, wiring=0.0):
+    """Capacitance in pF of `units` MiM units of `width` by `length` um, from Magic's area and edge
+    capacitance, and `wiring` farads more."""
     units = checked_count("units", units)
-    side = checked_positive("side", side, "um")
+    width = checked_positive("width", width, "um")
+    length = checked_positive("length", length, "um")
     wiring = checked_positive("wiring", wiring, "F") if wiring else 0.0
-    return (units * hand_capacitance(side, side) + wiring) * 1e12
+    return (units * hand_capacitance(width, length) + wiring) * 1e12
 
 
 # hand figure
 
 def test_hand_unit():
-    # 2.0 fF/um2 x 4.495^2 + 0.19 fF/um x 4 x 4.495
-    assert hand_bank(1) == pytest.approx(0.04382625, rel=1e-9)
+    # 2.0 fF/um2 x 7.5 x 2.915 + 0.19 fF/um x 2 x (7.5 + 2.915)
+    assert hand_bank(1) == pytest.approx(0.0476827, rel=1e-9)
 
 
 def test_hand_unit_against_model():
     hand = hand_bank(1)
-    model = unit_capacitance(UNIT_SIDE, UNIT_SIDE) * 1e12
+    model = unit_capacitance(UNIT_WIDTH, UNIT_LENGTH) * 1e12
     print(f"hand {hand * 1e3:.3f} fF, model {model * 1e3:.3f} fF", flush=True)
     assert abs(hand / model - 1) < 0.02
 
@@ -64,8 +66,10 @@ def test_hand_refuses_garbled_units(units, rule):
     ("4.495", "number"),
 ])
 def test_hand_refuses_garbled_side(side, rule):
-    with pytest.raises(ValueError, match=f"side = .*rule '{rule}'"):
+    with pytest.raises(ValueError, match=f"width = .*rule '{rule}'"):
         hand_bank(NOMINAL_UNITS, side)
+    with pytest.raises(ValueError, match=f"length = .*rule '{rule}'"):
+        hand_bank(NOMINAL_UNITS, UNIT_WIDTH, side)
 
 
 def superposition_error(differential, side, coupling):
@@ -113,7 +117,7 @@ def test_bench_bank_keeps_a_code_to_spare_at_each_rc_extreme(tt):
     assert 1 <= bank.lowest_code and bank.highest_code <= 30
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the largest step is 9.2 % of a side's differential "
+@pytest.mark.xfail(strict=True, reason="listed miss: the largest step is 8.96 % of a side's differential "
                                        "capacitance at tt, where a trimmed f3db within 2.5 % of 6.6 MHz needs "
                                        "steps of 5 % or less")
 def test_bench_steps_meet_the_trim_aim(tt):

@@ -24,27 +24,25 @@ def bank():
 
 
 def drawn_of(filter_design, bank, fixed_units=None):
-    unit = unit_capacitance(bank.side, bank.side)
+    unit = unit_capacitance(bank.side, bank.length)
     return drawn_bank(filter_design, bank.fixed_units if fixed_units is None else fixed_units, unit, BANK_WIRING)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the gallery bank is the design code's for the OTA before its "
-                   "retune, 0.6570 pF and 43.15 fF, where the design code now asks for 0.6474 pF and 43.78 fF")
 def test_gallery_bank_takes_the_design_values(filter_design, bank):
     assert bank.fixed == pytest.approx(filter_design.bank.fixed * filter_design.capacitance, rel=1e-4, abs=0)
     assert bank.unit == pytest.approx(filter_design.bank.unit * filter_design.capacitance, rel=1e-4, abs=0)
 
 
 def test_drawn_unit_and_fixed_part(bank):
-    assert bank.side == 4.495
-    assert unit_capacitance(bank.side, bank.side) == pytest.approx(43.152e-15, rel=1e-4, abs=0)
-    assert bank.fixed_units == 14
+    assert (bank.side, bank.length) == (7.5, 2.915)
+    assert unit_capacitance(bank.side, bank.length) == pytest.approx(46.8945e-15, rel=1e-4, abs=0)
+    assert bank.fixed_units == 12
 
 
 def test_whole_units_without_wiring_leave_no_spare(filter_design, bank):
     # the wiring stands in for most of a unit at code 0, so the bank without it falls short at the top
     with pytest.raises(ModelError, match="RC 0.643 with an OTA of .* needs code 30.6.., less than 1 code inside 31"):
-        drawn_bank(filter_design, 14, unit_capacitance(bank.side, bank.side))
+        drawn_bank(filter_design, 12, unit_capacitance(bank.side, bank.length))
 
 
 def test_drawn_bank_keeps_a_code_to_spare(filter_design, bank):
@@ -52,17 +50,17 @@ def test_drawn_bank_keeps_a_code_to_spare(filter_design, bank):
     print(f"drawn bank needs codes {drawn.lowest_code:.2f} to {drawn.highest_code:.2f}", flush=True)
     assert 1 <= drawn.lowest_code < 2
     assert 29 < drawn.highest_code <= 30
-    assert drawn.fixed * filter_design.capacitance == pytest.approx(14 * 43.152e-15 + BANK_WIRING, rel=1e-4, abs=0)
+    assert drawn.fixed * filter_design.capacitance == pytest.approx(12 * 46.8945e-15 + BANK_WIRING, rel=1e-4, abs=0)
 
 
 def test_drawn_bank_nominal_code(filter_design, bank):
     built = dataclasses.replace(filter_design, bank=drawn_of(filter_design, bank))
-    assert calibrate(built, filter_design.ota.centre_ota()).code == 10
+    assert calibrate(built, filter_design.ota.centre_ota()).code == 11
 
 
 @pytest.mark.parametrize("units, message", [
-    (13, "RC 0.643 with an OTA of 170.5 MHz and 45.1 dB needs code 30.152"),
-    (15, "RC 1.497 with an OTA of 81.6 MHz and 45.1 dB needs code 0.310"),
+    (11, "RC 0.643 with an OTA of 101.0 MHz, 45.1 dB and 2.824 ns needs code 30.382"),
+    (13, "RC 1.497 with an OTA of 101.0 MHz, 45.1 dB and -0.468 ns needs code 0.821"),
 ])
 def test_one_unit_either_way_leaves_no_spare(filter_design, bank, units, message):
     with pytest.raises(ModelError, match=message):

@@ -444,9 +444,9 @@ def test_bank_large_fixed_refused():
 
 def test_gallery_bank_units():
     bank = gallery_cell("gallery_cap_bank")
-    assert bank.side == 4.495
-    assert bank.fixed_units == 14
-    assert bank.array().sides == ((14, 1, 2, 4, 8, 16),) * 2
+    assert (bank.side, bank.length) == (7.5, 2.915)
+    assert bank.fixed_units == 12
+    assert bank.array().sides == ((12, 1, 2, 4, 8, 16),) * 2
 
 
 def test_gallery_bank_spice_units():
@@ -455,7 +455,7 @@ def test_gallery_bank_spice_units():
     print(f"gallery_cap_bank units by plates: {dict(units)}", flush=True)
     expected = {}
     for side in ("_p", "_n"):
-        expected[(f"top{side}", f"bottom{side}")] = 14
+        expected[(f"top{side}", f"bottom{side}")] = 12
         for bit in range(5):
             expected[(f"switched{side}{bit}", f"bottom{side}")] = 2 ** bit
     dummies = units.pop(("vss", "vss")) + units.pop(("bottom_p", "bottom_p")) + units.pop(("bottom_n", "bottom_n"))
@@ -477,7 +477,7 @@ def test_gallery_bank_spice_switches():
 
 def test_gallery_bank_side_on_gds():
     layout, top = read_gds(BUILD / "gds" / "gallery_cap_bank.gds")
-    assert {(unit.bbox().width(), unit.bbox().height()) for unit in capm_units(layout, top)} == {(4495, 4495)}
+    assert {(unit.bbox().width(), unit.bbox().height()) for unit in capm_units(layout, top)} == {(7500, 2915)}
 
 
 def test_one_sided_bank_ports(tmp_path):
@@ -538,3 +538,58 @@ def test_switch_units_per_bit():
     switches = Switches("nfet_01v8_lvt", 1.0, 0.35, 3, ("_p",))
     gates = [gate for gate in switches.islands()[0][0] if gate != "b"]
     assert [gates.count(f"g{bit}") for bit in range(3)] == [2, 4, 8]
+
+
+# wide units, lane order and spread tracks
+
+def test_bank_unit_width_sets_the_length():
+    bank = CapBank(**{**BANK, "unit_width": 7.5})
+    print(f"unit of 7.5 um: {bank.length} um long", flush=True)
+    assert bank.side == 7.5
+    assert unit_capacitance(bank.side, bank.length) == pytest.approx(BANK["unit"], rel=0.005, abs=0)
+
+
+@pytest.mark.parametrize("width, rule", [(7.5001, "grid"), (30.0, "kit"), (-2.0, "kit")])
+def test_bank_unit_width_refused(width, rule):
+    with pytest.raises(ValueError, match=f"rule '{rule}'"):
+        CapBank(**{**BANK, "unit_width": width})
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3, 4), (0, 1, 2, 3, 4, 4), (0, 1, 2, 3, 4, 6), (0, 1, 2, 3, 4, True),
+                                   [4, 0, 2, 1, 3, 5], (4.0, 0, 2, 1, 3, 5)], ids=repr)
+def test_bank_lane_order_refused(order):
+    with pytest.raises(ValueError, match=re.escape("rule 'lanes'")):
+        CapBank(**{**BANK, "unit_width": 7.5, "lane_order": order}).plates
+
+
+@pytest.mark.parametrize("order", [None, (4, 0, 2, 1, 3, 5), (5, 4, 3, 2, 1, 0)], ids=repr)
+def test_bank_lanes_spread_over_each_column(order):
+    # each column's lanes sit at one step apart, in the lane order, and never closer than the least pitch
+    plates = CapBank(**{**BANK, "unit_width": 7.5, "lane_order": order}).plates
+    cells = plates.cells()
+    columns = max(column for _, column in cells) + 1
+    for column in range(columns):
+        used = plates.column_lanes(cells, column)
+        xs = [plates.lane_x(0, lane, used) for lane in used]
+        steps = {later - earlier for earlier, later in zip(xs, xs[1:])}
+        assert len(steps) <= 1
+        assert all(step >= 630 for step in steps)
+        assert xs == sorted(xs)
+    first = next(cell for cell in cells.values() if cell[0] == "unit" and cell[2] == 0)
+    assert plates.lane_of(first) == (0 if order is None else order.index(0))
+
+
+def test_switch_track_spread_sets_the_pitch():
+    narrow = Switches("nfet_01v8_lvt", 1.0, 0.35, 2, ("_p",)).layout().tracks
+    wide = Switches("nfet_01v8_lvt", 1.0, 0.35, 2, ("_p",), track_spread=3).layout().tracks
+    pitch = {net: boxes[0].y0 for net, boxes in narrow.items()}
+    spread = {net: boxes[0].y0 for net, boxes in wide.items()}
+    print(f"drain tracks at {pitch['d_p0'] - pitch['d_p1']} and {spread['d_p0'] - spread['d_p1']} nm", flush=True)
+    assert spread["d_p0"] - spread["d_p1"] == 3 * (pitch["d_p0"] - pitch["d_p1"])
+    assert Switches("nfet_01v8_lvt", 1.0, 0.35, 2, ("_p",), track_spread=3).name.endswith("_t3")
+
+
+@pytest.mark.parametrize("spread, rule", [(0, "minimum"), (5, "maximum"), (True, "integer"), (2.0, "integer")])
+def test_switch_track_spread_refused(spread, rule):
+    with pytest.raises(ValueError, match=f"track_spread = .*rule '{rule}'"):
+        Switches("nfet_01v8_lvt", 1.0, 0.35, 2, ("_p",), track_spread=spread)

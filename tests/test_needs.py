@@ -41,22 +41,27 @@ def test_bad_corners(case, message):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_corner_need_takes_the_least_and_greatest_in_both_orders(monkeypatch, reverse):
-    values = [0.80, 0.74, 0.91, 0.86]
+    values = [0.80, 0.74, 0.91, 0.86, 0.79, 0.75, 0.90, 0.87]
     if reverse:
         values = values[::-1]
     otas = OtaSpread().corners()
     found = {}
 
-    def fake(sections, ota, rc_factor, frequency, summing=None):
+    def fake(sections, ota, rc_factor, frequency, summing=None, switched=None):
         found[ota] = rc_factor
         return values[otas.index(ota)]
+
+    class Bank:
+        def switched_of(self, factor):
+            return 0.5
 
     class Design:
         unit_ohms = 2500.0
         capacitance = 1.2e-12
         frequency = 6.6e6
         ota = OtaSpread()
-        bank = load = None
+        bank = Bank()
+        load = None
 
         def sections(self, which):
             return []
@@ -64,7 +69,7 @@ def test_corner_need_takes_the_least_and_greatest_in_both_orders(monkeypatch, re
     monkeypatch.setattr(needs, "needed_capacitance", fake)
     need = corner_need(Design(), Corner("ss_cold", "ss", -40, "high"), lambda *arguments: 3000.0)
     assert need.rc_factor == pytest.approx(1.2)
-    assert len(found) == 4 and all(value == pytest.approx(1.2) for value in found.values())
+    assert len(found) == 8 and all(value == pytest.approx(1.2) for value in found.values())
     assert (need.least, need.greatest) == pytest.approx((0.74 * 1.2e-12, 0.91 * 1.2e-12))
 
 

@@ -106,19 +106,20 @@ def test_grid_covers_the_spread(monkeypatch):
     seen = []
 
     def fake(filter_design, ota, rc_factor, unit_factor):
-        seen.append((ota.unity_gain, ota.gain_db, rc_factor, unit_factor))
+        seen.append((ota.unity_gain, ota.gain_db, rc_factor, unit_factor, ota.delay))
         return SimpleNamespace(code=0, figures=IDEAL)
 
     monkeypatch.setattr(study, "calibrate", fake)
     filter_design = SimpleNamespace(ota=study.OtaSpread(), rc_range=(0.643, 1.497), unit_spread=0.15)
     found = study.points(filter_design, 40e6)
-    assert len(found) == 3 * 2 * 3 * 3
+    assert len(found) == 3 * 2 * 2 * 3 * 3
     assert min(item[0] for item in seen) == pytest.approx(40e6)
     spread = study.OtaSpread()
     assert max(item[0] for item in seen) == pytest.approx(40e6 * spread.spread)
     assert {item[1] for item in seen} == {spread.gain_db, spread.gain_db + spread.gain_spread_db}
     assert {item[2] for item in seen} == {0.643, 1.0, 1.497}
     assert {item[3] for item in seen} == {0.85, 1.0, 1.15}
+    assert {item[4] for item in seen} == {spread.delay_least, spread.delay_greatest}
 
 
 def test_study_at_seventy_megahertz(capsys):

@@ -20,6 +20,9 @@ SIDES = {1: ("",), 2: ("_p", "_n")}
 # Keep the two switch rings 1 um apart, well past every tap, li and met1 spacing
 RING_GAP = 1000
 
+# Set the switches' drain tracks three least pitches apart
+TRACK_SPREAD = 3
+
 
 @dataclass(frozen=True)
 class CapBank:
@@ -30,7 +33,11 @@ class CapBank:
     units nearest fixed less wiring, the capacitance that the bank's wiring
     adds at code 0 after extraction. A square too narrow for the met4 lanes of
     its bits gives way to a unit of the least width that holds them, shortened
-    along its column to the unit's capacitance. Each side's top plates face
+    along its column to the unit's capacitance. unit_width, when given, draws
+    each unit that wide across its lanes and as long as its capacitance asks,
+    which spreads the lanes apart and shortens the columns. lane_order lists
+    the groups of a side, 0 for the fixed part and k + 1 for bit k, in the
+    order of their lanes across each unit. Each side's top plates face
     the virtual ground: the fixed part's top plates join top directly, and bit
     k's 2**k units join it through an nfet_01v8_lvt switch whose gate is
     trimk. The bottom plates of a side join bottom, which the OTA output
@@ -45,6 +52,8 @@ class CapBank:
     wiring: float = 0.0
     switch_w: float = 1.0
     switch_l: float = 0.35
+    unit_width: float | None = None
+    lane_order: tuple | None = None
     side: float = field(init=False, repr=False, compare=False)
     length: float = field(init=False, repr=False, compare=False)
     fixed_units: int = field(init=False, repr=False, compare=False)
@@ -64,6 +73,17 @@ class CapBank:
                              f"range ({error})") from None
         object.__setattr__(self, "side", square)
         object.__setattr__(self, "length", square)
+
+        # draw a wider unit when one is asked for
+        if self.unit_width is not None:
+            try:
+                length = capacitance.length_for(unit, self.unit_width)
+            except ValueError as error:
+                raise ValueError(f"unit_width = {self.unit_width!r}: rule 'kit': a unit this wide has no length "
+                                 f"in the kit's range ({error})") from None
+            object.__setattr__(self, "side", float(sizes.um(sizes.size("unit_width", self.unit_width, 0))))
+            object.__setattr__(self, "length", length)
+            square = self.side
 
         # narrow the unit no further than its lanes allow
         lanes = self.bits + 2
@@ -106,10 +126,11 @@ class CapBank:
     @cached_property
     def plates(self):
         groups = (self.fixed_units,) + tuple(2 ** bit for bit in range(self.bits))
-        return PlateArray(self.side, (groups,) * self.sides, least_width=self.rings_width() / 1000, length=self.length)
+        return PlateArray(self.side, (groups,) * self.sides, least_width=self.rings_width() / 1000, length=self.length,
+                          lane_order=self.lane_order)
 
     def switches(self):
-        return Switches(SWITCH, self.switch_w, self.switch_l, self.bits, self.suffixes)
+        return Switches(SWITCH, self.switch_w, self.switch_l, self.bits, self.suffixes, track_spread=TRACK_SPREAD)
 
     @property
     def ports(self):
@@ -149,7 +170,7 @@ class CapBank:
 
     def ringed_switches(self, suffix):
         """The switches of one side in a ring of their own."""
-        switches = Switches(SWITCH, self.switch_w, self.switch_l, self.bits, (suffix,))
+        switches = Switches(SWITCH, self.switch_w, self.switch_l, self.bits, (suffix,), track_spread=TRACK_SPREAD)
         nets = {port: net for port, net in self.switch_nets().items() if port in switches.ports()}
         return RingedRow(f"{self.name}_switches{suffix}", switches, tuple(nets.items()), "ptap", "vss",
                          mapped_ports(switches, nets))

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from southtile.cells.capacitors import CapBank, CouplingCap
 from southtile.cells.compose import Instance, composed_spice
-from southtile.cells.gallery import BANK_FIXED, BANK_UNIT, BANK_WIRING
+from southtile.cells.gallery import BANK_FIXED, BANK_LANE_ORDER, BANK_UNIT, BANK_UNIT_WIDTH, BANK_WIRING
 from southtile.cells.ota import Ota
 from southtile.primitives import params
 from southtile.primitives.mim import MimArray
@@ -84,7 +84,8 @@ def ota_instance(label, sum_p, sum_n, outp, outn, ibias):
 
 def filter_bank(name="if_filter_bank"):
     """The trim bank of every integrator, the gallery's bank under the filter's name."""
-    return CapBank(name, fixed=BANK_FIXED, unit=BANK_UNIT, bits=BITS, wiring=BANK_WIRING)
+    return CapBank(name, fixed=BANK_FIXED, unit=BANK_UNIT, bits=BITS, wiring=BANK_WIRING, unit_width=BANK_UNIT_WIDTH,
+                   lane_order=BANK_LANE_ORDER)
 
 
 @dataclass(frozen=True)

@@ -24,12 +24,21 @@ def p_pair(name, pair):
 
 
 # The filter's trim bank, the design code's fixed part and unit (make check-design)
-BANK_FIXED = 6.5700e-13
-BANK_UNIT = 4.3147e-14
+BANK_FIXED = 6.3080e-13
+BANK_UNIT = 4.6901e-14
 
-# Capacitance that the bank's wiring adds at code 0, c_code0 less the 14 units at tt
+# Width of the bank's units across their lanes
+BANK_UNIT_WIDTH = 7.5
+
+# Lanes across each unit: bit 3, the fixed part, bits 1, 0, 2 and 4. An estimate of each pair of lanes'
+# coupling from their overlap and spacing, scaled to one extraction and tried over all 720 orders, put
+# the least coupling at the nominal code 11 in this order, and the extracted bank keeps every step
+# under 9.1 % with it.
+BANK_LANE_ORDER = (4, 0, 2, 1, 3, 5)
+
+# Capacitance that the bank's wiring adds at code 0, c_code0 less the 12 units at tt
 # from signoff sim signoff/if_filter.toml cap_code --corner tt on the extracted bank
-BANK_WIRING = 60.3e-15
+BANK_WIRING = 56.5e-15
 
 # The least and greatest units that a bank draws: 2 um with one bit, and 4.89 um, the least
 # that holds the eight met4 lanes of a side of six bits
@@ -65,7 +74,8 @@ GALLERY = (
     ArrayCell("gallery_plates_3", PlateArray(3.0, ((3, 1), (3, 1))),
               (("top1", "top_p"), ("top2", "bit_p"), ("bottom1", "bottom_p"), ("top3", "top_n"), ("top4", "bit_n"),
                ("bottom2", "bottom_n"), ("dummy", "vss"))),
-    CapBank("gallery_cap_bank", fixed=BANK_FIXED, unit=BANK_UNIT, wiring=BANK_WIRING),
+    CapBank("gallery_cap_bank", fixed=BANK_FIXED, unit=BANK_UNIT, wiring=BANK_WIRING, unit_width=BANK_UNIT_WIDTH,
+            lane_order=BANK_LANE_ORDER),
     CapBank("gallery_bank_1_bit_2um", fixed=3 * SMALLEST_UNIT, unit=SMALLEST_UNIT, bits=1, sides=1),
     CapBank("gallery_bank_6_bits_4p89um", fixed=3 * SIX_BIT_UNIT, unit=SIX_BIT_UNIT, bits=6),
     CapBank("gallery_bank_2_bits_30um", fixed=2 * LARGEST_UNIT, unit=LARGEST_UNIT, bits=2, sides=2),

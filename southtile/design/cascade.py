@@ -31,10 +31,16 @@ class ModelError(RuntimeError):
 
 @dataclass(frozen=True)
 class Ota:
-    """A one-pole OTA of unity-gain frequency unity_gain (Hz) and DC gain gain_db, or an ideal one."""
+    """A one-pole OTA of gain-bandwidth unity_gain (Hz) and DC gain gain_db with an excess delay, or an
+    ideal one.
+
+    delay (s) is the phase that the OTA lags behind a one-pole amplifier at the design frequency, over
+    the angular frequency, which its second stage and load put there. A negative delay is a lead.
+    """
 
     unity_gain: float | None = None
     gain_db: float | None = None
+    delay: float = 0.0
 
     def __post_init__(self):
         if (self.unity_gain is None) != (self.gain_db is None):
@@ -43,18 +49,21 @@ class Ota:
         if self.unity_gain is not None:
             checked_positive("unity_gain", self.unity_gain, "Hz")
             checked_positive("gain_db", self.gain_db, "dB")
+        delay = checked_real("delay", self.delay, "s")
+        if self.unity_gain is None and delay != 0:
+            raise ValueError(f"delay = {delay!r}: rule 'ota': an ideal OTA has no delay")
 
     @property
     def ideal(self):
         return self.unity_gain is None
 
     def inverse_gain(self, variable):
-        """1/A(s) at s = variable (rad/ns), which is (s + wp) / (A0 wp) for a one-pole OTA."""
+        """1/A(s) at s = variable (rad/ns), which is (s + wp) (1 + s delay) / (A0 wp)."""
         if self.ideal:
             return 0.0 * variable
         gain = 10 ** (self.gain_db / 20)
         pole = 2 * math.pi * self.unity_gain / gain / PER_NANOSECOND
-        return (variable + pole) / (gain * pole)
+        return (variable + pole) * (1 + variable * self.delay * PER_NANOSECOND) / (gain * pole)
 
 
 @dataclass(frozen=True)
@@ -65,7 +74,9 @@ class Section:
     capacitor. A Tow-Thomas biquad has three resistors of `resistance` (input, second integrator, loop),
     its damping resistor and two capacitors of `capacitance`, and a coupling capacitor in series with
     its input resistor unless `coupling` is 0. Each summing node carries `summing` to ground, the trim
-    bank's top-plate load and the OTA's input.
+    bank's top-plate load and the OTA's input. The fraction `switched` of each integrating capacitor
+    sits behind the trim switches, which delay it by switch_time (s), their resistance times its
+    capacitance.
     """
 
     topology: str
@@ -74,6 +85,8 @@ class Section:
     capacitance: float
     coupling: float = 0.0
     summing: float = 0.0
+    switched: float = 0.0
+    switch_time: float = 0.0
 
     def __post_init__(self):
         if not isinstance(self.topology, str) or self.topology not in TOPOLOGIES:
@@ -91,6 +104,14 @@ class Section:
         if not (summing >= 0):
             raise ValueError(f"summing = {summing!r}: rule 'summing': the summing-node load is a finite number "
                              "of 0 F or more")
+        switched = checked_real("switched", self.switched, "of C")
+        if not (0 <= switched <= 1):
+            raise ValueError(f"switched = {switched!r}: rule 'switched': the switched fraction of C lies from 0 "
+                             "to 1")
+        switch_time = checked_real("switch_time", self.switch_time, "s")
+        if not (switch_time >= 0):
+            raise ValueError(f"switch_time = {switch_time!r}: rule 'switch_time': the switches' time constant "
+                             "is 0 s or more")
 
     @property
     def centre(self):
@@ -111,7 +132,9 @@ def transfer(section, ota, resistance_factor=1.0, capacitance_factor=1.0, variab
     Each OTA is a voltage amplifier of gain A(s) whose inverting input is the summing node, and the
     crossing of the loop wires is an inversion. resistance_factor scales every resistor, and
     capacitance_factor scales the integrating capacitors but neither the coupling capacitor nor the
-    summing-node load. The load draws s Cs v from each summing node, where v is -vo / A.
+    summing-node load. The load draws s Cs v from each summing node, where v is -vo / A. The switched
+    part of an integrating capacitor has the admittance s C / (1 + s switch_time), so every term is
+    multiplied by 1 + s switch_time to keep the gain a ratio of polynomials.
     """
     factor_r = checked_factor("resistance_factor", resistance_factor)
     factor_c = checked_factor("capacitance_factor", capacitance_factor)
@@ -119,14 +142,17 @@ def transfer(section, ota, resistance_factor=1.0, capacitance_factor=1.0, variab
     inverse = ota.inverse_gain(s)
     conductance = KILOHM / (section.resistance * factor_r)
     damping = KILOHM / (section.damping * factor_r)
-    integrating = section.capacitance * factor_c / PICOFARAD * s
-    load = section.summing / PICOFARAD * s * inverse
+    capacitance = section.capacitance * factor_c / PICOFARAD
+    lag = 1 + section.switch_time * PER_NANOSECOND * s
+    integrating = capacitance * s * ((1 - section.switched) * lag + section.switched)
+    load = section.summing / PICOFARAD * s * inverse * lag
     gain_error = 1 + inverse
+    conductance_lag = conductance * lag
 
     # lossy integrator
     if section.topology == "lossy_integrator":
-        denominator = (integrating + damping) * gain_error + conductance * inverse + load
-        return conductance + 0.0 * s, denominator
+        denominator = (integrating + damping * lag) * gain_error + conductance_lag * inverse + load
+        return trimmed(conductance_lag + 0.0 * s, variable), trimmed(denominator, variable)
 
     # input branch, with its coupling capacitor when there is one
     if section.coupling:
@@ -138,11 +164,16 @@ def transfer(section, ota, resistance_factor=1.0, capacitance_factor=1.0, variab
         branch_denominator = 1.0 + 0.0 * s
 
     # damped and lossless integrators, closed by the crossed loop resistor
-    damped = (integrating + damping) * gain_error * branch_denominator \
-        + (branch_numerator + conductance * branch_denominator) * inverse + load * branch_denominator
-    lossless = integrating * gain_error + conductance * inverse + load
-    denominator = damped * lossless + conductance * conductance * branch_denominator
-    return conductance * branch_numerator, denominator
+    damped = (integrating + damping * lag) * gain_error * branch_denominator \
+        + (branch_numerator + conductance * branch_denominator) * lag * inverse + load * branch_denominator
+    lossless = integrating * gain_error + conductance_lag * inverse + load
+    denominator = damped * lossless + conductance * conductance * branch_denominator * lag * lag
+    return trimmed(conductance * branch_numerator * lag * lag, variable), trimmed(denominator, variable)
+
+
+def trimmed(polynomial, variable):
+    """Drop the zero coefficients of the highest powers that a term of no switches or no delay leaves."""
+    return polynomial.trim() if variable is None else polynomial
 
 
 def poles(section, ota, resistance_factor=1.0, capacitance_factor=1.0):

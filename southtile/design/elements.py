@@ -30,34 +30,51 @@ FREQUENCY_TOLERANCE = 1e-10
 
 # Top-plate load of the drawn trim bank on each summing node at codes 0, 11 and 31, top_code0, top_nominal
 # and top_code31 of signoff sim signoff/if_filter.toml cap_code --corner tt on the extracted gallery_cap_bank
-TOP_LOAD = ((0, 56.56e-15), (11, 133.90e-15), (31, 272.73e-15))
+TOP_LOAD = ((0, 47.58e-15), (11, 127.84e-15), (31, 270.04e-15))
 
-# The OTA's input, c_inp of signoff sim signoff/if_filter.toml ota_balance --corner tt on the extracted OTA
-OTA_INPUT = 161.38e-15
+# The OTA's input capacitance in its loop at the design frequency, the input pair's Miller multiplication
+# included, the mean of c_in of signoff sim signoff/if_filter.toml ota_ac_POSITION --corner tt --at code=5,31
+# on the extracted OTA over its five positions, 266.9 to 298.3 fF
+OTA_INPUT = 280.2e-15
 
-# The OTA's own unity-gain frequency and loaded gain over its five positions, both summing-node loads and
-# the seven corners, rows ota_*_ft and ota_*_gain_* of signoff run signoff/if_filter.toml on the extracted
-# OTA: 81.6 MHz in S3's lossless integrator at ss, 170.5 MHz in S2's damped integrator at ff_high_rc,
-# and 45.1 to 56.0 dB
-OTA_SLOWEST = 81.6e6
-OTA_SPREAD = 2.090
+# The OTA's gain-bandwidth and excess delay at the design frequency, and its loaded DC gain, over its five
+# positions, both summing-node loads and the seven corners: gbw, delay and gain of signoff sim
+# signoff/if_filter.toml ota_ac_POSITION --corner CORNER --at code=5,31 on the extracted OTA. gbw runs from
+# 101.05 MHz (S2's lossless integrator at ss, code 5) to 184.94 MHz (S3's lossless integrator at ff,
+# code 31), the delay from -0.468 ns (S1 at ff_high_rc, code 5) to 2.824 ns (S3's lossless integrator at
+# ss_low_rc, code 31), and the gain from 45.1 to 56.0 dB
+OTA_SLOWEST = 101.05e6
+OTA_SPREAD = 1.830
 OTA_GAIN = 45.1
 OTA_GAIN_SPREAD = 10.9
+OTA_DELAY_LEAST = -0.468e-9
+OTA_DELAY_GREATEST = 2.824e-9
+
+# Series resistance behind one switched unit of the drawn bank, the switch and its lanes, switch_unit of
+# signoff sim signoff/if_filter.toml cap_code --corner tt on the extracted gallery_cap_bank
+SWITCH_RESISTANCE = 4888.7
+
+# The fixed part is drawn from the same small units as the switched part, whose edge term moves them
+# 3.5 % further than a large capacitor at either end of the kit's MiM corners (EDGE_SPREAD against
+# unit_capacitance in tests/test_design.py)
+EDGE_SPREAD = 0.037
 
 
 @dataclass(frozen=True)
 class OtaSpread:
-    """The OTA's unity-gain frequency at its slowest corner (Hz), fastest over slowest, and its DC gain.
+    """The OTA's gain-bandwidth at its slowest corner (Hz), fastest over slowest, its DC gain and its delay.
 
-    The unity-gain frequency is the OTA's own, since the summing-node load is a part of the model. gain_db
-    is the lowest loaded DC gain, which the predistortion takes, and gain_spread_db how far the highest
-    lies above it.
+    The gain-bandwidth is the OTA's own at the design frequency, since the summing-node load is a part of
+    the model. gain_db is the lowest loaded DC gain and gain_spread_db how far the highest lies above it.
+    delay_least and delay_greatest (s) bound the OTA's excess delay (cascade.Ota).
     """
 
     slowest: float = OTA_SLOWEST
     spread: float = OTA_SPREAD
     gain_db: float = OTA_GAIN
     gain_spread_db: float = OTA_GAIN_SPREAD
+    delay_least: float = OTA_DELAY_LEAST
+    delay_greatest: float = OTA_DELAY_GREATEST
 
     def __post_init__(self):
         checked_positive("slowest", self.slowest, "Hz")
@@ -70,6 +87,10 @@ class OtaSpread:
         if not (spread >= 0):
             raise ValueError(f"gain_spread_db = {spread!r}: rule 'spread': the gain spread is a finite number "
                              "of 0 dB or more")
+        least = checked_real("delay_least", self.delay_least, "s")
+        if not (checked_real("delay_greatest", self.delay_greatest, "s") >= least):
+            raise ValueError(f"delay_greatest = {self.delay_greatest!r}: rule 'spread': the greatest delay lies "
+                             f"at or above the least ({least!r})")
 
     @property
     def fastest(self):
@@ -80,13 +101,19 @@ class OtaSpread:
         """The geometric centre of the unity-gain spread."""
         return self.slowest * math.sqrt(self.spread)
 
+    @property
+    def middle_delay(self):
+        return (self.delay_least + self.delay_greatest) / 2
+
     def centre_ota(self):
-        return Ota(self.centre, self.gain_db)
+        return Ota(self.centre, self.gain_db, self.middle_delay)
 
     def corners(self):
-        """The four ends of the spread: slowest and fastest, at the lowest and the highest gain."""
-        return [Ota(frequency, gain) for frequency in (self.slowest, self.fastest)
-                for gain in (self.gain_db, self.gain_db + self.gain_spread_db)]
+        """The ends of the spread: slowest and fastest, at the lowest and the highest gain, each at the
+        least and the greatest delay when they differ."""
+        delays = dict.fromkeys((self.delay_least, self.delay_greatest))
+        return [Ota(frequency, gain, delay) for frequency in (self.slowest, self.fastest)
+                for gain in (self.gain_db, self.gain_db + self.gain_spread_db) for delay in delays]
 
 
 @dataclass(frozen=True)
@@ -161,17 +188,19 @@ class Damping:
 @dataclass(frozen=True)
 class Need:
     """The integrating capacitance over C that puts f3db at the design frequency with one OTA at one RC
-    factor, and the summing-node load in farads at the code where it lands."""
+    factor, the summing-node load in farads at the code where it lands, and the part behind switches."""
 
     ota: Ota
     rc_factor: float
     capacitance: float
     summing: float
+    switched: float = 0.0
 
     def label(self):
         if self.ota.ideal:
             return f"RC {self.rc_factor:g} with ideal OTAs"
-        return f"RC {self.rc_factor:g} with an OTA of {self.ota.unity_gain / 1e6:.1f} MHz and {self.ota.gain_db:g} dB"
+        return (f"RC {self.rc_factor:g} with an OTA of {self.ota.unity_gain / 1e6:.1f} MHz, {self.ota.gain_db:g} dB "
+                f"and {self.ota.delay * 1e9:.3f} ns")
 
 
 @dataclass(frozen=True)
@@ -199,6 +228,10 @@ class Bank:
         """The code, between whole codes, at which nominal units reach a capacitance over C."""
         return (capacitance - self.fixed) / self.unit
 
+    def switched_of(self, capacitance):
+        """The part of a capacitance over C that the switched units hold, 0 below the fixed part."""
+        return max(0.0, min(1.0, (capacitance - self.fixed) / capacitance))
+
 
 @dataclass(frozen=True)
 class Design:
@@ -219,6 +252,8 @@ class Design:
     load: SummingLoad = NO_LOAD
     needs: tuple = ()
     nominal: Need | None = None
+    switch_time: float = 0.0
+    edge_spread: float = 0.0
 
     def sections(self, which="rounded", code=None):
         """The sections with the damping of the Butterworth Q ("ideal"), the exact "predistorted" one or the
@@ -227,7 +262,8 @@ class Design:
         if which not in field:
             raise ValueError(f"which = {which!r}: rule 'which': the damping is one of {', '.join(field)}")
         summing = 0.0 if code is None else self.load.at(code)
-        return [section_of(topology, self, getattr(damping, field[which]), summing)
+        switched = 0.0 if code is None else self.bank.switched_of(self.bank.fixed + code * self.bank.unit)
+        return [section_of(topology, self, getattr(damping, field[which]), summing, switched=switched)
                 for topology, damping in zip(self.topologies, self.dampings)]
 
     def trimmed_sections(self, which, need):
@@ -244,11 +280,11 @@ class Design:
         return self.bank.code_of(self.nominal.capacitance)
 
 
-def section_of(topology, design, units, summing=0.0, rc_factor=1.0, capacitance_factor=1.0):
+def section_of(topology, design, units, summing=0.0, rc_factor=1.0, capacitance_factor=1.0, switched=0.0):
     unit = design.resistance / UNITS_PER_RESISTOR * rc_factor
     coupling = design.coupling if topology == "tow_thomas" else 0.0
     return Section(topology, design.resistance * rc_factor, units * unit, design.capacitance * capacitance_factor,
-                   coupling, summing)
+                   coupling, summing, switched, design.switch_time if switched else 0.0)
 
 
 def checked_topologies(topologies, qualities):
@@ -269,8 +305,9 @@ def quality_of(section, ota):
 
 
 def trimmed_section(topology, design, units, need):
-    """The section at a trimmed point: R scaled by the RC factor, C by the need, and the load there."""
-    return section_of(topology, design, units, need.summing, need.rc_factor, need.capacitance)
+    """The section at a trimmed point: R scaled by the RC factor, C by the need, and the load and the
+    switched part there."""
+    return section_of(topology, design, units, need.summing, need.rc_factor, need.capacitance, need.switched)
 
 
 def predistort(topology, design, quality, need):
@@ -314,16 +351,20 @@ def round_damping(name, topology, design, quality, centre, needs):
     return Damping(name, quality, quality * UNITS_PER_RESISTOR, exact, units, error, errors)
 
 
-def needed_capacitance(sections, ota, resistance_factor, frequency, summing=None):
+def needed_capacitance(sections, ota, resistance_factor, frequency, summing=None, switched=None):
     """The integrating capacitance over C that puts f3db at the design frequency.
 
-    summing gives the summing-node load in farads at a capacitance over C, or None to keep the sections'.
+    summing gives the summing-node load in farads at a capacitance over C, and switched the part behind
+    switches there, or None to keep the sections'.
     """
     low, high = 0.5 / resistance_factor, 2.0 / resistance_factor
 
     def f3db(factor):
-        loaded = sections if summing is None else [dataclasses.replace(section, summing=summing(factor))
-                                                   for section in sections]
+        loaded = sections
+        if summing is not None:
+            loaded = [dataclasses.replace(section, summing=summing(factor)) for section in loaded]
+        if switched is not None:
+            loaded = [dataclasses.replace(section, switched=switched(factor)) for section in loaded]
         return figures(loaded, ota, resistance_factor, factor).f3db
 
     # find the root of log(f3db / frequency) over log(factor) by regula falsi, with the Illinois step
@@ -354,9 +395,10 @@ def needed_capacitance(sections, ota, resistance_factor, frequency, summing=None
     raise ModelError(f"the capacitance for f3db at {frequency / 1e6:g} MHz did not settle within {SEARCH_STEPS} steps")
 
 
-def size_bank(least, greatest, bits=BITS, unit_spread=UNIT_SPREAD, margin=CODE_MARGIN):
+def size_bank(least, greatest, bits=BITS, unit_spread=UNIT_SPREAD, margin=CODE_MARGIN, edge_spread=EDGE_SPREAD):
     """Fixed part and unit over C that put the least needed capacitance at code `margin` with units
-    unit_spread too large, and the greatest at `margin` codes below the top with units unit_spread too small.
+    unit_spread too large and the fixed part edge_spread too large, and the greatest at `margin` codes
+    below the top with both as much too small.
 
     Every bank it returns meets the needs it was given by construction, so the spare check belongs to
     the drawn bank (drawn_bank).
@@ -369,22 +411,35 @@ def size_bank(least, greatest, bits=BITS, unit_spread=UNIT_SPREAD, margin=CODE_M
                          f"the least ({least!r})")
     if not (0 <= checked_real("unit_spread", unit_spread, "times") < 1):
         raise ValueError(f"unit_spread = {unit_spread!r}: rule 'spread': the unit spread lies from 0 to below 1")
-    span = (1 - unit_spread) * (top - margin) - (1 + unit_spread) * margin
+    if not (0 <= checked_real("edge_spread", edge_spread, "times") < 1):
+        raise ValueError(f"edge_spread = {edge_spread!r}: rule 'spread': the edge spread lies from 0 to below 1")
+
+    # least = fixed (1 + e) + margin unit (1 + u), greatest = fixed (1 - e) + (top - margin) unit (1 - u)
+    shrink = (1 - edge_spread) / (1 + edge_spread)
+    span = (1 - unit_spread) * (top - margin) - shrink * (1 + unit_spread) * margin
     if not (span > 0):
         raise ModelError(f"a {bits}-bit bank has no room for a margin of {margin} codes at each end")
-    unit = (greatest - least) / span
-    fixed = least - (1 + unit_spread) * unit * margin
+    unit = (greatest - shrink * least) / span
+    fixed = (least - (1 + unit_spread) * unit * margin) / (1 + edge_spread)
     if not (fixed > 0):
         raise ModelError(f"the bank's fixed part comes out at {fixed:.4f} C, where a positive one is needed")
     return fixed, unit
 
 
-def check_spare(needs, bank, unit_spread, spare=SPARE_CODES):
+def reach(need, bank, unit_spread, edge_spread=0.0):
+    """The codes, between whole codes, at which a need lands with the units and the fixed part too large
+    and with both too small."""
+    lowest = (need.capacitance - bank.fixed * (1 + edge_spread)) / (bank.unit * (1 + unit_spread))
+    highest = (need.capacitance - bank.fixed * (1 - edge_spread)) / (bank.unit * (1 - unit_spread))
+    return lowest, highest
+
+
+def check_spare(needs, bank, unit_spread, spare=SPARE_CODES, edge_spread=0.0):
     """Fail unless every need lies at least `spare` whole codes inside 0 to the top code, with units
-    unit_spread too large at the low end and unit_spread too small at the high end."""
+    unit_spread and the fixed part edge_spread too large at the low end, and both too small at the high
+    end."""
     for need in needs:
-        lowest = (need.capacitance - bank.fixed) / (bank.unit * (1 + unit_spread))
-        highest = (need.capacitance - bank.fixed) / (bank.unit * (1 - unit_spread))
+        lowest, highest = reach(need, bank, unit_spread, edge_spread)
         if not (lowest >= spare):
             raise ModelError(f"{need.label()} needs code {lowest:.3f}, less than {spare} code inside 0")
         if not (highest <= bank.top - spare):
@@ -401,13 +456,16 @@ def settled(bank, previous, dampings, previous_dampings):
 
 def design(frequency=FREQUENCY, order=ORDER, ota=OtaSpread(), unit_ohms=None,
            topologies=("lossy_integrator", "tow_thomas", "tow_thomas"), coupling=COUPLING,
-           bits=BITS, rc_range=RC_RANGE, unit_spread=UNIT_SPREAD, load=SummingLoad()):
+           bits=BITS, rc_range=RC_RANGE, unit_spread=UNIT_SPREAD, load=SummingLoad(),
+           switch_resistance=SWITCH_RESISTANCE, edge_spread=EDGE_SPREAD):
     """Element values of the cascade from the design frequency, the OTA's spread and the kit's unit.
 
     unit_ohms is the resistance of one 1.41 by 1.66 um res_xhigh_po unit, heads included, from an ngspice
     operating point of the kit model at tt when it is not given. load is the capacitance on each summing
-    node, which follows the code. The dampings, the needs and the bank depend on one another through
-    the load, so they are found again from the last bank until the bank settles.
+    node, which follows the code. switch_resistance (ohm) sits behind each switched unit, and delays the
+    switched part of each integrating capacitor by its product with the unit. The dampings, the needs
+    and the bank depend on one another through the load and the switched part, so they are found again
+    from the last bank until the bank settles.
     """
     frequency = checked_positive("frequency", frequency, "Hz")
     order = butterworth.checked_order(order)
@@ -425,41 +483,52 @@ def design(frequency=FREQUENCY, order=ORDER, ota=OtaSpread(), unit_ohms=None,
         unit_ohms = unit_resistance(UNIT_WIDTH, UNIT_LENGTH)
     unit_ohms = checked_positive("unit_ohms", unit_ohms, "ohm")
     coupling = checked_positive("coupling", coupling, "F")
+    switch_resistance = checked_real("switch_resistance", switch_resistance, "ohm")
+    if not (switch_resistance >= 0):
+        raise ValueError(f"switch_resistance = {switch_resistance!r}: rule 'switches': the switch resistance is "
+                         "0 ohm or more")
     top = 2 ** butterworth.checked_count("bits", bits) - 1
 
     # integrator R and C
     resistance = UNITS_PER_RESISTOR * unit_ohms
     capacitance = 1 / (2 * math.pi * frequency * resistance)
     draft = Design(frequency, order, unit_ohms, resistance, capacitance, coupling, topologies, (), None, ota,
-                   (low_rc, high_rc), unit_spread, load)
+                   (low_rc, high_rc), unit_spread, load, edge_spread=edge_spread)
 
     # trimmed points: the centre at nominal RC, and each end of the spread at each RC factor
     points = [(ota.centre_ota(), 1.0)] + [(corner, rc) for corner in ota.corners() for rc in (low_rc, 1.0, high_rc)]
 
-    # start from C at each point and the load at the middle code
-    needs = [Need(corner, rc, 1 / rc, load.at(top / 2)) for corner, rc in points]
+    # start from C at each point, the load at the middle code and half of C behind the switches
+    needs = [Need(corner, rc, 1 / rc, load.at(top / 2), 0.5) for corner, rc in points]
     bank = dampings = None
     for _ in range(SETTLE_STEPS):
         previous, previous_dampings = bank, dampings
+        if bank is not None:
+            draft = dataclasses.replace(draft, switch_time=switch_resistance * bank.unit * capacitance)
 
         # damping of each section
         dampings = tuple(round_damping(f"S{index}", topology, draft, quality, needs[0], needs[1:])
                          for index, (topology, quality) in enumerate(zip(topologies, qualities), start=1))
         sections = dataclasses.replace(draft, dampings=dampings).sections("rounded")
 
-        # capacitance at each point, with the load at the code of the last bank
+        # capacitance at each point, with the load and the switched part at the code of the last bank
         def summing(factor, bank=bank):
             return load.at(top / 2 if bank is None else bank.code_of(factor))
 
-        found = [needed_capacitance(sections, corner, rc, frequency, summing) for corner, rc in points]
-        needs = [Need(corner, rc, value, summing(value)) for (corner, rc), value in zip(points, found)]
+        def switched(factor, bank=bank):
+            return 0.5 if bank is None else bank.switched_of(factor)
+
+        found = [needed_capacitance(sections, corner, rc, frequency, summing, switched) for corner, rc in points]
+        needs = [Need(corner, rc, value, summing(value), switched(value)) for (corner, rc), value in zip(points, found)]
 
         # bank from the least and the greatest need
         least = min(need.capacitance for need in needs if need.rc_factor == high_rc)
         greatest = max(need.capacitance for need in needs if need.rc_factor == low_rc)
-        fixed, unit = size_bank(least, greatest, bits, unit_spread)
-        bank = Bank(fixed, unit, bits, (least - fixed) / (unit * (1 + unit_spread)),
-                    (greatest - fixed) / (unit * (1 - unit_spread)))
+        fixed, unit = size_bank(least, greatest, bits, unit_spread, edge_spread=edge_spread)
+        sized = Bank(fixed, unit, bits, 0.0, 0.0)
+        lowest = reach(Need(Ota(), high_rc, least, 0.0), sized, unit_spread, edge_spread)[0]
+        highest = reach(Need(Ota(), low_rc, greatest, 0.0), sized, unit_spread, edge_spread)[1]
+        bank = dataclasses.replace(sized, lowest_code=lowest, highest_code=highest)
         if settled(bank, previous, dampings, previous_dampings):
             break
     else:
@@ -478,7 +547,8 @@ def drawn_bank(design, fixed_units, unit_farads, wiring=0.0):
 
     wiring is the capacitance in farads that the layout adds at code 0. Each
     need at an RC extreme, which design() sized its own bank for, must lie one
-    code inside the drawn bank with units unit_spread off, or check_spare fails.
+    code inside the drawn bank with units unit_spread off and the fixed part,
+    wiring included, edge_spread off, or check_spare fails.
     """
     count = butterworth.checked_count("fixed_units", fixed_units)
     unit = checked_positive("unit_farads", unit_farads, "F") / design.capacitance
@@ -491,9 +561,12 @@ def drawn_bank(design, fixed_units, unit_farads, wiring=0.0):
     fixed = count * unit + wiring / design.capacitance
     least = min(need.capacitance for need in design.needs)
     greatest = max(need.capacitance for need in design.needs)
-    drawn = Bank(fixed, unit, design.bank.bits, (least - fixed) / (unit * (1 + spread)),
-                 (greatest - fixed) / (unit * (1 - spread)))
-    check_spare(design.needs, drawn, spread)
+    edge = design.edge_spread
+    sized = Bank(fixed, unit, design.bank.bits, 0.0, 0.0)
+    lowest = reach(Need(Ota(), 1.0, least, 0.0), sized, spread, edge)[0]
+    highest = reach(Need(Ota(), 1.0, greatest, 0.0), sized, spread, edge)[1]
+    drawn = dataclasses.replace(sized, lowest_code=lowest, highest_code=highest)
+    check_spare(design.needs, drawn, spread, edge_spread=edge)
     return drawn
 
 
@@ -529,7 +602,9 @@ def report(design):
              f"coupling = {design.coupling * 1e12:g} pF",
              f"OTA: {design.ota.slowest / 1e6:g} to {design.ota.fastest / 1e6:.1f} MHz, centre "
              f"{design.ota.centre / 1e6:.2f} MHz, {design.ota.gain_db:g} to "
-             f"{design.ota.gain_db + design.ota.gain_spread_db:g} dB"]
+             f"{design.ota.gain_db + design.ota.gain_spread_db:g} dB, delay {design.ota.delay_least * 1e9:.3f} to "
+             f"{design.ota.delay_greatest * 1e9:.3f} ns",
+             f"switches: {design.switch_time * 1e12:.1f} ps behind each switched unit"]
     load = design.load
     lines.append(f"summing-node load: OTA input {load.ota_input * 1e15:.1f} fF and top plate "
                  + ", ".join(f"{farads * 1e15:.1f} fF at code {code:g}" for code, farads in load.top)
@@ -542,7 +617,8 @@ def report(design):
                      f"{damping.greatest_error * 100:+.2f} % over the spread and the RC range")
         for rc_factor in sorted({item.rc_factor for item in damping.errors}):
             lines.append(f"  {damping.name} Q error at RC {rc_factor:g}: " + ", ".join(
-                f"{item.ota.unity_gain / 1e6:.1f} MHz {item.ota.gain_db:g} dB {item.error * 100:+.2f} %"
+                f"{item.ota.unity_gain / 1e6:.1f} MHz {item.ota.gain_db:g} dB {item.ota.delay * 1e9:+.3f} ns "
+                f"{item.error * 100:+.2f} %"
                 for item in damping.errors if item.rc_factor == rc_factor))
     lines += [f"bank: fixed {bank.fixed:.4f} C = {bank.fixed * design.capacitance * 1e12:.4f} pF, unit "
               f"{bank.unit:.5f} C = {bank.unit * design.capacitance * 1e15:.2f} fF, {bank.bits} bits",

@@ -7,9 +7,10 @@ import warnings
 
 import numpy as np
 
-from southtile.design import butterworth, cascade
+from southtile.design import butterworth, cascade, macromodel, s3_check
 from southtile.design.cascade import ModelError, Ota, figures, figures_of, pair_quality
 from southtile.design.elements import calibrate, design, report
+from southtile.design.netlist import netlist
 
 POLE_TOLERANCE = 1e-6
 FIGURE_TOLERANCE = 1e-4
@@ -20,66 +21,14 @@ QUALITY_TOLERANCE = 0.02
 LOADED_OTA = Ota(70e6, 48.0)
 LOADED_SUMMING = 0.43e-12
 
+# A switched part, switch time and OTA delay of the size that the drawn bank and the extracted OTA give
+SWITCHED_PART = 0.6
+SWITCH_TIME = 0.4e-9
+SWITCHED_DELAY = 2e-9
+
 
 class CheckError(RuntimeError):
     pass
-
-
-def ota_lines(name, positive_in, negative_in, positive_out, negative_out, ota):
-    """A fully differential OTA with its output common mode at ground.
-
-    Each output is driven by half the differential gain, through an RC of the OTA's pole and a unity buffer
-    for a one-pole OTA, or directly by the gain A, which is taken to infinity, for an ideal one.
-    """
-    if ota.ideal:
-        return [f"E{name}p {positive_out} 0 {positive_in} {negative_in} A",
-                f"E{name}n {negative_out} 0 {negative_in} {positive_in} A"]
-    gain = 10 ** (ota.gain_db / 20)
-    pole = 2 * math.pi * ota.unity_gain / gain
-    resistance = 1e3
-    capacitance = 1 / (pole * resistance)
-    lines = []
-    for side, plus, minus, out in (("p", positive_in, negative_in, positive_out),
-                                   ("n", negative_in, positive_in, negative_out)):
-        lines += [f"E{name}{side}a {name}{side}x 0 {plus} {minus} {gain / 2!r}",
-                  f"R{name}{side} {name}{side}x {name}{side}y {resistance!r}",
-                  f"C{name}{side} {name}{side}y 0 {capacitance!r}",
-                  f"E{name}{side}b {out} 0 {name}{side}y 0 1"]
-    return lines
-
-
-def summing_lines(section, nodes):
-    """The summing-node load, a capacitor to ground on each summing node, when there is one."""
-    if not section.summing:
-        return []
-    return [f"Cs{node} {node} 0 {section.summing!r}" for node in nodes]
-
-
-def netlist(section, ota):
-    """The section drawn on both sides, from inp and inn to outp and outn."""
-    r, rq, c = repr(section.resistance), repr(section.damping), repr(section.capacitance)
-    if section.topology == "lossy_integrator":
-        lines = [f"R1p inp sn {r}", f"R1n inn sp {r}",
-                 f"Rfp sn outp {rq}", f"Rfn sp outn {rq}",
-                 f"Cfp sn outp {c}", f"Cfn sp outn {c}"]
-        lines += ota_lines("A", "sp", "sn", "outp", "outn", ota)
-        lines += summing_lines(section, ("sp", "sn"))
-        return "\n".join(lines)
-    lines = []
-    if section.coupling:
-        cc = repr(section.coupling)
-        lines += [f"Ccp inp cp {cc}", f"Ccn inn cn {cc}", f"R1p cp an {r}", f"R1n cn ap {r}"]
-    else:
-        lines += [f"R1p inp an {r}", f"R1n inn ap {r}"]
-
-    # damped integrator, lossless integrator and the crossed loop resistors
-    lines += [f"Rqp an mp {rq}", f"Rqn ap mn {rq}", f"C1p an mp {c}", f"C1n ap mn {c}",
-              f"R2p mp bn {r}", f"R2n mn bp {r}", f"C2p bn outp {c}", f"C2n bp outn {c}",
-              f"R3p outn an {r}", f"R3n outp ap {r}"]
-    lines += ota_lines("A", "ap", "an", "mp", "mn", ota)
-    lines += ota_lines("B", "bp", "bn", "outp", "outn", ota)
-    lines += summing_lines(section, ("ap", "an", "bp", "bn"))
-    return "\n".join(lines)
 
 
 def transfer(section, ota):
@@ -183,11 +132,11 @@ def run(unit_ohms=None):
     judge(abs(coupled / filter_design.frequency - 1) < F3DB_TOLERANCE,
           f"f3db {coupled / 1e6:.4f} MHz with the coupling capacitors, within {F3DB_TOLERANCE * 100:g} %")
 
-    # one-pole OTAs at the centre of the spread, trimmed at nominal RC with the load there
+    # OTAs at the centre of the spread, trimmed at nominal RC with the load there
     centre = filter_design.ota.centre_ota()
-    print(f"one-pole OTAs at {centre.unity_gain / 1e6:.2f} MHz and {centre.gain_db:g} dB, trimmed at code "
-          f"{filter_design.nominal_code:.2f} with {filter_design.nominal.summing * 1e15:.1f} fF on each summing node",
-          flush=True)
+    print(f"OTAs of {centre.unity_gain / 1e6:.2f} MHz, {centre.gain_db:g} dB and a delay of {centre.delay * 1e9:.3f} "
+          f"ns, trimmed at code {filter_design.nominal_code:.2f} with {filter_design.nominal.summing * 1e15:.1f} fF on "
+          "each summing node", flush=True)
     for which in ("predistorted", "rounded"):
         for section, damping in zip(filter_design.trimmed_sections(which, filter_design.nominal),
                                     filter_design.dampings):
@@ -219,8 +168,6 @@ def run(unit_ohms=None):
                                                      "design code")
 
     # S3 with a slow OTA and the load, against lcapy and an ngspice macromodel
-    from southtile.design import macromodel
-
     print(f"S3 with one-pole OTAs of {LOADED_OTA.unity_gain / 1e6:g} MHz and {LOADED_OTA.gain_db:g} dB and "
           f"{LOADED_SUMMING * 1e12:g} pF on each summing node", flush=True)
     damping = filter_design.dampings[-1]
@@ -237,13 +184,48 @@ def run(unit_ohms=None):
           f"{(without / damping.quality - 1) * 100:+.2f} % without it", flush=True)
     judge(abs(theirs / ours - 1) < QUALITY_TOLERANCE,
           f"{damping.name} loaded: Q {ours:.4f} from the design code, {theirs:.4f} from the ngspice macromodel")
+
+    # the same S3 with switched capacitors and a delayed OTA, against lcapy
+    delayed = Ota(LOADED_OTA.unity_gain, LOADED_OTA.gain_db, SWITCHED_DELAY)
+    switched = dataclasses.replace(loaded, switched=SWITCHED_PART, switch_time=SWITCH_TIME)
+    print(f"S3 with {SWITCHED_PART * 100:g} % of C behind switches of {SWITCH_TIME * 1e12:g} ps and an OTA delay "
+          f"of {SWITCHED_DELAY * 1e9:g} ns", flush=True)
+    expression, symbol = transfer(switched, delayed)
+    distance = matched(transfer_poles(expression, symbol), cascade.poles(switched, delayed))
+    judge(distance < POLE_TOLERANCE, f"{damping.name} switched: the design code's poles match lcapy's within "
+                                     f"{distance:.1e}")
     return failures, misses
 
 
-def main(unit_ohms=None):
-    # report any crash of lcapy or sympy as a failed check
+def extracted_s3(judge):
+    """S3 from the design code, with the switches and the load, against ngspice on the extracted OTA and bank."""
+    found = s3_check.run()
+    section, ota = found["section"], found["ota"]
+    model, bench, without = found["model"], found["bench"], found["without_switches"]
+    print(f"  S3 at {s3_check.Point().corner}, code {s3_check.Point().code}: R {section.resistance:.1f} ohm, C "
+          f"{section.capacitance * 1e12:.4f} pF, {section.switched * 100:.1f} % behind switches of "
+          f"{section.switch_time * 1e12:.0f} ps, {section.summing * 1e15:.1f} fF on each summing node, OTA "
+          f"{ota.unity_gain / 1e6:.2f} MHz, {ota.gain_db:.2f} dB, {ota.delay * 1e9:.3f} ns", flush=True)
+    print(f"  S3 pole frequency {model[1] / 1e6:.4f} MHz from the design code, {bench[1] / 1e6:.4f} MHz from "
+          f"ngspice; Q {without[0]:.4f} from the design code without the switches", flush=True)
+    error, ok = s3_check.compare(model[0], bench[0])
+    judge(ok, f"S3 extracted: Q {model[0]:.4f} from the design code with the switches, {bench[0]:.4f} from "
+              f"ngspice, {error * 100:+.2f} %")
+
+
+def main(unit_ohms=None, extracted=True):
+    # report any crash of lcapy, sympy, signoff or ngspice as a failed check
     try:
         failures, misses = run(unit_ohms)
+        if extracted:
+            print("S3 on the extracted OTA and trim bank", flush=True)
+
+            def judge(ok, text):
+                print(f"  {'ok  ' if ok else 'FAIL'}  {text}", flush=True)
+                if not ok:
+                    failures.append(text)
+
+            extracted_s3(judge)
     except Exception as error:
         print(f"design check failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from southtile.design.cascade import ModelError, pair_quality, transfer
-from southtile.design.lcapy_check import netlist
+from southtile.design.netlist import netlist
 
 START = 1e5
 STOP = 1e9

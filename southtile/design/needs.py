@@ -82,7 +82,7 @@ def corner_need(filter_design, corner, resistance=card_resistance):
     def summing(factor):
         return load.at(bank.code_of(factor))
 
-    found = [needed_capacitance(sections, ota, rc_factor, filter_design.frequency, summing)
+    found = [needed_capacitance(sections, ota, rc_factor, filter_design.frequency, summing, bank.switched_of)
              for ota in filter_design.ota.corners()]
     return CornerNeed(corner, rc_factor, min(found) * filter_design.capacitance,
                       max(found) * filter_design.capacitance)

@@ -88,10 +88,11 @@ class Point:
     unit_factor: float
     code: int
     figures: object
+    delay: float = 0.0
 
     def label(self):
-        return (f"{self.unity_gain / 1e6:.1f} MHz, {self.gain_db:g} dB, RC {self.rc_factor:g}, units "
-                f"{self.unit_factor:g}, code {self.code}")
+        return (f"{self.unity_gain / 1e6:.1f} MHz, {self.gain_db:g} dB, {self.delay * 1e9:.3f} ns, RC "
+                f"{self.rc_factor:g}, units {self.unit_factor:g}, code {self.code}")
 
 
 def points(filter_design, slowest):
@@ -100,12 +101,14 @@ def points(filter_design, slowest):
     spread = filter_design.ota
     low_rc, high_rc = filter_design.rc_range
     found = []
+    delays = tuple(dict.fromkeys((spread.delay_least, spread.delay_greatest)))
     for unity_gain in (slowest, slowest * math.sqrt(spread.spread), slowest * spread.spread):
         for gain in (spread.gain_db, spread.gain_db + spread.gain_spread_db):
-            for rc_factor in (low_rc, 1.0, high_rc):
-                for unit_factor in (1 - filter_design.unit_spread, 1.0, 1 + filter_design.unit_spread):
-                    trim = calibrate(filter_design, Ota(unity_gain, gain), rc_factor, unit_factor)
-                    found.append(Point(unity_gain, gain, rc_factor, unit_factor, trim.code, trim.figures))
+            for delay in delays:
+                for rc_factor in (low_rc, 1.0, high_rc):
+                    for unit_factor in (1 - filter_design.unit_spread, 1.0, 1 + filter_design.unit_spread):
+                        trim = calibrate(filter_design, Ota(unity_gain, gain, delay), rc_factor, unit_factor)
+                        found.append(Point(unity_gain, gain, rc_factor, unit_factor, trim.code, trim.figures, delay))
     return found
 
 

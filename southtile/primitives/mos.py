@@ -222,7 +222,9 @@ class Switches(Row):
 
     Bit k of each side has 2**k units, each switching its drain dk onto the
     side's source s, with gate gk. Each side is an island of its own with
-    dummies at both ends.
+    dummies at both ends. track_spread sets the source and drain tracks that
+    many least pitches apart, which lowers the coupling between the drains of
+    bits that the code sets apart.
     """
 
     device: str
@@ -231,6 +233,7 @@ class Switches(Row):
     bits: int
     sides: tuple = ("",)
     dummies: int = 1
+    track_spread: int = 1
     kit: str = "sky130"
     w_nm: int = field(init=False, repr=False, compare=False)
     l_nm: int = field(init=False, repr=False, compare=False)
@@ -238,6 +241,8 @@ class Switches(Row):
     def __post_init__(self):
         self._check_common()
         object.__setattr__(self, "bits", params.count("bits", self.bits, 1, params.BANK_BITS))
+        object.__setattr__(self, "track_spread", params.count("track_spread", self.track_spread, 1,
+                                                              params.TRACK_SPREAD))
         object.__setattr__(self, "dummies", params.count("dummies", self.dummies, 1, params.END_DUMMIES))
         if not (isinstance(self.sides, tuple) and 1 <= len(self.sides) <= 2
                 and all(isinstance(side, str) and re.fullmatch(r"\w*", side) for side in self.sides)
@@ -246,7 +251,11 @@ class Switches(Row):
 
     @property
     def name(self):
-        return f"switches_{self._size_name()}_b{self.bits}_s{len(self.sides)}_d{self.dummies}"
+        spread = f"_t{self.track_spread}" if self.track_spread > 1 else ""
+        return f"switches_{self._size_name()}_b{self.bits}_s{len(self.sides)}_d{self.dummies}{spread}"
+
+    def region_spread(self):
+        return self.track_spread
 
     def ports(self):
         nets = []

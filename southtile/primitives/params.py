@@ -33,6 +33,7 @@ COUPLING_UNITS = Bound(MIM_UNITS.most // 2, "both sides of a coupling capacitor 
 MIM_GROUPS = Bound(14, "14 groups hold both halves of a trim bank of six bits")
 MIM_DUMMY_RINGS = Bound(1, "one ring of dummy units gives every active unit the same neighbours")
 BANK_BITS = Bound(6, "six bits switch 63 units a side, which with the fixed part fill the MiM array")
+TRACK_SPREAD = Bound(4, "four least pitches part the drain tracks of a switch row well past their coupling")
 CELL_NAME = Bound(240, "Magic and signoff write a cell to files of its name and a suffix such as .res.ext, "
                        "and Linux holds a file name to 255 bytes")
 

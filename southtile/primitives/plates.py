@@ -122,7 +122,10 @@ class PlateArray:
     cells and the ends of each column are dummy units whose top plate is tied
     to their own bottom plate. The outer columns are dummy units on the port
     dummy. A unit is width across its lanes and length along its column,
-    square unless length is given.
+    square unless length is given. lane_order lists the groups of a side by
+    their place in a side, in the order of their lanes across each unit, the
+    groups' own order unless given. Each column spreads the lanes that it uses
+    over the unit's width.
     """
 
     width: float
@@ -130,6 +133,7 @@ class PlateArray:
     dummies: int = 1
     least_width: float = 0.0
     length: float | None = None
+    lane_order: tuple | None = None
     kit: str = "sky130"
     width_nm: int = field(init=False, repr=False, compare=False)
     length_nm: int = field(init=False, repr=False, compare=False)
@@ -171,6 +175,13 @@ class PlateArray:
             if odd > 4:
                 raise ValueError(f"sides = {shown}: rule 'centroid': {odd} groups of a side have an odd count, "
                                  "where the central cells take the odd unit of four groups at most")
+        if self.lane_order is not None:
+            members = range(max(len(counts) for counts in self.sides))
+            order = self.lane_order
+            if not isinstance(order, tuple) or any(isinstance(item, bool) or not isinstance(item, int)
+                                                   for item in order) or sorted(order) != list(members):
+                raise ValueError(f"lane_order = {reprlib.repr(order)}: rule 'lanes': the lane order is a tuple that "
+                                 f"holds each of the {len(members)} groups of a side once, numbered from 0")
         needed = self.lanes
         held = lanes_held(self.width_nm)
         if needed > held:
@@ -190,8 +201,9 @@ class PlateArray:
         groups = "_".join("_".join(str(count) for count in counts) for counts in self.sides)
         rows, columns = self.grid()
         length = f"_l{sizes.um(self.length_nm)}" if self.length_nm != self.width_nm else ""
+        order = "_o" + "".join(str(item) for item in self.lane_order) if self.lane_order is not None else ""
         return (f"plates_w{sizes.um(self.width_nm)}{length}_s{len(self.sides)}_g{groups}_d{self.dummies}"
-                f"_r{rows}_c{columns}").replace(".", "p")
+                f"_r{rows}_c{columns}{order}").replace(".", "p")
 
     def first_group(self, side):
         return sum(len(counts) for counts in self.sides[:side])
@@ -262,14 +274,34 @@ class PlateArray:
         """The lane index of a cell's via3 column: its group's place in its side, or the last lane."""
         kind, side, group = cell
         if kind == "unit":
-            return group - self.first_group(side)
+            member = group - self.first_group(side)
+            return member if self.lane_order is None else self.lane_order.index(member)
         return self.lanes - 1
 
-    def lane_x(self, column_x, lane):
-        """The via3 column's left edge of a lane in a column whose plate starts at column_x."""
-        span = (self.lanes - 1) * PLATES.lane_pitch + PLATES.via3
-        start = PLATES.via3_inside + sky130.snap((self.width_nm - 2 * PLATES.via3_inside - span) // 2)
-        return column_x + start + lane * PLATES.lane_pitch
+    def column_lanes(self, cells, column):
+        """The lanes that a column uses, in lane order: its groups' and, with a spare cell, the last."""
+        rows = max(row for row, _ in cells) + 1
+        return sorted({self.lane_of(cells[(row, column)]) for row in range(rows)})
+
+    def lane_x(self, column_x, lane, used=None):
+        """The via3 column's left edge of a lane in a column whose plate starts at column_x.
+
+        Spread the lanes that the column uses over the unit's width, as far apart as the grid allows,
+        since the coupling between two neighbouring lanes of groups that the code sets apart adds to
+        the bank. With used None every lane keeps its place at the least pitch.
+        """
+        if used is None:
+            span = (self.lanes - 1) * PLATES.lane_pitch + PLATES.via3
+            start = PLATES.via3_inside + sky130.snap((self.width_nm - 2 * PLATES.via3_inside - span) // 2)
+            return column_x + start + lane * PLATES.lane_pitch
+        inside = PLATES.via3_inside
+        room = self.width_nm - 2 * inside - PLATES.via3
+        place = used.index(lane)
+        if len(used) == 1:
+            return column_x + inside + sky130.snap(room // 2)
+        step = sky130.snap(room // (len(used) - 1))
+        start = inside + sky130.snap((room - step * (len(used) - 1)) // 2)
+        return column_x + start + place * step
 
     def via3_rows(self, y):
         """The via3 cuts of a column inside a unit at y, as their lower edges."""
@@ -301,10 +333,11 @@ class PlateArray:
                 drawing.rect("capm", x, row * pitch_y, x + side, row * pitch_y + length)
 
         # dummies tied to their plate through the gap below
+        used_lanes = {column: self.column_lanes(cells, column) for column in range(columns)}
         for (row, column), cell in sorted(cells.items()):
             if cell[0] == "unit":
                 continue
-            x = self.lane_x(column * pitch_x, self.lane_of(cell))
+            x = self.lane_x(column * pitch_x, self.lane_of(cell), used_lanes[column])
             y = row * pitch_y
             cuts = self.via3_rows(y)
             for cut in cuts:
@@ -333,7 +366,7 @@ class PlateArray:
                     found.setdefault(cell[2], []).append(row)
             for group, used in sorted(found.items()):
                 net = rename.get(f"top{group + 1}", f"top{group + 1}")
-                x = self.lane_x(column * pitch_x, self.lane_of(cells[(used[0], column)]))
+                x = self.lane_x(column * pitch_x, self.lane_of(cells[(used[0], column)]), used_lanes[column])
                 for row in used:
                     for cut in self.via3_rows(row * pitch_y):
                         drawing.rect("via3", x, cut, x + via3, cut + via3)

@@ -98,7 +98,7 @@ def track_order(nets, pairs, shield):
     return order, True
 
 
-def draw_row(device, w, l, islands, pairs=(), body=None):
+def draw_row(device, w, l, islands, pairs=(), body=None, region_spread=1):
     """Draw diffusion islands of fingers and route every net to a met2 track.
 
     islands is a list of (gate nets, source and drain nets), with one more
@@ -109,7 +109,8 @@ def draw_row(device, w, l, islands, pairs=(), body=None):
 
     The nets of each pair in pairs get mirrored tracks between two body
     tracks, and on a side that holds a pair every strap runs out to the last
-    track, so both nets of a pair cross the same metal.
+    track, so both nets of a pair cross the same metal. region_spread
+    multiplies the pitch of the source and drain tracks.
     """
     r = DEVICE_RULES[device]
     entry = sky130.DEVICES[device]
@@ -208,12 +209,13 @@ def draw_row(device, w, l, islands, pairs=(), body=None):
     top_y, bottom_y = {}, {}
     for i, net in enumerate(top_order):
         top_y.setdefault(net, []).append(top_base + i * r.track_pitch)
+    bottom_pitch = r.track_pitch * region_spread
     for i, net in enumerate(bottom_order):
-        bottom_y.setdefault(net, []).append(bottom_base - r.track - i * r.track_pitch)
+        bottom_y.setdefault(net, []).append(bottom_base - r.track - i * bottom_pitch)
     top_last = top_base + (len(top_order) - 1) * r.track_pitch
     if body is not None and body in top_y and body not in [net for net, _ in regions]:
         raise ValueError(f"the body net {body} has top tracks but no region to join them to")
-    bottom_last = bottom_base - r.track - (len(bottom_order) - 1) * r.track_pitch
+    bottom_last = bottom_base - r.track - (len(bottom_order) - 1) * bottom_pitch
 
     def via_at(cx, track_y0):
         vy = track_y0 + r.via_enclosure
@@ -293,6 +295,10 @@ class Row:
         """Port pairs that get mirrored tracks."""
         return ()
 
+    def region_spread(self):
+        """How many least pitches apart the source and drain tracks lie."""
+        return 1
+
     def spice(self):
         """The subcircuit, one device per finger, dummies included."""
         model = params.device(self.device)["model"]
@@ -318,7 +324,7 @@ class Row:
                    for gate_nets, region_nets in self.islands()]
         pairs = [(rename.get(a, a), rename.get(b, b)) for a, b in self.pairs()]
         body = rename.get("b", "b")
-        return draw_row(self.device, self.w_nm, self.l_nm, islands, pairs, body)
+        return draw_row(self.device, self.w_nm, self.l_nm, islands, pairs, body, self.region_spread())
 
     def lef(self):
         return lef_text(self.layout().drawing.moved_to_origin(), self.name, GENERATOR)

@@ -19,7 +19,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 |---|---|
 | `make` | Sets up .venv when it is missing, then writes the views of every cell into build/ and prints how long it took |
 | `make test` | Unit tests, the design check, pattern, wiring and guard-ring checks, then the sign-off run |
-| `make check-design` | Prints the filter's element values and compares the design code with an lcapy model and S3's Q with an ngspice macromodel |
+| `make check-design` | Prints the filter's element values and compares the design code with an lcapy model, S3's Q with an ngspice macromodel, and S3's Q with the switches against ngspice on the extracted OTA and trim bank (signoff extract and signoff sim of S3's two loop benches, about 2 minutes) |
 | `make study` | Trims the cascade with one-pole OTAs over the OTA's spread and prints the slowest OTA that keeps every row with 20 % margin |
 | `make check-patterns` | Compares the fingers drawn in every built cell with its primitive's pattern |
 | `make check-wiring` | Compares the drawn wiring of the two nets of each pair in every built cell |
@@ -118,7 +118,7 @@ Each unit is a capm square on its own met3 bottom plate. The plate reaches 0.425
 
 | Unit | Model, typical (fF) | Model, high (fF) | Model, low (fF) | Hand figure (fF) |
 |---|---|---|---|---|
-| 4.495 by 4.495 um, trim bank | 43.15 | 50.10 | 36.85 | 43.83 |
+| 7.5 by 2.915 um, trim bank | 46.89 | 54.58 | 39.94 | 47.68 |
 | 29.665 by 29.665 um, coupling capacitor | 1777.9 | 1995.0 | 1572.2 | 1782.6 |
 
 ### Shared plates
@@ -132,10 +132,11 @@ Each unit is a capm square on its own met3 bottom plate. The plate reaches 0.425
 | dummies | ring of dummy units | 0 or 1 (default 1) |
 | least_width | width in um that the array should reach, such as the switch rings under a bank | 0 or more (default 0) |
 | length | capm side of one unit along its column in um | 2 to 30 um, or None for a square unit (default) |
+| lane_order | the groups of a side by their place in the side, in the order of their lanes across each unit | each group once, or None for the groups' own order (default) |
 
 Every column holds one side. The columns of a side come in pairs mirrored through the centre, so two sides alternate in pairs from the edges inwards (p n n p p n n p ...), and each side's groups are placed common-centroid on that side's columns as in `MimArray`. The units of a column sit 0.84 um apart (capm.2a) on one plate, and neighbouring plates lie 1.2 um apart, so the capm keeps Magic's 1.34 um from any other met3. The grid takes the fewest spare cells within 1:2 to 2:1, then the smallest box at least least_width wide.
 
-Each unit's top plate goes up by a column of via3 to the met4 lane of its group, which runs over the column's units and down to a met3 bus of its group below the array. A side's groups and its dummies need one lane each over a unit, at a pitch of 0.63 um, so a unit of side w holds (w - 0.48) / 0.63 + 1 lanes, and a side of six bits needs 4.89 um. A narrower unit is refused under rule 'lanes'. A unit of other length than width is named with its length, and its column of via3 cuts and its pitch along the column follow the length. The lanes run over their own side's bottom plate, so their capacitance goes to the bottom plate and not to the substrate. Spare cells and the end units of each column are dummies whose top plate is tied to their own plate by a via3 in the gap below them, and the outer columns are dummies on their own plate, on the port dummy. Each plate drops by via2 to a met1 bus of its net below the top-plate buses.
+Each unit's top plate goes up by a column of via3 to the met4 lane of its group, which runs over the column's units and down to a met3 bus of its group below the array. A side's groups and its dummies need one lane each over a unit, at a pitch of 0.63 um, so a unit of side w holds (w - 0.48) / 0.63 + 1 lanes, and a side of six bits needs 4.89 um. A narrower unit is refused under rule 'lanes'. Each column spreads the lanes that it uses evenly over the unit's width, in the side's lane order, since two neighbouring lanes of groups that the code sets apart add their coupling to the bank. A unit of other length than width is named with its length, and its column of via3 cuts and its pitch along the column follow the length. The lanes run over their own side's bottom plate, so their capacitance goes to the bottom plate and not to the substrate. Spare cells and the end units of each column are dummies whose top plate is tied to their own plate by a via3 in the gap below them, and the outer columns are dummies on their own plate, on the port dummy. Each plate drops by via2 to a met1 bus of its net below the top-plate buses.
 
 ```python
 from southtile.primitives.mos import DiffPair
@@ -183,7 +184,7 @@ The gallery in southtile/cells/gallery.py holds each primitive at its edge sizes
 | gallery_bank_1_bit_2um | one-sided bank of one bit on the smallest unit, 2 um | top bottom vss trim0 |
 | gallery_bank_6_bits_4p89um | two-sided bank of six bits on the smallest unit that holds its lanes, 4.89 um | top_p bottom_p top_n bottom_n vss trim0 ... trim5 |
 | gallery_bank_2_bits_30um | two-sided bank of two bits on the largest unit, 30 um | top_p bottom_p top_n bottom_n vss trim0 trim1 |
-| gallery_bank_half_units | the filter's bank at half its capacitance, 14 fixed units and five bits of 4.26 by 2.295 um, narrowed to the least width of their lanes | top_p bottom_p top_n bottom_n vss trim0 ... trim4 |
+| gallery_bank_half_units | the filter's bank at half its capacitance, 12 fixed units and five bits of 4.26 by 2.51 um, narrowed to the least width of their lanes | top_p bottom_p top_n bottom_n vss trim0 ... trim4 |
 | gallery_coupling_16p | 16 pF a side as 9 units of 29.665 um, no dummies | a_p b_p a_n b_n |
 
 Thirteen units have no whole-unit centre, so the tap of gallery_string_13_tap sits between units 6 and 7 and the bench prints the fraction of the string between it and b (7/13). The string and MiM cells are extracted with wire resistance (parasitics = "rc"). On the bank as it was drawn before the shared plates, every cap row lay within 0.003 % of the extraction with capacitance only.
@@ -217,11 +218,11 @@ The committed SPICE and LEF views in views/ are generated. After a change to a c
 
 A one-sided bank (`sides=1`) has the ports top, bottom, vss and trim0 to trim4.
 
-Each side holds a fixed part wired straight from bottom to top, and bit k of 2**k units whose top plates join a switched net on a met4 lane and a met3 bus. Each ring's source and drain tracks rise in met2 beside it to the met3 bus of their net. Bit k's switch has 2**k units of two fingers of 1.0/0.35 um, one for each capacitor unit, so every bit switches with the same time constant. The switch sits on the virtual-ground side, where its source is at the common mode and its gate sees the whole supply.
+Each side holds a fixed part wired straight from bottom to top, and bit k of 2**k units whose top plates join a switched net on a met4 lane and a met3 bus. Each ring's source and drain tracks, three least pitches apart, rise in met2 beside it to the met3 bus of their net. Bit k's switch has 2**k units of two fingers of 1.0/0.35 um, one for each capacitor unit, so every bit switches with the same time constant. The switch sits on the virtual-ground side, where its source is at the common mode and its gate sees the whole supply.
 
-`CapBank(name, fixed, unit, bits, sides, wiring)` takes the fixed part and the unit in farads. The unit is drawn as the square MiM unit nearest it, and the fixed part as the whole number of those units nearest `fixed - wiring`, where wiring is what the layout adds at code 0. A square too narrow for the met4 lanes of its side gives way to a unit of the least width that holds them, shortened along its column to the unit's capacitance, and a unit whose length would then fall under the kit's 2 um is refused under rule 'lanes'. gallery_bank_half_units is the filter's bank at half its capacitance, units of 4.26 by 2.295 um (21.56 fF), which the fault mim_halved puts into S3. The gallery bank takes the design code's fixed part of 0.6570 pF and unit of 43.147 fF, and a wiring of 60.3 fF from the cap_code bench at tt, which gives 14 fixed units of 4.495 um. It is 92.685 by 72.965 um (6,763 um2), its array 14 columns of 10 rows with the ring. `drawn_bank(design, fixed_units, unit, wiring)` in southtile/design/elements.py gives the codes that the RC extremes then need, and fails unless each lies one code inside the bank.
+`CapBank(name, fixed, unit, bits, sides, wiring, unit_width, lane_order)` takes the fixed part and the unit in farads. The unit is drawn as the square MiM unit nearest it, or with unit_width given as a unit that wide across its lanes and as long as its capacitance asks, and the fixed part as the whole number of those units nearest `fixed - wiring`, where wiring is what the layout adds at code 0. A square too narrow for the met4 lanes of its side gives way to a unit of the least width that holds them, shortened along its column to the unit's capacitance, and a unit whose length would then fall under the kit's 2 um is refused under rule 'lanes'. lane_order lists the groups of a side, 0 for the fixed part and k + 1 for bit k, in the order of their lanes across each unit. gallery_bank_half_units is the filter's bank at half its capacitance, units of 4.26 by 2.51 um (23.46 fF), which the fault mim_halved puts into S3. The gallery bank takes the design code's fixed part of 0.6246 pF and unit of 46.912 fF, and a wiring of 56.5 fF from the cap_code bench at tt, which gives 12 fixed units of 7.5 by 2.915 um, lanes in the order bit 3, fixed part, bits 1, 0, 2 and 4. It is 92.685 by 73.23 um (6,787 um2), its array 10 columns of 13 rows with the ring. `drawn_bank(design, fixed_units, unit, wiring)` in southtile/design/elements.py gives the codes that the RC extremes then need, and fails unless each lies one code inside the bank.
 
-The bench cap_code drives 1 A at 1 MHz into each side's top plate in turn, at every code, and takes the capacitance from the current through the bottom plate's source over the top voltage. The rest of the capacitance at the top, the switches' channel and junctions to the trim pins and vss and the wiring of the switched nets, sits on the OTA's summing node and does not set the integrator's RC. The deck prints it apart as the top-plate load at codes 0, 11 and 31, and the design code takes those three figures at tt as the load on each summing node. The nominal code is 11, the code at which the architecture gives the top-plate load. The tt need falls near code 10 of the extracted bank, and the design code's trimmed cascade model gives 10.34 for the bank it sizes.
+The bench cap_code drives 1 A at 1 MHz into each side's top plate in turn, at every code, and takes the capacitance from the current through the bottom plate's source over the top voltage. The rest of the capacitance at the top, the switches' channel and junctions to the trim pins and vss and the wiring of the switched nets, sits on the OTA's summing node and does not set the integrator's RC. The deck prints it apart as the top-plate load at codes 0, 11 and 31, and the design code takes those three figures at tt as the load on each summing node. It also prints switch_unit, the series resistance behind one switched unit in kohm: the rise of side p's series resistance from code 0 to 31, scaled by the square of the whole capacitance over the switched part and multiplied by the 31 units. The design code takes it at tt as the switch resistance. The nominal code is 11, the code at which the architecture gives the top-plate load. The design code's trimmed cascade model puts the centre of the OTA's spread at code 10.45 for the bank it sizes and at code 11 for the bank as drawn.
 
 A differential signal also couples each bottom plate to the other side's top. The deck therefore drives bottom_p at +1/2 V and bottom_n at -1/2 V with both tops held at AC ground, at every code, and takes the currents out of the tops.
 
@@ -236,27 +237,27 @@ The steps and the side match are judged on each side's differential capacitance.
 
 | Row | Figure | Limit | Over the seven corners |
 |---|---|---|---|
-| cap_code0 | side p at code 0 | 0.511 to 0.801 pF | 0.5755 (ss_low_rc) to 0.7623 (ff_high_rc) |
-| cap_nominal | side p at code 11 | 0.912 to 1.403 pF | 1.0482 (ss_low_rc) to 1.3834 (ff_high_rc) |
-| cap_code31 | side p at code 31 | 1.642 to 2.405 pF | 1.7541 (ss_low_rc) to 2.3505 (ff_high_rc) |
-| cap_reach_low_CORNER | side p at code 1, at most the least need of the corner | 0.8045 pF at ss_cold and ff_high_rc to 1.4547 pF at ff_hot and ss_low_rc | 0.6161 (ss_low_rc) to 0.8161 (ff_high_rc, open, and ss_cold, open) |
-| cap_reach_high_CORNER | side p at code 30, at least the greatest need of the corner | 0.8274 pF at ss_cold and ff_high_rc to 1.5044 pF at ff_hot and ss_low_rc | 1.7291 (ss_low_rc) to 2.3140 (ff_high_rc) |
-| cap_top_load_code0, _nominal | top-plate load at codes 0 and 11 (stretch) | none | 53.9 to 59.3 and 131.5 to 134.2 fF |
-| cap_top_load_code31 | top-plate load at code 31 | 318 fF or less | 265.9 (ss_cold) to 274.7 fF (ff_high_rc) |
-| cap_bank_area | area of gallery_cap_bank | 8,039 um2 or less | 6,763 um2 |
-| cap_differential_nominal | differential capacitance at code 11 (stretch) | none | 1.0386 (ss_low_rc) to 1.3744 (ss_cold) |
-| cap_cross_coupling | greatest coupling from bottom_n to top_p over the codes (stretch) | none | 9.26 (ss_low_rc) to 9.42 fF (ff_high_rc) |
-| cap_monotonic | smallest rise of a side's differential capacitance from one code to the next, both sides | 18.5 fF or more | 21.40 (ff) to 34.20 (ss) |
-| cap_step | largest rise of a side's differential capacitance over its value at the lower code, both sides | 10 % or less | 8.83 % (ss_cold) to 9.56 % (ff_hot) |
-| cap_side_match | side n's differential capacitance over side p's less one at code 11 | -2 % to 2 % | 0.13 % (ss_cold) to 0.15 % (ss_low_rc) |
+| cap_code0 | side p at code 0 | 0.474 to 0.739 pF | 0.5352 (ss_low_rc) to 0.7119 (ff_high_rc) |
+| cap_nominal | side p at code 11 | 0.909 to 1.3553 pF | 1.0128 (ss_low_rc) to 1.3514 (ff_high_rc) |
+| cap_code31 | side p at code 31 | 1.700 to 2.4468 pF | 1.7972 (ss_low_rc) to 2.4266 (ff_high_rc) |
+| cap_reach_low_CORNER | side p at code 1, at most the least need of the corner | 0.8173 pF at ss_cold and ff_high_rc to 1.4742 pF at ff_hot and ss_low_rc | 0.5826 (ss_low_rc) to 0.7741 (ff_high_rc) |
+| cap_reach_high_CORNER | side p at code 30, at least the greatest need of the corner | 0.8516 pF at ss_cold and ff_high_rc to 1.5386 pF at ff_hot and ss_low_rc | 1.7671 (ss_low_rc) to 2.3832 (ff_high_rc) |
+| cap_top_load_code0, _nominal | top-plate load at codes 0 and 11 (stretch) | none | 44.9 to 50.4 and 125.4 to 127.9 fF |
+| cap_top_load_code31 | top-plate load at code 31 | 318 fF or less | 263.2 (ss_cold) to 272.0 fF (ff_high_rc) |
+| cap_bank_area | area of gallery_cap_bank | 8,039 um2 or less | 6,787 um2 |
+| cap_differential_nominal | differential capacitance at code 11 (stretch) | none | 1.0027 (ss_low_rc) to 1.3418 (ss_cold) |
+| cap_cross_coupling | greatest coupling from bottom_n to top_p over the codes (stretch) | none | 6.58 (ss_low_rc) to 6.66 fF (ff_high_rc) |
+| cap_monotonic | smallest rise of a side's differential capacitance from one code to the next, both sides | 20.0 fF or more | 29.10 (ff) to 42.28 (ss) |
+| cap_step | largest rise of a side's differential capacitance over its value at the lower code, both sides | 10 % or less | 8.87 % (ss_cold) to 9.06 % (ff_hot) |
+| cap_side_match | side n's differential capacitance over side p's less one at code 11 | -2 % to 2 % | -0.51 % (ff_hot) to -0.40 % (ss_cold) |
 
 The figures are from `signoff run signoff/if_filter.toml -j 6` on the extracted bank (build/signoff/if_filter/spec/values.csv). Each cap_reach row holds one corner, with the need that `python -m southtile.design.needs` prints for it (doc/filter_design.md, Needs at the corners). The MiM model has no temperature term, so ss_cold repeats ss and ff_hot repeats ff. The reasons for the limits are written above the rows in signoff/if_filter.toml.
 
-At ss_cold and ff_high_rc code 1 lies 11.5 fF over the least need, 0.26 of a code short of the spare code, so cap_reach_low_ss_cold and cap_reach_low_ff_high_rc stand open in signoff/pending. Code 0 still reaches the need. The design code keeps the fixed part's own units out of the MiM edge spread (doc/filter_design.md, What the model leaves out), and the 14 fixed units and the wiring sit 17.0 fF over the fixed part it asks for with the retuned OTA.
+Every need lies inside the bank with a code to spare. At ss_cold and ff_high_rc code 1 lies 43.3 fF under the least need, since the design code now spreads the fixed part by the MiM edge term as well as the units (doc/filter_design.md, How it works), and at ff_hot and ss_low_rc code 30 lies 229 fF over the greatest. The upper limits of cap_code0, cap_nominal and cap_code31 allow 100 fF of wiring over the units at high passives at codes 11 and 31 (23 and 43 units of 54.58 fF), and half a unit over the 12 units and their 56.9 fF of wiring at code 0. cap_nominal holds 1.3514 pF at ff_high_rc against 1.3553 pF, 96.1 fF of wiring.
 
-On the schematic the switches alone put 183 to 198 fF on each top plate at code 31, so the wiring adds 72 to 77 fF there, against about 240 fF when the switched nets ran on met2 beside every column. Each lane runs over its own side's plate, so most of its capacitance goes to the bottom plate and adds to the integrating capacitance. The wiring adds 60 fF at code 0 and 129 fF at code 11 at tt, since an off bit's lane couples to the fixed part's plates. The coupling from bottom_n to top_p is 9.3 fF or less at every code. A switched net's coupling to the bottom plate joins its bit when the bit is on, and its coupling to the top leaks past the switch when it is off, so the least step is 21.4 fF at ff, 0.58 of a unit. The bank stays monotonic at every corner. The largest step is 9.2 % at tt, so a trimmed f3db lies within 4.6 % of 6.6 MHz at worst, not within the 2.5 % that the architecture aims at. tests/test_cap_code.py keeps this as a listed miss. With the extracted bank at tt (44.30 fF a code, code 0 0.6644 pF), the RC extremes need codes 1.32 and 28.54 in the design code's model (test_bench_bank_keeps_a_code_to_spare_at_each_rc_extreme).
+On the schematic the switches alone put 183 to 198 fF on each top plate at code 31, and the extracted bank 263.2 to 272.0 fF. The wiring adds 57 fF at code 0 and 95 fF at code 11 at tt. Most of it is coupling between nets that the code sets apart: neighbouring met4 lanes of two groups over a column, the drains of off switches to their sources, and the joins from the switch rings to the buses. Units 7.5 um wide spread each column's five or six lanes 1.1 to 1.4 um apart, the switches' drain tracks lie three least pitches apart, and the lanes cross each unit in the order bit 3, fixed part, bits 1, 0, 2 and 4. A model of the lanes' coupling over all 720 orders, calibrated on the extracted bank, put the least coupling at code 11 in that order, and the extracted bank gives 95.2 fF there against 100.5 fF in the groups' own order (tt). The coupling from bottom_n to top_p is 6.7 fF or less at every code. A switched net's coupling to the bottom plate joins its bit when the bit is on, and its coupling to the top leaks past the switch when it is off, so the least step is 29.1 fF at ff, 0.73 of a unit. The bank stays monotonic at every corner. The largest step is 8.96 % at tt, so a trimmed f3db lies within 4.5 % of 6.6 MHz at worst, not within the 2.5 % that the architecture aims at. tests/test_cap_code.py keeps this as a listed miss. With the extracted bank at tt (47.65 fF a code, code 0 0.6192 pF), the RC extremes need codes 1.58 and 29.17 in the design code's model (test_bench_bank_keeps_a_code_to_spare_at_each_rc_extreme).
 
-tests/test_cap_code.py compares the figures at tt with a hand figure from Magic's area and edge capacitance (43.83 fF a unit) and the 60.3 fF of wiring, within 6 %. Code 11 gives 1.2078 pF against 1.1560 pF for 25 units, code 1 gives 0.7113 pF against 0.7177 pF and code 30 gives 2.0073 pF against 1.9887 pF. The differential capacitance at code 11, 1.1985 pF, lies within 6 % of the same hand figure, and within 0.6 % of side p alone less the coupling at code 11 (9.35 fF), which the single-ended runs measure under another drive. A coupling of the wrong sign would miss that by 1.5 %. The same file runs the deck on stand-in banks of ideal capacitors, which check the sign of the coupling, the least and largest step with the weaker or stronger side on either side, the sign of the side match and a missing side, which ngspice refuses with an error.
+tests/test_cap_code.py compares the figures at tt with a hand figure from Magic's area and edge capacitance (47.68 fF a unit) and the 56.5 fF of wiring, within 6 %. Code 11 gives 1.1738 pF against 1.1532 pF for 23 units, code 1 gives 0.6737 pF against 0.6764 pF and code 30 gives 2.0599 pF against 2.0592 pF. The differential capacitance at code 11, 1.1639 pF, lies within 6 % of the same hand figure, and within 0.6 % of side p alone less the coupling at code 11 (6.39 fF), which the single-ended runs measure under another drive (-0.30 %). A coupling of the wrong sign would miss that by 1.1 %. The same file runs the deck on stand-in banks of ideal capacitors, which check the sign of the coupling, the least and largest step with the weaker or stronger side on either side, the sign of the side match and a missing side, which ngspice refuses with an error.
 
 ## Guard-ring check
 
@@ -272,7 +273,7 @@ Its loop benches put it in each of the five networks that the filter gives it, S
 
 | Bench | Rows |
 |---|---|
-| ota_ac_s1, ota_ac_s2_damped, ota_ac_s2_lossless, ota_ac_s3_damped, ota_ac_s3_lossless | For each position, _gain, _loop_fu, _loop_pm, _output_cm_pm and _first_cm_pm at code 5 (_light) and code 31 (_code31), and _ft (stretch), as ota_s1_loop_pm_light |
+| ota_ac_s1, ota_ac_s2_damped, ota_ac_s2_lossless, ota_ac_s3_damped, ota_ac_s3_lossless | For each position, _gain, _loop_fu, _loop_pm, _output_cm_pm and _first_cm_pm at code 5 (_light) and code 31 (_code31), and _ft (stretch), as ota_s1_loop_pm_light. Each also prints gbw, delay and c_in, the OTA's figures at 6.6 MHz that the design code takes, which no row judges |
 | ota_dc | ota_idd, ota_second_least, ota_second_most, ota_cm_error and their _samples rows, ota_offset, ota_compression |
 | ota_release | ota_release, ota_release_hysteresis |
 | ota_cm_step | ota_cm_step |

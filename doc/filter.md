@@ -65,15 +65,15 @@ The ac and dc benches include benches/filter_nodesets.inc, which starts Newton w
 
 gain_4m7 and trim_code are stretch rows.
 
-Every row holds on the schematic at every corner where it runs, the two crossing corners ss_low_rc and ff_high_rc among them. The start-up rows run at the five corners of the RC range, and the whole filter's start-up at the crossings runs outside CI, since each run takes 90 to 100 s on one core and CI holds an hour on two cores. The figures are from `signoff run signoff/if_filter.toml -j 6` on the schematic with the retuned OTA (build/signoff/if_filter/spec/values.csv).
+Every row holds on the schematic at every corner where it runs, the two crossing corners ss_low_rc and ff_high_rc among them. The start-up rows run at the five corners of the RC range, and the whole filter's start-up at the crossings runs outside CI, since each run takes 90 to 100 s on one core and CI holds an hour on two cores. The figures are from `signoff run signoff/if_filter.toml -j 6` on the schematic with the retuned OTA and the redrawn bank (build/signoff/if_filter/spec/values.csv). The bank moved only the ac rows, since the dc, start-up and common-mode rows read the same to the digits shown.
 
 | Row | tt | ss | ff | ss_cold | ff_hot | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|---|---|
-| f3db (MHz) | 6.598 | 6.762 | 6.583 | 6.703 | 6.613 | 6.605 | 6.735 |
-| atten_13m2 (dB) | 29.11 | 29.12 | 28.42 | 28.68 | 28.86 | 28.93 | 28.27 |
-| droop_4m7 (dB) | 0.128 | 0.022 | 0.200 | 0.124 | 0.086 | 0.085 | 0.153 |
-| gain_4m7 (dB), stretch | -0.490 | -0.024 | -0.880 | -0.384 | -0.608 | -0.562 | -0.458 |
-| trim_code, stretch | 12 | 5 | 22 | 5 | 22 | 22 | 5 |
+| f3db (MHz) | 6.573 | 6.544 | 6.622 | 6.482 | 6.650 | 6.639 | 6.524 |
+| atten_13m2 (dB) | 29.23 | 30.29 | 28.18 | 29.86 | 28.62 | 28.69 | 29.45 |
+| droop_4m7 (dB) | 0.139 | 0.067 | 0.189 | 0.209 | 0.080 | 0.081 | 0.223 |
+| gain_4m7 (dB), stretch | -0.510 | -0.141 | -0.865 | -0.518 | -0.600 | -0.560 | -0.558 |
+| trim_code, stretch | 12 | 6 | 21 | 6 | 21 | 21 | 6 |
 | idd (mA) | 1.402 | 1.310 | 1.503 | 1.219 | 1.433 | 1.311 | 1.501 |
 | vos, mean -/+ 3 sigma (mV) | -9.79 to 6.37 | -10.01 to 6.48 | -9.64 to 6.29 |  |  |  |  |
 | startup_cm (mV) | 2.55 | 0.55 | 3.71 | 3.86 | 4.09 |  |  |
@@ -88,7 +88,7 @@ Every row holds on the schematic at every corner where it runs, the two crossing
 
 idd ranges from 1.340 to 1.455 mA over the 30 samples at tt and up to 1.569 mA at ff (`signoff sim signoff/if_filter.toml dc --corner tt,ss,ff --schematic`). The early start-up case settles during the 1 us ramp, which counts as 0. The step reaches each section, whose common mode moves 7.2 to 8.2 mV peak to peak after it at tt and ss (step_s1 to step_s3 of the same run), and is settled to a few uV by the window. cm_step stops with an error where an OTA output leaves the supplies or ends more than 0.2 V from vcm, and starts each OTA near its live state from benches/section_nodesets.inc. Without them S3's operating point at ss_cold converged only by ngspice's transient fallback, into a state with its outputs at -0.62 V, and the row read 0.00003 mV.
 
-The trim search reaches codes 5 to 22 only, since the served models leave res_xhigh_po without its temperature coefficient (doc/filter_design.md, Needs at the corners), so ss_cold and ff_high_rc trim like ss, and ff_hot and ss_low_rc like ff. Between neighbouring codes f3db moves by about 4 % at tt (6.866 MHz at code 11, 6.598 MHz at code 12, from the search of the tt run).
+The trim search reaches codes 6 to 21 only, since the served models leave res_xhigh_po without its temperature coefficient (doc/filter_design.md, Needs at the corners), so ss_cold and ff_high_rc trim like ss, and ff_hot and ss_low_rc like ff. Between neighbouring codes near code 12 the bank's capacitance, and f3db with it, moves by about 4 % at tt (cap_code).
 
 ## Run times
 
@@ -128,15 +128,15 @@ The fault mim_halved applies tests/faults/mim_halved.patch, which gives S3's dam
 
 | Corner | f3db (MHz) | atten_13m2 (dB) | droop_4m7 (dB) | code |
 |---|---|---|---|---|
-| tt | 6.705 | 17.43 | 1.019 | 9 |
-| ss | 6.579 | 19.91 | 1.086 | 4 |
-| ff | 6.567 | 16.93 | 1.039 | 18 |
-| ss_cold | 6.694 | 17.68 | 1.074 | 3 |
-| ff_hot | 6.616 | 18.17 | 0.977 | 19 |
-| ss_low_rc | 6.627 | 18.25 | 0.967 | 19 |
-| ff_high_rc | 6.609 | 17.33 | 1.138 | 3 |
+| tt | 6.758 | 17.19 | 0.993 | 9 |
+| ss | 6.809 | 18.79 | 0.970 | 4 |
+| ff | 6.693 | 16.41 | 0.971 | 17 |
+| ss_cold | 6.478 | 18.51 | 1.195 | 4 |
+| ff_hot | 6.496 | 18.84 | 1.044 | 19 |
+| ss_low_rc | 6.501 | 18.92 | 1.036 | 19 |
+| ff_high_rc | 6.424 | 18.12 | 1.242 | 4 |
 
-The figures are from the fault's run in `signoff run signoff/if_filter.toml -j 6` (build/signoff/if_filter/faults/mim_halved). droop_4m7 misses as well at all but ff_hot and ss_low_rc. The filter has no layout, so the fault entry names the row's schematic item, spec:atten_13m2/schematic, and `signoff run` finds it caught.
+The figures are from the fault's run in `signoff run signoff/if_filter.toml -j 6` (build/signoff/if_filter/faults/mim_halved). droop_4m7 misses as well at ss_cold, ff_hot, ss_low_rc and ff_high_rc. The filter has no layout, so the fault entry names the row's schematic item, spec:atten_13m2/schematic, and `signoff run` finds it caught.
 
 ## Checks of the benches
 

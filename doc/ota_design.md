@@ -100,7 +100,7 @@ Magic extracts 1104 fF of wiring in the whole cell. ota_balance gives each net o
 | outp | 686.54 | 863.88 | 177.34 | 69.39 |
 | outn | 686.54 | 863.95 | 177.41 | 69.93 |
 
-From `signoff sim signoff/if_filter.toml ota_balance --corner tt`, with and without `--schematic`. The hand estimate of each input is 0.81 times the bench's, since it counts each wire's area, its free edges and its nearest neighbour on the same layer and leaves out crossings of other layers. tests/test_ota_balance.py holds that ratio between 0.7 and 1.3, so a factor of 2 either way fails. The estimate puts 0.41 fF more on inn than on inp, a mismatch of -0.25 %, where the bench reads -0.195 %.
+From `signoff sim signoff/if_filter.toml ota_balance --corner tt`, with and without `--schematic`. The hand estimate of each input is 0.81 times the bench's, since it counts each wire's area, its free edges and its nearest neighbour on the same layer and leaves out crossings of other layers. tests/test_ota_balance.py holds that ratio between 0.7 and 1.3, so a factor of 2 either way fails. The estimate puts 0.41 fF more on inn than on inp, a mismatch of -0.25 %, where the bench reads -0.195 %. ota_balance holds the first-stage outputs still, so it leaves out the Miller multiplication of the input pair's gate-drain capacitance. In its loop at 6.6 MHz each input reads 266.9 to 298.3 fF at tt over the five positions (c_in of the ota_ac benches), and the design code takes their mean as the OTA's input (doc/filter_design.md).
 
 | Pair | Mismatch at tt, extracted | Over the seven corners |
 |---|---|---|
@@ -153,7 +153,7 @@ In ota_balance no gain acts on the driven net, since every net that could feed i
 
 ## Positions
 
-Each loop bench is one deck, benches/ota_ac_POSITION.sp, with the parts that every position shares in benches/ota_network.inc. The integrating capacitor is the design code's C, 1.2054 pF, from the opposite output. Each summing node carries the trim bank's top-plate load at the row's code, linear between 56.6, 133.9 and 272.7 fF at codes 0, 11 and 31 as in the design code: 91.7 fF at code 5, the lightest code that any corner trims to (ss, ss_cold and ff_high_rc), and 272.7 fF at code 31. Each output carries the plates to ground of what it drives, from `signoff extract` of gallery_cap_bank (bottom_p, 39.0 fF) and gallery_coupling_16p (b_p, 162.1 fF), and 100 fF for the wiring of the sections, which are not drawn yet.
+Each loop bench is one deck, benches/ota_ac_POSITION.sp, with the parts that every position shares in benches/ota_network.inc. The integrating capacitor is the design code's C, 1.2054 pF, from the opposite output. Each summing node carries the trim bank's top-plate load at the row's code, linear between 47.6, 127.8 and 270.0 fF at codes 0, 11 and 31 as in the design code: 84.1 fF at code 5, one code under the lightest code that any corner trims to (6 at ss, ss_cold and ff_high_rc), and 270.0 fF at code 31. Each output carries the plates to ground of what it drives, from `signoff extract` of gallery_cap_bank (bottom_p, 35.8 fF) and gallery_coupling_16p (b_p, 162.1 fF), and 100 fF for the wiring of the sections, which are not drawn yet.
 
 | Bench | Network | Each output drives |
 |---|---|---|
@@ -167,18 +167,18 @@ The least figure of each position over the seven corners after extraction, with 
 
 | Position | Load | Loop crossing, least (MHz) | Loop phase margin, least (degrees) | Gain, least (dB) | Output CM margin, least (degrees) | First-stage CM margin, least (degrees) |
 |---|---|---|---|---|---|---|
-| S1, lossy | code 5 | 83.9 (ss_low_rc) | 51.9 (ff_hot) | 51.5 (ff_hot) | 70.7 (ss_low_rc) | 63.5 (ss_low_rc) |
-| S1, lossy | code 31 | 74.0 (ss) | 51.4 (ff_hot) | 51.5 (ff_hot) | 69.3 (ss_low_rc) | 62.4 (ss_low_rc) |
-| S2, damped | code 5 | 84.6 (ss_low_rc) | 58.2 (ff_high_rc) | 45.1 (ff_hot) | 75.8 (ss_low_rc) | 63.6 (ss_low_rc) |
-| S2, damped | code 31 | 75.4 (ss_low_rc) | 60.3 (ff) | 45.1 (ff_hot) | 74.7 (ss_low_rc) | 63.1 (ss_low_rc) |
-| S2, lossless | code 5 | 79.4 (ss_low_rc) | 57.1 (ff) | 48.1 (ff_hot) | 80.3 (ss_low_rc) | 71.6 (ss_low_rc) |
-| S2, lossless | code 31 | 70.3 (ss) | 57.4 (ff) | 48.1 (ff_hot) | 78.6 (ss_low_rc) | 70.1 (ss_low_rc) |
-| S3, damped | code 5 | 85.2 (ss_low_rc) | 58.4 (ff_high_rc) | 46.0 (ff_hot) | 76.7 (ss_low_rc) | 65.9 (ss_low_rc) |
-| S3, damped | code 31 | 76.0 (ss_low_rc) | 61.0 (ff) | 46.0 (ff_hot) | 75.4 (ss_low_rc) | 65.2 (ss_low_rc) |
-| S3, lossless | code 5 | 73.1 (ss) | 46.9 (ss_low_rc) | 48.1 (ff_hot) | 70.4 (ss_low_rc) | 70.1 (ss_low_rc) |
-| S3, lossless | code 31 | 64.9 (ss) | 47.2 (ss_low_rc) | 48.1 (ff_hot) | 68.9 (ss_low_rc) | 68.4 (ss_low_rc) |
+| S1, lossy | code 5 | 84.5 (ss_low_rc) | 52.0 (ff_hot) | 51.5 (ff_hot) | 70.8 (ss_low_rc) | 63.5 (ss_low_rc) |
+| S1, lossy | code 31 | 74.2 (ss) | 51.4 (ff_hot) | 51.5 (ff_hot) | 69.3 (ss_low_rc) | 62.4 (ss_low_rc) |
+| S2, damped | code 5 | 85.2 (ss_low_rc) | 58.1 (ff_high_rc) | 45.1 (ff_hot) | 75.9 (ss_low_rc) | 63.6 (ss_low_rc) |
+| S2, damped | code 31 | 75.7 (ss_low_rc) | 60.4 (ff) | 45.1 (ff_hot) | 74.7 (ss_low_rc) | 63.1 (ss_low_rc) |
+| S2, lossless | code 5 | 79.9 (ss_low_rc) | 57.1 (ff) | 48.1 (ff_hot) | 80.5 (ss_low_rc) | 71.6 (ss_low_rc) |
+| S2, lossless | code 31 | 70.6 (ss) | 57.5 (ff) | 48.1 (ff_hot) | 78.7 (ss_low_rc) | 70.1 (ss_low_rc) |
+| S3, damped | code 5 | 85.7 (ss_low_rc) | 58.3 (ff_high_rc) | 46.0 (ff_hot) | 76.7 (ss_low_rc) | 65.9 (ss_low_rc) |
+| S3, damped | code 31 | 76.2 (ss_low_rc) | 61.0 (ff) | 46.0 (ff_hot) | 75.4 (ss_low_rc) | 65.2 (ss_low_rc) |
+| S3, lossless | code 5 | 73.7 (ss) | 46.9 (ff_hot) | 48.1 (ff_hot) | 70.5 (ss_low_rc) | 70.2 (ss_low_rc) |
+| S3, lossless | code 31 | 65.1 (ss) | 47.3 (ss_low_rc) | 48.1 (ff_hot) | 69.0 (ss_low_rc) | 68.4 (ss_low_rc) |
 
-Five rows miss and stand in signoff/pending with three recorded attempts each, doc/attempts/ota_loop_1_triode_nulling.md, ota_loop_2_nulling_resistor.md and ota_loop_3_current_and_isolation.md, which their out_of_reach names: the loop phase margin of S1 at both loads, 51.4 degrees at worst, and of S3's lossless integrator, 46.9 degrees, and its loop crossing at code 31, 64.9 MHz at ss. The nulling resistor is a res_xhigh_po body, so it is largest at the high passives, which ff_high_rc and ss_cold pair with cold and fast transistors, and smallest at the low passives, which ss_low_rc and ff_hot pair with hot and slow ones. A smaller resistor keeps the light positions stable at the fast corners, and a larger one lifts the heavy position's crossing at the slow corners. S3's lossless integrator drives the filter's 0.5 pF as well, which puts its second pole lowest of the five.
+Five rows miss and stand in signoff/pending with three recorded attempts each, doc/attempts/ota_loop_1_triode_nulling.md, ota_loop_2_nulling_resistor.md and ota_loop_3_current_and_isolation.md, which their out_of_reach names: the loop phase margin of S1 at both loads, 51.4 degrees at worst, and of S3's lossless integrator, 46.9 degrees, and its loop crossing at code 31, 65.1 MHz at ss. The nulling resistor is a res_xhigh_po body, so it is largest at the high passives, which ff_high_rc and ss_cold pair with cold and fast transistors, and smallest at the low passives, which ss_low_rc and ff_hot pair with hot and slow ones. A smaller resistor keeps the light positions stable at the fast corners, and a larger one lifts the heavy position's crossing at the slow corners. S3's lossless integrator drives the filter's 0.5 pF as well, which puts its second pole lowest of the five.
 
 ## Figures over the corners
 
@@ -210,7 +210,7 @@ The figures after extraction, from `signoff run signoff/if_filter.toml -j 6` (bu
 
 The differential errors of the start-up cases are zero to within solver noise, and the S3 cases settle during the ramp.
 
-The crossing corners move the OTA's own unity-gain frequency over 81.6 to 170.5 MHz in its five positions, 2.09 to 1, against 1.53 to 1 over the five corners in S3's damped integrator alone. The second stage's 2.7 um fingers carry 96.7 uA a side at tt, so the supply current holds 300 uA over the samples (292.0 uA at most, at ff), and the output common mode lies 0.3 to 3.6 mV above vcm with 17 sink units at the CMFB pair's balance.
+The crossing corners move the OTA's own unity-gain frequency over 81.7 to 171.1 MHz in its five positions, 2.09 to 1, against 1.53 to 1 over the five corners in S3's damped integrator alone. The second stage's 2.7 um fingers carry 96.7 uA a side at tt, so the supply current holds 300 uA over the samples (292.0 uA at most, at ff), and the output common mode lies 0.3 to 3.6 mV above vcm with 17 sink units at the CMFB pair's balance.
 
 ## Simulation
 
