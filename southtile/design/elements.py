@@ -55,7 +55,7 @@ OTA_DELAY_GREATEST = 2.824e-9
 SWITCH_RESISTANCE = 4888.7
 
 # The fixed part is drawn from the same small units as the switched part, whose edge term moves them
-# 3.5 % further than a large capacitor at either end of the kit's MiM corners (EDGE_SPREAD against
+# 3.7 % further than a large capacitor at either end of the kit's MiM corners (EDGE_SPREAD against
 # unit_capacitance in tests/test_design.py)
 EDGE_SPREAD = 0.037
 
