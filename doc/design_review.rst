@@ -133,7 +133,7 @@ This table tracks each finding of the design review of the filter architecture (
      - The nominal code falls to 10 or 11, and ss_cold needs code -0.15 to +0.34 with a fixed part of 0.60 C
      - medium
      - Fixed part and unit set by the design code from the trimmed cascade model, both extremes at least one code inside
-     - The design code sets the fixed part and the unit so that the least need lands at code 1.5 with units 15 % too large and the greatest at 29.5 with units 15 % too small, 0.5475 C and 0.0360 C with the load of row 22. tests/test_design.py, test_codes_to_spare_at_each_rc_extreme, calibrates at both extremes over the spread and the unit spread. The bank is drawn with units of 4.51 um (43.43 fF at tt) and 14 fixed units, since the wiring adds about one unit at code 0. From the cap_code bench at tt after extraction, ``drawn_bank`` finds that the needs lie one code inside the bank with units 15 % off (tests/test_cap_code.py, test_bench_bank_keeps_a_code_to_spare_at_each_rc_extreme). Thirteen units would leave code 30.02 at the low RC end, and fifteen code 0.66 at the high end (tests/test_drawn_bank.py). The bank rows of each corner are row 26's. trim_code at ss_cold and ff_hot comes with the ac bench. Pending row unbuilt:cell:if_filter
+     - The design code sets the fixed part and the unit so that the least need lands at code 1.5 with units 15 % too large and the greatest at 29.5 with units 15 % too small, 0.5475 C and 0.0360 C with the load of row 22. tests/test_design.py, test_codes_to_spare_at_each_rc_extreme, calibrates at both extremes over the spread and the unit spread. The bank is drawn with units of 7.5 by 2.915 um (46.89 fF at tt) and 12 fixed units, since the wiring adds about one unit at code 0 (row P18). From the cap_code bench at tt after extraction, ``drawn_bank`` finds that the needs lie one code inside the bank with units 15 % and the fixed part 3.7 % off (tests/test_cap_code.py, test_bench_bank_keeps_a_code_to_spare_at_each_rc_extreme). Eleven units would leave code 30.38 at the low RC end, and thirteen code 0.82 at the high end (tests/test_drawn_bank.py). The bank rows of each corner are row 26's. trim_code at ss_cold and ff_hot comes with the ac bench. Pending row unbuilt:cell:if_filter
    * - 21
      - The unity-gain target is higher than the rows need
      - Every row keeps 20 % margin down to about 40 MHz at the slowest corner, while 112 MHz cost the stand-in 255 to 300 uA
@@ -157,13 +157,13 @@ This table tracks each finding of the design review of the filter architecture (
      - 95.63 by 168.13 um for 1,778 um2 of working plate, and 240 of the 428 fF of top-plate load at code 31 is wiring
      - medium
      - Switched top nets away from the substrate, fewer channels, near-square arrays
-     - ``PlateArray`` puts each side's units on the met3 bottom plates of its own columns, and each group's top plates join on a met4 lane over its own plate, down to a met3 bus (README, Shared plates). The gallery bank is 6,763 um2 (row cap_bank_area, 8,039 um2 or less) and puts 265.9 to 274.7 fF on each top plate at code 31, of which the switches are 183 to 198 fF on the schematic (row cap_top_load_code31, 318 fF or less). The wiring part at code 31 is 80 fF at tt. Its top-plate load is 56.6 and 133.9 fF at codes 0 and 11 (stretch rows), and the design code takes the three figures again
+     - ``PlateArray`` puts each side's units on the met3 bottom plates of its own columns, and each group's top plates join on a met4 lane over its own plate, down to a met3 bus (README, Shared plates). The gallery bank as now drawn (row P18) is 6,787 um2 (row cap_bank_area, 8,039 um2 or less) and puts 263.2 to 272.0 fF on each top plate at code 31, of which the switches are 183 to 198 fF on the schematic (row cap_top_load_code31, 318 fF or less). Its top-plate load is 47.6 and 127.8 fF at codes 0 and 11 at tt (stretch rows), and the design code takes the three figures again
    * - 25
      - cap_code does not see the coupling between the two sides
      - bottom_n to top_p is 15 to 21 fF, 1 to 3 % of a side, at ff_hot, and the differential steps range from 27 to 49 fF for a 36.9 fF unit
      - low
      - A differential figure in cap_code, bottoms in antiphase and tops at AC ground, with the steps and the side match judged on it
-     - cap_code drives bottom_p at +1/2 V and bottom_n at -1/2 V with both tops held, and takes each side's differential capacitance from its top current. cap_monotonic and cap_step take the least and largest step of either side, and cap_side_match side n over side p at code 11 (README, Trim bank). On the bank before row 24's redraw the coupling from bottom_n to top_p reached 50.5 to 52.5 fF. On the redrawn bank it is 9.3 to 9.4 fF at most (cap_cross_coupling), the least step 21.4 fF (ff) to 34.2 fF (ss), the largest 8.83 to 9.56 % and the side match 0.13 to 0.15 %. tests/test_cap_code.py compares the differential figure at code 11 at tt with the hand figure of 25 units and the wiring, and with side p alone less the coupling from the single-ended runs, within 0.6 %, which a coupling of the wrong sign misses by 1.5 %. It runs the deck on stand-in banks for the sign of the coupling, either side weaker or stronger and a missing side
+     - cap_code drives bottom_p at +1/2 V and bottom_n at -1/2 V with both tops held, and takes each side's differential capacitance from its top current. cap_monotonic and cap_step take the least and largest step of either side, and cap_side_match side n over side p at code 11 (README, Trim bank). On the bank before row 24's redraw the coupling from bottom_n to top_p reached 50.5 to 52.5 fF. On the bank as now drawn (row P18) it is 6.6 to 6.7 fF at most (cap_cross_coupling), the least step 29.1 fF (ff) to 42.3 fF (ss), the largest 8.87 to 9.06 % and the side match -0.51 to -0.40 %. tests/test_cap_code.py compares the differential figure at code 11 at tt with the hand figure of 23 units and the wiring, and with side p alone less the coupling from the single-ended runs, within 0.6 %, which a coupling of the wrong sign misses by 1.1 %. It runs the deck on stand-in banks for the sign of the coupling, either side weaker or stronger and a missing side
    * - 26
      - Checks that cannot fail
      - ``size_bank`` puts the needs at exactly codes 1.5 and 29.5 for any input, so the spare check in ``design()`` never fires. One test divides the deck's own figures by themselves. cap_range measures 3.16 to 3.21 against 2.448. One fixed unit too many would pass every cap row
