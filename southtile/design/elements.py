@@ -426,12 +426,20 @@ def size_bank(least, greatest, bits=BITS, unit_spread=UNIT_SPREAD, margin=CODE_M
     return fixed, unit
 
 
-def reach(need, bank, unit_spread, edge_spread=0.0):
-    """The codes, between whole codes, at which a need lands with the units and the fixed part too large
-    and with both too small."""
-    lowest = (need.capacitance - bank.fixed * (1 + edge_spread)) / (bank.unit * (1 + unit_spread))
-    highest = (need.capacitance - bank.fixed * (1 - edge_spread)) / (bank.unit * (1 - unit_spread))
+def reach(capacitance, bank, unit_spread, edge_spread=0.0):
+    """The codes, between whole codes, at which a capacitance over C lands with the units and the fixed
+    part too large and with both too small."""
+    lowest = (capacitance - bank.fixed * (1 + edge_spread)) / (bank.unit * (1 + unit_spread))
+    highest = (capacitance - bank.fixed * (1 - edge_spread)) / (bank.unit * (1 - unit_spread))
     return lowest, highest
+
+
+def reaching_bank(fixed, unit, bits, least, greatest, unit_spread, edge_spread):
+    """The bank with the codes at which the least need lands with everything too large and the greatest
+    with everything too small."""
+    sized = Bank(fixed, unit, bits, 0.0, 0.0)
+    return dataclasses.replace(sized, lowest_code=reach(least, sized, unit_spread, edge_spread)[0],
+                               highest_code=reach(greatest, sized, unit_spread, edge_spread)[1])
 
 
 def check_spare(needs, bank, unit_spread, spare=SPARE_CODES, edge_spread=0.0):
@@ -439,7 +447,7 @@ def check_spare(needs, bank, unit_spread, spare=SPARE_CODES, edge_spread=0.0):
     unit_spread and the fixed part edge_spread too large at the low end, and both too small at the high
     end."""
     for need in needs:
-        lowest, highest = reach(need, bank, unit_spread, edge_spread)
+        lowest, highest = reach(need.capacitance, bank, unit_spread, edge_spread)
         if not (lowest >= spare):
             raise ModelError(f"{need.label()} needs code {lowest:.3f}, less than {spare} code inside 0")
         if not (highest <= bank.top - spare):
@@ -525,10 +533,7 @@ def design(frequency=FREQUENCY, order=ORDER, ota=OtaSpread(), unit_ohms=None,
         least = min(need.capacitance for need in needs if need.rc_factor == high_rc)
         greatest = max(need.capacitance for need in needs if need.rc_factor == low_rc)
         fixed, unit = size_bank(least, greatest, bits, unit_spread, edge_spread=edge_spread)
-        sized = Bank(fixed, unit, bits, 0.0, 0.0)
-        lowest = reach(Need(Ota(), high_rc, least, 0.0), sized, unit_spread, edge_spread)[0]
-        highest = reach(Need(Ota(), low_rc, greatest, 0.0), sized, unit_spread, edge_spread)[1]
-        bank = dataclasses.replace(sized, lowest_code=lowest, highest_code=highest)
+        bank = reaching_bank(fixed, unit, bits, least, greatest, unit_spread, edge_spread)
         if settled(bank, previous, dampings, previous_dampings):
             break
     else:
@@ -561,12 +566,8 @@ def drawn_bank(design, fixed_units, unit_farads, wiring=0.0):
     fixed = count * unit + wiring / design.capacitance
     least = min(need.capacitance for need in design.needs)
     greatest = max(need.capacitance for need in design.needs)
-    edge = design.edge_spread
-    sized = Bank(fixed, unit, design.bank.bits, 0.0, 0.0)
-    lowest = reach(Need(Ota(), 1.0, least, 0.0), sized, spread, edge)[0]
-    highest = reach(Need(Ota(), 1.0, greatest, 0.0), sized, spread, edge)[1]
-    drawn = dataclasses.replace(sized, lowest_code=lowest, highest_code=highest)
-    check_spare(design.needs, drawn, spread, edge_spread=edge)
+    drawn = reaching_bank(fixed, unit, design.bank.bits, least, greatest, spread, design.edge_spread)
+    check_spare(design.needs, drawn, spread, edge_spread=design.edge_spread)
     return drawn
 
 

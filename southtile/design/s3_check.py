@@ -9,8 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
+from southtile.cells.filter import S3_DAMPING
 from southtile.design.cascade import Ota, Section, pair_quality, section_quality
-from southtile.design.elements import OTA_INPUT, UNITS_PER_RESISTOR
+from southtile.design.elements import FREQUENCY, OTA_INPUT, UNITS_PER_RESISTOR
 from southtile.design.macromodel import fit_poles, parse_data
 from southtile.tech import sky130
 
@@ -20,8 +21,6 @@ EXTRACTED = Path("build/extracted")
 FOLDER = Path("build/design_check")
 POSITIONS = ("ota_ac_s3_damped", "ota_ac_s3_lossless")
 STRING = "resstring_w1p41_l1p66_u8_g1_d1"
-DAMPING_UNITS = 10.5
-DESIGN_FREQUENCY = 6.6e6
 FIT_START = 1e5
 FIT_STOP = 2e8
 TOLERANCE = 0.02
@@ -125,8 +124,8 @@ set wr_singlescale
 op
 let r8 = -1m / i(vstring)
 print r8
-ac lin 1 {DESIGN_FREQUENCY:g} {DESIGN_FREQUENCY:g}
-let omega = 2 * pi * {DESIGN_FREQUENCY:g}
+ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
+let omega = 2 * pi * {FREQUENCY:g}
 let c_side = imag(i(vbottom)) / omega
 let c_total = -imag(i(vtop)) / omega
 let c_side0 = imag(i(vbottom0)) / omega
@@ -204,14 +203,14 @@ def model_section(elements, ota_input=OTA_INPUT):
     if not (switch_time > 0):
         raise S3CheckError(f"the bank's series resistance falls from code 0 to the code ({rise!r} ohm)")
     summing = elements["c_total"] - capacitance + ota_input
-    return Section("tow_thomas", resistance, DAMPING_UNITS * resistance / UNITS_PER_RESISTOR, capacitance, 0.0,
+    return Section("tow_thomas", resistance, S3_DAMPING * resistance / UNITS_PER_RESISTOR, capacitance, 0.0,
                    summing, switched, switch_time)
 
 
 def bench_quality(frequencies, gain):
     """Q and pole frequency (Hz) of the dominant pair of the deck's gain."""
-    poles = fit_poles(frequencies, gain, 1, 4, 2 * math.pi * DESIGN_FREQUENCY)
-    return pair_quality(poles, 2 * math.pi * DESIGN_FREQUENCY)
+    poles = fit_poles(frequencies, gain, 1, 4, 2 * math.pi * FREQUENCY)
+    return pair_quality(poles, 2 * math.pi * FREQUENCY)
 
 
 def compare(model, bench):
