@@ -2,8 +2,8 @@
 
 import math
 import re
+from fractions import Fraction
 
-import numpy as np
 import pytest
 
 from southtile.cells.compose import subcircuits
@@ -57,21 +57,90 @@ def units_between(cell):
     return edges
 
 
-def resistance(edges, first, second):
-    """Resistance in units between two nets of a network of unit resistors."""
-    nodes = sorted({node for edge in edges for node in edge})
-    index = {node: number for number, node in enumerate(nodes)}
-    laplacian = np.zeros((len(nodes), len(nodes)))
+class NetworkError(ValueError):
+    pass
+
+
+def component(edges, start):
+    """The nodes that a network of edges joins to start."""
+    neighbours = {}
     for a, b in edges:
-        i, j = index[a], index[b]
-        laplacian[i, i] += 1
-        laplacian[j, j] += 1
-        laplacian[i, j] -= 1
-        laplacian[j, i] -= 1
-    drive = np.zeros(len(nodes))
-    drive[index[first]], drive[index[second]] = 1, -1
-    potentials = np.linalg.pinv(laplacian) @ drive
-    return potentials[index[first]] - potentials[index[second]]
+        neighbours.setdefault(a, set()).add(b)
+        neighbours.setdefault(b, set()).add(a)
+    found, waiting = {start}, [start]
+    while waiting:
+        for node in neighbours[waiting.pop()] - found:
+            found.add(node)
+            waiting.append(node)
+    return found
+
+
+def resistance(edges, first, second):
+    """Resistance in units between two nets of a network of unit resistors.
+
+    The Laplacian of the two nets' component is solved exactly in fractions with second grounded, so the
+    figure is the same on any host. A pseudo-inverse of the whole network let the near-zero singular value
+    of a second component into the result on some BLAS builds.
+    """
+    nodes = {node for edge in edges for node in edge}
+    for net in (first, second):
+        if net not in nodes:
+            raise NetworkError(f"net {net} is not in the network of {len(edges)} resistors")
+    joined = component(edges, first)
+    if second not in joined:
+        raise NetworkError(f"nets {first} and {second} lie in separate components of the network")
+    if first == second:
+        return Fraction(0)
+
+    # grounded Laplacian of the component, with a unit current into first
+    free = sorted(joined - {second})
+    index = {node: number for number, node in enumerate(free)}
+    size = len(free)
+    matrix = [[Fraction(0)] * (size + 1) for _ in range(size)]
+    for a, b in edges:
+        if a not in joined or a == b:
+            continue
+        for near, far in ((a, b), (b, a)):
+            if near in index:
+                matrix[index[near]][index[near]] += 1
+                if far in index:
+                    matrix[index[near]][index[far]] -= 1
+    matrix[index[first]][size] = Fraction(1)
+
+    # Gauss-Jordan elimination, exact in fractions
+    for column in range(size):
+        pivot = next(row for row in range(column, size) if matrix[row][column] != 0)
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        lead = matrix[column][column]
+        matrix[column] = [value / lead for value in matrix[column]]
+        for row in range(size):
+            factor = matrix[row][column]
+            if row != column and factor != 0:
+                matrix[row] = [value - factor * other for value, other in zip(matrix[row], matrix[column])]
+    return matrix[index[first]][size]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_resistance_of_two_components_of_unequal_strings(order):
+    # 3 units from a to b, and 2 units from c to d with a half unit of two in parallel after them
+    first = [("a", "a1"), ("a1", "a2"), ("a2", "b")]
+    second = [("c", "c1"), ("c1", "c2"), ("c2", "d"), ("c2", "d")]
+    edges = (first + second)[::order]
+    print(f"edges in order {order}: a to b {resistance(edges, 'a', 'b')}, c to d {resistance(edges, 'c', 'd')}",
+          flush=True)
+    assert resistance(edges, "a", "b") == 3
+    assert resistance(edges, "b", "a") == 3
+    assert resistance(edges, "c", "d") == Fraction(5, 2)
+    assert resistance(edges, "c1", "d") == Fraction(3, 2)
+
+
+@pytest.mark.parametrize("first, second, message", [("a", "e", "net e is not in the network"),
+                                                    ("e", "a", "net e is not in the network"),
+                                                    ("a", "c", "separate components")])
+def test_resistance_refuses_nets_it_cannot_join(first, second, message):
+    edges = [("a", "a1"), ("a1", "b"), ("c", "d")]
+    with pytest.raises(NetworkError, match=message):
+        resistance(edges, first, second)
 
 
 def design_elements(section, nodes):
@@ -102,7 +171,7 @@ def test_section_netlist_follows_the_design_check(filter_design, cell, index):
     # every resistor of the design as units of R / 8 between the same nets, and no other string
     edges = units_between(cell)
     for first, second, ohms in resistors:
-        found = resistance(edges, first, second)
+        found = float(resistance(edges, first, second))
         print(f"  {first} to {second}: {found:.3f} units against {ohms / unit:.3f}", flush=True)
         assert found == pytest.approx(ohms / unit, abs=1e-9)
     whole_and_halves = [ohms / unit for _, _, ohms in resistors]
