@@ -130,7 +130,7 @@ def test_three_hundred_megahertz_less_rise_than_seventy():
 def test_predistortion_hits_the_butterworth_q(filter_design):
     nominal = filter_design.nominal
     assert nominal.ota == filter_design.ota.centre_ota() and nominal.rc_factor == 1.0
-    assert nominal.summing == pytest.approx(filter_design.load.at(filter_design.nominal_code), rel=1e-4)
+    assert nominal.summing == pytest.approx(filter_design.load.at(filter_design.nominal_code), rel=1e-4, abs=0)
     for section, damping in zip(filter_design.trimmed_sections("predistorted", nominal), filter_design.dampings):
         if section.topology == "tow_thomas":
             assert section.summing == nominal.summing

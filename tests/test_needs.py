@@ -70,7 +70,7 @@ def test_corner_need_takes_the_least_and_greatest_in_both_orders(monkeypatch, re
     need = corner_need(Design(), Corner("ss_cold", "ss", -40, "high"), lambda *arguments: 3000.0)
     assert need.rc_factor == pytest.approx(1.2)
     assert len(found) == 8 and all(value == pytest.approx(1.2) for value in found.values())
-    assert (need.least, need.greatest) == pytest.approx((0.74 * 1.2e-12, 0.91 * 1.2e-12))
+    assert (need.least, need.greatest) == pytest.approx((0.74 * 1.2e-12, 0.91 * 1.2e-12), rel=1e-9, abs=0)
 
 
 # rows against the configuration
