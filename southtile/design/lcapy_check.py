@@ -4,6 +4,7 @@ import dataclasses
 import math
 import sys
 import warnings
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -91,14 +92,47 @@ def lcapy_gain(sections, ota):
     return gain
 
 
-def run(unit_ohms=None):
-    """Compare the design code with lcapy and return the list of failures and the list of listed misses."""
-    failures, misses = [], []
+@dataclass(frozen=True)
+class Comparison:
+    """One figure of the check against the figure it must match.
 
-    def judge(ok, text, miss=False):
-        print(f"  {'ok  ' if ok else ('miss' if miss else 'FAIL')}  {text}", flush=True)
-        if not ok:
-            (misses if miss else failures).append(text)
+    kind is 'poles' (every expected pole has a found pole within the tolerance, relative to its size),
+    'ratio' (found over expected less one) or 'difference' (found less expected). A listed miss is
+    reported but does not fail the check.
+    """
+
+    name: str
+    kind: str
+    found: object
+    expected: object
+    tolerance: float
+    miss: bool = False
+
+    def error(self):
+        if self.kind == "poles":
+            return matched(self.expected, self.found)
+        if self.kind == "ratio":
+            return self.found / self.expected - 1
+        if self.kind == "difference":
+            return self.found - self.expected
+        raise CheckError(f"{self.name}: unknown kind of comparison {self.kind!r}")
+
+    def holds(self):
+        return abs(self.error()) < self.tolerance
+
+    def text(self):
+        error = self.error()
+        if self.kind == "poles":
+            return f"{self.name} within {error:.1e}"
+        if self.kind == "ratio":
+            return f"{self.name}: {self.found:.4f} against {self.expected:.4f}, {error * 100:+.2f} %"
+        return f"{self.name}: {self.found:.4f} against {self.expected:.4f}"
+
+
+def measure(unit_ohms=None):
+    """Design the filter, work each figure out with lcapy, the design code and ngspice, and return the
+    comparisons."""
+    comparisons = []
 
     print("designing the filter", flush=True)
     filter_design = design(unit_ohms=unit_ohms)
@@ -111,26 +145,24 @@ def run(unit_ohms=None):
     print("ideal OTAs, Butterworth damping", flush=True)
     ideal = Ota()
     for section, pole in zip(filter_design.sections("ideal"), expected):
-        expression, symbol = transfer(section, ideal)
-        found = transfer_poles(expression, symbol)
+        found = transfer_poles(*transfer(section, ideal))
         wanted = [pole] if pole.imag == 0 else [pole, pole.conjugate()]
-        distance = matched(wanted, found)
-        judge(distance < POLE_TOLERANCE, f"{section.topology} holds the Butterworth pole {pole / omega:.4f} "
-                                         f"x 2 pi {filter_design.frequency / 1e6:g} MHz within {distance:.1e}")
-        model = cascade.poles(section, ideal)
-        distance = matched(found, model)
-        judge(distance < POLE_TOLERANCE, f"{section.topology}: the design code's poles match lcapy's within "
-                                         f"{distance:.1e}")
+        comparisons.append(Comparison(f"{section.topology} holds the Butterworth pole {pole / omega:.4f} x 2 pi "
+                                      f"{filter_design.frequency / 1e6:g} MHz", "poles", found, wanted,
+                                      POLE_TOLERANCE))
+        comparisons.append(Comparison(f"{section.topology}: the design code's poles match lcapy's", "poles",
+                                      cascade.poles(section, ideal), found, POLE_TOLERANCE))
 
     # a 3 dB fall is a gain of 1 / (1 + w^2n) = 10^-0.3, a little short of half power
     direct = [dataclasses.replace(section, coupling=0.0) for section in filter_design.sections("ideal")]
-    f3db = figures_of(lcapy_gain(direct, ideal)).f3db
     hand = filter_design.frequency * (10 ** 0.3 - 1) ** (1 / (2 * filter_design.order))
-    judge(abs(f3db / hand - 1) < FIGURE_TOLERANCE,
-          f"f3db {f3db / 1e6:.5f} MHz without the coupling capacitors, {hand / 1e6:.5f} MHz by hand")
-    coupled = figures_of(lcapy_gain(filter_design.sections("ideal"), ideal)).f3db
-    judge(abs(coupled / filter_design.frequency - 1) < F3DB_TOLERANCE,
-          f"f3db {coupled / 1e6:.4f} MHz with the coupling capacitors, within {F3DB_TOLERANCE * 100:g} %")
+    comparisons.append(Comparison("f3db in MHz from lcapy without the coupling capacitors against the hand figure",
+                                  "ratio", figures_of(lcapy_gain(direct, ideal)).f3db / 1e6, hand / 1e6,
+                                  FIGURE_TOLERANCE))
+    comparisons.append(Comparison("f3db in MHz from lcapy with the coupling capacitors against the design "
+                                  "frequency", "ratio", figures_of(lcapy_gain(filter_design.sections("ideal"),
+                                                                              ideal)).f3db / 1e6,
+                                  filter_design.frequency / 1e6, F3DB_TOLERANCE))
 
     # OTAs at the centre of the spread, trimmed at nominal RC with the load there
     centre = filter_design.ota.centre_ota()
@@ -142,16 +174,13 @@ def run(unit_ohms=None):
                                     filter_design.dampings):
             if section.topology != "tow_thomas":
                 continue
-            expression, symbol = transfer(section, centre)
-            found = transfer_poles(expression, symbol)
-            model = cascade.poles(section, centre)
-            distance = matched(found, model)
-            judge(distance < POLE_TOLERANCE, f"{damping.name} {which}: the design code's poles match lcapy's "
-                                             f"within {distance:.1e}")
-            error = pair_quality(found, 2 * math.pi * section.centre)[0] / damping.quality - 1
-            judge(abs(error) < QUALITY_TOLERANCE,
-                  f"{damping.name} {which} ({getattr(damping, 'units' if which == 'rounded' else 'predistorted_units'):.3f}"
-                  f" units): Q {error * 100:+.2f} % from {damping.quality:.4f}", miss=which == "rounded")
+            found = transfer_poles(*transfer(section, centre))
+            comparisons.append(Comparison(f"{damping.name} {which}: the design code's poles match lcapy's", "poles",
+                                          cascade.poles(section, centre), found, POLE_TOLERANCE))
+            units = damping.units if which == "rounded" else damping.predistorted_units
+            comparisons.append(Comparison(f"{damping.name} {which} ({units:.3f} units): Q from lcapy against the "
+                                          "Butterworth Q", "ratio", pair_quality(found, 2 * math.pi * section.centre)[0],
+                                          damping.quality, QUALITY_TOLERANCE, miss=which == "rounded"))
 
     # one trimmed point
     trim = calibrate(filter_design, centre)
@@ -160,12 +189,12 @@ def run(unit_ohms=None):
     found = figures_of(lcapy_gain(sections, centre))
     model = figures(filter_design.sections("rounded", trim.code), centre, 1.0, factor)
     print(f"trimmed at code {trim.code} with the centre OTA", flush=True)
-    judge(abs(found.f3db / model.f3db - 1) < FIGURE_TOLERANCE,
-          f"f3db {found.f3db / 1e6:.4f} MHz from lcapy, {model.f3db / 1e6:.4f} MHz from the design code")
+    comparisons.append(Comparison(f"trimmed at code {trim.code}: f3db in MHz from the design code against lcapy",
+                                  "ratio", model.f3db / 1e6, found.f3db / 1e6, FIGURE_TOLERANCE))
     for name in ("atten_13m2", "droop_4m7", "gain_4m7"):
-        ours, theirs = getattr(model, name), getattr(found, name)
-        judge(abs(ours - theirs) < FIGURE_TOLERANCE, f"{name} {theirs:.4f} dB from lcapy, {ours:.4f} dB from the "
-                                                     "design code")
+        comparisons.append(Comparison(f"trimmed at code {trim.code}: {name} in dB from the design code against "
+                                      "lcapy", "difference", getattr(model, name), getattr(found, name),
+                                      FIGURE_TOLERANCE))
 
     # S3 with a slow OTA and the load, against lcapy and an ngspice macromodel
     print(f"S3 with one-pole OTAs of {LOADED_OTA.unity_gain / 1e6:g} MHz and {LOADED_OTA.gain_db:g} dB and "
@@ -173,28 +202,44 @@ def run(unit_ohms=None):
     damping = filter_design.dampings[-1]
     loaded = dataclasses.replace(filter_design.sections("rounded")[-1], summing=LOADED_SUMMING)
     bare = dataclasses.replace(loaded, summing=0.0)
-    expression, symbol = transfer(loaded, LOADED_OTA)
-    distance = matched(transfer_poles(expression, symbol), cascade.poles(loaded, LOADED_OTA))
-    judge(distance < POLE_TOLERANCE, f"{damping.name} loaded: the design code's poles match lcapy's within "
-                                     f"{distance:.1e}")
+    comparisons.append(Comparison(f"{damping.name} loaded: the design code's poles match lcapy's", "poles",
+                                  cascade.poles(loaded, LOADED_OTA),
+                                  transfer_poles(*transfer(loaded, LOADED_OTA)), POLE_TOLERANCE))
     ours = cascade.section_quality(loaded, LOADED_OTA)[0]
-    theirs = macromodel.section_quality(loaded, LOADED_OTA)[0]
     without = cascade.section_quality(bare, LOADED_OTA)[0]
     print(f"  {damping.name} Q error {(ours / damping.quality - 1) * 100:+.2f} % with the load, "
           f"{(without / damping.quality - 1) * 100:+.2f} % without it", flush=True)
-    judge(abs(theirs / ours - 1) < QUALITY_TOLERANCE,
-          f"{damping.name} loaded: Q {ours:.4f} from the design code, {theirs:.4f} from the ngspice macromodel")
+    comparisons.append(Comparison(f"{damping.name} loaded: Q from the ngspice macromodel against the design code",
+                                  "ratio", macromodel.section_quality(loaded, LOADED_OTA)[0], ours,
+                                  QUALITY_TOLERANCE))
 
     # the same S3 with switched capacitors and a delayed OTA, against lcapy
     delayed = Ota(LOADED_OTA.unity_gain, LOADED_OTA.gain_db, SWITCHED_DELAY)
     switched = dataclasses.replace(loaded, switched=SWITCHED_PART, switch_time=SWITCH_TIME)
     print(f"S3 with {SWITCHED_PART * 100:g} % of C behind switches of {SWITCH_TIME * 1e12:g} ps and an OTA delay "
           f"of {SWITCHED_DELAY * 1e9:g} ns", flush=True)
-    expression, symbol = transfer(switched, delayed)
-    distance = matched(transfer_poles(expression, symbol), cascade.poles(switched, delayed))
-    judge(distance < POLE_TOLERANCE, f"{damping.name} switched: the design code's poles match lcapy's within "
-                                     f"{distance:.1e}")
+    comparisons.append(Comparison(f"{damping.name} switched: the design code's poles match lcapy's", "poles",
+                                  cascade.poles(switched, delayed), transfer_poles(*transfer(switched, delayed)),
+                                  POLE_TOLERANCE))
+    return comparisons
+
+
+def assess(comparisons):
+    """Judge each comparison, print it, and return the list of failures and the list of listed misses."""
+    if not comparisons:
+        raise CheckError("the check made no comparison")
+    failures, misses = [], []
+    for comparison in comparisons:
+        ok, text = comparison.holds(), comparison.text()
+        print(f"  {'ok  ' if ok else ('miss' if comparison.miss else 'FAIL')}  {text}", flush=True)
+        if not ok:
+            (misses if comparison.miss else failures).append(text)
     return failures, misses
+
+
+def run(unit_ohms=None):
+    """Compare the design code with lcapy and return the list of failures and the list of listed misses."""
+    return assess(measure(unit_ohms))
 
 
 def extracted_s3(judge):
