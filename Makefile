@@ -21,8 +21,9 @@ views: $(VENV)/installed
 
 test: unit check-design check-patterns check-wiring check-rings signoff
 
+# spread the unit tests over the cores that this process may use
 unit: views
-	$(PYTHON) -m pytest -q -rx tests
+	$(PYTHON) -m pytest -q -rx -n $(shell nproc) --dist loadgroup tests
 
 signoff: views
 	$(SIGNOFF) run signoff/if_filter.toml
