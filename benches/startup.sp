@@ -2,17 +2,21 @@
 
 * Every node starts at 0 V and vdd ramps in {ramp}. The input common mode comes up with vdd, or
 * with late = 1 stays at 0 V until vdd is up and then rises in 1 us. The figures are taken over
-* the last 5 us of a 25 us window after the ramp, over the outputs of all five OTAs, and settling
+* the last 5 us of a 10 us window after the ramp, over the outputs of all five OTAs, and settling
 * counts from the end of the ramp, 0 where every output settled during it.
 .param ramp = 1u
 .param late = 0
 .csparam ramp_time = {ramp}
-.param window = 25u
+
+* A filter that is not live 5 us after the ramp fails the error rows in this window, which is
+* stricter than the settle row's 20 us. The latest settle on record is 0.6 us.
+.param window = 10u
 .csparam window_time = {window}
 
-* The longest time step is 20 ns, or a thousandth of a slower ramp. At 50 ns a 5 MHz ring in the
-* window read 30 % low, since the figures are maxima over the time points.
-.csparam step_time = {max(20n, ramp / 1000)}
+* The longest time step is 50 ns, or a thousandth of a slower ramp. The truncation-error control
+* takes shorter steps on a ring by itself, and a ring of 100 mV at 15 MHz reads 0.4 % low.
+.param step_limit = 50n
+.csparam step_time = {max(step_limit, ramp / 1000)}
 .param cload = 0.5p
 .csparam supply = {vdd}
 

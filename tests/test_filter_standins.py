@@ -133,8 +133,8 @@ def test_dc_stops_just_past_200_mv_from_vcm(tmp_path, offset):
 # startup bench
 
 QUIET = {"cm_s1": 0.0, "diff_s1": 0.0, "cm_s2a": 0.0, "diff_s2a": 0.0, "cm_s2b": 0.0, "diff_s2b": 0.0,
-         "cm_s3a": 0.0, "diff_s3a": 0.0, "cm_s3b": 0.0, "diff_s3b": 0.0, "ring": 0.0, "move": 0.0,
-         "move_end": 0.0}
+         "cm_s3a": 0.0, "diff_s3a": 0.0, "cm_s3b": 0.0, "diff_s3b": 0.0, "ring": 0.0, "ring_frequency": 5e6,
+         "move": 0.0, "move_end": 0.0}
 
 
 def startup(tmp_path, **changes):
@@ -173,7 +173,25 @@ def test_startup_catches_a_ringing_ota(tmp_path):
     assert figures["cm_error"] == pytest.approx(150, rel=0.02)
 
 
-@pytest.mark.parametrize("end", [5e-6, 12e-6])
+# The figures are maxima over the time points, so a ring between them would read low
+@pytest.mark.parametrize("frequency", [5e6, 15e6])
+def test_startup_reads_a_ring_at_the_row_limit_within_five_percent(tmp_path, frequency):
+    output, figures = startup(tmp_path, ring=0.1, ring_frequency=frequency)
+    assert not failed(output), output[-2000:]
+    print(f"ring of 100 mV at {frequency / 1e6:g} MHz: cm_error {figures['cm_error']:.2f} mV", flush=True)
+    assert figures["cm_error"] == pytest.approx(100, rel=0.05)
+
+
+@pytest.mark.parametrize("frequency", [5e6, 15e6])
+@pytest.mark.parametrize("ring", [0.099, 0.101])
+def test_startup_ring_just_under_the_row_limit_passes_and_just_over_fails(tmp_path, frequency, ring):
+    output, figures = startup(tmp_path, ring=ring, ring_frequency=frequency)
+    assert not failed(output), output[-2000:]
+    print(f"ring of {ring * 1e3:g} mV at {frequency / 1e6:g} MHz: cm_error {figures['cm_error']:.2f} mV", flush=True)
+    assert (figures["cm_error"] > 100) == (ring > 0.1)
+
+
+@pytest.mark.parametrize("end", [3e-6, 8e-6])
 def test_startup_settles_when_the_last_output_stops_moving(tmp_path, end):
     output, figures = startup(tmp_path, move=0.2, move_end=end)
     assert not failed(output), output[-2000:]
@@ -181,6 +199,17 @@ def test_startup_settles_when_the_last_output_stops_moving(tmp_path, end):
 
     # counted from the end of the 1 us ramp
     assert figures["settle"] == pytest.approx(end * 1e6 - 1, abs=0.05)
+
+
+@pytest.mark.parametrize("end, error", [(5.9e-6, 0), (6.5e-6, 200), (12e-6, 200)])
+def test_startup_judges_a_filter_that_comes_up_late_over_the_last_5_us(tmp_path, end, error):
+    output, figures = startup(tmp_path, move=0.2, move_end=end)
+    assert not failed(output), output[-2000:]
+    print(f"outputs 200 mV away until {end * 1e6:g} us: cm_error {figures['cm_error']:.1f} mV, settle "
+          f"{figures['settle']:.3f} us", flush=True)
+
+    # the window ends 10 us after the ramp, so an output that is still away 5 us after it is an error
+    assert figures["cm_error"] == pytest.approx(error, abs=1)
 
 
 def test_startup_settles_at_0_during_the_ramp(tmp_path):

@@ -28,8 +28,13 @@ Rdamped_sum_p damped_sum_p mid 1meg
 Rdamped_sum_n damped_sum_n mid 1meg
 Rlossless_sum_p lossless_sum_p mid 1meg
 Rlossless_sum_n lossless_sum_n mid 1meg
-Bmid_p mid_p vss v = v(vdd) / 2 + {cm} + {diff} / 2 * v(vdd) / {vdd} + {move} * (time < {move_end}) + {ring} * sin(2 * pi * 5e6 * time)
-Bmid_n mid_n vss v = v(vdd) / 2 + {cm} - {diff} / 2 * v(vdd) / {vdd} + {move} * (time < {move_end}) + {ring} * sin(2 * pi * 5e6 * time)
+* the ring reaches the outputs through 1 kohm into 0.5 pF, so the truncation-error control sees it
+Bmid_p source_p vss v = v(vdd) / 2 + {cm} + {diff} / 2 * v(vdd) / {vdd} + {move} * (time < {move_end}) + {ring} * sin(2 * pi * {ring_frequency} * time)
+Bmid_n source_n vss v = v(vdd) / 2 + {cm} - {diff} / 2 * v(vdd) / {vdd} + {move} * (time < {move_end}) + {ring} * sin(2 * pi * {ring_frequency} * time)
+Rmid_p source_p mid_p 1k
+Rmid_n source_n mid_n 1k
+Cmid_p mid_p vss 0.5p
+Cmid_n mid_n vss 0.5p
 .ends
 .subckt if_filter vdd vss inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4
 Emid mid vss vdd vss 0.5
