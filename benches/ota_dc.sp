@@ -18,15 +18,25 @@ XR a b 0 sky130_fd_pr__res_xhigh_po_1p41 l=17.74
 * Supplies and drive come up from 0 V in 1 us and the drive then steps through four plateaus,
 * each read at its end. A transient reaches every operating point from the one before, where a
 * cold operating point of these networks landed on states far outside the supplies in a few
-* mismatch samples with every solver option tried.
+* mismatch samples with every solver option tried. An operating point seeded at the live state
+* needed gmin stepping, and a dc sweep of the drive from it took 17 times the transient's
+* Newton iterations.
 .param ramp = 1u
-.param first = 6u
-.param step = 3u
+.param first = 3u
+.param step = 1.5u
 .csparam read_1 = {first - 10n}
 .csparam read_2 = {first + step - 10n}
 .csparam read_3 = {first + 2 * step - 10n}
 .csparam read_4 = {first + 3 * step - 10n}
 .csparam stop_time = {first + 3 * step}
+
+* Each reading is compared with the same node 0.5 us earlier. The outputs move by 0.2 uV or less
+* there, and a plateau that has not settled stops the run.
+.csparam settle_limit = 10u
+.csparam early_1 = {first - 10n - 0.5u}
+.csparam early_2 = {first + step - 10n - 0.5u}
+.csparam early_3 = {first + 2 * step - 10n - 0.5u}
+.csparam early_4 = {first + 3 * step - 10n - 0.5u}
 
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 Vcm vcm 0 pwl(0 0 {ramp} {vcm})
@@ -100,6 +110,20 @@ meas tran out_1 find s1_out at=$&read_1
 meas tran out_2 find s1_out at=$&read_2
 meas tran out_3 find s1_out at=$&read_3
 meas tran out_4 find s1_out at=$&read_4
+
+* Stop the run where a reading still moves
+meas tran outp_early find v(outp) at=$&early_1
+meas tran outn_early find v(outn) at=$&early_1
+meas tran out_1_early find s1_out at=$&early_1
+meas tran out_2_early find s1_out at=$&early_2
+meas tran out_3_early find s1_out at=$&early_3
+meas tran out_4_early find s1_out at=$&early_4
+let moved = max(abs(outp_read - outp_early), abs(outn_read - outn_early))
+let moved = max(moved, max(abs(out_1 - out_1_early), abs(out_2 - out_2_early)))
+let moved = max(moved, max(abs(out_3 - out_3_early), abs(out_4 - out_4_early)))
+if moved > settle_limit
+  let stop = a_plateau_had_not_settled
+end
 
 * A pair of opposite signs leaves the offset out of each gain
 let idd = -1e6 * idd_read

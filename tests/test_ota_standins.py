@@ -81,6 +81,19 @@ def test_dc_bench_runs_on_a_quiet_probe_copy(tmp_path):
     assert figures["cm_error"] == pytest.approx(0, abs=1e-6)
 
 
+# A drift of 20 V/s moves an S3 output by the 10 uV limit in the last 0.5 us of a plateau. S1's loop,
+# a gain of 1000 with half of the output fed back, divides a drift by 501, so 5010 V/s on each S1 output in
+# opposite senses moves S1's differential output as far.
+@pytest.mark.parametrize("drift, drift_s1, stops", [(19.0, 0.0, False), (21.0, 0.0, True), (-21.0, 0.0, True),
+                                                    (0.0, 4760.0, False), (0.0, 5260.0, True), (0.0, -5260.0, True)])
+def test_dc_bench_stops_on_a_plateau_that_has_not_settled(tmp_path, drift, drift_s1, stops):
+    output, figures = run_on("ota_dc.sp", "probe_drifting.spice", tmp_path,
+                             params=(("drift", repr(drift)), ("drift_s1", repr(drift_s1))))
+    print(f"S3 outputs drifting {drift:g} V/s, S1 outputs {drift_s1:g} V/s apart", flush=True)
+    assert bool(re.search(r"Error.*a_plateau_had_not_settled", output, re.I)) == stops, output[-600:]
+    assert failed(output) == stops
+
+
 POSITIONS = ["ota_ac_s1.sp", "ota_ac_s2_damped.sp", "ota_ac_s2_lossless.sp", "ota_ac_s3_damped.sp",
              "ota_ac_s3_lossless.sp"]
 
