@@ -9,17 +9,20 @@ BUILD := build
 
 all: views
 
-# local environment with the package and its test dependencies
+# local environment with the package and its test dependencies. pip skips byte-compiling, which took
+# 16 s of the install, and Python compiles only the modules that the tests import.
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --editable ".[test]"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-compile --editable ".[test]"
 	touch $@
 
 # write GDS, SPICE and LEF of every cell
 views: $(VENV)/installed
 	$(PYTHON) -m southtile.build $(BUILD)
 
-test: unit check-design check-patterns check-wiring check-rings signoff
+# The unit tests run the whole design check once, lcapy and S3 on the extracted OTA and bank, so make
+# test leaves check-design out
+test: unit check-patterns check-wiring check-rings signoff
 
 # spread the unit tests over the cores that this process may use
 unit: views

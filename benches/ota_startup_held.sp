@@ -3,10 +3,12 @@
 * The supply is up, and the operating point is taken with the outputs and inputs clamped at 0 V
 * and the first-stage outputs and their common-mode node at vdd. The clamps open 1 ns into the
 * run. An OTA without a start-up path stays where such a dead state exists, and one with it leaves
-* it. The figures are taken over the last 5 us of 25 us, and settling counts from the start.
+* it. The figures are taken over the last 5 us of 10 us, and settling counts from the start.
 * Clamps replace a seeded operating point, from which the solver reached states with nodes
 * megavolts outside the supplies on the extracted netlist.
-.param window = 25u
+* An OTA that is not live 5 us into the judged window fails the error rows, which is stricter than
+* the settle row's 20 us. The latest settle on record is 1.0 us.
+.param window = 10u
 .csparam window_time = {window}
 .param cint = 1.2054p
 .param csum = 0.43p

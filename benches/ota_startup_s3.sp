@@ -1,12 +1,18 @@
 * ota start-up in the S3 damped integrator's network from all nodes at 0 V
 
 * The inputs reach DC only through the damping strings from the OTA's own outputs. Every node
-* starts at 0 V and vdd ramps in {ramp}. The figures are taken over the last 5 us of a 25 us
+* starts at 0 V and vdd ramps in {ramp}. The figures are taken over the last 5 us of a 10 us
 * window after the ramp, and settling counts from the end of the ramp, 0 where the outputs
 * settled during it.
 .param ramp = 1u
 .csparam ramp_time = {ramp}
-.param window = 25u
+
+* The longest time step is 20 ns, or a thousandth of a slower ramp. The truncation-error control
+* takes shorter steps on a ring by itself.
+.csparam step_time = {max(20n, ramp / 1000)}
+* An OTA that is not live 5 us into the judged window fails the error rows, which is stricter than
+* the settle row's 20 us. The latest settle on record is 1.0 us.
+.param window = 10u
 .csparam window_time = {window}
 .param cint = 1.2054p
 .param csum = 0.43p
@@ -59,7 +65,7 @@ let diff_error = 0
 let settle = 0
 
 let stop = ramp_time + window_time
-tran 20n $&stop uic
+tran $&step_time $&stop uic
 * An output far outside the supplies is a false solution, so stop the run with an error that names it
 let high = (vecmax(v(outp)) gt supply + 0.1) + (vecmax(v(outn)) gt supply + 0.1)
 let low = (vecmin(v(outp)) lt -0.1) + (vecmin(v(outn)) lt -0.1)

@@ -13,7 +13,13 @@ def runs_signoff(module):
 
 def pytest_collection_modifyitems(items):
     # Keep each module on one worker, so that its fixtures run once, and every module that runs signoff
-    # on one worker, since two signoff runs in one project share its build folder
+    # on one worker, since two signoff runs in one project share its build folder. A module that runs
+    # signoff by other means names its group itself.
     for item in items:
+        if item.get_closest_marker("xdist_group"):
+            continue
         group = "signoff" if runs_signoff(item.module) else item.module.__name__
         item.add_marker(pytest.mark.xdist_group(group))
+
+    # Start the signoff group first, the longest, so that the other workers fill in beside it
+    items.sort(key=lambda item: item.get_closest_marker("xdist_group").args[0] != "signoff")

@@ -64,6 +64,16 @@ def test_startup_counts_settling_from_the_end_of_a_slow_ramp(tmp_path):
     assert figures["settle"] == 0
 
 
+# A 100 us ramp takes steps of up to 100 ns, and the figures are maxima over the time points
+@pytest.mark.parametrize("deck", ["ota_startup_s3.sp", "ota_startup_s1.sp"])
+@pytest.mark.parametrize("ramp", ["1e-6", "1e-4"])
+def test_startup_reads_a_ring_within_five_percent_after_a_fast_and_a_slow_ramp(tmp_path, deck, ramp):
+    output, figures = run_on(deck, "ringing.spice", tmp_path, params=(("ramp", ramp),))
+    assert not failed(output), output[-2000:]
+    print(f"ramp {float(ramp) * 1e6:g} us: cm_error {figures['cm_error']:.2f} mV against a ring of 100 mV", flush=True)
+    assert figures["cm_error"] == pytest.approx(100, rel=0.05)
+
+
 @pytest.mark.parametrize("deck", STARTUP)
 def test_startup_stops_on_outputs_outside_the_supplies(tmp_path, deck):
     output, figures = run_on(deck, "railed.spice", tmp_path)

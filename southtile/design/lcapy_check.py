@@ -4,7 +4,6 @@ import dataclasses
 import math
 import sys
 import warnings
-from dataclasses import dataclass
 
 import numpy as np
 
@@ -92,7 +91,7 @@ def lcapy_gain(sections, ota):
     return gain
 
 
-@dataclass(frozen=True)
+@dataclasses.dataclass(frozen=True)
 class Comparison:
     """One figure of the check against the figure it must match.
 
@@ -125,7 +124,7 @@ class Comparison:
         if self.kind == "poles":
             return f"{self.name} within {error:.1e}"
         if self.kind == "ratio":
-            return f"{self.name}: {self.found:.4f} against {self.expected:.4f}, {error * 100:+.2f} %"
+            return f"{self.name}: {self.found:.4f} against {self.expected:.4f}, {error * 100:+.4f} %"
         return f"{self.name}: {self.found:.4f} against {self.expected:.4f}"
 
 
