@@ -10,6 +10,7 @@
 * The longest time step is 20 ns, or a thousandth of a slower ramp. The truncation-error control
 * takes shorter steps on a ring by itself.
 .csparam step_time = {max(20n, ramp / 1000)}
+
 * An OTA that is not live 5 us into the judged window fails the error rows, which is stricter than
 * the settle row's 20 us. The latest settle on record is 1.0 us.
 .param window = 10u

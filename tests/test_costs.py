@@ -60,10 +60,12 @@ def test_empty_spec_folder_fails(tmp_path):
         costs.benches(tmp_path)
 
 
-def test_run_without_a_log_fails(tmp_path):
+@pytest.mark.parametrize("missing, message", [("run.log", "did not finish"),
+                                              ("run.sp", "start of the run is not known")])
+def test_run_without_its_log_or_deck_fails(tmp_path, missing, message):
     write_run(tmp_path / "spec" / "ac" / "tt", 1000, 12.0)
-    (tmp_path / "spec" / "ac" / "tt" / "run.log").unlink()
-    with pytest.raises(CostError, match="did not finish"):
+    (tmp_path / "spec" / "ac" / "tt" / missing).unlink()
+    with pytest.raises(CostError, match=message):
         costs.benches(tmp_path)
 
 
@@ -88,13 +90,6 @@ def test_command_line_fails_on_a_garbled_folder_and_without_one(tmp_path, capsys
     assert costs.main(["costs", str(tmp_path)]) == 1
     assert "costs failed" in capsys.readouterr().err
     assert costs.main(["costs"]) == 2
-
-
-def test_run_without_a_deck_fails(tmp_path):
-    write_run(tmp_path / "spec" / "ac" / "tt", 1000, 12.0)
-    (tmp_path / "spec" / "ac" / "tt" / "run.sp").unlink()
-    with pytest.raises(CostError, match="start of the run is not known"):
-        costs.benches(tmp_path)
 
 
 def test_run_starts_at_its_deck_and_not_at_the_files_laid_out_before_it(tmp_path):

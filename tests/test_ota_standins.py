@@ -91,17 +91,38 @@ def test_dc_bench_runs_on_a_quiet_probe_copy(tmp_path):
     assert figures["cm_error"] == pytest.approx(0, abs=1e-6)
 
 
-# A drift of 20 V/s moves an S3 output by the 10 uV limit in the last 0.5 us of a plateau. S1's loop,
-# a gain of 1000 with half of the output fed back, divides a drift by 501, so 5010 V/s on each S1 output in
-# opposite senses moves S1's differential output as far.
-@pytest.mark.parametrize("drift, drift_s1, stops", [(19.0, 0.0, False), (21.0, 0.0, True), (-21.0, 0.0, True),
-                                                    (0.0, 4760.0, False), (0.0, 5260.0, True), (0.0, -5260.0, True)])
-def test_dc_bench_stops_on_a_plateau_that_has_not_settled(tmp_path, drift, drift_s1, stops):
+def test_swing_bench_reads_no_compression_of_a_linear_ota(tmp_path):
+    output, figures = run_on("ota_swing.sp", "quiet.spice", tmp_path)
+    assert not failed(output), output[-2000:]
+    print(f"compression {figures['compression']:.2e} dB", flush=True)
+    assert figures["compression"] == pytest.approx(0, abs=1e-6)
+
+
+# A drift of 20 V/s moves an S3 output by the 10 uV limit in the last 0.5 us before the reading
+@pytest.mark.parametrize("drift, stops", [(19.0, False), (21.0, True), (-21.0, True)])
+def test_dc_bench_stops_on_a_network_that_has_not_settled(tmp_path, drift, stops):
     output, figures = run_on("ota_dc.sp", "probe_drifting.spice", tmp_path,
-                             params=(("drift", repr(drift)), ("drift_s1", repr(drift_s1))))
-    print(f"S3 outputs drifting {drift:g} V/s, S1 outputs {drift_s1:g} V/s apart", flush=True)
+                             params=(("drift", repr(drift)), ("drift_s1", "0")))
+    print(f"S3 outputs drifting {drift:g} V/s", flush=True)
+    assert bool(re.search(r"Error.*the_network_had_not_settled", output, re.I)) == stops, output[-600:]
+    assert failed(output) == stops
+
+
+# S1's loop, a gain of 1000 with half of the output fed back, divides a drift by 501, so 5010 V/s on each
+# output in opposite senses moves the differential output by the 10 uV limit in the last 0.5 us of a plateau
+@pytest.mark.parametrize("drift, stops", [(4760.0, False), (5260.0, True), (-5260.0, True)])
+def test_swing_bench_stops_on_a_plateau_that_has_not_settled(tmp_path, drift, stops):
+    output, figures = run_on("ota_swing.sp", "probe_drifting.spice", tmp_path,
+                             params=(("drift", "0"), ("drift_s1", repr(drift))))
+    print(f"S1 outputs drifting {drift:g} V/s apart", flush=True)
     assert bool(re.search(r"Error.*a_plateau_had_not_settled", output, re.I)) == stops, output[-600:]
     assert failed(output) == stops
+
+
+def test_swing_bench_stops_on_an_operating_point_outside_the_supplies(tmp_path):
+    output, figures = run_on("ota_swing.sp", "railed.spice", tmp_path)
+    print(output[-600:])
+    assert re.search(r"Error.*the_operating_point_left_the_supplies", output, re.I)
 
 
 POSITIONS = ["ota_ac_s1.sp", "ota_ac_s2_damped.sp", "ota_ac_s2_lossless.sp", "ota_ac_s3_damped.sp",
