@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table tracks each finding of the design review of the filter architecture (rows 1 to 9), of its second and third rounds (rows 10 to 21) of its fourth round on the design code and the trim bank (rows 22 to 27) and of its fifth round on the OTA in the filter's networks (rows 28 to 30 and 32), and the project's own findings (rows P1 and on), with the fix that the project made and the test or run that covers it. A row whose fix is not built yet says so and names its row in signoff/pending.
+This table tracks each finding of the design review of the filter architecture (rows 1 to 9), of its second and third rounds (rows 10 to 21) of its fourth round on the design code and the trim bank (rows 22 to 27) and of its fifth round on the OTA in the filter's networks (rows 28 to 30 and 32), of its sixth round on the filter's netlist ahead of its layout (row 33), and the project's own findings (rows P1 and on), with the fix that the project made and the test or run that covers it. A row whose fix is not built yet says so and names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -201,6 +201,12 @@ This table tracks each finding of the design review of the filter architecture (
      - medium
      - Both crossings are corners of signoff/if_filter.toml, ss_low_rc and ff_high_rc, where every row of the configuration runs
      - Every row at ss_low_rc and ff_high_rc in signoff run. The bank's reach rows and the string card rows take the two corners from python -m southtile.design.needs
+   * - 33
+     - CI runs past its hour once the filter is extracted
+     - With the extracted OTA and bank in the schematic filter at tt, one startup run took 205.8 s against 90.1 s, one ac search 43.2 s against 11.7 s and one dc run 7.3 s against 4.9 s, which forecast about 70 minutes for ``.ci/run`` on 2 cores
+     - high
+     - The startup bench judges the last 5 us of a 10 us window with a 50 ns step limit, ota_dc reads the S3 network alone for its 97 runs and ota_swing takes the S1 network at seven corners, both on shorter plateaus, the OTA's start-up benches follow the startup bench, the unit tests run on every core with the design check once among them, and the section and filter cells are extracted without wire resistance, which S3 with the extracted bank showed within 0.434 % of rc extraction at ss_low_rc. The bank's own rows keep rc
+     - doc/ci_cost.md gives the cost table before and after, the extraction-mode comparison and the forecast. ``.ci/run`` on a clean clone of e4ab7b3 on 2 cores took 29 min 55 s against 45 min 44 s at a201963, and the forecast once the sections and the filter are extracted is about 31 to 33 minutes. No item, corner, sample or fault was lost: the 350 items of report.json and the faults are the same, and the 362 run folders are all there beside the seven of the new ota_swing
 
 Primitive review
 ----------------
@@ -299,19 +305,26 @@ These faults were found by running the landed primitives before the OTA composes
    * - P17
      - The design model left out the trim switches and took the OTA's unity-gain frequency for its gain at 6.6 MHz
      - The switches sit in series with their units, so the extracted bank leads by 0.37 to 0.96 degrees at 6.6 MHz and takes 2.1 to 2.6 % off S3's Q. At ss_low_rc the OTA's unity-gain frequency, 82 to 94 MHz in S3's positions, lies 28 to 38 % under its gain-bandwidth at 6.6 MHz, and the model put S3's Q 6.9 % over ngspice on the extracted OTA and bank
-     - high
      - The design code models each OTA as a one-pole amplifier of its gain-bandwidth at 6.6 MHz with the excess delay that meets its phase there (gbw and delay of the ota_ac benches), its input capacitance in the loop at 6.6 MHz (c_in, 280.2 fF at tt, where ota_balance gave 161.4 fF without the Miller multiplication), and the switched part of each integrating capacitor behind the switch resistance of the extracted bank (switch_unit of cap_code, 4.89 kohm a unit at tt). It predistorts, rounds and sizes the bank with them. southtile/design/netlist.py writes the section netlist that lcapy and the macromodel share, so lcapy_check and macromodel import one way
      - ``make check-design`` compares the poles of S3 with switches and a delayed OTA with lcapy (1e-6) and S3's Q with ngspice on the extracted OTA and bank at ss_low_rc, code 21, within 2 % (Q 1.5369 against 1.5518, doc/filter_design.md). tests/test_s3_check.py holds the switch time against a hand figure and the fall of Q against 2 Q w0 tau f
    * - P18
      - The bank's wiring bounds were eased when the bank was redrawn
      - cap_nominal and cap_code31 allowed 150 fF over the units at high passives, and cap_nominal measured 1.3832 pF at ss_cold against 1.352 pF for 100 fF
-     - medium
      - The bank is redrawn for the design code's fixed part and unit, 12 fixed units of 7.5 by 2.915 um. Each column spreads its lanes over the wider unit, the switches' drain tracks lie three least pitches apart, and the lanes cross each unit in the order bit 3, fixed part, bits 1, 0, 2 and 4, which a model of the lanes' coupling over all 720 orders picked for the least coupling at code 11. The upper limits allow 100 fF over the units at high passives at codes 11 and 31, and half a unit over the units and the wiring at code 0
      - Rows cap_nominal (1.3514 pF at ff_high_rc against 1.3553 pF) and cap_code31 (2.4266 pF against 2.4468 pF) after extraction at seven corners. The fault extra_fixed_unit is caught by cap_code0 at ss, ss_cold and ff_high_rc (0.7667 pF against 0.739 pF)
    * - P19
      - The design code left the fixed part out of the MiM edge spread
      - The fixed part is drawn from the same small units as the switched part, which the kit's edge term moves 3.7 % further than a large capacitor, so code 1 of the drawn bank lay 11.5 fF over the least need at ss_cold
-     - medium
      - ``size_bank``, ``check_spare`` and ``drawn_bank`` spread the fixed part, wiring included, by 3.7 % at either end of the RC range, and the bank is drawn again from the fixed part that follows
      - Rows cap_reach_low_ss_cold and cap_reach_low_ff_high_rc are met, code 1 43 fF under the least need (python -m southtile.design.needs, tests/test_needs.py). tests/test_design.py checks the edge spread against the kit's unit and a large capacitor, and check_spare just past each end in both orders
+   * - P20
+     - A test of the section netlists held only on the host where it was written
+     - On another host's CPU and BLAS build the resistance of S2's damping string came out as 4.50048828125 units against 4.5, and S3's as 10.500244140625 against 10.5, with OPENBLAS_NUM_THREADS=1 S1's as well. Each section's strings form two networks, so the Laplacian has two singular values near zero, and ``np.linalg.pinv`` let one of them into the result
+     - tests/test_filter.py solves the grounded Laplacian of the two nets' component exactly in fractions, and refuses a net outside the network or in another component. The other tight comparisons of tests/ were read against the computation behind each, and the suite was run with OpenBLAS's Haswell, Sandybridge, Nehalem and Prescott kernels and with glibc's FMA and AVX2 paths hidden
+     - tests/test_filter.py, a two-component network of unequal strings in both orders and the nets it cannot join. Every emulated host passed the whole suite. None of them reproduced the 5e-4 error, and AVX-512 hosts could not be emulated here
+   * - P21
+     - The stand-in runner put its parameters ahead of the deck's own
+     - The last .param wins in ngspice, and tests/bench_decks.py wrote the test's parameters before the deck's defaults, so test_startup_counts_settling_from_the_end_of_a_slow_ramp ran ota_startup_s3 with the deck's 1 us ramp and not its own 10 us
+     - The runner writes the test's parameters after the deck, as signoff does
+     - tests/test_filter_standins.py and tests/test_ota_standins.py, whose window and ramp cases set the deck's own parameters
 

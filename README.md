@@ -11,27 +11,28 @@ make
 make test
 ```
 
-`make` creates a virtual environment in .venv with the package and its test dependencies on first use, reuses it after, and writes the GDS, SPICE and LEF views of every cell into build/, and the SPICE views of the filter and its sections, which have no layout yet. `make test` does the same set-up, then runs the unit tests, the design check against lcapy and ngspice, the pattern, wiring and guard-ring checks and `signoff run signoff/if_filter.toml` on the views just built.
+`make` creates a virtual environment in .venv with the package and its test dependencies on first use, reuses it after, and writes the GDS, SPICE and LEF views of every cell into build/, and the SPICE views of the filter and its sections, which have no layout yet. `make test` does the same set-up, then runs the unit tests spread over the cores that the process may use, the whole design check against lcapy and ngspice among them, the pattern, wiring and guard-ring checks and `signoff run signoff/if_filter.toml` on the views just built. doc/ci_cost.md gives the time that each part takes on 2 cores.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make` | Sets up .venv when it is missing, then writes the views of every cell into build/ and prints how long it took |
-| `make test` | Unit tests, the design check, pattern, wiring and guard-ring checks, then the sign-off run |
-| `make check-design` | Prints the filter's element values and compares the design code with an lcapy model, S3's Q with an ngspice macromodel, and S3's Q with the switches against ngspice on the extracted OTA and trim bank (signoff extract and signoff sim of S3's two loop benches, about 2 minutes) |
+| `make test` | Unit tests with the design check, pattern, wiring and guard-ring checks, then the sign-off run |
+| `make check-design` | Prints the filter's element values and compares the design code with an lcapy model, S3's Q with an ngspice macromodel, and S3's Q with the switches against ngspice on the extracted OTA and trim bank (signoff extract and signoff sim of S3's two loop benches, about 2 minutes). tests/test_lcapy_check.py and tests/test_s3_extracted.py run the same check inside `make test` |
 | `make study` | Trims the cascade with one-pole OTAs over the OTA's spread and prints the slowest OTA that keeps every row with 20 % margin |
 | `make check-patterns` | Compares the fingers drawn in every built cell with its primitive's pattern |
 | `make check-wiring` | Compares the drawn wiring of the two nets of each pair in every built cell |
 | `make check-rings` | Requires a closed, contacted tap ring of the right kind around every gate of every built cell |
 | `make views-commit` | Copies the SPICE and LEF views just built into views/ |
+| `python -m southtile.bench.costs build/signoff/if_filter` | After a sign-off run, prints the seconds of each check and the runs and seconds of each bench |
 
 ## Tools you need
 
 | Tool | Used for |
 |---|---|
 | Python 3.11 or newer with its venv module, and make | Setting up .venv, drawing the views, unit tests |
-| lcapy 1.26 from PyPI, which `make` installs into .venv | The design check |
+| lcapy 1.26 and pytest-xdist from PyPI, which `make` installs into .venv | The design check, and the unit tests on several cores |
 | The SKY130 kit under `$PDK_ROOT` (default /opt/pdk) | Layer numbers, design rules and device model ranges, read from the kit's KLayout deck, Magic tech file and ngspice models |
 | ngspice | Benches |
 | Magic and Netgen | Extraction and LVS, run by signoff |
@@ -274,7 +275,8 @@ Its loop benches put it in each of the five networks that the filter gives it, S
 | Bench | Rows |
 |---|---|
 | ota_ac_s1, ota_ac_s2_damped, ota_ac_s2_lossless, ota_ac_s3_damped, ota_ac_s3_lossless | For each position, _gain, _loop_fu, _loop_pm, _output_cm_pm and _first_cm_pm at code 5 (_light) and code 31 (_code31), and _ft (stretch), as ota_s1_loop_pm_light. Each also prints gbw, delay and c_in, the OTA's figures at 6.6 MHz that the design code takes, which no row judges |
-| ota_dc | ota_idd, ota_second_least, ota_second_most, ota_cm_error and their _samples rows, ota_offset, ota_compression |
+| ota_dc | ota_idd, ota_second_least, ota_second_most, ota_cm_error and their _samples rows, ota_offset |
+| ota_swing | ota_compression |
 | ota_release | ota_release, ota_release_hysteresis |
 | ota_cm_step | ota_cm_step |
 | ota_startup_s3, ota_startup_s1, ota_startup_held | ota_startup_*_cm, ota_startup_*_diff, ota_startup_*_settle, and the slow rows at a 100 us ramp |
@@ -335,9 +337,9 @@ The wiring alone of ncc_pair_demo, from Magic's extracted netlist at tt, is 4.71
 | southtile/cells | cells composed from primitives, the floorplan of bands beside a routing channel, the demo cells, the gallery, the OTA and the filter |
 | southtile/checks | the placement pattern check, the paired-net wiring check and the guard-ring check |
 | southtile/design | Butterworth poles, element values, the cascade model, the cascade study, the needs at each corner, the lcapy check and the ngspice macromodel |
-| southtile/bench | the probe that breaks a cell's loops and brings out its inner nets for its benches, and the hand estimate of a net's wiring capacitance |
+| southtile/bench | the probe that breaks a cell's loops and brings out its inner nets for its benches, the hand estimate of a net's wiring capacitance and the cost table of a sign-off run |
 | benches | ngspice decks |
 | signoff | sign-off configuration, the locked limits and the open items |
 | tests | unit tests, with their own inputs in tests/cases and the fault patches in tests/faults |
 | views | committed SPICE and LEF views, generated |
-| doc | the design review table, the guide to the design code, the OTA's design note and the filter's netlist and benches |
+| doc | the design review table, the guide to the design code, the OTA's design note, the filter's netlist and benches, and the cost of a CI run |

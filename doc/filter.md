@@ -42,7 +42,7 @@ An nfet mirror takes the reference on ibias and turns it round into a pfet mirro
 |---|---|---|---|
 | ac | if_filter | 1 V differential at vdd/2, 0.5 pF on each output. Bisects the trim code for the highest code whose f3db lies at or above 6.6 MHz, runs both codes around the crossing and takes the nearer, all in one run. Stops with a named error when an OTA output lies more than 200 mV from vdd/2 | f3db (MHz), atten_13m2, droop_4m7, gain_4m7 (dB), code |
 | dc | if_filter | Operating point with the inputs at vdd/2 and the code at 10, idd through a source on the block's vdd pin | idd (mA), vos (mV) |
-| startup | if_filter | All nodes at 0 V, vdd ramped in 1 us, input common mode coming up with vdd or, with late = 1, held at 0 V until vdd is up. Figures over the last 5 us of a 25 us window after the ramp, over all five OTAs | cm_error, diff_error (mV), settle (us) |
+| startup | if_filter | All nodes at 0 V, vdd ramped in 1 us, input common mode coming up with vdd or, with late = 1, held at 0 V until vdd is up. Figures over the last 5 us of a 10 us window after the ramp, over all five OTAs, with time steps of 50 ns or less | cm_error, diff_error (mV), settle (us) |
 | cm_step | if_filter_s1, _s2, _s3 | Each section alone in its own network (S1 and S2 into the next section's coupling capacitor and input resistor, S3 into 0.5 pF), a 100 mV common-mode step at 1 us on its input | s1, s2, s3: the larger peak-to-peak common mode of a section's OTAs from 4 to 6 us (mV) |
 
 The ac sweep runs from 0.1 to 30 MHz at 50 points a decade. The search needs 5 to 7 sweeps, and one mismatch sample keeps its devices over them, since the trim pins are set by `alter` inside one run. At code 0 or 31 the bench prints the figures of that code.
@@ -65,7 +65,7 @@ The ac and dc benches include benches/filter_nodesets.inc, which starts Newton w
 
 gain_4m7 and trim_code are stretch rows.
 
-Every row holds on the schematic at every corner where it runs, the two crossing corners ss_low_rc and ff_high_rc among them. The start-up rows run at the five corners of the RC range, and the whole filter's start-up at the crossings runs outside CI, since each run takes 90 to 100 s on one core and CI holds an hour on two cores. The figures are from `signoff run signoff/if_filter.toml -j 6` on the schematic with the retuned OTA and the redrawn bank (build/signoff/if_filter/spec/values.csv). The bank moved only the ac rows, since the dc, start-up and common-mode rows read the same to the digits shown.
+Every row holds on the schematic at every corner where it runs, the two crossing corners ss_low_rc and ff_high_rc among them. The start-up rows run at the five corners of the RC range, and the whole filter's start-up at the crossings runs outside CI, since each run takes 50 to 180 s on one core and CI holds an hour on two cores. The figures are from `signoff run signoff/if_filter.toml -j 6` on the schematic with the retuned OTA and the redrawn bank (build/signoff/if_filter/spec/values.csv). The bank moved only the ac rows, since the dc, start-up and common-mode rows read the same to the digits shown. The start-up rows are from `.ci/run` at e4ab7b3 (build/signoff/if_filter/spec/values.csv), with the 10 us window, which moved the late settle by 0.008 us at most.
 
 | Row | tt | ss | ff | ss_cold | ff_hot | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|---|---|
@@ -81,7 +81,7 @@ Every row holds on the schematic at every corner where it runs, the two crossing
 | startup_diff (mV) | below 1e-7 | below 1e-7 | below 1e-7 | below 1e-7 | below 1e-7 |  |  |
 | startup_late_diff (mV) | below 1e-7 | below 1e-7 | below 1e-7 | below 1e-7 | below 1e-7 |  |  |
 | startup_settle (us) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |  |  |
-| startup_late_settle (us) | 0.348 | 0.486 | 0.280 | 0.592 | 0.414 |  |  |
+| startup_late_settle (us) | 0.352 | 0.479 | 0.283 | 0.592 | 0.412 |  |  |
 | cm_step_s1 (mV) | 0.0001 | 0.0002 | 0.0001 | 0.0002 | 0.0001 | 0.0001 | 0.0002 |
 | cm_step_s2 (mV) | 0.0034 | 0.0081 | 0.0011 | 0.0074 | 0.0014 | 0.0015 | 0.0061 |
 | cm_step_s3 (mV) | 0.0060 | 0.0129 | 0.0022 | 0.0126 | 0.0027 | 0.0029 | 0.0102 |
@@ -94,14 +94,12 @@ The trim search reaches codes 6 to 21 only, since the served models leave res_xh
 
 | Run | Time |
 |---|---|
-| ac, one corner | 16 to 35 s on one core, 5 sweeps |
-| dc, one run | about 5 s on one core, most of it loading the kit |
-| startup, one run with the 1 us ramp | 90 to 150 s on one core, by Gear's method |
+| ac, one corner | 13 to 27 s on one core, 5 sweeps |
+| dc, one run | about 5.5 s on one core, 3 to 6 s of it expanding the kit's device subcircuits |
+| startup, one run with the 1 us ramp | 50 to 70 s on one core for the early case and 120 to 180 s for the late case, by Gear's method |
 | cm_step, one corner | about 35 s on one core |
-| `signoff run signoff/if_filter.toml -j 6` on this machine | 12 min 53 s: spec 638 s, faults 134 s |
-| `.ci/run` on a clean clone on 2 cores (taskset), `signoff run` inside it | 38 min 28 s in all: spec 1943 s, faults 130 s |
 
-Before the filter's benches `signoff run` took about 14 minutes on 2 cores. The architecture's budget of 30 minutes for the filter's run in CI is passed already on the schematic.
+The figures are from the run folders of `.ci/run` on a clean clone on 2 cores (`python -m southtile.bench.costs`). doc/ci_cost.md gives every bench and check, the run in all and the forecast once the filter is extracted.
 
 ## The 100 us ramp
 
@@ -143,7 +141,7 @@ The figures are from the fault's run in `signoff run signoff/if_filter.toml -j 6
 | Test | What it holds |
 |---|---|
 | tests/test_filter.py | Each section's strings, banks and OTAs against the design check's netlist of the same section: the resistance between each pair of nets in units of R/8 from the unit resistors of the view, each bank side's top and bottom, each OTA's inputs and output. The damping and bank values against the design code, the instances that the benches probe, the crossing at S1, one bias output for each OTA and no m= on a subcircuit of the project |
-| tests/test_filter_standins.py | The benches on stand-in cells: the ac search on a one-pole stand-in takes the nearer code with 6.6 MHz a quarter and three quarters of the way between two codes, near the bottom and the top of the range, prints the end code's figures when the range runs out, and its attenuation, droop and gain match the pole's. dc reads a known supply current and an offset of either sign, and stops just past 200 mV from vcm. startup takes the largest error whichever OTA carries it, catches outputs at opposite rails, a ringing OTA and outputs outside the supplies, and counts settling from the end of the ramp. cm_step reads a ring on each OTA in its own section and nothing in the others |
+| tests/test_filter_standins.py | The benches on stand-in cells: the ac search on a one-pole stand-in takes the nearer code with 6.6 MHz a quarter and three quarters of the way between two codes, near the bottom and the top of the range, prints the end code's figures when the range runs out, and its attenuation, droop and gain match the pole's. dc reads a known supply current and an offset of either sign, and stops just past 200 mV from vcm. startup takes the largest error whichever OTA carries it, catches outputs at opposite rails, a ringing OTA and outputs outside the supplies, counts settling from the end of the ramp, reads a ring of 100 mV at 5 and 15 MHz within 5 % where a ring 1 % under the row's limit passes and one 1 % over it fails, and takes a filter that comes up later than 5 us after the ramp as an error. cm_step reads a ring on each OTA in its own section and nothing in the others |
 | tests/test_filter_bench.py | The ac bench's f3db at tt on the schematic against lcapy's cascade with one-pole OTAs of the schematic OTA's own ft and gain (ota_ac_s3_damped at tt and code 31), at the bench's code, within 5 %. A bank off by a factor of 2 either way falls outside |
 
 At tt on the schematic the bench trims to code 12 and gives 6.5569 MHz, where lcapy gives 6.5083 MHz with one-pole OTAs of 146.4 MHz and 50.50 dB, the schematic's summing-node load and the schematic's bank at code 12, 0.75 % apart. With the bank halved or doubled lcapy gives 12.735 and 3.297 MHz (`make test`, tests/test_filter_bench.py).

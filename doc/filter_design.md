@@ -14,7 +14,7 @@ print("\n".join(report(filter_design)))
 
 | Command | What it does |
 |---|---|
-| `make check-design` | Designs the filter with the unit from the kit model, prints the element values, compares the design code's poles, Q and figures with lcapy and S3's Q with a load with an ngspice macromodel, and compares S3's Q with the switches against ngspice on the extracted OTA and bank. Part of `make test` |
+| `make check-design` | Designs the filter with the unit from the kit model, prints the element values, compares the design code's poles, Q and figures with lcapy and S3's Q with a load with an ngspice macromodel, and compares S3's Q with the switches against ngspice on the extracted OTA and bank. `make test` runs the same check once, in tests/test_lcapy_check.py and tests/test_s3_extracted.py |
 | `make study` | The cascade study below, about 6 minutes on one core |
 | `python -m southtile.design.needs` | Prints the bank's rows of each corner and the string's rows at ss_cold, ff_hot, ss_low_rc and ff_high_rc, which signoff/if_filter.toml holds |
 

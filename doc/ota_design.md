@@ -139,7 +139,8 @@ The ota_ac benches, ota_dc, ota_release, ota_startup_held and ota_balance are co
 | Bench | What it does | Prints |
 |---|---|---|
 | ota_ac_s1, _s2_damped, _s2_lossless, _s3_damped, _s3_lossless | Loop gain of the differential loop at the inputs and of each common-mode loop at the gates it drives, from a voltage and a current injection (Middlebrook), at the code that the row gives | gain (dB), ft, loop_fu, output_cm_fu, first_cm_fu (MHz), loop_pm, output_cm_pm, first_cm_pm (degrees), cm_error (mV), top_load (fF) |
-| ota_dc | The S3 network at DC, and the S1 network driven to 0.8 V peak to peak, reached by a transient that ramps the supply in 1 us and steps the drive through four plateaus, the first of 3 us and the others of 1.5 us, each read at its end. The run stops with an error naming a_plateau_had_not_settled where a reading moved more than 10 uV in the last 0.5 us of its plateau | idd (uA), second_least, second_most (uA), cm_error, offset (mV), compression (dB) |
+| ota_dc | The S3 network at DC, reached by a transient that ramps the supply in 1 us and read 3 us in. The run stops with an error naming the_network_had_not_settled where an output moved more than 10 uV in the last 0.5 us | idd (uA), second_least, second_most (uA), cm_error, offset (mV) |
+| ota_swing | The S1 network at DC driven to 0.8 V peak to peak, reached by the same ramp and a drive that steps through four plateaus, the first of 3 us and the others of 1.5 us, each read at its end. The run stops with an error naming a_plateau_had_not_settled where a reading moved more than 10 uV in the last 0.5 us of its plateau | compression (dB) |
 | ota_release | Both inputs ramped from 0.3 V to vdd/2 and back in 8 us | release, reengage, hysteresis (fractions of the tail) |
 | ota_cm_step | A 100 mV common-mode step through the coupling capacitors | ripple from 3 to 5 us after the step, excursion (mV) |
 | ota_startup_s3 | The S3 network from all nodes at 0 V, its inputs fed only through the damping strings, vdd ramped in 1 us or 100 us | cm_error, diff_error (mV, largest over the last 5 us of 10 us), settle (us after the ramp) |
