@@ -282,7 +282,7 @@ Its loop benches put it in each of the five networks that the filter gives it, S
 | ota_startup_s3, ota_startup_s1, ota_startup_held | ota_startup_*_cm, ota_startup_*_diff, ota_startup_*_settle, and the slow rows at a 100 us ramp |
 | ota_balance | ota_input_balance, ota_first_balance, ota_output_balance, each pair's capacitance mismatch within 3 % |
 
-The ota_ac benches, ota_dc, ota_release, ota_startup_held and ota_balance are commands, `.venv/bin/python -m southtile.bench.probe DECK`. The probe flattens the cell's netlist from signoff, schematic or extracted, and writes two copies. ota_probe moves the gates on sense and first_cm and the drains on outp, outn and tail onto nets of their own, where the deck breaks each loop with a voltage and a current injection or reads a current through a source. ota_nodes brings first_p, first_n, first_cm and sense out as ports. Seven loop rows of S1 and of S3's lossless integrator, and two first-stage common-mode rows, stay open in signoff/pending with three recorded attempts each. Every other OTA row is met after extraction at every corner.
+The ota_ac benches, ota_dc, ota_release, ota_startup_held and ota_balance are commands, `.venv/bin/python -m southtile.bench.probe DECK`. The probe flattens the cell's netlist from signoff, schematic or extracted, and writes two copies. ota_probe moves the gates on sense and first_cm and the drains on outp, outn and tail onto nets of their own, where the deck breaks each loop with a voltage and a current injection or reads a current through a source. ota_nodes brings first_p, first_n, first_cm and sense out as ports. Seven loop rows of S1 and of S3's lossless integrator, and two first-stage common-mode rows, stay open in signoff/pending with three recorded attempts each. Every other OTA row is met after extraction at every corner, in the benches' networks (OTA design, Positions).
 
 The fault dead_start applies tests/faults/dead_start.patch, which removes the start-up path from the description and the layout, and row ota_startup_held_cm catches it on the extracted netlist.
 

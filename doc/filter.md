@@ -30,7 +30,7 @@ S1 inverts and the biquads do not, so S1 takes its inputs crossed and outp follo
 | inp, inn | input | differential input, common mode vdd/2 |
 | outp, outn | output | differential output, common mode vdd/2 |
 | ibias | input | 10 uA reference current into the block |
-| trim0 to trim4 | input | capacitor trim code, trim4 the most significant bit, at vdd to switch a bit in |
+| trim0 to trim4 | input | capacitor trim code, trim4 the most significant bit, at vdd to switch a bit in, found at the operating temperature and supply (Rows) |
 
 ### Bias and reference
 
@@ -65,7 +65,7 @@ The ac and dc benches include benches/filter_nodesets.inc, which starts Newton w
 
 gain_4m7 and trim_code are stretch rows.
 
-Every row holds on the schematic at every corner where it runs, the two crossing corners ss_low_rc and ff_high_rc among them. The start-up rows run at the five corners of the RC range, and the whole filter's start-up at the crossings runs outside CI, since each run takes 50 to 180 s on one core and CI holds an hour on two cores. The figures are from `signoff run signoff/if_filter.toml -j 6` on the schematic with the retuned OTA and the redrawn bank (build/signoff/if_filter/spec/values.csv). The bank moved only the ac rows, since the dc, start-up and common-mode rows read the same to the digits shown. The start-up rows are from `.ci/run` at e4ab7b3 (build/signoff/if_filter/spec/values.csv), with the 10 us window, which moved the late settle by 0.008 us at most.
+Every row holds on the schematic at every corner where it runs, the two crossing corners ss_low_rc and ff_high_rc among them. The rows hold with the trim code that the ac bench's search finds at the corner itself. On a chip you find the code in the same way at power-up, at the operating temperature and supply, and again after the temperature has moved, because f3db follows the temperature coefficient of res_xhigh_po, which nothing on the chip tracks and the served models leave out. A code found at 27 C and held at 85 C fails atten_13m2. The start-up rows run at the five corners of the RC range, and the whole filter's start-up at the crossings runs outside CI, since each run takes 50 to 180 s on one core and CI holds an hour on two cores. The figures are from `signoff run signoff/if_filter.toml -j 6` on the schematic with the retuned OTA and the redrawn bank (build/signoff/if_filter/spec/values.csv). The bank moved only the ac rows, since the dc, start-up and common-mode rows read the same to the digits shown. The start-up rows are from `.ci/run` at e4ab7b3 (build/signoff/if_filter/spec/values.csv), with the 10 us window, which moved the late settle by 0.008 us at most.
 
 | Row | tt | ss | ff | ss_cold | ff_hot | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|---|---|

@@ -47,7 +47,7 @@ Each OTA is a voltage amplifier of gain A(s) = A0 wp / ((s + wp) (1 + s d)), wit
 4. Each damping is rounded to the half unit below or above, whichever has the smaller worst Q error over the other 24 points.
 5. At each point, the integrating capacitance that puts f3db at 6.6 MHz is found by regula falsi. The fixed part and the unit are set so that the least need lands at code 1.5 with units 15 % and the fixed part 3.7 % too large, and the greatest at code 29.5 with both as much too small.
 6. Steps 2 to 5 repeat from the last bank, since the load and the switched part follow the code and the code follows the bank, until the bank moves by less than 1e-5 and the dampings stay.
-7. The calibration, as the ac bench will run it, takes the code whose f3db lies nearest 6.6 MHz, with the load and the switched part of each code.
+7. The calibration, as the ac bench will run it, takes the code whose f3db lies nearest 6.6 MHz at the operating temperature and supply, with the load and the switched part of each code.
 
 Step 5 meets its needs for any input, so no check there can fail. The spare check belongs to the bank as drawn: `drawn_bank(design, fixed_units, unit, wiring)` fails unless every need lies one whole code inside the drawn bank with units 15 % and the fixed part, wiring included, 3.7 % off.
 

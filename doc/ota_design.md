@@ -154,7 +154,7 @@ In ota_balance no gain acts on the driven net, since every net that could feed i
 
 ## Positions
 
-Each loop bench is one deck, benches/ota_ac_POSITION.sp, with the parts that every position shares in benches/ota_network.inc. The integrating capacitor is the design code's C, 1.2054 pF, from the opposite output. Each summing node carries the trim bank's top-plate load at the row's code, linear between 47.6, 127.8 and 270.0 fF at codes 0, 11 and 31 as in the design code: 84.1 fF at code 5, one code under the lightest code that any corner trims to (6 at ss, ss_cold and ff_high_rc), and 270.0 fF at code 31. Each output carries the plates to ground of what it drives, from `signoff extract` of gallery_cap_bank (bottom_p, 35.8 fF) and gallery_coupling_16p (b_p, 162.1 fF), and 100 fF for the wiring of the sections, which are not drawn yet.
+Each loop bench is one deck, benches/ota_ac_POSITION.sp, with the parts that every position shares in benches/ota_network.inc. The integrating capacitor is the design code's C, 1.2054 pF, from the opposite output. Each summing node carries the trim bank's top-plate load at the row's code, linear between 47.6, 127.8 and 270.0 fF at codes 0, 11 and 31 as in the design code: 84.1 fF at code 5 and 270.0 fF at code 31. Code 5 is one code under the lightest code that the served models trim to (6 at ss, ss_cold and ff_high_rc). With the resistor's card coefficient the cold corners trim lower. Each output carries the plates to ground of what it drives, from `signoff extract` of gallery_cap_bank (bottom_p, 35.8 fF) and gallery_coupling_16p (b_p, 162.1 fF), and 100 fF for the wiring of the sections, which are not drawn yet.
 
 | Bench | Network | Each output drives |
 |---|---|---|
@@ -178,6 +178,8 @@ The least figure of each position over the seven corners after extraction, with 
 | S3, damped | code 31 | 76.2 (ss_low_rc) | 61.0 (ff) | 46.0 (ff_hot) | 75.4 (ss_low_rc) | 65.2 (ss_low_rc) |
 | S3, lossless | code 5 | 73.7 (ss) | 46.9 (ff_hot) | 48.1 (ff_hot) | 70.5 (ss_low_rc) | 70.2 (ss_low_rc) |
 | S3, lossless | code 31 | 65.1 (ss) | 47.3 (ss_low_rc) | 48.1 (ff_hot) | 69.0 (ss_low_rc) | 68.4 (ss_low_rc) |
+
+These figures are for the benches' networks, with C at 1.2054 pF at every code and the nulling resistor without its temperature coefficient. In the filter itself, with the bank's own capacitance at the code and the resistor's card coefficient, the damped and lossless positions of S2 and S3 fall under 55 degrees at the cold corners and the lossless positions under 70 MHz at the hot ones, while every loop stays stable.
 
 Five rows miss and stand in signoff/pending with three recorded attempts each, doc/attempts/ota_loop_1_triode_nulling.md, ota_loop_2_nulling_resistor.md and ota_loop_3_current_and_isolation.md, which their out_of_reach names: the loop phase margin of S1 at both loads, 51.4 degrees at worst, and of S3's lossless integrator, 46.9 degrees, and its loop crossing at code 31, 65.1 MHz at ss. The nulling resistor is a res_xhigh_po body, so it is largest at the high passives, which ff_high_rc and ss_cold pair with cold and fast transistors, and smallest at the low passives, which ss_low_rc and ff_hot pair with hot and slow ones. A smaller resistor keeps the light positions stable at the fast corners, and a larger one lifts the heavy position's crossing at the slow corners. S3's lossless integrator drives the filter's 0.5 pF as well, which puts its second pole lowest of the five.
 
